@@ -1,0 +1,1 @@
+"""UGLI: multiple-input switching checks for the IHP sg13g2_stdcell Liberty."""
