@@ -41,7 +41,7 @@ def parse_function(expression: str) -> tuple[Callable[[dict], bool], list[str]]:
         index += 1
         return tokens[index - 1]
 
-    # precedence: ! and postfix ' bind tightest, then * and & (or juxtaposition), then ^, then + and |
+    # precedence as in Liberty: ! and postfix ' first, then ^, then * & or juxtaposition, then + |
     def primary():
         kind, value = take()
         if kind == "op" and value == "!":
@@ -64,28 +64,28 @@ def parse_function(expression: str) -> tuple[Callable[[dict], bool], list[str]]:
             node = lambda v, inner=node: not inner(v)
         return node
 
-    def conjunction():
-        node = primary()
-        while peek()[0] in ("name", "const") or peek() in (("op", "*"), ("op", "&"), ("op", "!"), ("op", "(")):
-            if peek() in (("op", "*"), ("op", "&")):
-                take()
-            right = primary()
-            node = lambda v, a=node, b=right: a(v) and b(v)
-        return node
-
     def exclusive():
-        node = conjunction()
+        node = primary()
         while peek() == ("op", "^"):
             take()
-            right = conjunction()
+            right = primary()
             node = lambda v, a=node, b=right: a(v) != b(v)
         return node
 
-    def disjunction():
+    def conjunction():
         node = exclusive()
+        while peek()[0] in ("name", "const") or peek() in (("op", "*"), ("op", "&"), ("op", "!"), ("op", "(")):
+            if peek() in (("op", "*"), ("op", "&")):
+                take()
+            right = exclusive()
+            node = lambda v, a=node, b=right: a(v) and b(v)
+        return node
+
+    def disjunction():
+        node = conjunction()
         while peek() in (("op", "+"), ("op", "|")):
             take()
-            right = exclusive()
+            right = conjunction()
             node = lambda v, a=node, b=right: a(v) or b(v)
         return node
 

@@ -42,6 +42,11 @@ def parse(log: str) -> Measurements:
     for line in log.splitlines():
         if any(pattern.search(line) for pattern in _RUN_ERRORS):
             result.run_errors.append(line.strip())
+        # ngspice writes failed measures to stderr, so they can stand outside the section
+        failed = _FAILED.match(line)
+        if failed:
+            result.failed.add(failed.group("name").lower())
+            continue
         if _SECTION_START.match(line):
             inside = True
             continue
@@ -52,10 +57,6 @@ def parse(log: str) -> Measurements:
             continue
         stripped = line.strip()
         if not stripped or stripped.lower().startswith("error: measure"):
-            continue
-        failed = _FAILED.match(stripped)
-        if failed:
-            result.failed.add(failed.group("name").lower())
             continue
         match = _RESULT.match(stripped)
         if not match:

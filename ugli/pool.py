@@ -191,25 +191,26 @@ class Cache:
     def _path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key: str) -> list[dict[str, float]] | None:
+    def get(self, key: str) -> dict | None:
         if self.folder is None:
             return None
         path = self._path(key)
         try:
-            return json.loads(path.read_text())["values"]
+            entry = json.loads(path.read_text())
+            return {"values": dict(entry["values"]), "failed": list(entry["failed"])}
         except FileNotFoundError:
             return None
         except (json.JSONDecodeError, KeyError) as error:
             raise SimulationError(f"cache entry {path} is damaged: {error}") from error
 
-    def put(self, key: str, values: list[dict[str, float]]) -> None:
+    def put(self, key: str, parsed: measure.Measurements) -> None:
         if self.folder is None:
             return
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".tmp-", suffix=".json")
         with os.fdopen(handle, "w") as stream:
-            json.dump({"values": values}, stream)
+            json.dump({"values": parsed.values, "failed": sorted(parsed.failed)}, stream)
         os.replace(temporary, path)
 
 
@@ -250,14 +251,18 @@ class Pool:
 
     def _run_one(self, deck: Deck) -> DeckResult:
         text = deck.render()
-        key = cache_key(self.kit, text, self.executable)
+        try:
+            key = cache_key(self.kit, text, self.executable)
+        except (SimulationError, OSError) as error:
+            raise SimulationError(f"{deck.title}: {error}") from error
         cached = self.cache.get(key)
         if cached is not None:
-            if len(cached) != len(deck.fixtures):
-                raise SimulationError(f"cache entry {key} does not fit deck {deck.title}")
+            # the entry holds every measure of the deck, so each fixture is judged afresh
+            parsed = measure.Measurements(cached["values"], set(cached["failed"]))
+            values, errors = _split(deck, parsed)
             with self._lock:
                 self.hits += len(deck.fixtures)
-            return DeckResult(deck, cached, [None] * len(cached), cached=True)
+            return DeckResult(deck, values, errors, cached=True)
 
         folder = self._folders.get()
         try:
@@ -272,7 +277,7 @@ class Pool:
         with self._lock:
             self.simulated += len(deck.fixtures)
         if not any(errors):
-            self.cache.put(key, values)
+            self.cache.put(key, parsed)
         return DeckResult(deck, values, errors)
 
     def _simulate(self, folder: Path, text: str, title: str) -> str:

@@ -1,0 +1,507 @@
+"""Skew sweeps of merge events: output-time tables, slow-down and speed-up
+against the static-timing compositions, and the timing action per arc and edge.
+
+A sweep stores t_out, the output crossing measured from the first pin's input
+crossing, because it is smooth in skew. S and F are derived from it with the
+analytic t_late and t_early, whose kinks are known exactly.
+"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.spatial import Delaunay
+
+from .config import Corner
+from .kit import Kit
+from .liberty_read import KitArc, KitLibrary
+from .logic import CellLogic, Event, parse_function
+from .pool import Deck, Fixture, Pool
+from .sis import T0_PS, connections, side_roles, time_step
+
+
+@dataclass(frozen=True)
+class Condition:
+    slew: float
+    load: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.slew:g}ps_{self.load:g}fF"
+
+
+@dataclass
+class Baseline:
+    """SIS delay of one switching pin at the side state it sees in the event."""
+
+    pin: str
+    side: dict
+    in_edge: str
+    own_delay: float = float("nan")
+    own_slew: float = float("nan")
+    table_delay: float = float("nan")
+    fallback: bool = False
+
+
+def composition(skews: tuple[float, ...], delays: list[float]) -> tuple[float, float, int, int]:
+    """t_late, t_early and the index of the pin each one takes. The first pin arrives at 0."""
+    arrivals = [0.0, *skews]
+    totals = [arrival + delay for arrival, delay in zip(arrivals, delays)]
+    late = int(np.argmax(totals))
+    early = int(np.argmin(totals))
+    return totals[late], totals[early], late, early
+
+
+def settled(change_ps: float, limit_ps: float) -> bool:
+    return abs(change_ps) < limit_ps
+
+
+def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, object]:
+    """The largest (or least) value with its tag; ties keep the first."""
+    if not values:
+        raise ValueError("no values to pick from")
+    best = values[0]
+    for value in values[1:]:
+        if (value[0] > best[0]) if largest else (value[0] < best[0]):
+            best = value
+    return best
+
+
+def action(late_ratios: list[float], early_ratios: list[float], errors: list[tuple[float, float]],
+           none_ps: float, none_pct: float, derate_min: float, derate_max: float) -> tuple[str, float, float]:
+    """Timing action of one arc and edge from its MIS delay ratios and errors.
+
+    late_ratios and early_ratios are MIS delay over SIS delay where STA late
+    (early) takes this arc. errors holds (error ps, SIS delay ps) pairs.
+    """
+    late = max(late_ratios, default=1.0)
+    early = min(early_ratios, default=1.0)
+    if early <= 0.0:
+        return "avoid", late, early
+    if all(abs(error) <= max(none_ps, none_pct / 100.0 * abs(delay)) for error, delay in errors):
+        return "none", late, early
+    if derate_min <= early and late <= derate_max:
+        return "derate", late, early
+    return "avoid", late, early
+
+
+@dataclass
+class Sweep:
+    event: Event
+    condition: Condition
+    baselines: list[Baseline]
+    range_ps: float = 0.0
+    settle_change_ps: float = 0.0
+    settled: bool = False
+    end_offsets: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)  # skews tuple -> (t_out ps, output slew ps)
+    rounds: int = 0
+    converged: bool = False
+    capped: bool = False
+    last_miss_ps: float = 0.0
+    extra_crossings: int = 0
+    failed: dict = field(default_factory=dict)
+
+    @property
+    def dimension(self) -> int:
+        return len(self.event.pins) - 1
+
+    def delays(self, source: str) -> list[float]:
+        return [getattr(baseline, f"{source}_delay") for baseline in self.baselines]
+
+    def kinks(self, source: str) -> list[tuple[float, ...]]:
+        """Skews where two compositions cross, inside the range."""
+        delays = self.delays(source)
+        found = []
+        if self.dimension == 1:
+            found.append((delays[0] - delays[1],))
+        else:
+            d0, d1, d2 = delays
+            found += [(d0 - d1, s2) for s2 in self.axis()]
+            found += [(s1, d0 - d2) for s1 in self.axis()]
+            found += [(s1, s1 + d1 - d2) for s1 in self.axis()]
+            found.append((d0 - d1, d0 - d2))
+        limit = self.range_ps
+        return [point for point in found if all(abs(value) <= limit for value in point)]
+
+    def axis(self) -> list[float]:
+        return sorted({point[0] for point in self.points})
+
+    def interpolate(self, skews: tuple[float, ...]) -> float:
+        keys = sorted(self.points)
+        if self.dimension == 1:
+            xs = [key[0] for key in keys]
+            return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
+        triangulation = Delaunay(np.array(keys))
+        simplex = int(triangulation.find_simplex(np.array(skews)))
+        if simplex < 0:
+            raise ValueError(f"skews {skews} outside the triangulated range")
+        vertices = triangulation.simplices[simplex]
+        transform = triangulation.transform[simplex]
+        bary = transform[:2].dot(np.array(skews) - transform[2])
+        weights = np.append(bary, 1 - bary.sum())
+        return float(sum(weight * self.points[keys[v]][0] for weight, v in zip(weights, vertices)))
+
+    def errors(self, source: str) -> list[dict]:
+        """S and F at every table point and every kink of the compositions."""
+        delays = self.delays(source)
+        rows = []
+        evaluation = list(self.points) + self.kinks(source)
+        for skews in dict.fromkeys(evaluation):
+            t_out = self.points[skews][0] if skews in self.points else self.interpolate(skews)
+            t_late, t_early, late, early = composition(skews, delays)
+            arrivals = [0.0, *skews]
+            rows.append(dict(skews=skews, t_out=t_out, slow=t_out - t_late, fast=t_out - t_early,
+                             late_pin=self.baselines[late].pin, early_pin=self.baselines[early].pin,
+                             late_delay=delays[late], early_delay=delays[early],
+                             late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early]))
+        return rows
+
+
+class Sweeper:
+    def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
+        self.kit = kit
+        self.library = library
+        self.corner = corner
+        self.pool = pool
+        self.thresholds = library.thresholds
+        self.settings = settings
+
+    # baselines
+
+    def baselines(self, logic: CellLogic, event: Event) -> list[Baseline]:
+        """Each switching pin's SIS arc at the side state it sees, with the kit table for it."""
+        found = []
+        start, end = event.start_values(), event.end_values()
+        for index, pin in enumerate(event.pins):
+            others = [other for other in event.pins if other != pin]
+            chosen = None
+            # prefer the other switching pins at their end values, then start values
+            for combination in itertools.product((end, start), repeat=len(others)):
+                values = {**event.side_dict, **{o: c[o] for o, c in zip(others, combination)}}
+                before = logic({**values, pin: start[pin]})
+                after = logic({**values, pin: end[pin]})
+                if before != after and after == event.output_end:
+                    chosen = values
+                    break
+            if chosen is None:
+                raise ValueError(f"{event.cell} {event.name}: {pin} has no arc to the output edge")
+            side = {name: chosen[name] for name in logic.inputs if name != pin}
+            found.append(Baseline(pin, side, event.edges[index]))
+        return found
+
+    def kit_arc(self, logic: CellLogic, baseline: Baseline) -> tuple[KitArc, bool]:
+        arcs = [arc for arc in self.library.cell(logic.name).arcs[logic.output] if arc.related_pin == baseline.pin]
+        for arc in arcs:
+            if arc.when is None:
+                continue
+            function, _ = parse_function(arc.when)
+            if function(baseline.side):
+                return arc, False
+        default = self.library.default_arc(logic.name, logic.output, baseline.pin)
+        states = 0
+        others = [name for name in logic.inputs if name != baseline.pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            if logic({**state, baseline.pin: 0}) != logic({**state, baseline.pin: 1}):
+                states += 1
+        return default, states > 1
+
+    # fixtures
+
+    def _levels(self, edge: str) -> dict:
+        vdd, th = self.corner.vdd, self.thresholds
+        v_out = vdd * (th.output_rise if edge == "rise" else th.output_fall)
+        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
+        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        return dict(v_out=v_out, v_first=first, v_second=second, out_edge=edge,
+                    other_edge="fall" if edge == "rise" else "rise")
+
+    def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
+        vdd, th = self.corner.vdd, self.thresholds
+        ramp = th.ramp_ps(slew, edge)
+        share = th.input_rise if edge == "rise" else 1.0 - th.input_fall
+        return dict(role=role, edge=edge, ramp_ps=ramp, start_ps=crossing_ps - share * ramp,
+                    v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
+                    v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
+
+    def stimulus(self, skews: tuple[float, ...], slew: float) -> tuple[float, list[float]]:
+        """Reference crossing time and each pin's 50 % crossing, all ramps starting after T0."""
+        arrivals = [0.0, *skews]
+        ramp = max(self.thresholds.ramp_ps(slew, "rise"), self.thresholds.ramp_ps(slew, "fall"))
+        reference = T0_PS + ramp - min(arrivals)
+        return reference, [reference + arrival for arrival in arrivals]
+
+    def estimate(self, logic: CellLogic, baselines: list[Baseline], condition: Condition, edge: str):
+        delays, transitions = [], []
+        for baseline in baselines:
+            arc, _ = self.kit_arc(logic, baseline)
+            delays.append(arc.tables[f"cell_{edge}"].lookup(condition.slew, condition.load))
+            transitions.append(arc.tables[f"{edge}_transition"].lookup(condition.slew, condition.load))
+        return max(delays), max(transitions)
+
+    def mis_fixture(self, ports, logic, event: Event, condition: Condition, skews, estimate, tag) -> Fixture:
+        edge = event.output_edge
+        reference, crossings = self.stimulus(skews, condition.slew)
+        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
+                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
+        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
+        delay, transition = estimate
+        stop = max(crossings) + max(s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
+        params = dict(label=f"{event.name} {condition.label} skews {skews}", cell=event.cell,
+                      connections=connections(ports, logic.output, roles), sources=sources,
+                      reference=sources[0], load_ff=condition.load, stop_ps=stop,
+                      step_ps=time_step(transition), **self._levels(edge))
+        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
+                       stop_ps=stop, tag=tag)
+
+    def sis_fixture(self, ports, logic, event: Event, baseline: Baseline, condition: Condition, estimate, tag):
+        edge = event.output_edge
+        sources = [self._source("in0", baseline.in_edge, T0_PS + self.thresholds.ramp_ps(condition.slew, "rise"),
+                                condition.slew)]
+        roles = {**side_roles(baseline.side), baseline.pin: "in0"}
+        delay, transition = estimate
+        stop = sources[0]["start_ps"] + sources[0]["ramp_ps"] + 2.0 * (delay + transition) + 100.0
+        params = dict(label=f"SIS {baseline.pin} {condition.label}", cell=event.cell,
+                      connections=connections(ports, logic.output, roles), sources=sources,
+                      reference=sources[0], load_ff=condition.load, stop_ps=stop,
+                      step_ps=time_step(transition), **self._levels(edge))
+        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
+                       stop_ps=stop, tag=tag)
+
+    # sweeping
+
+    def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition], progress=None) -> list[Sweep]:
+        kit_cell = self.library.cell(cell)
+        ports, netlist = self.kit.subckt(cell)
+        output, expression = next(iter(kit_cell.functions.items()))
+        logic = CellLogic.from_liberty(cell, output, expression, ports)
+        self.cells = {cell: netlist}
+        self.ports, self.logic = ports, logic
+        sweeps = []
+        for event in events:
+            if event.kind != "merge" or event.reconvergent:
+                raise ValueError(f"{event.name}: only monotonic merge events are swept")
+            for condition in conditions:
+                baselines = self.baselines(logic, event)
+                for baseline in baselines:
+                    arc, baseline.fallback = self.kit_arc(logic, baseline)
+                    baseline.table_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
+                                                                                         condition.load)
+                sweeps.append(Sweep(event, condition, baselines))
+        self._start(sweeps)
+        self._settle(sweeps)
+        self._refine(sweeps, progress)
+        return sweeps
+
+    def _run(self, requests: list[tuple[Sweep, str, object]], title: str) -> None:
+        """Simulate (sweep, kind, what) requests: kind 'sis' with a baseline index, or 'mis' with skews."""
+        by_sweep: dict[int, list] = {}
+        for request in requests:
+            by_sweep.setdefault(id(request[0]), []).append(request)
+        decks = []
+        for group in by_sweep.values():
+            sweep = group[0][0]
+            estimate = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+            fixtures = []
+            for _, kind, what in group:
+                if kind == "sis":
+                    fixtures.append(self.sis_fixture(self.ports, self.logic, sweep.event, sweep.baselines[what],
+                                                     sweep.condition, estimate, (sweep, kind, what)))
+                else:
+                    fixtures.append(self.mis_fixture(self.ports, self.logic, sweep.event, sweep.condition, what,
+                                                     estimate, (sweep, kind, what)))
+            size = 24
+            for start in range(0, len(fixtures), size):
+                chunk = fixtures[start:start + size]
+                step = min(fixture.params["step_ps"] for fixture in chunk)
+                decks.append(Deck(f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} {title}",
+                                  self.corner, self.cells, chunk, step))
+        for result in self.pool.run(decks):
+            for fixture, values, error in zip(result.deck.fixtures, result.values, result.errors):
+                sweep, kind, what = fixture.tag
+                if error:
+                    sweep.failed[(kind, what)] = error
+                    continue
+                if kind == "sis":
+                    sweep.baselines[what].own_delay = values["tout"] * 1e12
+                    sweep.baselines[what].own_slew = values["slew"] * 1e12
+                else:
+                    sweep.points[what] = (values["tout"] * 1e12, values["slew"] * 1e12)
+                    if "extra" in values:
+                        sweep.extra_crossings += 1
+
+    def _grid(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+        if sweep.dimension == 1:
+            count = int(self.settings["pair_start_points"])
+            return [(float(s),) for s in np.linspace(-limit, limit, count)]
+        count = int(self.settings["triple_start_points"])
+        axis = np.linspace(-limit, limit, count)
+        return [(float(a), float(b)) for a in axis for b in axis]
+
+    def _start(self, sweeps: list[Sweep]) -> None:
+        requests = []
+        for sweep in sweeps:
+            delay, _ = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+            ramp = self.thresholds.ramp_ps(sweep.condition.slew, "rise")
+            sweep.range_ps = round(delay + 2 * ramp, 3)
+            requests += [(sweep, "sis", index) for index in range(len(sweep.baselines))]
+            requests += [(sweep, "mis", skews) for skews in self._grid(sweep, sweep.range_ps)]
+        self._run(requests, "start")
+
+    def controlling(self, sweep: Sweep, skews: tuple[float, ...]) -> int:
+        """Index of the input that moves the output in this arrival order."""
+        event = sweep.event
+        arrivals = [0.0, *skews]
+        values = event.start_values()
+        level = self.logic(values)
+        for index in sorted(range(len(arrivals)), key=lambda k: arrivals[k]):
+            values[event.pins[index]] = 1 - values[event.pins[index]]
+            if self.logic(values) != level:
+                return index
+        raise ValueError(f"{event.name}: output never moves")
+
+    def end_points(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+        if sweep.dimension == 1:
+            return [(-limit,), (limit,)]
+        return [(a * limit, b * limit) for a, b in itertools.product((-1, 0, 1), repeat=2) if (a, b) != (0, 0)]
+
+    def end_error(self, sweep: Sweep, skews: tuple[float, ...]) -> float:
+        index = self.controlling(sweep, skews)
+        arrivals = [0.0, *skews]
+        return sweep.points[skews][0] - (arrivals[index] + sweep.baselines[index].own_delay)
+
+    def _settle(self, sweeps: list[Sweep]) -> None:
+        limit_ps = float(self.settings["settle_ps"])
+        active = [sweep for sweep in sweeps if not sweep.failed]
+        for doubling in range(int(self.settings["range_doublings"]) + 1):
+            requests = []
+            for sweep in active:
+                wider = [tuple(2 * value for value in point) for point in self.end_points(sweep, sweep.range_ps)]
+                requests += [(sweep, "mis", point) for point in wider + self.end_points(sweep, sweep.range_ps)
+                             if point not in sweep.points]
+            self._run(requests, f"settle {doubling}")
+            still = []
+            for sweep in active:
+                if sweep.failed:
+                    continue
+                changes = []
+                for point in self.end_points(sweep, sweep.range_ps):
+                    wide = tuple(2 * value for value in point)
+                    changes.append(self.end_error(sweep, wide) - self.end_error(sweep, point))
+                sweep.settle_change_ps = max(changes, key=abs)
+                sweep.end_offsets = {point: round(self.end_error(sweep, point), 3)
+                                     for point in self.end_points(sweep, sweep.range_ps)}
+                sweep.settled = all(settled(change, limit_ps) for change in changes)
+                if not sweep.settled and doubling < int(self.settings["range_doublings"]):
+                    sweep.range_ps *= 2
+                    still.append(sweep)
+            if not still:
+                break
+            # a doubled range needs its own start grid
+            self._run([(sweep, "mis", skews) for sweep in still for skews in self._grid(sweep, sweep.range_ps)
+                       if skews not in sweep.points], f"regrid {doubling}")
+            active = still
+        for sweep in sweeps:
+            limit = sweep.range_ps
+            sweep.points = {key: value for key, value in sweep.points.items()
+                            if all(abs(v) <= limit + 1e-9 for v in key)}
+
+    def _refine(self, sweeps: list[Sweep], progress=None) -> None:
+        pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
+        triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
+        open_intervals = {id(sweep): None for sweep in pairs}
+        checked: dict[int, set] = {id(sweep): set() for sweep in triples}
+        rounds = int(self.settings["pair_rounds"])
+        miss_ps = float(self.settings["pair_miss_ps"])
+        triple_miss = float(self.settings["triple_miss_ps"])
+        round_number = 0
+        while True:
+            requests = []
+            plans = {}
+            for sweep in pairs:
+                if sweep.converged or sweep.capped or sweep.rounds >= rounds:
+                    continue
+                keys = sorted(sweep.points)
+                intervals = open_intervals[id(sweep)]
+                if intervals is None:
+                    intervals = list(zip(keys, keys[1:]))
+                kinks = [k for k in sweep.kinks("own") if k not in sweep.points] if sweep.rounds == 0 else []
+                room = int(self.settings["pair_cap"]) - len(sweep.points) - len(kinks)
+                mids = [((a[0] + b[0]) / 2,) for a, b in intervals]
+                if len(mids) > room:
+                    sweep.capped = True
+                    mids = mids[:max(room, 0)]
+                plans[id(sweep)] = (intervals[:len(mids)], mids)
+                requests += [(sweep, "mis", point) for point in mids + kinks]
+            for sweep in triples:
+                if sweep.converged or sweep.capped:
+                    continue
+                centres = self._triangle_centres(sweep, checked[id(sweep)])
+                room = int(self.settings["triple_cap"]) - len(sweep.points)
+                if len(centres) > room:
+                    sweep.capped = True
+                    centres = centres[:max(room, 0)]
+                plans[id(sweep)] = centres
+                requests += [(sweep, "mis", centre) for centre, _ in centres]
+            if not requests:
+                break
+            self._run(requests, f"refine {round_number}")
+            for sweep in pairs:
+                if id(sweep) not in plans:
+                    continue
+                intervals, mids = plans[id(sweep)]
+                following, worst_miss = [], 0.0
+                for (a, b), mid in zip(intervals, mids):
+                    if mid not in sweep.points:
+                        continue
+                    line = (sweep.points[a][0] + sweep.points[b][0]) / 2
+                    miss = abs(sweep.points[mid][0] - line)
+                    if miss > miss_ps:
+                        following += [(a, mid), (mid, b)]
+                        worst_miss = max(worst_miss, miss)
+                sweep.rounds += 1
+                sweep.last_miss_ps = worst_miss
+                open_intervals[id(sweep)] = following
+                sweep.converged = not following and not sweep.capped
+            for sweep in triples:
+                if id(sweep) not in plans:
+                    continue
+                worst_miss, missed = 0.0, False
+                for centre, vertices in plans[id(sweep)]:
+                    checked[id(sweep)].add(vertices)
+                    if centre not in sweep.points:
+                        continue
+                    line = sum(sweep.points[v][0] for v in vertices) / 3
+                    miss = abs(sweep.points[centre][0] - line)
+                    if miss > triple_miss:
+                        missed = True
+                        worst_miss = max(worst_miss, miss)
+                    else:
+                        # a passing centre is data too, but it must not split the triangle
+                        pass
+                sweep.rounds += 1
+                sweep.last_miss_ps = worst_miss
+                if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
+                    sweep.converged = not sweep.capped
+            round_number += 1
+            if progress:
+                progress(round_number)
+        for sweep in pairs:
+            if not sweep.converged and not sweep.capped and sweep.rounds >= rounds:
+                sweep.capped = False
+
+    def _triangle_centres(self, sweep: Sweep, checked: set) -> list:
+        keys = sorted(sweep.points)
+        triangulation = Delaunay(np.array(keys))
+        centres = []
+        for simplex in triangulation.simplices:
+            vertices = tuple(sorted(keys[v] for v in simplex))
+            if vertices in checked:
+                continue
+            centre = tuple(float(np.mean([v[axis] for v in vertices])) for axis in range(2))
+            centres.append((centre, vertices))
+        return centres
