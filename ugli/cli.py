@@ -91,5 +91,70 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
         click.echo(f"not converged: {table['cell']} {table['arc']} {table['edge']}, last miss {table['last_miss_ps']} ps")
 
 
+@main.command()
+@with_common
+@click.option("--cell", "cells", multiple=True, help="cell to sweep (repeatable; default: the job's)")
+@click.option("--event", "event_names", multiple=True, help="only this event (repeatable)")
+@click.option("--condition", "condition_texts", multiple=True, help="only SLEW_PS,LOAD_FF (repeatable)")
+@click.option("--report/--no-report", default=True, help="write the committed report under reports/")
+def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_texts, report):
+    """Skew sweeps of the merge events, arc verdicts and reports."""
+    from . import report as reporting
+    from .logic import CellLogic, events
+    from .mis import Condition, Sweeper
+
+    job = Job(config_path, jobs, cache, corner_name)
+    settings = job.config["sweep"]
+    conditions = [Condition(float(slew), float(load)) for slew in settings["slews_ps"] for load in settings["loads_ff"]]
+    if condition_texts:
+        wanted = [tuple(float(value) for value in text.split(",")) for text in condition_texts]
+        conditions = [Condition(slew, load) for slew, load in wanted]
+    for cell in job.cells(cells):
+        started = time.time()
+        kit_cell = job.library.cell(cell)
+        ports, _ = job.kit.subckt(cell)
+        output, expression = next(iter(kit_cell.functions.items()))
+        logic = CellLogic.from_liberty(cell, output, expression, ports)
+        chosen = [event for event in events(logic) if event.kind == "merge" and not event.reconvergent]
+        if event_names:
+            chosen = [event for event in chosen if event.name in event_names]
+            missing = set(event_names) - {event.name for event in chosen}
+            if missing:
+                raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
+        sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
+        simulated_before = job.pool.simulated
+        sweeps = sweeper.sweep_cell(cell, chosen, conditions)
+        verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"])
+        seconds = time.time() - started
+
+        folder = BUILD / "mis" / job.corner.name / cell
+        folder.mkdir(parents=True, exist_ok=True)
+        reporting.write_points(folder / "points.csv", sweeps)
+        reporting.write_events(folder / "events.csv", sweeps)
+        plots = reporting.plot_arcs(folder, sweeps, verdicts)
+        lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
+                                      reporting.git_commit(), job.pool.simulated - simulated_before, seconds)
+        (folder / "report.md").write_text("\n".join(lines) + "\n")
+        if report:
+            target = Path("reports") / job.corner.name / f"{cell}.md"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text("\n".join(lines) + "\n")
+        click.echo(f"{cell}: {len(sweeps)} sweeps, {sum(len(s.points) for s in sweeps)} points, "
+                   f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
+                   f"{len(plots)} plots in {folder}")
+        for verdict in verdicts:
+            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.action}")
+
+
+@main.command()
+@with_common
+@click.pass_context
+def run(context, config_path, jobs, cache, corner_name):
+    """The default job: own SIS Liberty, then the skew sweeps, of the job's cells."""
+    shared = dict(config_path=config_path, jobs=jobs, cache=cache, corner_name=corner_name, cells=())
+    context.invoke(sis, out=None, **shared)
+    context.invoke(sweep, event_names=(), condition_texts=(), report=True, **shared)
+
+
 if __name__ == "__main__":
     main()

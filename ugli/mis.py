@@ -69,18 +69,21 @@ def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, obj
     return best
 
 
-def action(late_ratios: list[float], early_ratios: list[float], errors: list[tuple[float, float]],
-           none_ps: float, none_pct: float, derate_min: float, derate_max: float) -> tuple[str, float, float]:
-    """Timing action of one arc and edge from its MIS delay ratios and errors.
+def action(slow: list[tuple[float, float]], fast: list[tuple[float, float]], none_ps: float, none_pct: float,
+           derate_min: float, derate_max: float) -> tuple[str, float, float]:
+    """Timing action of one arc and edge, with its late and early derate factors.
 
-    late_ratios and early_ratios are MIS delay over SIS delay where STA late
-    (early) takes this arc. errors holds (error ps, SIS delay ps) pairs.
+    slow holds (S, SIS delay) where STA late takes this arc, fast holds
+    (F, SIS delay) where STA early takes it, over every skew and condition.
     """
-    late = max(late_ratios, default=1.0)
-    early = min(early_ratios, default=1.0)
-    if early <= 0.0:
+    def bound(delay: float) -> float:
+        return max(none_ps, none_pct / 100.0 * abs(delay))
+
+    late = max([1.0] + [(delay + error) / delay for error, delay in slow])
+    early = min([1.0] + [(delay + error) / delay for error, delay in fast])
+    if any(delay + error <= 0.0 for error, delay in fast):
         return "avoid", late, early
-    if all(abs(error) <= max(none_ps, none_pct / 100.0 * abs(delay)) for error, delay in errors):
+    if all(error <= bound(delay) for error, delay in slow) and all(error >= -bound(delay) for error, delay in fast):
         return "none", late, early
     if derate_min <= early and late <= derate_max:
         return "derate", late, early
@@ -103,6 +106,7 @@ class Sweep:
     last_miss_ps: float = 0.0
     extra_crossings: int = 0
     failed: dict = field(default_factory=dict)
+    vertices: set = field(default_factory=set)
 
     @property
     def dimension(self) -> int:
@@ -440,6 +444,8 @@ class Sweeper:
             for sweep in triples:
                 if sweep.converged or sweep.capped:
                     continue
+                if not sweep.vertices:
+                    sweep.vertices = set(sweep.points)
                 centres = self._triangle_centres(sweep, checked[id(sweep)])
                 room = int(self.settings["triple_cap"]) - len(sweep.points)
                 if len(centres) > room:
@@ -480,9 +486,7 @@ class Sweeper:
                     if miss > triple_miss:
                         missed = True
                         worst_miss = max(worst_miss, miss)
-                    else:
-                        # a passing centre is data too, but it must not split the triangle
-                        pass
+                        sweep.vertices.add(centre)
                 sweep.rounds += 1
                 sweep.last_miss_ps = worst_miss
                 if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
@@ -490,12 +494,11 @@ class Sweeper:
             round_number += 1
             if progress:
                 progress(round_number)
-        for sweep in pairs:
-            if not sweep.converged and not sweep.capped and sweep.rounds >= rounds:
-                sweep.capped = False
 
     def _triangle_centres(self, sweep: Sweep, checked: set) -> list:
-        keys = sorted(sweep.points)
+        """Centres of triangles not yet checked. A passing centre stays out of the
+        triangulation, so that it does not split a triangle that needs no split."""
+        keys = sorted(sweep.vertices)
         triangulation = Delaunay(np.array(keys))
         centres = []
         for simplex in triangulation.simplices:
