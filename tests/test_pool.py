@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ugli.kit import Kit
+from ugli.config import Corner
 from ugli.measure import Measurements
 from ugli.pool import Cache, Deck, Fixture, Pool, SimulationError, cache_key
 from ugli.sis import connections
@@ -211,3 +212,13 @@ def test_cache_without_folder():
     cache = Cache(None)
     cache.put("ef" + "0" * 62, Measurements({"f0_delay": 1.0e-11}))
     assert cache.get("ef" + "0" * 62) is None
+
+
+def test_parameters_follow_the_corner_section():
+    # a .param ahead of the .lib line would be overridden by the section's own values
+    corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, "x.lib")
+    deck = Deck("order", corner, {}, [], 1.0, {"nmos_ctl": 3.0})
+    deck.fixtures = [Fixture("leakage.sp.j2", dict(label="x", cell="c", connections=["out", "vdd", "vss"],
+                                                   from_ps=1.0, stop_ps=2.0), ["supply"], stop_ps=2.0)]
+    lines = deck.render().splitlines()
+    assert lines.index(".lib cornerMOSlv.lib mos_tt") < lines.index(".param nmos_ctl=3.0")

@@ -156,5 +156,23 @@ def run(context, config_path, jobs, cache, corner_name):
     context.invoke(sweep, event_names=(), condition_texts=(), report=True, **shared)
 
 
+@main.command()
+@click.argument("path", type=click.Path(), default="signoff/pending")
+def pending(path):
+    """Print the pending list; fail if it is unreadable or holds an accuracy gate."""
+    from .pending import PendingError, accuracy_rows, read
+
+    try:
+        rows = read(path)
+    except PendingError as error:
+        raise click.ClickException(str(error))
+    for key, reason in rows:
+        click.echo(f"{key}  {reason}")
+    click.echo(f"{len(rows)} pending rows")
+    gates = accuracy_rows(rows)
+    if gates:
+        raise click.ClickException(f"an accuracy gate stands on the pending list: {', '.join(gates)}")
+
+
 if __name__ == "__main__":
     main()

@@ -1,0 +1,161 @@
+import pytest
+
+from ugli.logic import Event
+from ugli.mis import Baseline, Condition, Sweep, action, composition, settled, worst
+
+VERDICT = dict(none_ps=2.0, none_pct=5.0, derate_min=0.85, derate_max=1.15)
+
+
+def pair_event(edges=("rise", "rise")):
+    return Event("sg13g2_nand3_1", "Y", ("A", "B"), edges, (("C", 1),), "merge", 1, 0, False)
+
+
+def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0):
+    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], table_delay=delays[0] + 1),
+                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], table_delay=delays[1] - 1)]
+    sweep = Sweep(pair_event(), Condition(18.6, 1.0), baselines, range_ps=range_ps)
+    sweep.points = {(skew,): (t_out, 30.0) for skew, t_out in points.items()}
+    return sweep
+
+
+# Worst picking
+
+def test_worst_largest_both_orders():
+    assert worst([(1.0, "a"), (3.0, "b")], largest=True) == (3.0, "b")
+    assert worst([(3.0, "b"), (1.0, "a")], largest=True) == (3.0, "b")
+
+
+def test_worst_least_both_orders():
+    assert worst([(-1.0, "a"), (-3.0, "b")], largest=False) == (-3.0, "b")
+    assert worst([(-3.0, "b"), (-1.0, "a")], largest=False) == (-3.0, "b")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst([], largest=True)
+
+
+# Compositions by hand
+
+def test_composition_two_arrivals():
+    # A at 0 with 40 ps, B at 25 ps with 50 ps: late 75 ps from B, early 40 ps from A
+    assert composition((25.0,), [40.0, 50.0]) == (75.0, 40.0, 1, 0)
+    assert composition((-25.0,), [40.0, 50.0]) == (40.0, 25.0, 0, 1)
+
+
+def test_slow_and_fast_at_hand_point():
+    # output at 80 ps after A with B 25 ps later: S = 80 - 75 = 5, F = 80 - 40 = 40
+    sweep = pair_sweep({-200.0: 0.0, 25.0: 80.0, 200.0: 250.0})
+    row = next(row for row in sweep.errors("own") if row["skews"] == (25.0,))
+    assert row["slow"] == pytest.approx(5.0)
+    assert row["fast"] == pytest.approx(40.0)
+    assert (row["late_pin"], row["early_pin"]) == ("B", "A")
+    assert row["late_mis"] == pytest.approx(55.0)
+
+
+def test_kink_is_evaluated():
+    # the compositions cross at s = dA - dB = -10 ps, between two table points
+    sweep = pair_sweep({-200.0: 0.0, -20.0: 30.0, 0.0: 38.0, 200.0: 250.0})
+    rows = {row["skews"]: row for row in sweep.errors("own")}
+    assert (-10.0,) in rows
+    assert rows[(-10.0,)]["t_out"] == pytest.approx(34.0)
+    assert rows[(-10.0,)]["fast"] == pytest.approx(34.0 - 40.0)
+
+
+def test_table_baseline_differs():
+    sweep = pair_sweep({-200.0: 0.0, 25.0: 80.0, 200.0: 250.0})
+    own = next(row for row in sweep.errors("own") if row["skews"] == (25.0,))
+    table = next(row for row in sweep.errors("table") if row["skews"] == (25.0,))
+    assert table["slow"] == pytest.approx(own["slow"] + 1.0)
+
+
+def test_pair_interpolation_last_interval():
+    sweep = pair_sweep({-200.0: 0.0, 100.0: 150.0, 200.0: 260.0})
+    assert sweep.interpolate((150.0,)) == pytest.approx(205.0)
+
+
+def test_triangle_interpolation_off_grid():
+    # a plane is reproduced exactly on any triangulation; corners all differ
+    plane = lambda s1, s2: 10.0 + 0.3 * s1 - 0.7 * s2
+    points = {(s1, s2): (plane(s1, s2), 20.0) for s1 in (-100.0, 0.0, 100.0) for s2 in (-100.0, 0.0, 100.0)}
+    sweep = Sweep(Event("c", "Y", ("A", "B", "C"), ("rise",) * 3, (), "merge", 1, 0, False),
+                  Condition(18.6, 1.0), [], range_ps=100.0)
+    sweep.points = points
+    assert sweep.interpolate((-37.0, 61.0)) == pytest.approx(plane(-37.0, 61.0))
+    assert sweep.interpolate((83.0, 91.0)) == pytest.approx(plane(83.0, 91.0))
+    with pytest.raises(ValueError):
+        sweep.interpolate((150.0, 0.0))
+
+
+# Settling
+
+def test_settling_just_past_limit():
+    assert settled(0.99, 1.0)
+    assert settled(-0.99, 1.0)
+    assert not settled(1.01, 1.0)
+    assert not settled(-1.01, 1.0)
+
+
+# Timing actions
+
+def test_none_within_bound():
+    # 1.9 ps on a 30 ps arc: under 2 ps
+    assert action([(1.9, 30.0)], [(-1.9, 30.0)], **VERDICT)[0] == "none"
+
+
+def test_none_bound_is_the_larger():
+    # 4.9 ps on 100 ps: under 5 % though over 2 ps
+    assert action([(4.9, 100.0)], [], **VERDICT)[0] == "none"
+    assert action([(5.1, 100.0)], [], **VERDICT)[0] == "derate"
+
+
+def test_derate_limit_late():
+    assert action([(14.9, 100.0)], [], **VERDICT)[0] == "derate"
+    assert action([(15.1, 100.0)], [], **VERDICT)[0] == "avoid"
+
+
+def test_derate_limit_early():
+    assert action([], [(-14.9, 100.0)], **VERDICT)[0] == "derate"
+    assert action([], [(-15.1, 100.0)], **VERDICT)[0] == "avoid"
+
+
+def test_factor_is_extreme_in_both_orders():
+    items = [(6.0, 100.0), (12.0, 100.0)]
+    assert action(items, [], **VERDICT)[1] == pytest.approx(1.12)
+    assert action(items[::-1], [], **VERDICT)[1] == pytest.approx(1.12)
+    fast = [(-6.0, 100.0), (-12.0, 100.0)]
+    assert action([], fast, **VERDICT)[2] == pytest.approx(0.88)
+    assert action([], fast[::-1], **VERDICT)[2] == pytest.approx(0.88)
+
+
+def test_non_positive_mis_delay_is_avoid():
+    assert action([], [(-100.0, 100.0)], **VERDICT)[0] == "avoid"
+
+
+def test_negative_slow_and_positive_fast_are_no_error():
+    # S below zero is no slow-down and F above zero no speed-up
+    assert action([(-40.0, 100.0)], [(+40.0, 100.0)], **VERDICT)[0] == "none"
+
+
+# Kit-table baselines
+
+def test_o21ai_fallback():
+    # B1 has the kit arc when (!A1 * A2) only, so A1 = A2 = 1 falls back to the default arc
+    from ugli import config
+    from ugli.kit import open_kit
+    from ugli.liberty_read import KitLibrary
+    from ugli.logic import CellLogic
+    from ugli.mis import Sweeper
+
+    kit = open_kit("ihp-sg13g2")
+    settings = config.load()
+    corner = config.corner(settings)
+    library = KitLibrary(kit.liberty(corner.liberty))
+    sweeper = Sweeper(kit, library, corner, None, settings["sweep"])
+    logic = CellLogic.from_liberty("sg13g2_o21ai_1", "Y", "!((A1+A2)*B1)", ["Y", "A1", "A2", "B1", "VDD", "VSS"])
+    matched, fallback = sweeper.kit_arc(logic, Baseline("B1", {"A1": 0, "A2": 1}, "rise"))
+    assert matched.when is not None and not fallback
+    default, fallback = sweeper.kit_arc(logic, Baseline("B1", {"A1": 1, "A2": 1}, "rise"))
+    assert default.when is None and fallback
+    single, fallback = sweeper.kit_arc(logic, Baseline("A1", {"A2": 0, "B1": 1}, "rise"))
+    assert single.when is None and not fallback

@@ -1,0 +1,24 @@
+# UGLI
+
+UGLI, the Unequal-arrival Gate Library Inspector, tells a designer which timing arcs of the IHP sg13g2_stdcell library are wrong when two or three inputs of a gate switch close together, and by how much. The kit's Liberty times every arc with one input switching. UGLI characterises the cells again with ngspice on the kit's own transistor netlists, writes its own single-input Liberty, and then sweeps the skew between switching inputs to find where the real output time leaves the window that static timing composes from the single-input delays. A slow-down beyond that window is a setup risk and a speed-up a hold risk. Each arc and edge gets a timing action (none, derate, or avoid on critical paths).
+
+The first cell is sg13g2_nand3_1 at typ_1p20V_25C (`mos_tt`, 1.20 V, 25 °C). The design and its definitions are in `doc/design.rst`, and `signoff/pending` lists every part that is not built yet.
+
+## Commands
+
+Both commands do all the set-up themselves on a fresh machine (a Python environment in `.venv`).
+
+| command | what it does |
+|---|---|
+| `tools/run` | the main job on its embedded default: the own Liberty `build/lib/ugli_typ_1p20V_25C.lib`, the skew sweeps of every merge event under `build/mis/`, and the report `reports/typ_1p20V_25C/sg13g2_nand3_1.md` |
+| `tools/test` | the tests: pytest, a fresh Liberty of the signed-off cells, and `signoff run signoff/ugli.toml` |
+
+`tools/run --jobs N` sets the number of ngspice workers (default: the core count). Results are cached under `build/cache`, keyed by the deck text and every model and OSDI file it reads, so a second run only simulates what changed. Each stage also has its own subcommand (`ugli sis`, `ugli sweep`, `ugli pending`); `ugli --help` lists them.
+
+## Tools
+
+The project needs these on the machine: ngspice 45 with the kit's OSDI models, the ihp-sg13g2 kit under `$PDK_ROOT`, OpenSTA (`sta`), Yosys, and `signoff`, the sign-off command that judges the Liberty against fresh ngspice runs. Only a last line `SIGNOFF PASS` from `signoff run signoff/ugli.toml` is signed off. `signoff/ugli.limits.toml` is a locked copy of the specification's limits and must not be edited.
+
+## Results
+
+Figures in this repository name the run that made them. The committed Liberty sample `liberty/ugli_typ_1p20V_25C.lib` and the cell reports under `reports/` carry their command in their header.
