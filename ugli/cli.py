@@ -109,6 +109,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
     if condition_texts:
         wanted = [tuple(float(value) for value in text.split(",")) for text in condition_texts]
         conditions = [Condition(slew, load) for slew, load in wanted]
+    commit = reporting.git_commit()
     for cell in job.cells(cells):
         started = time.time()
         kit_cell = job.library.cell(cell)
@@ -133,7 +134,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
         reporting.write_events(folder / "events.csv", sweeps)
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
-                                      reporting.git_commit(), job.pool.simulated - simulated_before, seconds)
+                                      commit, job.pool.simulated - simulated_before, seconds)
         (folder / "report.md").write_text("\n".join(lines) + "\n")
         if report:
             target = Path("reports") / job.corner.name / f"{cell}.md"

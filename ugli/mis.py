@@ -446,6 +446,13 @@ class Sweeper:
                     continue
                 if not sweep.vertices:
                     sweep.vertices = set(sweep.points)
+                    # the point where all three compositions tie is where the worst values sit
+                    d0, d1, d2 = sweep.delays("own")
+                    tie = (d0 - d1, d0 - d2)
+                    inside = all(abs(value) < sweep.range_ps for value in tie)
+                    if inside and tie not in sweep.points and len(sweep.points) < int(self.settings["triple_cap"]):
+                        requests.append((sweep, "mis", tie))
+                        sweep.vertices.add(tie)
                 centres = self._triangle_centres(sweep, checked[id(sweep)])
                 room = int(self.settings["triple_cap"]) - len(sweep.points)
                 if len(centres) > room:
@@ -479,7 +486,7 @@ class Sweeper:
                 worst_miss, missed = 0.0, False
                 for centre, vertices in plans[id(sweep)]:
                     checked[id(sweep)].add(vertices)
-                    if centre not in sweep.points:
+                    if centre not in sweep.points or any(v not in sweep.points for v in vertices):
                         continue
                     line = sum(sweep.points[v][0] for v in vertices) / 3
                     miss = abs(sweep.points[centre][0] - line)

@@ -1,0 +1,179 @@
+UGLI design
+===========
+
+UGLI (Unequal-arrival Gate Library Inspector) finds the timing arcs of the IHP sg13g2_stdcell library that the single-input assumption gets wrong, and by how much. The kit Liberty times every arc with one input switching and the others held. When two or three inputs of a gate switch close together, the real output can come later than static timing's late estimate (a slow-down, which is a setup risk) or earlier than its early estimate (a speed-up, which is a hold risk). Inputs switching in opposite directions can also leave a glitch that timing never sees. We characterise the cells again with ngspice 45 on the kit's transistor netlists, write our own single-input Liberty, sweep the skew between the switching inputs, and give every arc and output edge a timing action.
+
+The first release covers sg13g2_nand3_1, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at typ_1p20V_25C (``mos_tt``, 1.20 V, 25 °C) on the ihp-sg13g2 PDK. The default job in ``ugli/default.toml`` runs sg13g2_nand3_1 only, and the other five cells stand on ``signoff/pending``. The later study of how the error varies with process, supply and temperature follows the de-convolution method of "De-convolving Variability in Technology/Circuit Co-Design" (sections II.A and III.B).
+
+Flow
+----
+
+Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep.
+
+==========================  ====================================  =======================================================
+stage                       reads                                 writes
+==========================  ====================================  =======================================================
+kit reading                 kit Liberty, netlists, LEF            thresholds, index, functions, port order, area
+own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
+MIS events                  cell functions                        event list per cell (in memory)
+skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``
+baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
+==========================  ====================================  =======================================================
+
+Events, sweeps and verdicts all run inside ``ugli sweep``. The report names the command and commit that made it.
+
+Kit reading
+-----------
+
+Thresholds and units come from the header of the corner's kit Liberty (``input_threshold_pct_*``, ``output_threshold_pct_*``, ``slew_lower_threshold_pct_*``, ``slew_upper_threshold_pct_*``, ``slew_derate_from_library``), and a missing or garbled attribute is an error that names it. For ihp-sg13g2 these are 50 % for delay and 20 to 80 % for slew. The index is the kit's 7 by 7 delay template, slews 18.6, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps by loads 1, 23.4, 39, 64.8, 108, 180 and 300 fF. Kit tables are interpolated bilinearly inside their index, as OpenSTA does, and a point outside the index is an error. Cell functions come from the Liberty ``function`` attribute, port order from the ``.subckt`` line of the netlist, and area from the LEF ``SIZE``.
+
+Own single-input characterisation
+---------------------------------
+
+An arc is a related pin at one sensitising side state. A pin with one such state gets one plain timing group. A pin with several gets one group per state with ``when`` and ``sdf_cond``, plus a plain group that takes, at every point, the state with the largest delay, because that is what a reader without conditions must see. The six cells give 53 timing groups, where the kit has 43.
+
+The input is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6, and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
+
+The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. The input ramp needs no small step, because its corners are breakpoints. At 18.6 ps and 300 fF a 20 ps step moved the delay by 0.6 ps of 1821 ps and took a third of the time of a 1 ps step. Fixtures with the same step share a deck, 16 to a deck.
+
+Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
+
+Pin capacitance is the charge drawn by the input source over the swing, rising and falling, at the middle of the index (329.4 ps, 64.8 fF) and the pin's first sensitising state. Leakage is the mean supply current from 500 to 1000 ps at DC for every input state. It also counts the gate current drawn from held-high inputs, which are driven from a separate source in every fixture, because that current flows into the cell. Internal energy per transition is the supply energy over the window less the leakage over it and, for a rising output, less the load's CV².
+
+MIS events
+----------
+
+An event is a set of two or three inputs that each make one transition, with the other inputs held at a side state, in which every switching input can change the output for some arrival order (``logic.events``). A merge moves the output to a new value, and a hazard returns it to its start value. A merge in which some arrival order flips the output more than once is flagged reconvergent (``Event.reconvergent``).
+
+=================  ======  ============  =======
+cell               merges  reconvergent  hazards
+=================  ======  ============  =======
+sg13g2_nand3_1     8       0             12
+sg13g2_nor3_2      8       0             12
+sg13g2_a221oi_1    112     40            88
+sg13g2_o21ai_1     12      4             8
+sg13g2_xnor2_1     0       0             4
+sg13g2_mux2_1      12      4             12
+total              152     48            136
+=================  ======  ============  =======
+
+That is 144 pairs and 144 triples. Only merges that are not reconvergent are swept today.
+
+Definitions
+-----------
+
+Skew is the difference of the 50 % input crossings, ``s = t(second pin) − t(first pin)``, with the pins in port order. A triple has two skews, both against its first pin. All switching inputs of an event get the same slew.
+
+With ``t_i`` the arrival of input ``i`` (the first pin arrives at 0) and ``d_i`` its SIS delay, static timing puts the output at ``t_late(s) = max_i (t_i + d_i)`` in late analysis and ``t_early(s) = min_i (t_i + d_i)`` in early analysis. With ``t_out(s)`` the simulated output crossing, measured from the first pin's crossing:
+
+* slow-down ``S(s) = t_out(s) − t_late(s)``, positive where STA late is optimistic
+* speed-up ``F(s) = t_out(s) − t_early(s)``, negative where STA early is optimistic
+
+The worst slow-down is the largest ``S`` and the worst speed-up the least ``F`` over skew. Each is given with its skew, slew and load, in picoseconds and as a share of the SIS delay of the arc that STA takes at that skew. A worst slow-down that is not positive, or a worst speed-up that is not negative, is reported as none.
+
+The input that controls the output in an arrival order is the first one whose change moves the output (``Sweeper.controlling``). That is the last arrival where every switching input is needed and the first where any one suffices. At each end of the skew range the sweep takes the error of ``t_out`` against that input's ``t_i + d_i``, with our SIS delay as ``d_i``. A sweep is settled when this error changes by less than 1 ps between the range end ``R`` and ``2R``, and the remaining error at each end is its end offset.
+
+``d_i`` has two sources, and both are reported. The own baseline is our SIS delay of pin ``i`` at exactly the side state it sees in the event, at the sweep's slew and load, simulated in the same decks as the sweep. The side state is one in which the pin's transition moves the output to its final value, with the other switching pins at their end values where that works (``Sweeper.baselines``). The kit-table baseline takes the kit arc whose ``when`` holds in that side state. Where none holds it falls back to the pin's plain arc, and where the pin has more than one sensitising state the report marks that fallback (``Sweeper.kit_arc``). For example, sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit, so A1 = A2 = 1 falls back.
+
+Skew sweeps
+-----------
+
+Each event is swept at nine conditions that span the Liberty index, slews 18.6, 329.4 and 2507.4 ps by loads 1, 64.8 and 300 fF (the first, middle and last index points of each axis). Every pin gets a straight ramp placed so that its 50 % crossing falls at the intended arrival, and the analysis uses the same arrivals.
+
+The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R`` and a triple the eight points on the edge of its square. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
+
+A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid plus the point where all three compositions tie. Its points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+
+The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
+
+Timing actions
+--------------
+
+Each related pin and output edge gets one action, over every swept event, skew and condition. Slow-downs count for the pin that STA late takes and speed-ups for the pin that STA early takes. The action uses our own baseline, so that a mismatch of the kit tables is not taken for an MIS effect. The report gives the worst values against both baselines, and ``events.csv`` gives the end offsets, which separate a baseline mismatch from a true MIS effect.
+
+The bound is 2 ps or 5 % of the SIS delay, whichever is larger. Here ``d`` is the SIS delay of the arc that STA takes. The late factor is the largest of 1 and every ``(d + S) / d``, and the early factor the least of 1 and every ``(d + F) / d``. The rules are applied in this order (limits in ``ugli/default.toml [verdict]``):
+
+========  ==================================================================
+action    rule
+========  ==================================================================
+avoid     some MIS delay ``d + F`` is not positive
+none      every ``S`` is at most the bound and every ``F`` at least minus the bound
+derate    the late factor is at most 1.15 and the early factor at least 0.85
+avoid     anything else (avoid on critical paths)
+========  ==================================================================
+
+Simulation and job pool
+-----------------------
+
+Decks are Jinja2 templates under ``ugli/decks/``. A rendered deck is the title line, ``.lib cornerMOSlv.lib mos_tt``, any sample parameters (after the ``.lib``, because the last definition wins), the cell subcircuit, ``.temp``, the fixtures and ``.tran``. No deck writes waveforms. Each fixture has its own node prefix, supply source and high source. The deck runs 1 % and ten steps past its longest window, because ngspice can fail on its final step.
+
+The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. Results are cached under ``build/cache`` by the SHA-256 of the deck text, the ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
+
+Sign-off and CI
+---------------
+
+``tools/test`` runs pytest (which includes one nand3_1 pair swept end to end at 18.6 ps and 1 fF), ``ugli pending``, a fresh SIS Liberty of the signed-off cells and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib`` and a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+
+``signoff/pending`` lists every unmet figure and every part not built yet, one row each. An accuracy gate never stands there. ``ugli pending`` fails on a row under the signoff name for arcs, reference, the unseen-point check or the timed paths, because a missed figure must fail CI, while a ``spec:`` row for an unbuilt part is accepted.
+
+Parts not built yet
+-------------------
+
+Each part below is not built, and ``signoff/pending`` lists it under the row given.
+
+=============================================  ==============================
+part                                           pending row
+=============================================  ==============================
+the other five cells of the first release      ``spec:cell:NAME``
+hazard fixtures and the glitch verdict         ``spec:hazards``
+reconvergent merges                            ``spec:reconvergent``
+unseen-point check                             ``spec:heldout``
+sign-reversal fault                            ``spec:fault:sign_reversal``
+Monte Carlo                                    ``spec:montecarlo``
+MIS-bounded early and late Liberty pair        ``spec:mis_liberty``
+derate Tcl                                     ``spec:derate_tcl``
+timed paths and the bracket                    ``spec:paths``
+Verilog models and Yosys mapping               ``spec:yosys``
+Dask executor for the pool                     ``spec:executor:dask``
+sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
+=============================================  ==============================
+
+Hazard fixtures will measure the output extreme, which always exists, and the pulse edges only where the extreme passes the output threshold. Each gives one of three typed results: no crossing, runt (past the output threshold but not the far slew threshold), or full pulse. Hazards get a separate glitch verdict and no timing action, because a glitch on a net whose final value is unchanged is no setup or hold error.
+
+The unseen-point check will take skews, and (slew, load) points away from the nine conditions, chosen with a fixed seed before the fit is final and kept out of the fit. They are simulated by a deck path that shares no code with the sweep, through a signoff ``[[bench]]`` that reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and a ``[[spec]]`` row holds the worst ratio of error to bound to at most 1. The sign-reversal fault will be a patch in ``tests/faults/`` that reverses the skew in the stimulus writer. Its ``build`` re-sweeps one nand3_1 event at one condition, and its ``fails`` names that event's unseen-point item. Because the analysis keeps the intended arrivals, the stored ``t_out`` is then off by about twice the skew.
+
+Monte Carlo will follow "De-convolving Variability in Technology/Circuit Co-Design", section II.A: one run with all parameters varied, then one run per parameter, with samples drawn from one fixed seed (numpy ``PCG64``) and one deck per sample, at the typical corner only, because the kit's statistical file is centred there. Supply has 3σ = 50 mV and temperature 3σ = 10 °C. Each kit parameter found in the ``mos_tt_stat`` section of ``cornerMOSlv.lib`` is normal with mean ``norm`` and σ = \|norm\| × rvar / num_sigmas, because ngspice's ``gauss`` takes a relative variation. UGLI draws every value itself and writes it as a ``.param`` after the ``.lib`` line. The measured quantity is the shift of the worst slow-down and worst speed-up arc of each cell, against the SIS delays of the same sample, with a 20 ps maximum step checked against 5 ps at one point per cell. The report gives σ/μ with a 95 % bootstrap interval, compares the total with the linear and the root-sum-square sum of the single-parameter results, and regresses the full run on all parameters as in "Design for Manufacturability with Regular Fabrics in Digital Integrated Circuits", section 6.1. A deck at nominal must reproduce ``mos_tt``, and UGLI's σ of one arc's shift must agree with the σ that ngspice draws itself from ``mos_tt_stat`` over 200 seeds.
+
+The MIS-bounded Liberty pair will carry, at every point of the SIS index, our SIS value plus the worst shift, in an early and a late file with distinct library names for ``read_liberty -min`` and ``-max``. The derate Tcl will apply one factor per lib cell and edge, the extreme over that cell's arcs, because ``set_timing_derate`` takes cells, and the report will give the per-cell factor beside the per-arc one. The timed paths start with the canonical circuit of "De-convolving Variability in Technology/Circuit Co-Design", section II.B.1: six NAND3 stages with the other inputs tied to the supply, loaded by 10 fF, then by a fan-out of three. OpenSTA with our Liberty and SPEF must agree with ngspice within 10 % on these.
+
+Rules for parts not built yet
+-----------------------------
+
+Reconvergent merges are a separate event kind. Their sweep stores the first and the last crossing to the final value, the first is compared with STA early and the last with STA late, and the compositions take only the arcs that exist for that output edge. In sg13g2_o21ai_1 with A1 rising, A2 falling and B1 rising, A2 can only raise the falling output, so it takes no part. Until then the sweep refuses these events (``spec:reconvergent``).
+
+The early Liberty takes the fastest SIS or MIS output slew at each point and the late Liberty the slowest, and both slews are checked at the unseen (slew, load) points. The sweeps already store the output slew of every point and the own SIS slew of every pin. The timed-path bracket includes a path in which a stage with tied inputs drives single-input stages (``spec:mis_liberty``).
+
+The shift that the unseen-point check bounds is ``t_out`` less the SIS output time of the controlling input in that arrival order, and the bound is 5 % of that shift or 2 ps, whichever is larger. ``S`` and ``F`` grow with skew at large skews, so they cannot serve as the shift (``spec:heldout``).
+
+The glitch verdict reports, per condition, the skew at which runts begin and the skew at which full pulses begin. A window that reaches the end of the sweep range is marked open. The glitch limit (20 ps at the fastest condition) applies to the onset skew, not to the width of the window (``spec:hazards``).
+
+The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
+
+The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, about 8,800 fixtures and roughly 11 minutes on 2 cores, so that CI has the data the timed-path bracket needs. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+
+Budgets
+-------
+
+Budgets are counts of points, rounds, samples and resamples. A wall-clock guard only kills a hung ngspice. The per-sweep limits are given above, and the totals for the first release are below.
+
+================  ==========================================================================
+work              count
+================  ==========================================================================
+SIS               every timing group and both edges, grid, checks and additions: about 21,000 points
+MIS pairs         144 events at 9 conditions: about 70,000 points
+MIS triples       144 events at 9 conditions: up to 320,000 points
+unseen points     6 skews per pair and 12 per triple at each condition, 4 (slew, load) points per merge event
+Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
+CI                within 60 minutes on 2 cores
+main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour
+================  ==========================================================================

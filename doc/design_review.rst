@@ -1,0 +1,149 @@
+Design review
+=============
+
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. C1 to C6 come from the project's issue, and C1 to C5 were measured with short ngspice runs on the kit (``mos_tt``, 1.2 V, 25 °C, one fixture each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A Monte Carlo ``.param`` written ahead of ``.lib cornerMOSlv.lib mos_tt`` is overridden by the section. sg13g2_nand3_1 A→Y fall stayed at 179.02 ps with ``nmos_ctl = 3`` ahead and moved to 209.17 ps with the line after, so every single-parameter run would give σ = 0.
+     - serious
+     - Sample parameters go after the ``.lib`` line. A kit parameter moved by 3σ must change the delay, and UGLI's σ of one arc's shift must agree with ngspice's ``mos_tt_stat`` over 200 seeds.
+     - ``ugli/decks/deck.sp.j2`` writes parameters after the ``.lib`` line (``tests/test_pool.py::test_parameters_follow_the_corner_section``). The Monte Carlo stage is not built: ``spec:montecarlo``.
+   * - R2
+     - The kit's ``gauss(norm, rvar, n)`` is relative in ngspice. 40 seeds of ``gauss(2.0, 0.1, 1)`` gave σ = 0.191 against 0.112 for ``agauss``, so read as absolute, PMOS ``ctl`` would get half its spread and NMOS ``thesatlw`` 1.6 times too much.
+     - serious
+     - σ = \|norm\| × rvar / num_sigmas, checked on one parsed line against an ngspice ``gauss`` sample and by the ngspice cross-check of R1.
+     - Not built: ``spec:montecarlo``.
+   * - R3
+     - sg13g2_nand3_1 with A rising, B falling and C = 1 reaches only 1.145 V at skew 0 (18.6 ps, 1 fF), so a crossing measure fails while ngspice exits 0. Judged per deck, 13 of 16 sweep points and every fixture batched beside them would be lost, and with them all 136 hazard events.
+     - serious
+     - Failures are judged per fixture, with optional measures declared per fixture. Hazard fixtures measure the output extreme, which always exists, and give typed results (no crossing, runt, full pulse).
+     - ``tests/test_pool.py::test_optional_measure_may_fail`` and ``test_failed_measure_is_not_cached``. Hazard fixtures are not built: ``spec:hazards``.
+   * - R4
+     - The pulse depth moves continuously from none to full with skew, so every hazard event has a runt window. A rule that sends every runt window to avoid would mark every arc of all six cells.
+     - serious
+     - Hazards get a separate glitch verdict with a glitch limit, and timing actions come from merge events only.
+     - The sweep takes merge events only. The glitch verdict is not built: ``spec:hazards``.
+   * - R5
+     - A rule that the error must settle within 1 ps at both ends can never be met. For sg13g2_nand3_1 A, B falling, S(+20 ps) = −23.2 ps and S(+40 ps) = −44.2 ps, because the composition that does not control the output keeps moving 1 ps per ps, so all 152 merges would end not settled.
+     - serious
+     - Settle on the error against the controlling input and judge its change between R and 2R (0.63 ps in this case), not its size. The remaining offset is reported.
+     - ``ugli/mis.py`` ``Sweeper._settle`` and ``Sweeper.controlling``; ``tests/test_mis.py::test_settling_just_past_limit``. The run's report gives the settled count.
+   * - R6
+     - A sweep grid that stops at 640.8 ps and 108 fF falls short of the index that the MIS models cover (2507.4 ps, 300 fF). At 2507 ps and 1 fF, sg13g2_nand3_1 A, B falling crosses 101 ps before its input, and extrapolation in slew missed the simulated shift at 108 fF by 167 ps.
+     - serious
+     - Nine conditions at the first, middle and last index points of each axis, unseen (slew, load) points, and avoid where the MIS delay is not positive.
+     - ``ugli/default.toml`` ``[sweep]``; ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid``. The unseen (slew, load) points: ``spec:heldout``.
+   * - R7
+     - On the NAND3 chain with tied inputs, a fall and rise stage pair took 173.3 ps in ngspice against 196.2 ps in SIS timing (+13 %), at least 205.9 ps MIS-late (+19 %) and 146.9 ps MIS-early (−15 %). A 10 % agreement gate would fail on the chain built to show MIS.
+     - serious
+     - 10 % agreement on the chains without MIS. On the tied chain the gate is the bracket early ≤ ngspice ≤ late, with both gaps reported.
+     - Not built: ``spec:paths``.
+   * - R8
+     - Unseen points at the quarter points of every final interval plus 8 draws would cost about 3 times the sweep, 394,000 points for six cells and 28 minutes on 2 cores for sg13g2_nand3_1 alone, with no line in the budget.
+     - serious
+     - A fixed seeded set of 6 skews per pair and 12 per triple at each condition, and 4 (slew, load) points per merge event. CI runs the bench on its fresh sample only.
+     - Not built: ``spec:heldout``.
+   * - R9
+     - On a rectilinear grid a triple's 9 × 9 start takes 81 of 100 budgeted points, each refinement adds a whole row, and along the three tie lines the spacing never reaches the 4 ps needed, so a triple can take 3,500 points per condition.
+     - serious
+     - Store ``t_out`` and derive S and F from the analytic compositions. Triples use a triangulated grid with a 250-point cap and are reported not converged when capped.
+     - ``ugli/mis.py`` (``Sweep.interpolate``, ``Sweeper._refine``, ``Sweeper._triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
+   * - R10
+     - On 2 cores the sg13g2_nand3_1 sweeps with their unseen points took 28 minutes, the sign-reversal fault repeats that in its copy, and the unseen-point bench over the six-cell tables would take 5.4 hours.
+     - serious
+     - A small CI sample (the sg13g2_nand3_1 pairs at three conditions and one triple at one condition, widened by C6), and a fault build that re-sweeps one event at one condition.
+     - CI runs pytest, a fresh sg13g2_nand3_1 Liberty and signoff (``tools/test``). The sample sweeps and the unseen-point bench are not in CI yet: ``spec:heldout``.
+   * - R11
+     - Monte Carlo decks at 640.8 ps and 108 fF took 4.2 to 5.4 s for 36 fixtures, so 7,400 decks would cost 9 to 11 core-hours, not 3.
+     - serious
+     - A 20 ps maximum step (3.0 s per deck, delays moved by 0.04 ps), checked against 5 ps at one point per cell, and a stop time from the nominal crossings.
+     - Not built: ``spec:montecarlo``.
+   * - R12
+     - A sign-reversal fault without a ``build`` leaves the copy with clean tables, so nothing fails. Merely mirroring the pin is too weak as well, because F(s) and F(−s) of sg13g2_nand3_1 differ by only 4.4 ps against a 5.7 to 6.5 ps bound at 174 ps and 23.4 fF.
+     - serious
+     - The analysis keeps the intended arrivals and stores ``t_out`` from the first pin, so a reversed stimulus is off by about twice the skew. The fault's build re-sweeps one event and ``fails`` names its unseen-point item.
+     - ``spec:fault:sign_reversal``. ``tests/test_second_simulation.py::test_sweep_output_time_against_hand_deck`` compares one sweep point with an independently written deck, which a reversed skew would fail.
+   * - R13
+     - A bound of 5 % of the delay or 2 ps passes a table of zeros where the shift is small. sg13g2_nand3_1 A, C rising at 18.6 ps and 1 fF has a worst slow-down of 2.8 ps against a 3.1 ps bound.
+     - minor
+     - 5 % of the simulated shift or 2 ps, whichever is larger, with the shift defined as in C3.
+     - Not built: ``spec:heldout``.
+   * - R14
+     - sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit. With A2 = 0 the table baseline showed an 8.6 ps slow-down with no MIS at all, and with A1 = A2 = 1 a 29.8 ps speed-up.
+     - minor
+     - Fall back to the plain arc and mark it. The action uses our own baseline, and the end offsets are reported beside the errors.
+     - ``ugli/mis.py`` ``Sweeper.kit_arc`` marks the fallback and the report notes it; ``tests/test_mis.py::test_o21ai_fallback``.
+   * - R15
+     - The cache key missed the OSDI binaries that ``.spiceinit`` loads, so a rebuilt ``psp103.osdi`` would serve stale results.
+     - minor
+     - Hash the resolved OSDI and model files, and write entries to a temporary name before renaming.
+     - ``tests/test_pool.py::test_key_follows_osdi`` and ``test_key_follows_included_model``.
+   * - R16
+     - OpenSTA warns that the library already exists when the ``-min`` and ``-max`` Liberty share a library name.
+     - minor
+     - Distinct library names for the early and late files.
+     - Not built: ``spec:mis_liberty``.
+   * - R17
+     - ``set_timing_derate`` takes cells, not arcs, so one factor per arc collapses to the cell's extreme in the Tcl.
+     - minor
+     - Report the per-cell factor that the Tcl applies beside the per-arc factor.
+     - Not built: ``spec:derate_tcl``.
+   * - R18
+     - ngspice prints 6 significant digits, which is 0.1 ps past 10 ns, so a 0.01 ps comparison can turn on rounding.
+     - minor
+     - Measure delays as trigger-target differences.
+     - ``ugli/decks/sis_edge.sp.j2`` and ``mis.sp.j2``; ``tests/test_second_simulation.py``.
+   * - R19
+     - The kit's statistical file is centred on the typical models, so Monte Carlo at slow_1p08V_125C cannot reproduce ``mos_ss``.
+     - minor
+     - Monte Carlo at the typical corner only, stated in the report at other corners.
+     - Not built: ``spec:montecarlo``.
+   * - R20
+     - The SIS budget was undercounted. The first midpoint round alone adds 84 points to each 49-point table, and the kit's 43 timing groups become 53 under our arc rule.
+     - minor
+     - Budget recounted (about 21,000 points for six cells, with the centre checks of R21).
+     - fixture count of the latest run: see reports/typ_1p20V_25C/sg13g2_nand3_1.md and build/sis. ``tests/test_logic.py::test_timing_group_counts`` holds the 53 groups.
+   * - R21
+     - signoff checks points that are off the grid in both axes at once (slew 1885 ps with 12.2 fF on sg13g2_nand3_1). Midpoint checks along each axis leave the centre of a cell unbounded, and the kit's own tables miss there by up to 10.6 %.
+     - serious
+     - The SIS refinement also simulates the centre of every cell and adds its slew or load where it misses.
+     - ``ugli/sis.py`` ``EdgeTable.checks``; signoff's arcs check in CI.
+   * - C1
+     - sg13g2_o21ai_1 with B1 rising at 0, A2 falling at 1 ns and A1 rising at 2 ns crosses 0.6 V three times, at 29.5, 1060.1 and 2045.0 ps (18.6 ps, 1 fF), and at 410.7, 1592.4 and 2289.9 ps (329.4 ps, 64.8 fF, where the middle pulse is a runt peaking at 0.931 V). A2 falling can only raise this output, yet t_late and t_early as first defined include it, and 48 of the 152 merges can cross three times.
+     - serious
+     - Reconvergent merges become a separate kind. The first and last crossings to the final value are compared with STA early and late, and only arcs that exist for that output edge are composed.
+     - ``ugli/logic.py`` ``Event.reconvergent``; ``tests/test_logic.py::test_reconvergent_merges`` (48 events). The sweep refuses them: ``spec:reconvergent``.
+   * - C2
+     - sg13g2_nand3_1 with all inputs falling together at 96.6 ps and 23.4 fF gave an output slew of 45.75 ps against 107.4 to 115.5 ps for single inputs (a ratio of 0.40 to 0.43). A second NAND3 driven by that waveform was 31 to 40 ps faster than when driven by the single-input waveforms (0.41 to 0.54 ps of delay per ps of slew), so an early library with SIS slews can miss a hold violation.
+     - serious (the 31 to 40 ps in the next stage is many times the 2 ps or 5 % bound)
+     - The early Liberty takes the fastest SIS or MIS output slew and the late Liberty the slowest, both checked at unseen points, and the bracket includes a path where a tied stage drives single-input stages.
+     - Not built: ``spec:mis_liberty``.
+   * - C3
+     - sg13g2_o21ai_1 all rising at 2507.4 ps and 300 fF, with A1 at 0, B1 at 4 ns and A2 at 8 ns, gave t_out = 6230.7 ps, S = −3888.1 ps and F = +4101.8 ps, while the output less the SIS output time of B1 (the input that lets the output fall) is +1.1 ps. A bound of 5 % of F would allow 205 ps.
+     - serious
+     - The shift is t_out less the SIS output time of the controlling input in that arrival order, and the bound stays at 5 % of that shift or 2 ps.
+     - Not built: ``spec:heldout``.
+   * - C4
+     - sg13g2_nand3_1 with C = 1, A rising and B falling at 18.6 ps and 1 fF has no crossing up to skew 38 ps, runts from 40 to 59 ps and full pulses from 60 ps to the end of the sweep at 300 ps. A window of full pulses therefore measures the sweep range, and every hazard would be flagged.
+     - serious
+     - Report the onset skews of runts and full pulses, mark a window that reaches the range end as open, and apply the glitch limit to the onset skew.
+     - Not built: ``spec:hazards``.
+   * - C5
+     - sg13g2_nand3_1 A and B falling at 329.4 ps have a worst speed-up of −42.73, −62.93 and −99.83 ps at 1, 20 and 64.8 fF. The line between 1 and 64.8 fF gives −59.73 ps at 20 fF, a miss of 3.20 ps (5.08 %) against a 3.15 ps bound, and for A and B rising the worst slow-down of 37.49, 35.09 and 36.66 ps is missed by 2.15 ps (6.1 %). Both extremes sit on the kink of the compositions.
+     - serious
+     - Add slews and loads where the interpolated worst shift misses simulation by more than half the bound, search only near the known worst skews at added points, and budget those runs.
+     - Not built: ``spec:mis_liberty``.
+   * - C6
+     - The CI sample (pairs at three diagonal conditions and one triple at one condition) lacks the data that the timed-path bracket needs, which takes both tied triples over the whole table.
+     - serious
+     - In CI, sweep all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions, about 8,800 fixtures and roughly 11 minutes on 2 cores.
+     - Not built: ``spec:paths``.
