@@ -369,9 +369,16 @@ class Sweeper:
         raise ValueError(f"{event.name}: output never moves")
 
     def end_points(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+        """Points on the edge of the range where the arrivals lie furthest apart.
+
+        A triple takes one point per arrival order, with neighbours at least half
+        the range apart. The corners where two pins tie are left out, because the
+        error there is a true MIS effect of those two pins, not a settled end.
+        """
         if sweep.dimension == 1:
             return [(-limit,), (limit,)]
-        return [(a * limit, b * limit) for a, b in itertools.product((-1, 0, 1), repeat=2) if (a, b) != (0, 0)]
+        half = limit / 2
+        return [(limit, -limit), (-limit, limit), (limit, half), (half, limit), (-limit, -half), (-half, -limit)]
 
     def end_error(self, sweep: Sweep, skews: tuple[float, ...]) -> float:
         index = self.controlling(sweep, skews)
@@ -439,6 +446,8 @@ class Sweeper:
                 if len(mids) > room:
                     sweep.capped = True
                     mids = mids[:max(room, 0)]
+                if not mids and not kinks:
+                    continue
                 plans[id(sweep)] = (intervals[:len(mids)], mids)
                 requests += [(sweep, "mis", point) for point in mids + kinks]
             for sweep in triples:
@@ -477,7 +486,8 @@ class Sweeper:
                         following += [(a, mid), (mid, b)]
                         worst_miss = max(worst_miss, miss)
                 sweep.rounds += 1
-                sweep.last_miss_ps = worst_miss
+                if mids:
+                    sweep.last_miss_ps = worst_miss
                 open_intervals[id(sweep)] = following
                 sweep.converged = not following and not sweep.capped
             for sweep in triples:
@@ -495,7 +505,8 @@ class Sweeper:
                         worst_miss = max(worst_miss, miss)
                         sweep.vertices.add(centre)
                 sweep.rounds += 1
-                sweep.last_miss_ps = worst_miss
+                if plans[id(sweep)]:
+                    sweep.last_miss_ps = worst_miss
                 if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
                     sweep.converged = not sweep.capped
             round_number += 1
