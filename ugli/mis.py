@@ -107,6 +107,7 @@ class Sweep:
     extra_crossings: int = 0
     failed: dict = field(default_factory=dict)
     vertices: set = field(default_factory=set)
+    _triangulation: tuple | None = field(default=None, repr=False, compare=False)
 
     @property
     def dimension(self) -> int:
@@ -138,7 +139,9 @@ class Sweep:
         if self.dimension == 1:
             xs = [key[0] for key in keys]
             return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
-        triangulation = Delaunay(np.array(keys))
+        if self._triangulation is None or self._triangulation[0] != keys:
+            self._triangulation = (keys, Delaunay(np.array(keys)))
+        triangulation = self._triangulation[1]
         simplex = int(triangulation.find_simplex(np.array(skews)))
         if simplex < 0:
             raise ValueError(f"skews {skews} outside the triangulated range")
@@ -486,7 +489,8 @@ class Sweeper:
                         following += [(a, mid), (mid, b)]
                         worst_miss = max(worst_miss, miss)
                 sweep.rounds += 1
-                if mids:
+                # a capped round checks only part of the open intervals, so an earlier miss still stands
+                if mids and (worst_miss > 0 or not sweep.capped):
                     sweep.last_miss_ps = worst_miss
                 open_intervals[id(sweep)] = following
                 sweep.converged = not following and not sweep.capped
@@ -505,7 +509,7 @@ class Sweeper:
                         worst_miss = max(worst_miss, miss)
                         sweep.vertices.add(centre)
                 sweep.rounds += 1
-                if plans[id(sweep)]:
+                if plans[id(sweep)] and (worst_miss > 0 or not sweep.capped):
                     sweep.last_miss_ps = worst_miss
                 if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
                     sweep.converged = not sweep.capped
