@@ -82,7 +82,7 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks one point on the edge of its square for each of the six arrival orders, with neighbouring arrivals at least ``R/2`` apart, for example ``(R, −R)`` and ``(R, R/2)``. The corners where two pins tie are left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF). An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid plus the point where all three compositions tie. Its points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps to 7.5 ps at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 

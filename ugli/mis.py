@@ -458,13 +458,13 @@ class Sweeper:
                     continue
                 if not sweep.vertices:
                     sweep.vertices = set(sweep.points)
-                    # the point where all three compositions tie is where the worst values sit
-                    d0, d1, d2 = sweep.delays("own")
-                    tie = (d0 - d1, d0 - d2)
-                    inside = all(abs(value) < sweep.range_ps for value in tie)
-                    if inside and tie not in sweep.points and len(sweep.points) < int(self.settings["triple_cap"]):
-                        requests.append((sweep, "mis", tie))
-                        sweep.vertices.add(tie)
+                    # t_out creases along the tie lines of the compositions, so seed them as vertices
+                    for point in self.tie_points(sweep):
+                        if point not in sweep.points and len(sweep.vertices) < int(self.settings["triple_cap"]):
+                            requests.append((sweep, "mis", point))
+                            sweep.vertices.add(point)
+                    plans[id(sweep)] = []
+                    continue
                 centres = self._triangle_centres(sweep, checked[id(sweep)])
                 room = int(self.settings["triple_cap"]) - len(sweep.points)
                 if len(centres) > room:
@@ -516,6 +516,19 @@ class Sweeper:
             round_number += 1
             if progress:
                 progress(round_number)
+
+    def tie_points(self, sweep: Sweep) -> list[tuple[float, float]]:
+        """The point where all three compositions tie, then points along each tie line
+        at the start grid's spacing."""
+        d0, d1, d2 = sweep.delays("own")
+        limit = sweep.range_ps
+        axis = np.linspace(-limit, limit, int(self.settings["triple_start_points"]))
+        points = [(d0 - d1, d0 - d2)]
+        points += [(d0 - d1, float(value)) for value in axis]
+        points += [(float(value), d0 - d2) for value in axis]
+        points += [(float(value), float(value) + d1 - d2) for value in axis]
+        inside = [point for point in points if all(abs(value) < limit for value in point)]
+        return list(dict.fromkeys(inside))
 
     def _triangle_centres(self, sweep: Sweep, checked: set) -> list:
         """Centres of triangles not yet checked. A passing centre stays out of the
