@@ -35,7 +35,7 @@ def test_worst_of_nothing_fails():
         worst([], largest=True)
 
 
-# Compositions by hand
+# Compositions worked out in the test
 
 def test_composition_two_arrivals():
     # A at 0 with 40 ps, B at 25 ps with 50 ps: late 75 ps from B, early 40 ps from A

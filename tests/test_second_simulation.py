@@ -151,7 +151,7 @@ def test_sweep_output_time_against_hand_deck(kit, tmp_path):
     sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
     sweep = Sweep(event, condition, sweeper.baselines(logic, event))
     estimate = sweeper.estimate(logic, sweep.baselines, condition, "fall")
-    fixture = sweeper.mis_fixture(ports, logic, event, condition, (30.0,), estimate, None)
+    fixture = sweeper.mis_fixture(event, condition, (30.0,), estimate, None)
     deck = Deck("sweep point", corner, sweeper.cells, [fixture], fixture.params["step_ps"])
     ours = pool.run([deck])[0].require()[0]["tout"] * 1e12
 

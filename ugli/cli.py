@@ -37,9 +37,9 @@ def command_line() -> str:
 
 common = [
     click.option("--config", "config_path", type=click.Path(exists=True), help="TOML file laid over the default job"),
-    click.option("--jobs", type=int, default=None, help="ngspice workers (default: core count)"),
+    click.option("--jobs", type=int, help="ngspice workers (default: core count)"),
     click.option("--cache", default=str(BUILD / "cache"), show_default=True, help="result cache folder, or off"),
-    click.option("--corner", "corner_name", default=None, help="corner name (default: the job's)"),
+    click.option("--corner", "corner_name", help="corner name (default: the job's)"),
 ]
 
 
@@ -57,7 +57,7 @@ def main():
 @main.command()
 @with_common
 @click.option("--cell", "cells", multiple=True, help="cell to characterise (repeatable; default: the job's)")
-@click.option("--out", type=click.Path(), default=None, help="Liberty file (default: build/lib/ugli_CORNER.lib)")
+@click.option("--out", type=click.Path(), help="Liberty file (default: build/lib/ugli_CORNER.lib)")
 def sis(config_path, jobs, cache, corner_name, cells, out):
     """Own single-input Liberty of the cells."""
     from . import liberty_write

@@ -235,12 +235,12 @@ class Sweeper:
                     v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
                     v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
 
-    def stimulus(self, skews: tuple[float, ...], slew: float) -> tuple[float, list[float]]:
-        """Reference crossing time and each pin's 50 % crossing, all ramps starting after T0."""
+    def stimulus(self, skews: tuple[float, ...], slew: float) -> list[float]:
+        """Each pin's 50 % crossing, with every ramp starting after T0."""
         arrivals = [0.0, *skews]
         ramp = max(self.thresholds.ramp_ps(slew, "rise"), self.thresholds.ramp_ps(slew, "fall"))
-        reference = T0_PS + ramp - min(arrivals)
-        return reference, [reference + arrival for arrival in arrivals]
+        first = T0_PS + ramp - min(arrivals)
+        return [first + arrival for arrival in arrivals]
 
     def estimate(self, logic: CellLogic, baselines: list[Baseline], condition: Condition, edge: str):
         delays, transitions = [], []
@@ -250,34 +250,30 @@ class Sweeper:
             transitions.append(arc.tables[f"{edge}_transition"].lookup(condition.slew, condition.load))
         return max(delays), max(transitions)
 
-    def mis_fixture(self, ports, logic, event: Event, condition: Condition, skews, estimate, tag) -> Fixture:
-        edge = event.output_edge
-        reference, crossings = self.stimulus(skews, condition.slew)
-        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
-                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
-        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
+    def _fixture(self, label: str, roles: dict, sources: list[dict], condition: Condition, edge: str,
+                 estimate, tag) -> Fixture:
         delay, transition = estimate
-        stop = max(crossings) + max(s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
-        params = dict(label=f"{event.name} {condition.label} skews {skews}", cell=event.cell,
-                      connections=connections(ports, logic.output, roles), sources=sources,
-                      reference=sources[0], load_ff=condition.load, stop_ps=stop,
+        stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
+        params = dict(label=label, cell=self.logic.name, connections=connections(self.ports, self.logic.output, roles),
+                      sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
                       step_ps=time_step(transition), **self._levels(edge))
         return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
                        stop_ps=stop, tag=tag)
 
-    def sis_fixture(self, ports, logic, event: Event, baseline: Baseline, condition: Condition, estimate, tag):
-        edge = event.output_edge
-        sources = [self._source("in0", baseline.in_edge, T0_PS + self.thresholds.ramp_ps(condition.slew, "rise"),
-                                condition.slew)]
+    def mis_fixture(self, event: Event, condition: Condition, skews, estimate, tag) -> Fixture:
+        crossings = self.stimulus(skews, condition.slew)
+        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
+                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
+        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
+        return self._fixture(f"{event.name} {condition.label} skews {skews}", roles, sources, condition,
+                             event.output_edge, estimate, tag)
+
+    def sis_fixture(self, event: Event, baseline: Baseline, condition: Condition, estimate, tag) -> Fixture:
+        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, "rise")
+        sources = [self._source("in0", baseline.in_edge, crossing, condition.slew)]
         roles = {**side_roles(baseline.side), baseline.pin: "in0"}
-        delay, transition = estimate
-        stop = sources[0]["start_ps"] + sources[0]["ramp_ps"] + 2.0 * (delay + transition) + 100.0
-        params = dict(label=f"SIS {baseline.pin} {condition.label}", cell=event.cell,
-                      connections=connections(ports, logic.output, roles), sources=sources,
-                      reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(transition), **self._levels(edge))
-        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
-                       stop_ps=stop, tag=tag)
+        return self._fixture(f"SIS {baseline.pin} {condition.label}", roles, sources, condition,
+                             event.output_edge, estimate, tag)
 
     # sweeping
 
@@ -316,11 +312,11 @@ class Sweeper:
             fixtures = []
             for _, kind, what in group:
                 if kind == "sis":
-                    fixtures.append(self.sis_fixture(self.ports, self.logic, sweep.event, sweep.baselines[what],
-                                                     sweep.condition, estimate, (sweep, kind, what)))
+                    fixtures.append(self.sis_fixture(sweep.event, sweep.baselines[what], sweep.condition, estimate,
+                                                     (sweep, kind, what)))
                 else:
-                    fixtures.append(self.mis_fixture(self.ports, self.logic, sweep.event, sweep.condition, what,
-                                                     estimate, (sweep, kind, what)))
+                    fixtures.append(self.mis_fixture(sweep.event, sweep.condition, what, estimate,
+                                                     (sweep, kind, what)))
             size = 24
             for start in range(0, len(fixtures), size):
                 chunk = fixtures[start:start + size]

@@ -238,7 +238,7 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
     notes = sweep_notes(sweeps)
     if notes:
         lines += ["## Sweeps that need a note", "", *notes, ""]
-    hazard_note = ("Hazard events, reconvergent merges, the held-out check and Monte Carlo are not part of this "
-                   "report; signoff/pending lists them.")
+    hazard_note = ("Hazard events, reconvergent merges, the unseen-point check and Monte Carlo are not built yet, "
+                   "so this report has none of them; signoff/pending lists them.")
     lines += [hazard_note]
     return lines
