@@ -277,7 +277,7 @@ class Sweeper:
 
     # sweeping
 
-    def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition], progress=None) -> list[Sweep]:
+    def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
         kit_cell = self.library.cell(cell)
         ports, netlist = self.kit.subckt(cell)
         output, expression = next(iter(kit_cell.functions.items()))
@@ -297,7 +297,7 @@ class Sweeper:
                 sweeps.append(Sweep(event, condition, baselines))
         self._start(sweeps)
         self._settle(sweeps)
-        self._refine(sweeps, progress)
+        self._refine(sweeps)
         return sweeps
 
     def _run(self, requests: list[tuple[Sweep, str, object]], title: str) -> None:
@@ -420,7 +420,7 @@ class Sweeper:
             sweep.points = {key: value for key, value in sweep.points.items()
                             if all(abs(v) <= limit + 1e-9 for v in key)}
 
-    def _refine(self, sweeps: list[Sweep], progress=None) -> None:
+    def _refine(self, sweeps: list[Sweep]) -> None:
         pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
         triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
         open_intervals = {id(sweep): None for sweep in pairs}
@@ -510,8 +510,6 @@ class Sweeper:
                 if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
                     sweep.converged = not sweep.capped
             round_number += 1
-            if progress:
-                progress(round_number)
 
     def tie_points(self, sweep: Sweep) -> list[tuple[float, float]]:
         """The point where all three compositions tie, then points along each tie line

@@ -9,6 +9,7 @@ import queue
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
 from concurrent.futures import Executor, ThreadPoolExecutor
@@ -17,6 +18,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import jinja2
+from tqdm import tqdm
 
 from . import measure
 from .config import Corner
@@ -113,6 +115,10 @@ def _split(deck: Deck, parsed: measure.Measurements) -> tuple[list, list]:
             values.append(found)
             errors.append(None)
     return values, errors
+
+
+def _interactive() -> bool:
+    return sys.stderr.isatty()
 
 
 # Cache key
@@ -236,14 +242,15 @@ class Pool:
             shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
             self._folders.put(folder)
 
-    def run(self, decks: list[Deck], progress=None) -> list[DeckResult]:
+    def run(self, decks: list[Deck]) -> list[DeckResult]:
         executor = self.executor or ThreadPoolExecutor(self.jobs)
         try:
+            bar = tqdm(total=len(decks), unit="deck", leave=False, disable=not _interactive())
             results = []
             for result in executor.map(self._run_one, decks):
                 results.append(result)
-                if progress:
-                    progress(result)
+                bar.update()
+            bar.close()
             return results
         finally:
             if self.executor is None:
