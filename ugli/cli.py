@@ -77,7 +77,8 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
         "tables": [
             {"cell": table.arc.cell, "arc": table.arc.label, "edge": table.edge,
              "slews": len(table.slews), "loads": len(table.loads), "points": len(table.points),
-             "converged": table.converged, "last_miss_ps": round(table.last_miss_ps, 3)}
+             "converged": table.converged, "last_miss_ps": round(table.last_miss_ps, 3),
+             "worst_check_share_of_bound": round(max(c[3] for c in characteriser.check_errors(table)), 3)}
             for result in results for table in result.tables.values()
         ],
     }

@@ -237,20 +237,23 @@ class Characteriser:
             if not pending:
                 break
 
-    def misses(self, table: EdgeTable) -> list[tuple[str, tuple[float, float], float]]:
+    def check_errors(self, table: EdgeTable) -> list[tuple[str, tuple[float, float], float, float]]:
+        """Interpolation error at every check point: kind, point, ps, and share of the arc bound."""
         found = []
         for kind, (slew, load) in table.checks():
             simulated = table.points[(slew, load)]
-            worst = 0.0
+            error, share = 0.0, 0.0
             for what in ("delay", "slew"):
                 value = getattr(simulated, what)
-                error = abs(table.lookup(what, slew, load) - value)
-                allowed = self.share * max(self.bound_pct / 100.0 * abs(value), self.bound_ps)
-                if error > allowed:
-                    worst = max(worst, error)
-            if worst > 0:
-                found.append((kind, (slew, load), worst))
+                miss = abs(table.lookup(what, slew, load) - value)
+                bound = max(self.bound_pct / 100.0 * abs(value), self.bound_ps)
+                if miss / bound > share:
+                    error, share = miss, miss / bound
+            found.append((kind, (slew, load), error, share))
         return found
+
+    def misses(self, table: EdgeTable) -> list[tuple[str, tuple[float, float], float]]:
+        return [(kind, point, error) for kind, point, error, share in self.check_errors(table) if share > self.share]
 
     def leakage(self, cell, ports, logic: CellLogic, cells) -> dict:
         fixtures = []
@@ -295,7 +298,7 @@ def additions(table: EdgeTable, misses) -> list[tuple[float | None, float | None
     does, and both where neither does, so that a curve in one axis does not
     grow the other.
     """
-    missed = {(kind, point) for kind, point, _ in misses}
+    missed = list(dict.fromkeys((kind, point) for kind, point, _ in misses))
     slews, loads = table.slews, table.loads
     found = []
     for kind, (slew, load) in missed:
