@@ -159,7 +159,7 @@ The glitch verdict reports, per condition, the skew at which runts begin and the
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 
-The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, about 8,800 fixtures and roughly 11 minutes on 2 cores, so that CI has the data the timed-path bracket needs. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+The CI sample must hold the sweep data that the timed-path bracket needs. Sweeping all six nand3_1 merge pairs and both merge triples at all nine conditions took 893 s on 8 cores in the cold ``ugli run --jobs 8`` at commit a5a7133 (7990 fixtures, about 2 core-hours), which does not fit CI on 2 cores, so the sample is sized when the bracket is built, for example from the tied triples at skew zero over the whole index. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
 
 Budgets
 -------
