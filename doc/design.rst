@@ -107,7 +107,7 @@ Simulation and job pool
 
 Decks are Jinja2 templates under ``ugli/decks/``. A rendered deck is the title line, ``.lib cornerMOSlv.lib mos_tt``, any sample parameters (after the ``.lib``, because the last definition wins), the cell subcircuit, ``.temp``, the fixtures and ``.tran``. No deck writes waveforms. Each fixture has its own node prefix, supply source and high source. The deck runs 1 % and ten steps past its longest window, because ngspice can fail on its final step.
 
-The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. Results are cached under ``build/cache`` by the SHA-256 of the deck text, the ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
+The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. The copy ends with ``set num_threads=1``, because ngspice otherwise evaluates devices on several threads whatever ``OMP_NUM_THREADS`` says (one sweep deck took 164 % of a core without it and 99 % with it), and eight such workers on eight cores ran the nand3_1 sweeps slower than two. Results are cached under ``build/cache`` by the SHA-256 of the deck text, the worker's ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
 
 Sign-off and CI
 ---------------

@@ -1,6 +1,8 @@
 import json
+import resource
 import shutil
 import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -76,7 +78,22 @@ def test_second_run_hits(pool, kit, corner, library):
 
 def test_run_folder_has_spiceinit(pool, kit, tmp_path):
     copied = tmp_path / "run" / "worker0" / ".spiceinit"
-    assert copied.read_bytes() == kit.spiceinit.read_bytes()
+    assert copied.read_bytes().startswith(kit.spiceinit.read_bytes())
+    assert copied.read_text().rstrip().endswith("set num_threads=1")
+
+
+def test_ngspice_runs_one_thread(pool, kit, corner, library):
+    # eight fixtures took 1.26 s of CPU a second of wall time without the setting, 0.89 with it
+    _, netlist = kit.subckt(CELL)
+    fixtures = [edge_fixture(kit, corner, library) for _ in range(8)]
+    deck = Deck("one thread", corner, {CELL: netlist}, fixtures, 1.0)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.perf_counter()
+    pool.run([deck])
+    wall = time.perf_counter() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert cpu <= 1.1 * wall
 
 
 # Cache key

@@ -6,7 +6,6 @@ a swapped edge or a reversed skew in the product shows as a miss.
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -35,7 +34,7 @@ def ours():
 
 def run_deck(kit, folder: Path, body: str) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
     _, netlist = kit.subckt("sg13g2_nand3_1")
     (folder / "hand.sp").write_text(f"hand check\n.lib cornerMOSlv.lib mos_tt\n{netlist}\n.temp 25\n{body}\n.end\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root))

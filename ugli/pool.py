@@ -7,7 +7,6 @@ import json
 import os
 import queue
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -179,10 +178,20 @@ def ngspice_version(executable: str = "ngspice") -> str:
     return match.group(0)
 
 
+# ngspice evaluates devices on several threads unless told otherwise, and
+# OMP_NUM_THREADS does not reach it; one thread a run keeps N workers on N cores.
+SINGLE_THREAD = "\n* one thread for this ngspice run\nset num_threads=1\n"
+
+
+def run_spiceinit(kit: Kit) -> bytes:
+    """The worker's .spiceinit: the kit's own, then the thread setting."""
+    return kit.spiceinit.read_bytes() + SINGLE_THREAD.encode()
+
+
 def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
     digest = hashlib.sha256()
     digest.update(text.encode())
-    digest.update(kit.spiceinit.read_bytes())
+    digest.update(run_spiceinit(kit))
     for path in dependencies(text, kit.sourcepath()) + kit.osdi_files():
         digest.update(str(path.name).encode())
         digest.update(file_digest(path).encode())
@@ -239,7 +248,7 @@ class Pool:
         for index in range(self.jobs):
             folder = Path(run_folder) / f"worker{index}"
             folder.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+            (folder / ".spiceinit").write_bytes(run_spiceinit(kit))
             self._folders.put(folder)
 
     def run(self, decks: list[Deck]) -> list[DeckResult]:
