@@ -34,7 +34,7 @@ An arc is a related pin at one sensitising side state. A pin with one such state
 
 The input is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6, and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
 
-The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. The input ramp needs no small step, because its corners are breakpoints. At 18.6 ps and 300 fF a 20 ps step moved the delay by 0.6 ps of 1821 ps and took a third of the time of a 1 ps step. Fixtures with the same step share a deck, 16 to a deck.
+The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. The input ramp needs no small step, because its corners are breakpoints. In a one-fixture ngspice run of sg13g2_nand3_1 A→Y fall at 18.6 ps and 300 fF (a deck written for the purpose and not kept), a 20 ps step moved the delay by 0.6 ps of 1821 ps and took a third of the time of a 1 ps step. Fixtures with the same step share a deck, 16 to a deck.
 
 Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
 
@@ -80,9 +80,9 @@ Skew sweeps
 
 Each event is swept at nine conditions that span the Liberty index, slews 18.6, 329.4 and 2507.4 ps by loads 1, 64.8 and 300 fF (the first, middle and last index points of each axis). Every pin gets a straight ramp placed so that its 50 % crossing falls at the intended arrival, and the analysis uses the same arrivals.
 
-The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks one point on the edge of its square for each of the six arrival orders, with neighbouring arrivals at least ``R/2`` apart, for example ``(R, −R)`` and ``(R, R/2)``. The corners where two pins tie are left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF). An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
+The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks one point on the edge of its square for each of the six arrival orders, with neighbouring arrivals at least ``R/2`` apart, for example ``(R, −R)`` and ``(R, R/2)``. The corners where two pins tie are left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps to 7.5 ps at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps (``ugli run --jobs 8`` at commit e826826) to 7.5 ps (at commit b1b2fcc) at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
@@ -107,7 +107,7 @@ Simulation and job pool
 
 Decks are Jinja2 templates under ``ugli/decks/``. A rendered deck is the title line, ``.lib cornerMOSlv.lib mos_tt``, any sample parameters (after the ``.lib``, because the last definition wins), the cell subcircuit, ``.temp``, the fixtures and ``.tran``. No deck writes waveforms. Each fixture has its own node prefix, supply source and high source. The deck runs 1 % and ten steps past its longest window, because ngspice can fail on its final step.
 
-The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. The copy ends with ``set num_threads=1``, because ngspice otherwise evaluates devices on several threads whatever ``OMP_NUM_THREADS`` says (one sweep deck took 164 % of a core without it and 99 % with it), and eight such workers on eight cores ran the nand3_1 sweeps slower than two. Results are cached under ``build/cache`` by the SHA-256 of the deck text, the worker's ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
+The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. The copy ends with ``set num_threads=1``, because ngspice otherwise evaluates devices on several threads whatever ``OMP_NUM_THREADS`` says (one 24-fixture sweep deck of the commit 849d290 run below, rerun alone under ``/usr/bin/time``, took 164 % of a core without it and 99 % with it), and eight such workers on eight cores ran the nand3_1 sweeps slower than two (893 s in ``ugli run --jobs 8`` at commit a5a7133 against 495 s in ``ugli sweep --jobs 2`` at commit 849d290, both on an empty cache). Results are cached under ``build/cache`` by the SHA-256 of the deck text, the worker's ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
 
 Sign-off and CI
 ---------------
@@ -159,7 +159,7 @@ The glitch verdict reports, per condition, the skew at which runts begin and the
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 
-The CI sample must hold the sweep data that the timed-path bracket needs. Sweeping all six nand3_1 merge pairs and both merge triples at all nine conditions took 893 s on 8 cores in the cold ``ugli run --jobs 8`` at commit a5a7133 (7990 fixtures, about 2 core-hours), which does not fit CI on 2 cores, so the sample is sized when the bracket is built, for example from the tied triples at skew zero over the whole index. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, so that CI has the data the timed-path bracket needs. That sweep simulated 7990 fixtures in 634 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 5219406), which fits CI's 60 minutes on 2 cores beside the rest of ``tools/test`` (234 s with two workers at the same commit). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
 
 Budgets
 -------

@@ -111,7 +111,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The SIS budget was undercounted. The first midpoint round alone adds 84 points to each 49-point table, and the kit's 43 timing groups become 53 under our arc rule.
      - minor
      - Budget recounted (about 21,000 points for six cells, with the centre checks of R21).
-     - The cold sg13g2_nand3_1 run of ``ugli run --jobs 8`` at commit a5a7133 (empty cache) simulated 3382 SIS fixtures for 3 timing groups (6 tables, 110 to 210 entries each after refinement) in 147 s on 8 cores. ``tests/test_logic.py::test_timing_group_counts`` holds the 53 groups.
+     - The cold sg13g2_nand3_1 run of ``ugli run --jobs 8`` at commit 0e387dc (empty cache) simulated 3382 SIS fixtures for 3 timing groups (6 tables, 110 to 210 entries each after refinement) in 48.6 s with 8 workers. ``tests/test_logic.py::test_timing_group_counts`` holds the 53 groups.
    * - R21
      - signoff checks points that are off the grid in both axes at once (slew 1885 ps with 12.2 fF on sg13g2_nand3_1). Midpoint checks along each axis leave the centre of a cell unbounded, and the kit's own tables miss there by up to 10.6 %.
      - serious
@@ -145,5 +145,5 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - C6
      - The CI sample (pairs at three diagonal conditions and one triple at one condition) lacks the data that the timed-path bracket needs, which takes both tied triples over the whole table.
      - serious
-     - The suggested CI sample (all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions) was measured: the cold ``ugli run --jobs 8`` at commit a5a7133 simulated 7990 sweep fixtures in 893 s on 8 cores, about 2 core-hours, so it cannot run in CI's 60 minutes on 2 cores. The sample is sized when the bracket is built, for example from the tied triples at skew zero over the index, which is what the tied chain sees.
+     - In CI, sweep all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions. Measured with ``ugli sweep --jobs 2`` on an empty cache at commit 5219406: 7990 fixtures in 634 s, close to the 11 minutes estimated, once each ngspice run was held to one thread. Before that fix the same sweep took 893 s with eight workers.
      - Not built: ``spec:paths``.
