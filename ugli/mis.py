@@ -14,12 +14,10 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.spatial import Delaunay
 
-from .config import Corner
-from .kit import Kit
-from .liberty_read import KitArc, KitLibrary
+from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
-from .pool import Deck, Fixture, Pool
-from .sis import T0_PS, connections, side_roles, time_step
+from .pool import Deck, Fixture
+from .sis import T0_PS, Stage, connections, side_roles, time_step
 
 
 @dataclass(frozen=True)
@@ -167,15 +165,7 @@ class Sweep:
         return rows
 
 
-class Sweeper:
-    def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
-        self.kit = kit
-        self.library = library
-        self.corner = corner
-        self.pool = pool
-        self.thresholds = library.thresholds
-        self.settings = settings
-
+class Sweeper(Stage):
     # baselines
 
     def baselines(self, logic: CellLogic, event: Event) -> list[Baseline]:

@@ -10,7 +10,7 @@ import numpy as np
 
 from .config import Corner
 from .kit import Kit, KitError
-from .liberty_read import KitLibrary, Thresholds, bilinear
+from .liberty_read import KitLibrary, bilinear
 from .logic import Arc, CellLogic, TimingGroup, timing_groups, when_expression
 from .pool import Deck, Fixture, Pool
 
@@ -102,13 +102,21 @@ class CellResult:
     leakage: dict[tuple[tuple[str, int], ...], float]
 
 
-class Characteriser:
+class Stage:
+    """A flow stage: the kit, the corner's kit Liberty, the corner, the job pool and the stage's settings."""
+
     def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
         self.kit = kit
         self.library = library
         self.corner = corner
         self.pool = pool
         self.thresholds = library.thresholds
+        self.settings = settings
+
+
+class Characteriser(Stage):
+    def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
+        super().__init__(kit, library, corner, pool, settings)
         self.bound_pct = float(settings["bound_pct"])
         self.bound_ps = float(settings["bound_ps"])
         self.share = float(settings["refine_share"])
