@@ -34,7 +34,7 @@ An arc is a related pin at one sensitising side state. A pin with one such state
 
 The input is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6, and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
 
-The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. The input ramp needs no small step, because its corners are breakpoints. In a one-fixture ngspice run of sg13g2_nand3_1 A→Y fall at 18.6 ps and 300 fF (a deck written for the purpose and not kept), a 20 ps step moved the delay by 0.6 ps of 1821 ps and took a third of the time of a 1 ps step. Fixtures with the same step share a deck, 16 to a deck.
+The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck`` holds. SIS fixtures with the same step share a deck, 16 to a deck, and sweep fixtures of one sweep share decks of 24.
 
 Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
 
@@ -73,23 +73,23 @@ The worst slow-down is the largest ``S`` and the worst speed-up the least ``F`` 
 
 The input that controls the output in an arrival order is the first one whose change moves the output (``Sweeper.controlling``). That is the last arrival where every switching input is needed and the first where any one suffices. At each end of the skew range the sweep takes the error of ``t_out`` against that input's ``t_i + d_i``, with our SIS delay as ``d_i``. A sweep is settled when this error changes by less than 1 ps between the range end ``R`` and ``2R``, and the remaining error at each end is its end offset.
 
-``d_i`` has two sources, and both are reported. The own baseline is our SIS delay of pin ``i`` at exactly the side state it sees in the event, at the sweep's slew and load, simulated in the same decks as the sweep. The side state is one in which the pin's transition moves the output to its final value, with the other switching pins at their end values where that works (``Sweeper.baselines``). The kit-table baseline takes the kit arc whose ``when`` holds in that side state. Where none holds it falls back to the pin's plain arc, and where the pin has more than one sensitising state the report marks that fallback (``Sweeper.kit_arc``). For example, sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit, so A1 = A2 = 1 falls back.
+``d_i`` has two sources, and both are reported. The own baseline is our SIS delay of pin ``i`` at exactly the side state it sees in the event, at the sweep's slew and load, simulated in the sweep's first deck beside its start grid. The side state is one in which the pin's transition moves the output to its final value, with the other switching pins at their end values where that works (``Sweeper.baselines``). The kit-table baseline takes the kit arc whose ``when`` holds in that side state. Where none holds it falls back to the pin's plain arc, and where the pin has more than one sensitising state the report marks that fallback (``Sweeper.kit_arc``). For example, sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit, so A1 = A2 = 1 falls back.
 
 Skew sweeps
 -----------
 
 Each event is swept at nine conditions that span the Liberty index, slews 18.6, 329.4 and 2507.4 ps by loads 1, 64.8 and 300 fF (the first, middle and last index points of each axis). Every pin gets a straight ramp placed so that its 50 % crossing falls at the intended arrival, and the analysis uses the same arrivals.
 
-The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks one point on the edge of its square for each of the six arrival orders, with neighbouring arrivals at least ``R/2`` apart, for example ``(R, −R)`` and ``(R, R/2)``. The corners where two pins tie are left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
+The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``Sweeper.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, plus the kink of its compositions. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps (``ugli run --jobs 8`` at commit e826826) to 7.5 ps (at commit b1b2fcc) at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked. A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps (``ugli run --jobs 8`` at commit e826826) to 7.5 ps (at commit b1b2fcc) at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
 Timing actions
 --------------
 
-Each related pin and output edge gets one action, over every swept event, skew and condition. Slow-downs count for the pin that STA late takes and speed-ups for the pin that STA early takes. The action uses our own baseline, so that a mismatch of the kit tables is not taken for an MIS effect. The report gives the worst values against both baselines, and ``events.csv`` gives the end offsets, which separate a baseline mismatch from a true MIS effect.
+Each related pin and output edge gets an action against each baseline, over every swept event, skew and condition. Slow-downs count for every pin that STA late takes at that skew and speed-ups for every pin that STA early takes, so a tie at a kink counts for both pins. The action against our own baseline holds for timing with our Liberty, where a mismatch of the kit tables is no MIS effect. The action against the kit tables holds for timing with the kit Liberty and includes that mismatch (for example, our SIS delays at 2507.4 ps and 1 fF are 6 to 10 % longer than the kit's). ``events.csv`` gives the end offsets, which separate a baseline mismatch from a true MIS effect.
 
 The bound is 2 ps or 5 % of the SIS delay, whichever is larger. Here ``d`` is the SIS delay of the arc that STA takes. The late factor is the largest of 1 and every ``(d + S) / d``, and the early factor the least of 1 and every ``(d + F) / d``. The rules are applied in this order (limits in ``ugli/default.toml [verdict]``):
 
@@ -169,11 +169,13 @@ Budgets are counts of points, rounds, samples and resamples. A wall-clock guard 
 ================  ==========================================================================
 work              count
 ================  ==========================================================================
-SIS               every timing group and both edges, grid, checks and additions: about 21,000 points
-MIS pairs         144 events at 9 conditions: about 70,000 points
-MIS triples       144 events at 9 conditions: up to 320,000 points
+SIS               every timing group and both edges, grid, checks and additions: 3382 fixtures for sg13g2_nand3_1
+MIS pairs         70 merge pairs at 9 conditions, at most 80 points each: up to 50,400 points
+MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 250 points each: up to 76,500 points
+hazards           74 pairs and 62 triples, budget set when built
 unseen points     6 skews per pair and 12 per triple at each condition, 4 (slew, load) points per merge event
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores
+rates             0.16 worker-seconds per sweep fixture (7990 fixtures in 634 s, ``ugli sweep --jobs 2`` at commit 5219406)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour
 ================  ==========================================================================

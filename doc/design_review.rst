@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. Their figures are quoted from that review and were not rerun here. C1 to C6 come from the project's issue, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. Their figures are quoted from that review and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,48 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - serious
      - In CI, sweep all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions. Measured with ``ugli sweep --jobs 2`` on an empty cache at commit 5219406: 7990 fixtures in 634 s, close to the 11 minutes estimated, once each ngspice run was held to one thread. Before that fix the same sweep took 893 s with eight workers.
      - Not built: ``spec:paths``.
+   * - N1
+     - The first triple settling rule (one point per arrival order, arrivals at least R/2 apart) put a second falling input R/2 after the first, before the output crossed. sg13g2_nand3_1 all falling at 18.6 ps and 300 fF changed by 190.2 ps between R and 2R, so a settled triple was doubled.
+     - serious
+     - Check every point of an R/2 raster on the edge of the square where the controlling input lies at least R from both others.
+     - ``ugli/mis.py`` ``Sweeper.end_points``; ``tests/test_mis.py::test_triple_settling_points_keep_the_controlling_input_apart``.
+   * - N2
+     - With a single-segment ramp the result depended on the step and on the other fixtures of the deck. sg13g2_nand3_1 A and B rising at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps, which is more than the 1 ps split and settling thresholds.
+     - serious
+     - Every input ramp is written as 16 PWL segments, whose corners are breakpoints.
+     - ``ugli/decks/ramp.sp.j2``; ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck``.
+   * - N3
+     - The action came from our own baseline only, so it did not hold for a design timed with the kit Liberty. At 2507.4 ps and 1 fF our SIS delays are 6 to 10 % longer than the kit's, and against the kit every falling-output event there shows S of about +24 to +26 ps.
+     - serious
+     - Each arc gets an action and derate factors against each baseline, and the report says which Liberty each one holds for.
+     - ``ugli/report.py`` ``arc_verdicts``; ``tests/test_report.py::test_both_baselines_get_an_action``; ``reports/typ_1p20V_25C/sg13g2_nand3_1.md``.
+   * - N4
+     - The 9 by 9 start, the tie-line points and the tie point come to 105 to 108 points with 171 to 177 triangles, so the 250-point cap stops the first centre round part way, and the unchecked triangles were those late in Delaunay's order.
+     - serious
+     - Centres are checked in order, those crossing a tie line first and then the largest. The cap still stops every triple.
+     - ``ugli/mis.py`` ``Sweeper._triangle_centres``; ``spec:sweep:triples_capped``.
+   * - N5
+     - Delaunay does not keep the tie lines as edges: the B = C line was an edge in none of its 7 segments at three conditions. Points are also seeded on halves of tie lines where the output has no crease.
+     - minor
+     - Not fixed yet. A constrained triangulation with the tie segments as edges, seeded only where the tied pins take STA late or early, is listed.
+     - ``spec:sweep:constrained_triangulation``.
+   * - N6
+     - The pair's start grid cannot hold the kink of the own compositions, because the own delays run in the same first deck (18.6 ps, 1 fF, A and B rising: kit kink −9.4 ps, own kink −10.97 ps).
+     - minor
+     - The own kink is added in the first refinement round, as the code already did, and the design says so.
+     - ``ugli/mis.py`` ``Sweeper._refine``; ``doc/design.rst``.
+   * - N7
+     - At a kink both compositions are equal, and the factor depended on which pin took the tie (1.121 against A, 1.096 against B, for S of about 5.2 ps at s = −10.97 ps, 18.6 ps, 1 fF).
+     - minor
+     - A tie counts for every tied pin. The factor is (d + S) / d, as the design states.
+     - ``ugli/mis.py`` ``tied``; ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins``.
+   * - N8
+     - The budget table counted 144 triples at 250 points as up to 320,000 (it is 324,000) and counted hazard triples among the swept ones. Only 70 pairs and 34 triples are non-reconvergent merges.
+     - minor
+     - Budgets restated per event kind, with the measured rate of 0.16 worker-seconds per sweep fixture.
+     - ``doc/design.rst`` Budgets; ``tests/test_logic.py::test_swept_merges``.
+   * - N9
+     - CI swept only one pair, so triangulation, tie seeding, the cap and triple settling never ran in CI.
+     - minor
+     - One triple at 18.6 ps and 1 fF is swept in pytest.
+     - ``tests/test_cli.py::test_sweep_one_triple_end_to_end``.

@@ -24,3 +24,16 @@ def test_unknown_event_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     result = CliRunner().invoke(main, ["sweep", "--event", "Zr_C1", "--cache", "off", "--jobs", "1"])
     assert result.exit_code != 0 and "no swept event" in result.output
+
+
+def test_sweep_one_triple_end_to_end(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    result = CliRunner().invoke(main, ["sweep", "--event", "Ar_Br_Cr", "--condition", "18.6,1",
+                                       "--no-report", "--cache", "off", "--jobs", "2"])
+    assert result.exit_code == 0, result.output
+    folder = tmp_path / "build" / "mis" / "typ_1p20V_25C" / "sg13g2_nand3_1"
+    own = next(row for row in csv.DictReader((folder / "events.csv").open()) if row["source"] == "own")
+    assert own["settled"] == "True"
+    assert 81 < int(own["points"]) <= 250
+    # all three rising: the stack pulls down later than any single input
+    assert float(own["worst_slow_ps"]) > 2.0

@@ -115,6 +115,13 @@ def test_reconvergent_merges(cell_events):
     assert all(event.kind == "merge" for found in cell_events.values() for event in found if event.reconvergent)
 
 
+def test_swept_merges(cell_events):
+    # a merge needs an odd number of output flips, so only triples can be reconvergent
+    swept = Counter(len(event.pins) for found in cell_events.values() for event in found
+                    if event.kind == "merge" and not event.reconvergent)
+    assert (swept[2], swept[3]) == (70, 34)
+
+
 NAND3_EVENTS = [
     (("A", "B"), ("fall", "fall"), (("C", 1),), "merge"),
     (("A", "B"), ("fall", "rise"), (("C", 1),), "hazard"),

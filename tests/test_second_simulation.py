@@ -166,3 +166,27 @@ cl y 0 1f
 """
     hand = run_deck(kit, tmp_path / "hand", body)["tout"] * 1e12
     assert ours == pytest.approx(hand, abs=0.3)
+
+
+def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
+    # 18.6 ps into 300 fF runs at a 20 ps step; alone, beside 38 other skews and at a 1 ps step, t_out must agree
+    settings = config.load()
+    corner = config.corner(settings)
+    library = KitLibrary(kit.liberty(corner.liberty))
+    pool = Pool(kit, 2, None, tmp_path / "run")
+    sweeper = Sweeper(kit, library, corner, pool, settings["sweep"])
+    ports, netlist = kit.subckt("sg13g2_nand3_1")
+    logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ports)
+    sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
+    event = next(e for e in events(logic) if e.name == "Ar_Br_C1")
+    condition = Condition(18.6, 300.0)
+    estimate = sweeper.estimate(logic, sweeper.baselines(logic, event), condition, "fall")
+    target = sweeper.mis_fixture(event, condition, (0.0,), estimate, None)
+    others = [sweeper.mis_fixture(event, condition, (float(skew),), estimate, None) for skew in range(-900, 900, 47)]
+    assert target.params["step_ps"] == 20.0
+    results = pool.run([Deck("alone", corner, sweeper.cells, [target], 20.0),
+                        Deck("crowded", corner, sweeper.cells, [target] + others, 20.0),
+                        Deck("fine", corner, sweeper.cells, [target], 1.0)])
+    alone, crowded, fine = (result.require()[0]["tout"] * 1e12 for result in results)
+    assert alone == pytest.approx(fine, abs=0.2)
+    assert crowded == pytest.approx(fine, abs=0.2)

@@ -145,7 +145,8 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
                    f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
                    f"{len(plots)} plots in {folder}")
         for verdict in verdicts:
-            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.action}")
+            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.actions['own'][0]} with our Liberty, "
+                       f"{verdict.actions['table'][0]} with the kit Liberty")
 
 
 @main.command()

@@ -43,6 +43,9 @@ class Baseline:
     fallback: bool = False
 
 
+TIE_PS = 1e-6
+
+
 def composition(skews: tuple[float, ...], delays: list[float]) -> tuple[float, float, int, int]:
     """t_late, t_early and the index of the pin each one takes. The first pin arrives at 0."""
     arrivals = [0.0, *skews]
@@ -50,6 +53,12 @@ def composition(skews: tuple[float, ...], delays: list[float]) -> tuple[float, f
     late = int(np.argmax(totals))
     early = int(np.argmin(totals))
     return totals[late], totals[early], late, early
+
+
+def tied(skews: tuple[float, ...], delays: list[float], value: float) -> list[int]:
+    """Every pin whose arrival plus delay equals value: at a kink STA may take any of them."""
+    arrivals = [0.0, *skews]
+    return [k for k, (arrival, delay) in enumerate(zip(arrivals, delays)) if abs(arrival + delay - value) <= TIE_PS]
 
 
 def settled(change_ps: float, limit_ps: float) -> bool:
@@ -161,7 +170,9 @@ class Sweep:
             rows.append(dict(skews=skews, t_out=t_out, slow=t_out - t_late, fast=t_out - t_early,
                              late_pin=self.baselines[late].pin, early_pin=self.baselines[early].pin,
                              late_delay=delays[late], early_delay=delays[early],
-                             late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early]))
+                             late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early],
+                             late_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_late)],
+                             early_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_early)]))
         return rows
 
 
@@ -358,16 +369,25 @@ class Sweeper(Stage):
         raise ValueError(f"{event.name}: output never moves")
 
     def end_points(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
-        """Points on the edge of the range where the arrivals lie furthest apart.
+        """Points on the edge of the range where the controlling input is settled.
 
-        A triple takes one point per arrival order, with neighbours at least half
-        the range apart. The corners where two pins tie are left out, because the
-        error there is a true MIS effect of those two pins, not a settled end.
+        A pair takes both ends. A triple takes every point of a half-range raster
+        on the edge of its square where the controlling input lies at least the
+        range away from both other inputs; those two may be close or tied.
         """
         if sweep.dimension == 1:
             return [(-limit,), (limit,)]
-        half = limit / 2
-        return [(limit, -limit), (-limit, limit), (limit, half), (half, limit), (-limit, -half), (-half, -limit)]
+        raster = [k * limit / 2 for k in range(-2, 3)]
+        found = []
+        for point in itertools.product(raster, repeat=2):
+            if max(abs(value) for value in point) < limit:
+                continue
+            arrivals = [0.0, *point]
+            index = self.controlling(sweep, point)
+            gap = min(abs(arrivals[index] - other) for k, other in enumerate(arrivals) if k != index)
+            if gap >= limit - 1e-9:
+                found.append(point)
+        return found
 
     def end_error(self, sweep: Sweep, skews: tuple[float, ...]) -> float:
         index = self.controlling(sweep, skews)
@@ -519,11 +539,18 @@ class Sweeper(Stage):
         triangulation, so that it does not split a triangle that needs no split."""
         keys = sorted(sweep.vertices)
         triangulation = Delaunay(np.array(keys))
-        centres = []
+        d0, d1, d2 = sweep.delays("own")
+        ties = (lambda s1, s2: s1 - (d0 - d1), lambda s1, s2: s2 - (d0 - d2), lambda s1, s2: s2 - s1 - (d1 - d2))
+        ranked = []
         for simplex in triangulation.simplices:
             vertices = tuple(sorted(keys[v] for v in simplex))
             if vertices in checked:
                 continue
             centre = tuple(float(np.mean([v[axis] for v in vertices])) for axis in range(2))
-            centres.append((centre, vertices))
-        return centres
+            (a1, a2), (b1, b2), (c1, c2) = vertices
+            area = abs((b1 - a1) * (c2 - a2) - (c1 - a1) * (b2 - a2)) / 2
+            crosses = any(min(tie(*v) for v in vertices) <= 0 <= max(tie(*v) for v in vertices) for tie in ties)
+            ranked.append((not crosses, -area, centre, vertices))
+        # when the cap cuts a round short, the triangles on the creases are checked first
+        ranked.sort()
+        return [(centre, vertices) for _, _, centre, vertices in ranked]

@@ -39,20 +39,32 @@ class Extreme:
 
 @dataclass
 class ArcVerdict:
+    """Worst values, action and derate factors of one arc and edge, per baseline."""
+
     cell: str
     pin: str
     edge: str
     slow: dict
     fast: dict
-    action: str
-    late_factor: float
-    early_factor: float
+    actions: dict
     conditions: int
+
+    @property
+    def action(self) -> str:
+        return self.actions["own"][0]
 
 
 def arc_verdicts(sweeps: list[Sweep], verdict: dict) -> list[ArcVerdict]:
-    """One verdict per related pin and output edge. Actions use our own baseline, so a
-    mismatch of the kit tables never reads as an MIS effect; both worsts are reported."""
+    """One verdict per related pin and output edge, against each baseline.
+
+    A slow-down counts for every pin that STA late takes at that skew, and a
+    speed-up for every pin that STA early takes, so a tie at a kink counts for
+    both pins. The own-baseline action holds for timing with our Liberty, the
+    kit-table action for timing with the kit's.
+    """
+    def empty():
+        return {"slow": {s: [] for s in SOURCES}, "fast": {s: [] for s in SOURCES}, "conditions": set()}
+
     collected: dict[tuple[str, str], dict] = {}
     for sweep in sweeps:
         if sweep.failed:
@@ -63,27 +75,26 @@ def arc_verdicts(sweeps: list[Sweep], verdict: dict) -> list[ArcVerdict]:
                 where = (sweep.event.name, row["skews"], sweep.condition.slew, sweep.condition.load)
                 quality = dict(simulated=row["skews"] in sweep.points, converged=sweep.converged,
                                miss_ps=sweep.last_miss_ps)
-                late = collected.setdefault((row["late_pin"], edge), {"slow": {s: [] for s in SOURCES},
-                                                                      "fast": {s: [] for s in SOURCES},
-                                                                      "conditions": set()})
-                early = collected.setdefault((row["early_pin"], edge), {"slow": {s: [] for s in SOURCES},
-                                                                        "fast": {s: [] for s in SOURCES},
-                                                                        "conditions": set()})
-                late["slow"][source].append((row["slow"], Extreme(row["slow"], row["late_delay"], *where, **quality)))
-                early["fast"][source].append((row["fast"], Extreme(row["fast"], row["early_delay"], *where,
-                                                                   **quality)))
-                late["conditions"].add(sweep.condition)
-                early["conditions"].add(sweep.condition)
+                for pin, delay in row["late_tied"]:
+                    entry = collected.setdefault((pin, edge), empty())
+                    entry["slow"][source].append((row["slow"], Extreme(row["slow"], delay, *where, **quality)))
+                    entry["conditions"].add(sweep.condition)
+                for pin, delay in row["early_tied"]:
+                    entry = collected.setdefault((pin, edge), empty())
+                    entry["fast"][source].append((row["fast"], Extreme(row["fast"], delay, *where, **quality)))
+                    entry["conditions"].add(sweep.condition)
     verdicts = []
     cell = sweeps[0].event.cell if sweeps else ""
     for (pin, edge), data in sorted(collected.items()):
         slow = {source: worst(data["slow"][source], largest=True)[1] for source in SOURCES if data["slow"][source]}
         fast = {source: worst(data["fast"][source], largest=False)[1] for source in SOURCES if data["fast"][source]}
-        name, late, early = action(
-            [(extreme.value, extreme.delay) for _, extreme in data["slow"]["own"]],
-            [(extreme.value, extreme.delay) for _, extreme in data["fast"]["own"]],
-            verdict["none_ps"], verdict["none_pct"], verdict["derate_min"], verdict["derate_max"])
-        verdicts.append(ArcVerdict(cell, pin, edge, slow, fast, name, late, early, len(data["conditions"])))
+        actions = {
+            source: action([(extreme.value, extreme.delay) for _, extreme in data["slow"][source]],
+                           [(extreme.value, extreme.delay) for _, extreme in data["fast"][source]],
+                           verdict["none_ps"], verdict["none_pct"], verdict["derate_min"], verdict["derate_max"])
+            for source in SOURCES
+        }
+        verdicts.append(ArcVerdict(cell, pin, edge, slow, fast, actions, len(data["conditions"])))
     return verdicts
 
 
@@ -144,15 +155,17 @@ def write_events(path: Path, sweeps: list[Sweep]) -> None:
 
 
 def arcs_table(verdicts: list[ArcVerdict]) -> list[str]:
-    lines = ["| arc | edge | worst slow-down (own SIS) | worst speed-up (own SIS) | "
-             "worst slow-down (kit table) | worst speed-up (kit table) | action | late, early factor |",
+    lines = ["| arc | edge | worst slow-down (own SIS) | worst speed-up (own SIS) | action with our Liberty "
+             "(late, early factor) | worst slow-down (kit table) | worst speed-up (kit table) | "
+             "action with the kit Liberty (late, early factor) |",
              "|---|---|---|---|---|---|---|---|"]
     for verdict in verdicts:
+        own, kit = verdict.actions["own"], verdict.actions["table"]
         lines.append(
             f"| {verdict.pin}→Y | {verdict.edge} | {describe(verdict.slow.get('own'), True)} | "
-            f"{describe(verdict.fast.get('own'), False)} | {describe(verdict.slow.get('table'), True)} | "
-            f"{describe(verdict.fast.get('table'), False)} | {verdict.action} | "
-            f"{verdict.late_factor:.3f}, {verdict.early_factor:.3f} |")
+            f"{describe(verdict.fast.get('own'), False)} | {own[0]} ({own[1]:.3f}, {own[2]:.3f}) | "
+            f"{describe(verdict.slow.get('table'), True)} | {describe(verdict.fast.get('table'), False)} | "
+            f"{kit[0]} ({kit[1]:.3f}, {kit[2]:.3f}) |")
     return lines
 
 
@@ -237,9 +250,9 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
         "time less STA late, speed-up F the output time less STA early. The share is of the SIS delay of the "
         "arc that STA takes at that skew.",
         "",
-        "The action uses our own SIS delays, simulated in the same deck as the sweep, so that a mismatch of the "
-        "kit tables is not taken for an MIS effect. The kit-table columns show what a timer with the kit "
-        "Liberty sees.",
+        "Each arc gets two actions. The one against our own SIS delays, simulated in the sweep's first deck, "
+        "holds for timing with our Liberty, where a mismatch of the kit tables is no MIS effect. The one against "
+        "the kit tables holds for timing with the kit Liberty, and includes that mismatch.",
         "",
         *arcs_table(verdicts),
         "",
