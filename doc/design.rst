@@ -159,7 +159,7 @@ The glitch verdict reports, per condition, the skew at which runts begin and the
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 
-The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, so that CI has the data the timed-path bracket needs. That sweep simulated 7990 fixtures in 634 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 5219406), which fits CI's 60 minutes on 2 cores beside the rest of ``tools/test`` (234 s with two workers at the same commit). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, so that CI has the data the timed-path bracket needs. That sweep simulated 8004 fixtures in 1378 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 7cb84d7, partly beside a CI run), which fits CI's 60 minutes on 2 cores beside the rest of ``tools/test`` (424 s with two workers at the same commit). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
 
 Budgets
 -------
@@ -176,6 +176,6 @@ hazards           74 pairs and 62 triples, budget set when built
 unseen points     6 skews per pair and 12 per triple at each condition, 4 (slew, load) points per merge event
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores
-rates             0.16 worker-seconds per sweep fixture (7990 fixtures in 634 s, ``ugli sweep --jobs 2`` at commit 5219406)
+rates             0.34 worker-seconds per sweep fixture (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour
 ================  ==========================================================================

@@ -145,7 +145,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - C6
      - The CI sample (pairs at three diagonal conditions and one triple at one condition) lacks the data that the timed-path bracket needs, which takes both tied triples over the whole table.
      - serious
-     - In CI, sweep all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions. Measured with ``ugli sweep --jobs 2`` on an empty cache at commit 5219406: 7990 fixtures in 634 s, close to the 11 minutes estimated, once each ngspice run was held to one thread. Before that fix the same sweep took 893 s with eight workers.
+     - In CI, sweep all six sg13g2_nand3_1 merge pairs and both merge triples at all nine conditions. Measured with ``ugli sweep --jobs 2`` on an empty cache: 7990 fixtures in 634 s at commit 5219406, close to the 11 minutes estimated once each ngspice run was held to one thread (893 s with eight workers before that), and 8004 fixtures in 1378 s at commit 7cb84d7, after the 16-segment ramps of N2. Either fits CI's 60 minutes beside the 424 s of ``tools/test``.
      - Not built: ``spec:paths``.
    * - N1
      - The first triple settling rule (one point per arrival order, arrivals at least R/2 apart) put a second falling input R/2 after the first, before the output crossed. sg13g2_nand3_1 all falling at 18.6 ps and 300 fF changed by 190.2 ps between R and 2R, so a settled triple was doubled.
@@ -185,7 +185,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - N8
      - The budget table counted 144 triples at 250 points as up to 320,000 (it is 324,000) and counted hazard triples among the swept ones. Only 70 pairs and 34 triples are non-reconvergent merges.
      - minor
-     - Budgets restated per event kind, with the measured rate of 0.16 worker-seconds per sweep fixture.
+     - Budgets restated per event kind, with the measured rate of 0.34 worker-seconds per sweep fixture.
      - ``doc/design.rst`` Budgets; ``tests/test_logic.py::test_swept_merges``.
    * - N9
      - CI swept only one pair, so triangulation, tie seeding, the cap and triple settling never ran in CI.
