@@ -136,23 +136,29 @@ cl y 0 1f
     assert written == pytest.approx(expected_fj, rel=0.03)
 
 
-def test_sweep_output_time_against_hand_deck(kit, tmp_path):
-    # A and B rising, B 30 ps after A, C = 1, 18.6 ps and 1 fF: t_out from A's 50 % crossing
+def nand3_sweeper(kit, run_folder, jobs):
+    """A sweeper of sg13g2_nand3_1 event Ar_Br_C1, set up as sweep_cell does."""
     settings = config.load()
     corner = config.corner(settings)
     library = KitLibrary(kit.liberty(corner.liberty))
-    pool = Pool(kit, 1, None, tmp_path / "run")
+    pool = Pool(kit, jobs, None, run_folder)
     sweeper = Sweeper(kit, library, corner, pool, settings["sweep"])
     ports, netlist = kit.subckt("sg13g2_nand3_1")
     logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ports)
-    event = next(e for e in events(logic) if e.name == "Ar_Br_C1")
-    condition = Condition(18.6, 1.0)
     sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
-    sweep = Sweep(event, condition, sweeper.baselines(logic, event))
-    estimate = sweeper.estimate(logic, sweep.baselines, condition, "fall")
+    event = next(e for e in events(logic) if e.name == "Ar_Br_C1")
+    return sweeper, event
+
+
+def test_sweep_output_time_against_hand_deck(kit, tmp_path):
+    # A and B rising, B 30 ps after A, C = 1, 18.6 ps and 1 fF: t_out from A's 50 % crossing
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1)
+    condition = Condition(18.6, 1.0)
+    sweep = Sweep(event, condition, sweeper.baselines(sweeper.logic, event))
+    estimate = sweeper.estimate(sweeper.logic, sweep.baselines, condition, "fall")
     fixture = sweeper.mis_fixture(event, condition, (30.0,), estimate, None)
-    deck = Deck("sweep point", corner, sweeper.cells, [fixture], fixture.params["step_ps"])
-    ours = pool.run([deck])[0].require()[0]["tout"] * 1e12
+    deck = Deck("sweep point", sweeper.corner, sweeper.cells, [fixture], fixture.params["step_ps"])
+    ours = sweeper.pool.run([deck])[0].require()[0]["tout"] * 1e12
 
     body = """
 vdd vdd 0 1.2
@@ -170,17 +176,10 @@ cl y 0 1f
 
 def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
     # 18.6 ps into 300 fF runs at a 20 ps step; alone, beside 38 other skews and at a 1 ps step, t_out must agree
-    settings = config.load()
-    corner = config.corner(settings)
-    library = KitLibrary(kit.liberty(corner.liberty))
-    pool = Pool(kit, 2, None, tmp_path / "run")
-    sweeper = Sweeper(kit, library, corner, pool, settings["sweep"])
-    ports, netlist = kit.subckt("sg13g2_nand3_1")
-    logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ports)
-    sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
-    event = next(e for e in events(logic) if e.name == "Ar_Br_C1")
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2)
+    corner, pool = sweeper.corner, sweeper.pool
     condition = Condition(18.6, 300.0)
-    estimate = sweeper.estimate(logic, sweeper.baselines(logic, event), condition, "fall")
+    estimate = sweeper.estimate(sweeper.logic, sweeper.baselines(sweeper.logic, event), condition, "fall")
     target = sweeper.mis_fixture(event, condition, (0.0,), estimate, None)
     others = [sweeper.mis_fixture(event, condition, (float(skew),), estimate, None) for skew in range(-900, 900, 47)]
     assert target.params["step_ps"] == 20.0
