@@ -101,7 +101,7 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
 def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_texts, report):
     """Skew sweeps of the merge events, arc verdicts and reports."""
     from . import report as reporting
-    from .logic import CellLogic, events
+    from .logic import events
     from .mis import Condition, Sweeper
 
     job = Job(config_path, jobs, cache, corner_name)
@@ -113,17 +113,14 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
     commit = reporting.git_commit()
     for cell in job.cells(cells):
         started = time.time()
-        kit_cell = job.library.cell(cell)
-        ports, _ = job.kit.subckt(cell)
-        output, expression = next(iter(kit_cell.functions.items()))
-        logic = CellLogic.from_liberty(cell, output, expression, ports)
+        sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
+        logic, _, _ = sweeper.cell_view(cell)
         chosen = [event for event in events(logic) if event.kind == "merge" and not event.reconvergent]
         if event_names:
             chosen = [event for event in chosen if event.name in event_names]
             missing = set(event_names) - {event.name for event in chosen}
             if missing:
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
-        sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
         simulated_before = job.pool.simulated
         sweeps = sweeper.sweep_cell(cell, chosen, conditions)
         verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"])

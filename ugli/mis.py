@@ -219,15 +219,6 @@ class Sweeper(Stage):
 
     # fixtures
 
-    def _levels(self, edge: str) -> dict:
-        vdd, th = self.corner.vdd, self.thresholds
-        v_out = vdd * (th.output_rise if edge == "rise" else th.output_fall)
-        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
-        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
-        first, second = (lower, upper) if edge == "rise" else (upper, lower)
-        return dict(v_out=v_out, v_first=first, v_second=second, out_edge=edge,
-                    other_edge="fall" if edge == "rise" else "rise")
-
     def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
         vdd, th = self.corner.vdd, self.thresholds
         ramp = th.ramp_ps(slew, edge)
@@ -257,7 +248,7 @@ class Sweeper(Stage):
         stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
         params = dict(label=label, cell=self.logic.name, connections=connections(self.ports, self.logic.output, roles),
                       sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(transition), **self._levels(edge))
+                      step_ps=time_step(transition), **self.output_levels(edge))
         return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
                        stop_ps=stop, tag=tag)
 
@@ -279,10 +270,7 @@ class Sweeper(Stage):
     # sweeping
 
     def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
-        kit_cell = self.library.cell(cell)
-        ports, netlist = self.kit.subckt(cell)
-        output, expression = next(iter(kit_cell.functions.items()))
-        logic = CellLogic.from_liberty(cell, output, expression, ports)
+        logic, ports, netlist = self.cell_view(cell)
         self.cells = {cell: netlist}
         self.ports, self.logic = ports, logic
         sweeps = []

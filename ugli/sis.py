@@ -113,6 +113,25 @@ class Stage:
         self.thresholds = library.thresholds
         self.settings = settings
 
+    def cell_view(self, cell: str) -> tuple[CellLogic, list[str], str]:
+        """Logic from the kit Liberty function, port order and subcircuit text from the kit netlist."""
+        kit_cell = self.library.cell(cell)
+        if len(kit_cell.functions) != 1:
+            raise KitError(f"{cell}: only single-output cells are handled")
+        ports, netlist = self.kit.subckt(cell)
+        output, expression = next(iter(kit_cell.functions.items()))
+        return CellLogic.from_liberty(cell, output, expression, ports), ports, netlist
+
+    def output_levels(self, edge: str) -> dict:
+        """Output threshold and the slew thresholds in the order the edge crosses them."""
+        vdd, th = self.corner.vdd, self.thresholds
+        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
+        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        return dict(out_edge=edge, other_edge="fall" if edge == "rise" else "rise",
+                    v_out=vdd * (th.output_rise if edge == "rise" else th.output_fall),
+                    v_first=first, v_second=second)
+
 
 class Characteriser(Stage):
     def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
@@ -127,16 +146,11 @@ class Characteriser(Stage):
 
     def levels(self, arc: Arc, edge: str) -> dict:
         vdd = self.corner.vdd
-        th = self.thresholds
         in_edge = arc.input_edge(edge)
         rising_in = in_edge == "rise"
-        v_in = vdd * (th.input_rise if rising_in else th.input_fall)
-        v_out = vdd * (th.output_rise if edge == "rise" else th.output_fall)
-        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
-        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
-        first, second = (lower, upper) if edge == "rise" else (upper, lower)
-        return dict(in_edge=in_edge, out_edge=edge, v_start=0 if rising_in else vdd, v_end=vdd if rising_in else 0,
-                    v_in=v_in, v_out=v_out, v_first=first, v_second=second)
+        v_in = vdd * (self.thresholds.input_rise if rising_in else self.thresholds.input_fall)
+        return dict(in_edge=in_edge, v_start=0 if rising_in else vdd, v_end=vdd if rising_in else 0, v_in=v_in,
+                    **self.output_levels(edge))
 
     def estimate_ps(self, arc: Arc, edge: str, slew: float, load: float) -> tuple[float, float]:
         """Delay and slew from the kit's default arc, used only to size the stop time and step."""
@@ -181,12 +195,7 @@ class Characteriser(Stage):
     # characterisation
 
     def run(self, cell: str) -> CellResult:
-        kit_cell = self.library.cell(cell)
-        ports, netlist = self.kit.subckt(cell)
-        if len(kit_cell.functions) != 1:
-            raise KitError(f"{cell}: only single-output cells are characterised")
-        output, expression = next(iter(kit_cell.functions.items()))
-        logic = CellLogic.from_liberty(cell, output, expression, ports)
+        logic, ports, netlist = self.cell_view(cell)
         groups = timing_groups(logic)
         arcs = list(dict.fromkeys(arc for group in groups for arc in group.arcs))
         cells = {cell: netlist}
