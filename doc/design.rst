@@ -30,11 +30,11 @@ Thresholds and units come from the header of the corner's kit Liberty (``input_t
 Own single-input characterisation
 ---------------------------------
 
-An arc is a related pin at one sensitising side state. A pin with one such state gets one plain timing group. A pin with several gets one group per state with ``when`` and ``sdf_cond``, plus a plain group that takes, at every point, the state with the largest delay, because that is what a reader without conditions must see. The six cells give 53 timing groups, where the kit has 43.
+An arc is a related pin at one sensitising side state. A pin with one such state gets one plain timing group. A pin with several gets one group per state with ``when`` and ``sdf_cond``, plus a plain group that takes, at every point, the largest delay of its states and, apart from it, the largest slew, because a reader without conditions times late with both. The state with the slowest delay need not have the slowest edge. The six cells give 53 timing groups, where the kit has 43.
 
-The input is a straight ramp whose 0 to 100 % time is the table slew divided by 0.6, and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
+The input is a straight ramp whose 0 to 100 % time is the table slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds (0.6 for 20 to 80 %), and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
 
-The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew divided by 0.6), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck`` holds. SIS fixtures with the same step share a deck, 16 to a deck, and sweep fixtures of one sweep share decks of 24.
+The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew turned into a 0 to 100 % time the same way as the input ramp), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck`` holds. SIS fixtures with the same step share a deck, 16 to a deck, and sweep fixtures of one sweep share decks of 24.
 
 Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
 
@@ -82,25 +82,29 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``Sweeper.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. At 18.6 ps and 300 fF this cut the last centre miss of Ar_Br_Cr from 309.8 ps (``ugli run --jobs 8`` at commit e826826) to 7.5 ps (at commit b1b2fcc) at the same 250 points. The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6`` at commit e95343f, on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
 Timing actions
 --------------
 
-Each related pin and output edge gets an action against each baseline, over every swept event, skew and condition. Slow-downs count for every pin that STA late takes at that skew and speed-ups for every pin that STA early takes, so a tie at a kink counts for both pins. The action against our own baseline holds for timing with our Liberty, where a mismatch of the kit tables is no MIS effect. The action against the kit tables holds for timing with the kit Liberty and includes that mismatch (for example, our SIS delays at 2507.4 ps and 1 fF are 6 to 10 % longer than the kit's). ``events.csv`` gives the end offsets, which separate a baseline mismatch from a true MIS effect.
+Each related pin and output edge gets an action against each baseline. Slow-downs count for every pin that STA late takes at that skew and speed-ups for every pin that STA early takes, so a tie at a kink counts for both pins. The action against our own baseline holds for timing with our Liberty, where a mismatch of the kit tables is no MIS effect. The action against the kit tables holds for timing with the kit Liberty and includes that mismatch (for example, our SIS delays at 2507.4 ps and 1 fF are 6 to 10 % longer than the kit's). ``events.csv`` gives the end offsets, which separate a baseline mismatch from a true MIS effect.
 
-The bound is 2 ps or 5 % of the SIS delay, whichever is larger. Here ``d`` is the SIS delay of the arc that STA takes. The late factor is the largest of 1 and every ``(d + S) / d``, and the early factor the least of 1 and every ``(d + F) / d``. The rules are applied in this order (limits in ``ugli/default.toml [verdict]``):
+The bound is 2 ps or 5 % of the SIS delay, whichever is larger. Here ``d`` is the SIS delay of the arc that STA takes. The late factor is the largest of 1 and every ``(d + S) / d``, and the early factor the least of 1 and every ``(d + F) / d``. Where ``d`` is not positive, or the MIS delay ``d + F`` is not positive, the ratio is no derate factor (its sense even flips when ``d < 0``), so the factor is printed as n/a with the reason. At 2507.4 ps and 1 fF the output of sg13g2_nand3_1 can cross before its input (R6 in the review table), which is where this happens. The rules are applied in this order (limits in ``ugli/default.toml [verdict]``):
 
 ========  ==================================================================
 action    rule
 ========  ==================================================================
-avoid     some MIS delay ``d + F`` is not positive
+avoid     a factor is n/a (an SIS or MIS delay is not positive)
 none      every ``S`` is at most the bound and every ``F`` at least minus the bound
 derate    the late factor is at most 1.15 and the early factor at least 0.85
 avoid     anything else (avoid on critical paths)
 ========  ==================================================================
+
+Slow input slews dominate the verdict, and a designer's critical paths rarely see them, so every arc and edge gets its action and both factors at each of the nine conditions (``actions.csv`` and the tables of the cell report, slews as rows and loads as columns). The overall action covers every condition up to and including the first swept slew at or above the largest input slew of the design. A job sets that slew as ``[verdict] max_input_slew_ps``, and without it the kit Liberty's ``default_max_transition`` (2507.4 ps) serves. Because the factor grows with slew between the swept ones, a limit of 174 ps is judged on 18.6 and 329.4 ps, a limit of 329.4 ps on the same two, and a limit of 329.5 ps on all three (``mis.judged_slews``). A limit beyond the largest swept slew is refused. A sweep narrowed to fewer slews says in its report when its slews stop short of the limit.
+
+A sweep with a failed fixture gives no verdict. Every arc of its event reads not measured, with the sweep and the first failure named, and ``ugli sweep`` and ``ugli run`` exit non-zero after writing their outputs.
 
 Simulation and job pool
 -----------------------

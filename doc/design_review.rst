@@ -36,7 +36,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A rule that the error must settle within 1 ps at both ends can never be met. For sg13g2_nand3_1 A, B falling, S(+20 ps) = −23.2 ps and S(+40 ps) = −44.2 ps, because the composition that does not control the output keeps moving 1 ps per ps, so all 152 merges would end not settled.
      - serious
      - Settle on the error against the controlling input and judge its change between R and 2R (0.63 ps in this case), not its size. The remaining offset is reported.
-     - ``ugli/mis.py`` ``Sweeper._settle`` and ``Sweeper.controlling``; ``tests/test_mis.py::test_settling_just_past_limit``. The run's report gives the settled count.
+     - ``ugli/mis.py`` ``Sweeper._settle``, ``Sweeper.end_error`` and ``Sweeper.controlling``, run on a closed-form output time in ``tests/test_sweep_limits.py`` (``test_controlling_input_follows_the_arrival_order``, ``test_end_error_against_the_controlling_input``, ``test_settled_sweep_keeps_its_range``, ``test_range_doubles_just_past_the_settle_limit``, ``test_range_doubles_twice_at_most``); ``tests/test_mis.py::test_settling_just_past_limit``. The run's report gives the settled count.
    * - R6
      - A sweep grid that stops at 640.8 ps and 108 fF falls short of the index that the MIS models cover (2507.4 ps, 300 fF). At 2507 ps and 1 fF, sg13g2_nand3_1 A, B falling crosses 101 ps before its input, and extrapolation in slew missed the simulated shift at 108 fF by 167 ps.
      - serious
@@ -56,7 +56,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - On a rectilinear grid a triple's 9 × 9 start takes 81 of 100 budgeted points, each refinement adds a whole row, and along the three tie lines the spacing never reaches the 4 ps needed, so a triple can take 3,500 points per condition.
      - serious
      - Store ``t_out`` and derive S and F from the analytic compositions. Triples use a triangulated grid with a 250-point cap and are reported not converged when capped.
-     - ``ugli/mis.py`` (``Sweep.interpolate``, ``Sweeper._refine``, ``Sweeper._triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
+     - ``ugli/mis.py`` (``Sweep.interpolate``, ``Sweeper._refine``, ``Sweeper._triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid`` (a surface that is not planar, values from the hand calculation in the test); ``tests/test_sweep_limits.py::test_triple_cap_of_250_points``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
    * - R10
      - On 2 cores the sg13g2_nand3_1 sweeps with their unseen points took 28 minutes, the sign-reversal fault repeats that in its copy, and the unseen-point bench over the six-cell tables would take 5.4 hours.
      - serious
@@ -181,7 +181,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - At a kink both compositions are equal, and the factor depended on which pin took the tie (1.121 against A, 1.096 against B, for S of about 5.2 ps at s = −10.97 ps, 18.6 ps, 1 fF).
      - minor
      - A tie counts for every tied pin. The factor is (d + S) / d, as the design states.
-     - ``ugli/mis.py`` ``tied``; ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins``.
+     - ``ugli/mis.py`` ``tied``; ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins`` and ``test_tie_at_the_kink_counts_for_both_pins_early``, where only the tie gives the pin that argmax and argmin do not pick its worst value.
    * - N8
      - The budget table counted 144 triples at 250 points as up to 320,000 (it is 324,000) and counted hazard triples among the swept ones. Only 70 pairs and 34 triples are non-reconvergent merges.
      - minor

@@ -1,7 +1,8 @@
 import pytest
 
 from ugli.logic import Event
-from ugli.mis import Baseline, Condition, Sweep, action, composition, settled, worst
+from ugli.mis import (Baseline, Condition, Sweep, action, composition, judged_slews, largest_change, settled,
+                      worst)
 
 VERDICT = dict(none_ps=2.0, none_pct=5.0, derate_min=0.85, derate_max=1.15)
 
@@ -10,9 +11,10 @@ def pair_event(edges=("rise", "rise")):
     return Event("sg13g2_nand3_1", "Y", ("A", "B"), edges, (("C", 1),), "merge", 1, 0, False)
 
 
-def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0):
-    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], table_delay=delays[0] + 1),
-                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], table_delay=delays[1] - 1)]
+def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, table=None):
+    table = table or (delays[0] + 1, delays[1] - 1)
+    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], table_delay=table[0]),
+                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], table_delay=table[1])]
     sweep = Sweep(pair_event(), Condition(18.6, 1.0), baselines, range_ps=range_ps)
     sweep.points = {(skew,): (t_out, 30.0) for skew, t_out in points.items()}
     return sweep
@@ -74,15 +76,26 @@ def test_pair_interpolation_last_interval():
     assert sweep.interpolate((150.0,)) == pytest.approx(205.0)
 
 
-def test_triangle_interpolation_off_grid():
-    # a plane is reproduced exactly on any triangulation; corners all differ
-    plane = lambda s1, s2: 10.0 + 0.3 * s1 - 0.7 * s2
-    points = {(s1, s2): (plane(s1, s2), 20.0) for s1 in (-100.0, 0.0, 100.0) for s2 in (-100.0, 0.0, 100.0)}
+def triangle_sweep(surface):
+    # a 3 x 3 grid with its centre moved to (10, -20), so that Delaunay has one answer
+    keys = [(-100.0, -100.0), (0.0, -100.0), (100.0, -100.0), (-100.0, 0.0), (10.0, -20.0), (100.0, 0.0),
+            (-100.0, 100.0), (0.0, 100.0), (100.0, 100.0)]
     sweep = Sweep(Event("c", "Y", ("A", "B", "C"), ("rise",) * 3, (), "merge", 1, 0, False),
                   Condition(18.6, 1.0), [], range_ps=100.0)
-    sweep.points = points
-    assert sweep.interpolate((-37.0, 61.0)) == pytest.approx(plane(-37.0, 61.0))
-    assert sweep.interpolate((83.0, 91.0)) == pytest.approx(plane(83.0, 91.0))
+    sweep.points = {key: (surface(*key), 20.0) for key in keys}
+    return sweep
+
+
+def test_triangle_interpolation_off_grid():
+    # t = s1 s2 + s1 + 2 s2 is not planar and its four corners all differ; the linear part
+    # is reproduced exactly, so each value below is the s1 s2 part on its triangle plus s1 + 2 s2
+    sweep = triangle_sweep(lambda s1, s2: s1 * s2 + s1 + 2 * s2)
+    # corner triangle (0, 100), (100, 0), (100, 100): weights 0.17, 0.09, 0.74, so 0.74 * 10000 + 83 + 182
+    assert sweep.interpolate((83.0, 91.0)) == pytest.approx(7665.0)
+    # triangle (-100, 0), (-100, 100), (0, 100): weights 0.6, 0.1, 0.3, so 0.1 * -10000 - 70 + 80
+    assert sweep.interpolate((-70.0, 40.0)) == pytest.approx(-990.0)
+    # triangle (0, 100), (10, -20), (100, 0): weights 0.4, 0.5, 0.1, so 0.5 * -200 + 15 + 60
+    assert sweep.interpolate((15.0, 30.0)) == pytest.approx(-25.0)
     with pytest.raises(ValueError):
         sweep.interpolate((150.0, 0.0))
 
@@ -96,6 +109,16 @@ def test_settling_just_past_limit():
     assert not settled(-1.01, 1.0)
 
 
+@pytest.mark.parametrize("changes", [[0.4, -1.2], [-1.2, 0.4]])
+def test_settle_change_is_the_largest_in_both_orders(changes):
+    assert largest_change(changes) == -1.2
+
+
+def test_settle_change_of_nothing_fails():
+    with pytest.raises(ValueError):
+        largest_change([])
+
+
 # Timing actions
 
 def test_none_within_bound():
@@ -103,10 +126,21 @@ def test_none_within_bound():
     assert action([(1.9, 30.0)], [(-1.9, 30.0)], **VERDICT)[0] == "none"
 
 
+def test_none_floor_just_past_on_both_sides():
+    # 2.1 ps on a 30 ps arc is past the 2 ps floor, though under 5 %
+    assert action([(2.1, 30.0)], [], **VERDICT)[0] == "derate"
+    assert action([], [(-2.1, 30.0)], **VERDICT)[0] == "derate"
+
+
 def test_none_bound_is_the_larger():
     # 4.9 ps on 100 ps: under 5 % though over 2 ps
     assert action([(4.9, 100.0)], [], **VERDICT)[0] == "none"
     assert action([(5.1, 100.0)], [], **VERDICT)[0] == "derate"
+
+
+def test_none_bound_on_the_speed_up_side():
+    assert action([], [(-4.9, 100.0)], **VERDICT)[0] == "none"
+    assert action([], [(-5.1, 100.0)], **VERDICT)[0] == "derate"
 
 
 def test_derate_limit_late():
@@ -128,13 +162,55 @@ def test_factor_is_extreme_in_both_orders():
     assert action([], fast[::-1], **VERDICT)[2] == pytest.approx(0.88)
 
 
-def test_non_positive_mis_delay_is_avoid():
-    assert action([], [(-100.0, 100.0)], **VERDICT)[0] == "avoid"
+def test_nothing_to_judge_fails():
+    with pytest.raises(ValueError):
+        action([], [], **VERDICT)
+
+
+@pytest.mark.parametrize("fast", [[(-90.0, 100.0), (-130.0, 100.0)], [(-130.0, 100.0), (-90.0, 100.0)]])
+def test_non_positive_mis_delay_is_avoid_with_no_factor(fast):
+    # d + F is -30 ps at the worst, so (d + F) / d is no factor
+    result = action([(3.0, 100.0)], fast, **VERDICT)
+    assert result.name == "avoid" and result.early is None
+    assert result.late == pytest.approx(1.03)
+    assert result.reasons == ("early: MIS delay d + F = -30.00 ps is not positive",)
+
+
+def test_mis_delay_just_past_zero():
+    assert action([], [(-100.0, 100.0)], **VERDICT).early is None
+    assert action([], [(-99.9, 100.0)], **VERDICT).early == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("slow", [[(5.0, 40.0), (5.0, -12.0)], [(5.0, -12.0), (5.0, 40.0)]])
+def test_non_positive_sis_delay_is_avoid_with_no_factor(slow):
+    # a delay of -12 ps flips the sense of (d + S) / d
+    result = action(slow, [(1.0, 40.0)], **VERDICT)
+    assert result.name == "avoid" and result.late is None
+    assert result.early == 1.0
+    assert result.reasons == ("late: SIS delay -12.00 ps is not positive",)
 
 
 def test_negative_slow_and_positive_fast_are_no_error():
     # S below zero is no slow-down and F above zero no speed-up
     assert action([(-40.0, 100.0)], [(+40.0, 100.0)], **VERDICT)[0] == "none"
+
+
+# The input slew limit
+
+@pytest.mark.parametrize("limit, slews, reaches", [
+    (329.4, [18.6, 329.4], True),
+    (329.5, [18.6, 329.4, 2507.4], True),
+    (174.0, [18.6, 329.4], True),
+    (18.6, [18.6], True),
+    (2507.5, [18.6, 329.4, 2507.4], False),
+])
+def test_judged_slews(limit, slews, reaches):
+    assert judged_slews([2507.4, 18.6, 329.4, 18.6], limit) == (slews, reaches)
+
+
+def test_judged_slews_of_nothing_fails():
+    with pytest.raises(ValueError):
+        judged_slews([], 100.0)
 
 
 # Kit-table baselines

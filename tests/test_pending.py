@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 from click.testing import CliRunner
 
@@ -31,14 +33,50 @@ def test_missing_file_fails(tmp_path):
         read(tmp_path / "none")
 
 
-@pytest.mark.parametrize("key", ["ugli:arcs", "ugli:arcs:sg13g2_nand3_1/delay", "ugli:reference",
-                                 "ugli:spec:heldout", "ugli:spec:paths_tied"])
-def test_accuracy_gate_is_refused(tmp_path, key):
-    assert accuracy_rows([(key, "missed")]) == [key]
-    result = CliRunner().invoke(main, ["pending", str(write(tmp_path, f"{key}  missed\n"))])
+def pending(tmp_path, text):
+    return CliRunner().invoke(main, ["pending", str(write(tmp_path, text))])
+
+
+@pytest.mark.parametrize("key", ["ugli:arcs", "ugli:arcs:sg13g2_nand3_1/delay", "ugli:reference"])
+@pytest.mark.parametrize("reason", ["missed by 6.1 %", "not built yet: no tables"])
+def test_signoff_gate_never_stands(tmp_path, key, reason):
+    assert len(accuracy_rows([(key, reason)])) == 1
+    result = pending(tmp_path, f"{key}  {reason}\n")
+    assert result.exit_code != 0 and "accuracy" in result.output and key in result.output
+
+
+@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:heldout", "spec:paths_tied", "ugli:spec:paths"])
+def test_unbuilt_gate_stands(tmp_path, key):
+    reason = "not built yet: the unseen-point bench and its spec row"
+    assert accuracy_rows([(key, reason)]) == []
+    result = pending(tmp_path, f"{key}  {reason}\n")
+    assert result.exit_code == 0 and "1 pending rows" in result.output
+
+
+@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:heldout", "spec:paths_tied", "ugli:spec:paths"])
+@pytest.mark.parametrize("reason", ["worst ratio 1.8 of the bound at 2507.4 ps, 300 fF",
+                                    "not built yet: the last run missed by 6.1 %",
+                                    "not built yet: bracket off by 12 ps"])
+def test_gate_with_a_measured_figure_fails(tmp_path, key, reason):
+    assert len(accuracy_rows([(key, reason)])) == 1
+    result = pending(tmp_path, f"{key}  {reason}\n")
     assert result.exit_code != 0 and "accuracy gate" in result.output
 
 
-def test_unbuilt_rows_pass(tmp_path):
-    result = CliRunner().invoke(main, ["pending", str(write(tmp_path, "spec:heldout  not built yet\n"))])
-    assert result.exit_code == 0 and "1 pending rows" in result.output
+@pytest.mark.parametrize("key", ["spec:event:sg13g2_nand3_1:Af_Bf_Cf", "ugli:spec:event:sg13g2_nand3_1:Af_Bf_Cf",
+                                 "ugli:liberty:sg13g2_nor3_2/typ_1p20V_25C/present"])
+def test_left_out_part_stands_with_its_measured_error(tmp_path, key):
+    reason = "left out of the tables: worst unseen ratio 1.8 at 2507.4 ps, 300 fF"
+    assert accuracy_rows([(key, reason)]) == []
+    assert pending(tmp_path, f"{key}  {reason}\n").exit_code == 0
+
+
+def test_gate_just_past_not_built(tmp_path):
+    # the reason must open with the words, not merely hold them
+    assert accuracy_rows([("spec:heldout", "bench not built yet")]) != []
+    assert accuracy_rows([("spec:heldout", "Not built yet: bench")]) == []
+
+
+def test_committed_list_holds_no_gate():
+    rows = read(Path(__file__).resolve().parent.parent / "signoff" / "pending")
+    assert rows and accuracy_rows(rows) == []

@@ -1,7 +1,10 @@
+import math
+
 import pytest
 
-from ugli.logic import Arc
-from ugli.sis import Characteriser, EdgeTable, Point, additions, time_step
+from ugli.liberty_read import Thresholds
+from ugli.logic import Arc, TimingGroup
+from ugli.sis import CellResult, Characteriser, EdgeTable, Point, additions, group_tables, time_step
 
 ARC = Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 1)), "negative_unate")
 
@@ -50,7 +53,101 @@ def test_midpoints_add_their_axis():
     assert additions(table(180.0), [("slew", (20.0, 1.0), 5.0)]) == [(20.0, None)]
 
 
-@pytest.mark.parametrize("transition, step", [(18.0, 1.0), (60.0, 2.0), (200.0, 5.0), (300.0, 10.0),
-                                              (479.9, 10.0), (480.0, 20.0), (2400.0, 20.0)])
-def test_time_step(transition, step):
-    assert time_step(transition) == step
+@pytest.mark.parametrize("edge, step", [(30.0, 1.0), (100.0, 2.0), (333.0, 5.0), (500.0, 10.0),
+                                        (799.9, 10.0), (800.0, 20.0), (4000.0, 20.0)])
+def test_time_step(edge, step):
+    assert time_step(edge) == step
+
+
+def test_time_step_follows_the_slew_thresholds():
+    # a 480 ps slew is an 800 ps edge at 20 to 80 %, but 600 ps at 10 to 90 %
+    twenty = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+    ten = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.1, 0.9, 0.9, 1.0)
+    assert time_step(twenty.ramp_ps(480.0, "fall")) == 20.0
+    assert time_step(ten.ramp_ps(480.0, "fall")) == 10.0
+
+
+# Refinement limits
+
+def thirty_ps_table(centre_delay: float, centre_slew: float = 50.0) -> EdgeTable:
+    """A 2 x 2 table of a 30 ps arc whose corners all differ; bilinear gives 31.5 ps at the centre."""
+    corners = {(10.0, 1.0): 28.0, (10.0, 3.0): 30.0, (30.0, 1.0): 32.0, (30.0, 3.0): 36.0}
+    edge = EdgeTable(ARC, "fall", [10.0, 30.0], [1.0, 3.0])
+    for point, delay in corners.items():
+        edge.points[point] = Point(delay, 50.0, 1.0, 1.0)
+    for kind, (slew, load) in edge.checks():
+        edge.points[(slew, load)] = Point(edge.lookup("delay", slew, load), 50.0, 1.0, 1.0)
+    edge.points[(20.0, 2.0)] = Point(centre_delay, centre_slew, 1.0, 1.0)
+    return edge
+
+
+def test_refinement_floor_of_two_ps():
+    # 5 % of 32.5 ps is 1.6 ps, so the 2 ps floor holds and half of it is 1 ps
+    assert checker().misses(thirty_ps_table(31.5 + 0.95)) == []
+    missed = checker().misses(thirty_ps_table(31.5 + 1.05))
+    assert [(kind, point) for kind, point, _ in missed] == [("centre", (20.0, 2.0))]
+    assert missed[0][2] == pytest.approx(1.05)
+
+
+def test_refinement_miss_in_slew_only():
+    # delay exact, slew 1.3 ps off on a 50 ps slew: past half of the 2.5 ps bound
+    assert checker().misses(thirty_ps_table(31.5, 50.0 + 1.2)) == []
+    missed = checker().misses(thirty_ps_table(31.5, 50.0 + 1.3))
+    assert [(kind, point) for kind, point, _ in missed] == [("centre", (20.0, 2.0))]
+    assert missed[0][2] == pytest.approx(1.3)
+
+
+class AlwaysMisses(Characteriser):
+    """A characteriser whose delays wiggle too fast in slew and load for any index to follow."""
+
+    def __init__(self):
+        self.bound_pct, self.bound_ps, self.share, self.rounds = 5.0, 2.0, 0.5, 4
+        self.calls = 0
+
+    def simulate(self, ports, cells, wanted, leakage, title):
+        self.calls += 1
+        for table, (slew, load) in wanted:
+            delay = 200.0 + 60.0 * math.sin(slew) + 60.0 * math.sin(3.0 * load)
+            table.points[(slew, load)] = Point(delay, 50.0, 1.0, 1.0)
+
+
+def test_refinement_stops_after_four_rounds():
+    characteriser = AlwaysMisses()
+    edge = EdgeTable(ARC, "fall", [10.0, 30.0], [1.0, 3.0])
+    characteriser.refine(None, {"c": ""}, {(ARC, "fall"): edge}, None)
+    # the grid with its checks, then four rounds of additions
+    assert characteriser.calls == 5
+    assert edge.rounds == 4
+    assert not edge.converged
+    assert edge.last_miss_ps > 1.0
+
+
+# Plain group of several states
+
+def two_state_result(first: tuple[float, float], second: tuple[float, float]):
+    """A pin with two sensitising states, each table flat at (delay, slew)."""
+    arcs = [Arc("c", "A", "Y", (("B", value),), "negative_unate") for value in (0, 1)]
+    tables = {}
+    for arc, (delay, slew) in zip(arcs, (first, second)):
+        table = EdgeTable(arc, "fall", [10.0, 30.0], [1.0, 3.0])
+        for point in table.grid():
+            table.points[point] = Point(delay, slew, 1.0, 1.0)
+        tables[(arc, "fall")] = table
+    result = CellResult("c", None, [], 1.0, [], tables, {}, {}, {})
+    return result, TimingGroup("A", "Y", arcs, None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plain_group_takes_the_largest_delay(order):
+    result, group = two_state_result(*[(100.0, 40.0), (120.0, 40.0)][::order])
+    _, _, delay, _ = group_tables(result, group, "fall")
+    assert delay.tolist() == [[120.0, 120.0], [120.0, 120.0]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plain_group_takes_the_largest_slew_apart_from_the_delay(order):
+    # the slower state has the faster edge
+    result, group = two_state_result(*[(120.0, 40.0), (100.0, 60.0)][::order])
+    _, _, delay, slew = group_tables(result, group, "fall")
+    assert delay.tolist() == [[120.0, 120.0], [120.0, 120.0]]
+    assert slew.tolist() == [[60.0, 60.0], [60.0, 60.0]]

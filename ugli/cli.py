@@ -110,7 +110,12 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
     if condition_texts:
         wanted = [tuple(float(value) for value in text.split(",")) for text in condition_texts]
         conditions = [Condition(slew, load) for slew, load in wanted]
-    commit = reporting.git_commit()
+    limit_ps, limit_source = input_slew_limit(job)
+    try:
+        commit = reporting.git_commit()
+    except reporting.ReportError as error:
+        raise click.ClickException(str(error))
+    not_measured = []
     for cell in job.cells(cells):
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
@@ -123,16 +128,17 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
         sweeps = sweeper.sweep_cell(cell, chosen, conditions)
-        verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"])
+        verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"], limit_ps)
         seconds = time.time() - started
 
         folder = BUILD / "mis" / job.corner.name / cell
         folder.mkdir(parents=True, exist_ok=True)
         reporting.write_points(folder / "points.csv", sweeps)
         reporting.write_events(folder / "events.csv", sweeps)
+        reporting.write_actions(folder / "actions.csv", verdicts)
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
-                                      commit, job.pool.simulated - simulated_before, seconds)
+                                      commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source)
         (folder / "report.md").write_text("\n".join(lines) + "\n")
         if report:
             target = Path("reports") / job.corner.name / f"{cell}.md"
@@ -142,8 +148,28 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
                    f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
                    f"{len(plots)} plots in {folder}")
         for verdict in verdicts:
-            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.actions['own'][0]} with our Liberty, "
-                       f"{verdict.actions['table'][0]} with the kit Liberty")
+            if verdict.not_measured:
+                click.echo(f"  {verdict.pin}->Y {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
+                not_measured.append(f"{cell} {verdict.pin}->Y {verdict.edge}")
+                continue
+            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
+                       f"{verdict.actions['table'].name} with the kit Liberty")
+    if not_measured:
+        raise click.ClickException(f"not measured: {', '.join(not_measured)}")
+
+
+def input_slew_limit(job: Job) -> tuple[float, str]:
+    """The largest input slew of the design, and where it comes from."""
+    configured = job.config["verdict"].get("max_input_slew_ps")
+    if configured is not None:
+        limit, source = float(configured), "set by the job"
+    else:
+        limit, source = job.library.default_max_transition_ps, "the kit Liberty's default_max_transition"
+    largest = max(float(slew) for slew in job.config["sweep"]["slews_ps"])
+    if limit > largest:
+        raise click.UsageError(f"the largest input slew {limit:g} ps ({source}) lies beyond the largest swept "
+                               f"slew {largest:g} ps")
+    return limit, source
 
 
 @main.command()

@@ -43,10 +43,15 @@ class Thresholds:
     upper_fall: float
     slew_derate: float
 
+    def swing(self, edge: str) -> float:
+        """Share of the swing between the slew thresholds of an edge."""
+        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+        # thresholds are given in percent, so rounding keeps 80 - 20 % at 0.6 and not a bit above
+        return round(upper - lower, 9)
+
     def ramp_ps(self, slew_ps: float, edge: str) -> float:
         """0-100 % time of a straight ramp whose Liberty slew is slew_ps."""
-        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
-        return slew_ps * self.slew_derate / (upper - lower)
+        return slew_ps * self.slew_derate / self.swing(edge)
 
 
 @dataclass
@@ -157,6 +162,7 @@ class KitLibrary:
         self.cap_ff = self._capacitance_scale()
         self.units = {name: _unquote(self.header[name]) for name in UNIT_ATTRIBUTES if self.header.get(name)}
         self.templates = self._templates()
+        self.default_max_transition_ps = _number(self.header, "default_max_transition") * self.time_ps
         self._cells: dict[str, KitCell] = {}
 
     def _thresholds(self) -> Thresholds:

@@ -45,7 +45,7 @@ def write(path: Path, corner: Corner, kit_library: KitLibrary, cells: list[CellR
             raise ValueError(f"kit Liberty {attribute} is {kit_library.units.get(attribute)}, we write {unit} only")
     time_scale = 1.0 / kit_library.time_ps
     cap_scale = 1.0 / kit_library.cap_ff
-    # energy is in voltage unit times capacitance unit, and the voltage unit is 1 V
+    # energy is C·V², the capacitance unit times the voltage unit squared, and the voltage unit is 1 V
     energy_scale = cap_scale
     slews, loads = kit_library.delay_index
     header = kit_library.header

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import itertools
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import numpy as np
 from scipy.spatial import Delaunay
@@ -65,6 +66,13 @@ def settled(change_ps: float, limit_ps: float) -> bool:
     return abs(change_ps) < limit_ps
 
 
+def largest_change(changes: list[float]) -> float:
+    """The end-error change of largest size, with its sign; ties keep the first."""
+    if not changes:
+        raise ValueError("no end points to judge settling on")
+    return max(changes, key=abs)
+
+
 def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, object]:
     """The largest (or least) value with its tag; ties keep the first."""
     if not values:
@@ -76,25 +84,68 @@ def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, obj
     return best
 
 
+class Action(NamedTuple):
+    """A timing action with its late and early derate factors.
+
+    A factor is None where it is no factor, because the SIS delay or the MIS
+    delay is not positive; reasons then says which.
+    """
+
+    name: str
+    late: float | None
+    early: float | None
+    reasons: tuple[str, ...] = ()
+
+
 def action(slow: list[tuple[float, float]], fast: list[tuple[float, float]], none_ps: float, none_pct: float,
-           derate_min: float, derate_max: float) -> tuple[str, float, float]:
+           derate_min: float, derate_max: float) -> Action:
     """Timing action of one arc and edge, with its late and early derate factors.
 
     slow holds (S, SIS delay) where STA late takes this arc, fast holds
-    (F, SIS delay) where STA early takes it, over every skew and condition.
+    (F, SIS delay) where STA early takes it, over the skews and conditions judged.
     """
+    if not slow and not fast:
+        raise ValueError("no slow-down or speed-up to judge")
+
     def bound(delay: float) -> float:
         return max(none_ps, none_pct / 100.0 * abs(delay))
 
-    late = max([1.0] + [(delay + error) / delay for error, delay in slow])
-    early = min([1.0] + [(delay + error) / delay for error, delay in fast])
-    if any(delay + error <= 0.0 for error, delay in fast):
-        return "avoid", late, early
+    reasons = []
+    late_delays = [delay for _, delay in slow]
+    early_delays = [delay for _, delay in fast]
+    if late_delays and min(late_delays) <= 0.0:
+        reasons.append(f"late: SIS delay {min(late_delays):.2f} ps is not positive")
+    if early_delays and min(early_delays) <= 0.0:
+        reasons.append(f"early: SIS delay {min(early_delays):.2f} ps is not positive")
+    mis_delays = [delay + error for error, delay in fast]
+    if mis_delays and min(mis_delays) <= 0.0:
+        reasons.append(f"early: MIS delay d + F = {min(mis_delays):.2f} ps is not positive")
+    late_invalid = any(reason.startswith("late") for reason in reasons)
+    early_invalid = any(reason.startswith("early") for reason in reasons)
+    late = None if late_invalid else max([1.0] + [(delay + error) / delay for error, delay in slow])
+    early = None if early_invalid else min([1.0] + [(delay + error) / delay for error, delay in fast])
+    if reasons:
+        return Action("avoid", late, early, tuple(reasons))
     if all(error <= bound(delay) for error, delay in slow) and all(error >= -bound(delay) for error, delay in fast):
-        return "none", late, early
+        return Action("none", late, early)
     if derate_min <= early and late <= derate_max:
-        return "derate", late, early
-    return "avoid", late, early
+        return Action("derate", late, early)
+    return Action("avoid", late, early)
+
+
+def judged_slews(swept: list[float], limit_ps: float) -> tuple[list[float], bool]:
+    """Swept slews up to and including the first at or above the limit.
+
+    The flag is False where every swept slew lies below the limit, so the
+    slews returned do not reach the largest input slew of the design.
+    """
+    slews = sorted(set(swept))
+    if not slews:
+        raise ValueError("no swept slews to judge")
+    for index, slew in enumerate(slews):
+        if slew >= limit_ps:
+            return slews[:index + 1], True
+    return slews, False
 
 
 @dataclass
@@ -248,7 +299,7 @@ class Sweeper(Stage):
         stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
         params = dict(label=label, cell=self.logic.name, connections=connections(self.ports, self.logic.output, roles),
                       sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(transition), **self.output_levels(edge))
+                      step_ps=time_step(self.thresholds.ramp_ps(transition, edge)), **self.output_levels(edge))
         return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
                        stop_ps=stop, tag=tag)
 
@@ -284,10 +335,14 @@ class Sweeper(Stage):
                     baseline.table_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
                                                                                          condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
+        self.measure(sweeps)
+        return sweeps
+
+    def measure(self, sweeps: list[Sweep]) -> None:
+        """Start grid with the own SIS delays, settling, then refinement."""
         self._start(sweeps)
         self._settle(sweeps)
         self._refine(sweeps)
-        return sweeps
 
     def _run(self, requests: list[tuple[Sweep, str, object]], title: str) -> None:
         """Simulate (sweep, kind, what) requests: kind 'sis' with a baseline index, or 'mis' with skews."""
@@ -400,7 +455,7 @@ class Sweeper(Stage):
                 for point in self.end_points(sweep, sweep.range_ps):
                     wide = tuple(2 * value for value in point)
                     changes.append(self.end_error(sweep, wide) - self.end_error(sweep, point))
-                sweep.settle_change_ps = max(changes, key=abs)
+                sweep.settle_change_ps = largest_change(changes)
                 sweep.end_offsets = {point: round(self.end_error(sweep, point), 3)
                                      for point in self.end_points(sweep, sweep.range_ps)}
                 sweep.settled = all(settled(change, limit_ps) for change in changes)
@@ -453,12 +508,16 @@ class Sweeper(Stage):
                 if not sweep.vertices:
                     sweep.vertices = set(sweep.points)
                     # t_out creases along the tie lines of the compositions, so seed them as vertices
+                    seeds = []
                     for point in self.tie_points(sweep):
                         if point not in sweep.points and len(sweep.vertices) < int(self.settings["triple_cap"]):
-                            requests.append((sweep, "mis", point))
+                            seeds.append((sweep, "mis", point))
                             sweep.vertices.add(point)
-                    plans[id(sweep)] = []
-                    continue
+                    # tie lines on the start grid need no seeding round, and the centre checks start at once
+                    if seeds:
+                        requests += seeds
+                        plans[id(sweep)] = []
+                        continue
                 centres = self._triangle_centres(sweep, checked[id(sweep)])
                 room = int(self.settings["triple_cap"]) - len(sweep.points)
                 if len(centres) > room:

@@ -2,13 +2,17 @@
 
 from __future__ import annotations
 
-import fnmatch
 import re
 from pathlib import Path
 
-# An accuracy gate never stands on the list: a missed delay, slew, kit median,
-# unseen-point or timed-path figure fails CI instead.
-ACCURACY_KEYS = ("*:arcs", "*:arcs:*", "*:reference", "*:reference:*", "*:spec:heldout*", "*:spec:paths*")
+# Accuracy gates. signoff's own (arcs, reference) never stand on the list, because a
+# missed delay, slew or kit median fails CI. The project's (unseen points, timed
+# paths) may stand only while they are not built, and then give no figure.
+SIGNOFF_GATES = ("arcs", "reference")
+PROJECT_GATES = ("heldout", "unseen", "paths", "reference")
+NOT_BUILT = "not built yet"
+# a number with a unit or a share: what a measured figure looks like in a reason
+FIGURE = re.compile(r"\d[\d.]*\s*(?:%|(?:ps|ns|fs|ff|pf|mv|v|s|times)\b)", re.I)
 
 _ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
@@ -33,5 +37,32 @@ def read(path: str | Path) -> list[tuple[str, str]]:
     return rows
 
 
+def _named(check: str, gates: tuple[str, ...]) -> bool:
+    return any(check == gate or check.startswith(gate + "_") for gate in gates)
+
+
+def gate_problem(key: str, reason: str) -> str | None:
+    """Why a row may not stand, if it is an accuracy gate; None for any other row.
+
+    A project row reads spec:CHECK[:ITEM] or NAME:spec:CHECK[:ITEM], a signoff row
+    NAME:CHECK[:ITEM]. A left-out part (spec:event:..., spec:cell:...) is no gate.
+    """
+    parts = key.split(":")
+    if parts[0] == "spec" or (len(parts) > 2 and parts[1] == "spec"):
+        check = parts[1] if parts[0] == "spec" else parts[2]
+        if not _named(check, PROJECT_GATES):
+            return None
+        if not reason.lower().startswith(NOT_BUILT):
+            return f"{key}: the accuracy gate {check} stands only while not built, with a reason that says so"
+        figure = FIGURE.search(reason)
+        if figure:
+            return f"{key}: a row for the accuracy gate {check} gives a measured figure ({figure.group(0)})"
+        return None
+    if _named(parts[1], SIGNOFF_GATES):
+        return f"{key}: signoff's accuracy check {parts[1]} never stands on the list"
+    return None
+
+
 def accuracy_rows(rows: list[tuple[str, str]]) -> list[str]:
-    return [key for key, _ in rows if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY_KEYS)]
+    """A line for every row that holds an accuracy gate it may not hold."""
+    return [problem for key, reason in rows if (problem := gate_problem(key, reason))]

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .mis import Sweep, action, worst
+from .mis import Action, Sweep, action, judged_slews, worst
 
 SOURCES = ("own", "table")
 
@@ -25,12 +25,15 @@ class Extreme:
     miss_ps: float = 0.0
 
     @property
-    def share(self) -> float:
-        return self.value / self.delay if self.delay else float("nan")
+    def share(self) -> float | None:
+        """The value as a share of the SIS delay; None where that delay is not positive."""
+        return self.value / self.delay if self.delay > 0.0 else None
 
     def text(self) -> str:
         skews = ", ".join(f"{value:.1f}" for value in self.skews)
-        text = (f"{self.value:.2f} ps ({100 * self.share:+.1f} %) in {self.event} at skew {skews} ps, "
+        share = (f"{100 * self.share:+.1f} %" if self.share is not None
+                 else f"share n/a, SIS delay {self.delay:.2f} ps")
+        text = (f"{self.value:.2f} ps ({share}) in {self.event} at skew {skews} ps, "
                 f"slew {self.slew:g} ps, load {self.load:g} fF")
         if not self.simulated and not self.converged:
             text += f" (interpolated in a sweep that did not converge, last miss {self.miss_ps:.1f} ps)"
@@ -39,7 +42,12 @@ class Extreme:
 
 @dataclass
 class ArcVerdict:
-    """Worst values, action and derate factors of one arc and edge, per baseline."""
+    """Worst values and actions of one arc and edge, per baseline.
+
+    actions holds the overall action of each baseline over the judged
+    conditions, and by_condition the action at every swept condition. An arc
+    with a failed sweep has no actions, and not_measured names the sweeps.
+    """
 
     cell: str
     pin: str
@@ -47,54 +55,86 @@ class ArcVerdict:
     slow: dict
     fast: dict
     actions: dict
-    conditions: int
+    by_condition: dict
+    conditions: list
+    judged: list
+    reaches_limit: bool
+    not_measured: list
 
     @property
     def action(self) -> str:
-        return self.actions["own"][0]
+        return "not measured" if self.not_measured else self.actions["own"].name
 
 
-def arc_verdicts(sweeps: list[Sweep], verdict: dict) -> list[ArcVerdict]:
+def sweep_label(sweep: Sweep) -> str:
+    return f"{sweep.event.name} at {sweep.condition.slew:g} ps, {sweep.condition.load:g} fF"
+
+
+def arc_verdicts(sweeps: list[Sweep], verdict: dict, limit_ps: float) -> list[ArcVerdict]:
     """One verdict per related pin and output edge, against each baseline.
 
     A slow-down counts for every pin that STA late takes at that skew, and a
     speed-up for every pin that STA early takes, so a tie at a kink counts for
     both pins. The own-baseline action holds for timing with our Liberty, the
-    kit-table action for timing with the kit's.
+    kit-table action for timing with the kit's. The overall action covers the
+    conditions up to and including the first swept slew at or above limit_ps.
+    A failed sweep leaves every arc of its event not measured.
     """
     def empty():
-        return {"slow": {s: [] for s in SOURCES}, "fast": {s: [] for s in SOURCES}, "conditions": set()}
+        return {"slow": {s: {} for s in SOURCES}, "fast": {s: {} for s in SOURCES}, "failed": []}
 
     collected: dict[tuple[str, str], dict] = {}
     for sweep in sweeps:
-        if sweep.failed:
-            continue
         edge = sweep.event.output_edge
+        if sweep.failed:
+            first = next(iter(sweep.failed.values()))
+            for pin in sweep.event.pins:
+                entry = collected.setdefault((pin, edge), empty())
+                entry["failed"].append(f"{sweep_label(sweep)}: {len(sweep.failed)} fixtures failed, first: {first}")
+            continue
+        condition = sweep.condition
         for source in SOURCES:
             for row in sweep.errors(source):
-                where = (sweep.event.name, row["skews"], sweep.condition.slew, sweep.condition.load)
+                where = (sweep.event.name, row["skews"], condition.slew, condition.load)
                 quality = dict(simulated=row["skews"] in sweep.points, converged=sweep.converged,
                                miss_ps=sweep.last_miss_ps)
                 for pin, delay in row["late_tied"]:
                     entry = collected.setdefault((pin, edge), empty())
-                    entry["slow"][source].append((row["slow"], Extreme(row["slow"], delay, *where, **quality)))
-                    entry["conditions"].add(sweep.condition)
+                    entry["slow"][source].setdefault(condition, []).append(
+                        (row["slow"], Extreme(row["slow"], delay, *where, **quality)))
                 for pin, delay in row["early_tied"]:
                     entry = collected.setdefault((pin, edge), empty())
-                    entry["fast"][source].append((row["fast"], Extreme(row["fast"], delay, *where, **quality)))
-                    entry["conditions"].add(sweep.condition)
+                    entry["fast"][source].setdefault(condition, []).append(
+                        (row["fast"], Extreme(row["fast"], delay, *where, **quality)))
+
+    limits = (verdict["none_ps"], verdict["none_pct"], verdict["derate_min"], verdict["derate_max"])
+    swept = sorted({sweep.condition for sweep in sweeps}, key=lambda c: (c.slew, c.load))
+    judged_slew_values, reaches = judged_slews([c.slew for c in swept], limit_ps) if swept else ([], False)
+    judged = [condition for condition in swept if condition.slew in judged_slew_values]
     verdicts = []
     cell = sweeps[0].event.cell if sweeps else ""
     for (pin, edge), data in sorted(collected.items()):
-        slow = {source: worst(data["slow"][source], largest=True)[1] for source in SOURCES if data["slow"][source]}
-        fast = {source: worst(data["fast"][source], largest=False)[1] for source in SOURCES if data["fast"][source]}
-        actions = {
-            source: action([(extreme.value, extreme.delay) for _, extreme in data["slow"][source]],
-                           [(extreme.value, extreme.delay) for _, extreme in data["fast"][source]],
-                           verdict["none_ps"], verdict["none_pct"], verdict["derate_min"], verdict["derate_max"])
-            for source in SOURCES
-        }
-        verdicts.append(ArcVerdict(cell, pin, edge, slow, fast, actions, len(data["conditions"])))
+        if data["failed"]:
+            verdicts.append(ArcVerdict(cell, pin, edge, {}, {}, {}, {}, swept, judged, reaches, data["failed"]))
+            continue
+        slow, fast, actions, by_condition = {}, {}, {}, {}
+        for source in SOURCES:
+            slow_items = [item for condition in swept for item in data["slow"][source].get(condition, [])]
+            fast_items = [item for condition in swept for item in data["fast"][source].get(condition, [])]
+            if slow_items:
+                slow[source] = worst(slow_items, largest=True)[1]
+            if fast_items:
+                fast[source] = worst(fast_items, largest=False)[1]
+            by_condition[source] = {}
+            for condition in swept:
+                pairs = ([(e.value, e.delay) for _, e in data["slow"][source].get(condition, [])],
+                         [(e.value, e.delay) for _, e in data["fast"][source].get(condition, [])])
+                if pairs[0] or pairs[1]:
+                    by_condition[source][condition] = action(*pairs, *limits)
+            overall = ([(e.value, e.delay) for c in judged for _, e in data["slow"][source].get(c, [])],
+                       [(e.value, e.delay) for c in judged for _, e in data["fast"][source].get(c, [])])
+            actions[source] = action(*overall, *limits)
+        verdicts.append(ArcVerdict(cell, pin, edge, slow, fast, actions, by_condition, swept, judged, reaches, []))
     return verdicts
 
 
@@ -106,15 +146,33 @@ def describe(extreme: Extreme | None, largest: bool) -> str:
     return extreme.text()
 
 
-def git_commit() -> str:
+class ReportError(Exception):
+    pass
+
+
+SOURCE_FOLDER = Path(__file__).resolve().parent
+
+
+def _git(*arguments: str) -> str:
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
-                              timeout=10).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, timeout=10).stdout.strip()
-    except (OSError, subprocess.TimeoutExpired):
-        return "unknown"
-    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
+        completed = subprocess.run(["git", *arguments], cwd=SOURCE_FOLDER, capture_output=True, text=True,
+                                   timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ReportError(f"git {arguments[0]} did not run in {SOURCE_FOLDER}: {error}") from error
+    if completed.returncode != 0:
+        message = (completed.stderr or completed.stdout).strip().splitlines()
+        raise ReportError(f"git {arguments[0]} failed in {SOURCE_FOLDER} (exit {completed.returncode}): "
+                          f"{message[0] if message else 'no message'}")
+    return completed.stdout
+
+
+def git_commit() -> str:
+    """The commit of the code that makes a report, marked where tracked files differ from it."""
+    head = _git("rev-parse", "--short=12", "HEAD").strip()
+    if not head:
+        raise ReportError(f"git rev-parse gave no commit in {SOURCE_FOLDER}")
+    dirty = _git("status", "--porcelain", "--untracked-files=no").strip()
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def write_points(path: Path, sweeps: list[Sweep]) -> None:
@@ -154,25 +212,82 @@ def write_events(path: Path, sweeps: list[Sweep]) -> None:
                                  len(sweep.points), sweep.converged, f"{sweep.last_miss_ps:.3f}", fallback, ""])
 
 
+def factor_text(value: float | None) -> str:
+    return "n/a" if value is None else f"{value:.3f}"
+
+
+def action_text(item: Action) -> str:
+    text = f"{item.name} ({factor_text(item.late)}, {factor_text(item.early)})"
+    if item.reasons:
+        text += ": " + "; ".join(item.reasons)
+    return text
+
+
+def write_actions(path: Path, verdicts: list[ArcVerdict]) -> None:
+    """The action and factors of every arc, edge and baseline at each condition, then over the judged ones."""
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["pin", "edge", "source", "slew_ps", "load_ff", "action", "late_factor", "early_factor",
+                         "reason"])
+        for verdict in verdicts:
+            if verdict.not_measured:
+                for source in SOURCES:
+                    writer.writerow([verdict.pin, verdict.edge, source, "all", "all", "not measured", "", "",
+                                     " | ".join(verdict.not_measured)])
+                continue
+            for source in SOURCES:
+                rows = [(f"{c.slew:g}", f"{c.load:g}", item) for c, item in verdict.by_condition[source].items()]
+                judged = f"up to {max(c.slew for c in verdict.judged):g}"
+                rows.append((judged, "all", verdict.actions[source]))
+                for slew, load, item in rows:
+                    writer.writerow([verdict.pin, verdict.edge, source, slew, load, item.name,
+                                     factor_text(item.late), factor_text(item.early), "; ".join(item.reasons)])
+
+
 def arcs_table(verdicts: list[ArcVerdict]) -> list[str]:
     lines = ["| arc | edge | worst slow-down (own SIS) | worst speed-up (own SIS) | action with our Liberty "
              "(late, early factor) | worst slow-down (kit table) | worst speed-up (kit table) | "
              "action with the kit Liberty (late, early factor) |",
              "|---|---|---|---|---|---|---|---|"]
     for verdict in verdicts:
+        if verdict.not_measured:
+            reason = "not measured: " + "; ".join(verdict.not_measured)
+            lines.append(f"| {verdict.pin}→Y | {verdict.edge} | {reason} | not measured | not measured | "
+                         f"not measured | not measured | not measured |")
+            continue
         own, kit = verdict.actions["own"], verdict.actions["table"]
         lines.append(
             f"| {verdict.pin}→Y | {verdict.edge} | {describe(verdict.slow.get('own'), True)} | "
-            f"{describe(verdict.fast.get('own'), False)} | {own[0]} ({own[1]:.3f}, {own[2]:.3f}) | "
+            f"{describe(verdict.fast.get('own'), False)} | {action_text(own)} | "
             f"{describe(verdict.slow.get('table'), True)} | {describe(verdict.fast.get('table'), False)} | "
-            f"{kit[0]} ({kit[1]:.3f}, {kit[2]:.3f}) |")
+            f"{action_text(kit)} |")
+    return lines
+
+
+def condition_tables(verdicts: list[ArcVerdict], source: str) -> list[str]:
+    """Per arc and edge, the action and factors at each condition: slews as rows, loads as columns."""
+    lines = []
+    for verdict in verdicts:
+        if verdict.not_measured:
+            continue
+        slews = sorted({c.slew for c in verdict.conditions})
+        loads = sorted({c.load for c in verdict.conditions})
+        actions = {(c.slew, c.load): item for c, item in verdict.by_condition[source].items()}
+        lines += [f"{verdict.pin}→Y {verdict.edge}, overall {action_text(verdict.actions[source])}:", "",
+                  "| slew / load | " + " | ".join(f"{load:g} fF" for load in loads) + " |",
+                  "|---|" + "---|" * len(loads)]
+        for slew in slews:
+            cells = [action_text(actions[(slew, load)]) if (slew, load) in actions else "not swept"
+                     for load in loads]
+            lines.append(f"| {slew:g} ps | " + " | ".join(cells) + " |")
+        lines.append("")
     return lines
 
 
 def sweep_notes(sweeps: list[Sweep]) -> list[str]:
     notes = []
     for sweep in sweeps:
-        where = f"{sweep.event.name} at {sweep.condition.slew:g} ps, {sweep.condition.load:g} fF"
+        where = sweep_label(sweep)
         if sweep.failed:
             notes.append(f"- {where}: not measured ({len(sweep.failed)} fixtures failed; first: "
                          f"{next(iter(sweep.failed.values()))}).")
@@ -231,13 +346,22 @@ def plot_arcs(folder: Path, sweeps: list[Sweep], verdicts: list[ArcVerdict]) -> 
 
 
 def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcVerdict], command: str,
-                commit: str, simulated: int, seconds: float) -> list[str]:
+                commit: str, simulated: int, seconds: float, limit_ps: float, limit_source: str) -> list[str]:
     pairs = sum(1 for s in sweeps if s.dimension == 1)
     triples = len(sweeps) - pairs
     events = len({s.event.name for s in sweeps})
     points = sum(len(s.points) for s in sweeps)
     converged = sum(1 for s in sweeps if s.converged)
     settled = sum(1 for s in sweeps if s.settled)
+    judged = verdicts[0].judged if verdicts else []
+    reaches = verdicts[0].reaches_limit if verdicts else True
+    judged_text = ", ".join(f"{slew:g}" for slew in sorted({c.slew for c in judged}))
+    scope = (f"The overall action covers the conditions up to and including the first swept slew at or above "
+             f"the largest input slew of the design, {limit_ps:g} ps ({limit_source}), so here the slews "
+             f"{judged_text} ps.")
+    if not reaches:
+        scope += (f" No swept slew reaches {limit_ps:g} ps, so the overall action covers less than the design "
+                  "sees.")
     lines = [
         f"# {cell} at {corner}: multiple-input switching",
         "",
@@ -252,10 +376,17 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
         "",
         "Each arc gets two actions. The one against our own SIS delays, simulated in the sweep's first deck, "
         "holds for timing with our Liberty, where a mismatch of the kit tables is no MIS effect. The one against "
-        "the kit tables holds for timing with the kit Liberty, and includes that mismatch.",
+        "the kit tables holds for timing with the kit Liberty, and includes that mismatch. A factor is n/a where "
+        "the SIS delay or the MIS delay d + F is not positive, and the action there is avoid. " + scope,
         "",
         *arcs_table(verdicts),
         "",
+        "## Actions by condition with our Liberty",
+        "",
+        *condition_tables(verdicts, "own"),
+        "## Actions by condition with the kit Liberty",
+        "",
+        *condition_tables(verdicts, "table"),
     ]
     notes = sweep_notes(sweeps)
     if notes:

@@ -19,16 +19,15 @@ FIXTURES_PER_DECK = 16
 SUPPLY_PORTS = {"VDD": "vdd", "VSS": "vss"}
 
 
-def time_step(transition_ps: float) -> float:
-    """Largest time step, about a fortieth of the output edge and 1 to 20 ps.
+def time_step(edge_ps: float) -> float:
+    """Largest time step, about a fortieth of the output edge's 0 to 100 % time and 1 to 20 ps.
 
     The input ramp needs no small step of its own, because its corners are
     breakpoints: at 18.6 ps and 300 fF a 20 ps step moved the delay by 0.6 ps
     of 1821 ps and cost a third of the time of a 1 ps step.
     """
-    edge = transition_ps / 0.6
     steps = (1.0, 2.0, 5.0, 10.0, 20.0)
-    return max([step for step in steps if step <= edge / 40.0] or [1.0])
+    return max([step for step in steps if step <= edge_ps / 40.0] or [1.0])
 
 
 def connections(ports: list[str], output: str, roles: dict[str, str]) -> list[str]:
@@ -166,7 +165,8 @@ class Characteriser(Stage):
         roles = {**side_roles(arc.side_dict), arc.pin: "in"}
         params = dict(label=f"{arc.label} {edge} slew {slew:g} ps load {load:g} fF", cell=arc.cell,
                       connections=connections(ports, arc.output, roles), t0_ps=T0_PS, ramp_ps=ramp,
-                      load_ff=load, stop_ps=stop, step_ps=time_step(transition), **self.levels(arc, edge))
+                      load_ff=load, stop_ps=stop, step_ps=time_step(self.thresholds.ramp_ps(transition, edge)),
+                      **self.levels(arc, edge))
         return Fixture("sis_edge.sp.j2", params, ["delay", "slew", "supply", "input"], stop_ps=stop, tag=tag)
 
     def point(self, fixture: Fixture, values: dict[str, float], leakage_pw: float) -> Point:
@@ -350,7 +350,8 @@ def table_energy(table: EdgeTable, index) -> np.ndarray:
 
 def group_tables(result: CellResult, group: TimingGroup, edge: str):
     """Index and delay, slew tables of a timing group. A default group over several
-    states takes, at each point, the state with the largest delay."""
+    states takes, at each point, the largest delay and, apart from it, the
+    largest slew, because a reader without conditions times late with both."""
     tables = [result.tables[(arc, edge)] for arc in group.arcs]
     if len(tables) == 1:
         table = tables[0]
@@ -361,8 +362,8 @@ def group_tables(result: CellResult, group: TimingGroup, edge: str):
     slew_values = np.zeros_like(delay)
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            candidates = [(table.lookup("delay", s, c), table.lookup("slew", s, c)) for table in tables]
-            delay[i, j], slew_values[i, j] = max(candidates)
+            delay[i, j] = max(table.lookup("delay", s, c) for table in tables)
+            slew_values[i, j] = max(table.lookup("slew", s, c) for table in tables)
     return slews, loads, delay, slew_values
 
 

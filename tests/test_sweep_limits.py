@@ -1,0 +1,168 @@
+"""Settling, refinement and caps of the skew sweep, with a closed-form output time in place of ngspice."""
+
+import math
+
+import pytest
+
+from ugli import config
+from ugli.liberty_read import Thresholds
+from ugli.logic import CellLogic, events
+from ugli.mis import Condition, Sweep, Sweeper
+
+NAND3 = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ["Y", "A", "B", "C", "VDD", "VSS"])
+EVENTS = {event.name: event for event in events(NAND3)}
+# 20 to 80 % slews: a 6 ps slew is a 10 ps ramp, so the range starts at 60 + 2 * 10 = 80 ps
+THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+CONDITION = Condition(6.0, 1.0)
+START_RANGE = 80.0
+DELAY = 40.0
+
+
+class StandIn(Sweeper):
+    """A sweeper whose fixtures are a closed-form t_out and fixed SIS delays."""
+
+    def __init__(self, t_out, delays=(DELAY, DELAY, DELAY), **settings):
+        self.settings = {**config.load()["sweep"], **settings}
+        self.thresholds = THRESHOLDS
+        self.logic = NAND3
+        self.t_out = t_out
+        self.sis_delays = delays
+        self.simulated = []
+
+    def estimate(self, logic, baselines, condition, edge):
+        return 60.0, 20.0
+
+    def _run(self, requests, title):
+        for sweep, kind, what in requests:
+            self.simulated.append((kind, what))
+            if kind == "sis":
+                sweep.baselines[what].own_delay = self.sis_delays[what]
+                sweep.baselines[what].table_delay = self.sis_delays[what]
+            else:
+                sweep.points[what] = (self.t_out(*what), 20.0)
+
+    def sweep(self, name: str) -> Sweep:
+        event = EVENTS[name]
+        sweep = Sweep(event, CONDITION, self.baselines(NAND3, event))
+        self.measure([sweep])
+        return sweep
+
+
+def rising_pair(extra):
+    """A and B rising, 40 ps each: the last arrival moves the output, plus extra(s)."""
+    return lambda s: max(DELAY, s + DELAY) + extra(s)
+
+
+def clamped(coefficient, width):
+    """coefficient * min(|s|, width)^1.5: curved near zero, flat beyond width."""
+    return lambda s: coefficient * min(abs(s), width) ** 1.5
+
+
+# Controlling input and end error
+
+def test_controlling_input_follows_the_arrival_order():
+    sweeper = StandIn(rising_pair(lambda s: 0.0))
+    rising, falling = (Sweep(EVENTS[name], CONDITION, []) for name in ("Ar_Br_C1", "Af_Bf_C1"))
+    # rising inputs: the last arrival lets the output fall; falling: the first lets it rise
+    assert sweeper.controlling(rising, (30.0,)) == 1 and sweeper.controlling(rising, (-30.0,)) == 0
+    assert sweeper.controlling(falling, (30.0,)) == 0 and sweeper.controlling(falling, (-30.0,)) == 1
+    triple = Sweep(EVENTS["Ar_Br_Cr"], CONDITION, [])
+    assert sweeper.controlling(triple, (20.0, 40.0)) == 2
+    assert sweeper.controlling(triple, (40.0, 20.0)) == 1
+
+
+def test_end_error_against_the_controlling_input():
+    # t_out = max(40, s + 45) + 0.3 with B slower by 5 ps: at +80 ps B controls, at -80 ps A does
+    sweeper = StandIn(lambda s: max(DELAY, s + 45.0) + 0.3, delays=(DELAY, 45.0))
+    sweep = sweeper.sweep("Ar_Br_C1")
+    assert sweeper.end_error(sweep, (80.0,)) == pytest.approx(0.3)
+    assert sweeper.end_error(sweep, (-80.0,)) == pytest.approx(0.3)
+    assert sweep.end_offsets == {(-80.0,): pytest.approx(0.3), (80.0,): pytest.approx(0.3)}
+
+
+def test_settled_sweep_keeps_its_range():
+    # the end error is 0.3 + 2 tanh(s / 100) after B and 0.3 + tanh(s / 100) before it,
+    # so it changes by +0.515 ps from 80 to 160 ps and by -0.258 ps from -80 to -160 ps
+    extra = lambda s: 0.3 + (2.0 if s > 0 else 1.0) * math.tanh(s / 100.0)
+    sweep = StandIn(rising_pair(extra)).sweep("Ar_Br_C1")
+    assert sweep.settled and sweep.range_ps == START_RANGE
+    assert sweep.settle_change_ps == pytest.approx(2.0 * (math.tanh(1.6) - math.tanh(0.8)))
+    assert sweep.end_offsets[(80.0,)] == pytest.approx(extra(80.0), abs=1e-3)
+    assert sweep.end_offsets[(-80.0,)] == pytest.approx(extra(-80.0), abs=1e-3)
+
+
+# Range doubling
+
+@pytest.mark.parametrize("change, doubled", [(0.99, False), (1.01, True)])
+def test_range_doubles_just_past_the_settle_limit(change, doubled):
+    # flat beyond 160 ps, so the change from 80 to 160 ps is the only one
+    coefficient = change / (160.0 ** 1.5 - 80.0 ** 1.5)
+    sweep = StandIn(rising_pair(clamped(coefficient, 160.0))).sweep("Ar_Br_C1")
+    assert sweep.settled
+    assert sweep.range_ps == (2 * START_RANGE if doubled else START_RANGE)
+
+
+def test_range_doubles_twice_at_most():
+    # 0.001 |s|^1.5 never settles: after two doublings the range is 320 ps and the
+    # last change, from 320 to 640 ps, is 0.001 (640^1.5 - 320^1.5) = 10.47 ps
+    sweep = StandIn(rising_pair(lambda s: 0.001 * abs(s) ** 1.5)).sweep("Ar_Br_C1")
+    assert not sweep.settled
+    assert sweep.range_ps == 4 * START_RANGE
+    assert abs(sweep.settle_change_ps) == pytest.approx(0.001 * (640.0 ** 1.5 - 320.0 ** 1.5))
+    assert max(abs(skew[0]) for skew in sweep.points) == 4 * START_RANGE
+
+
+# Pair refinement
+
+def pair_misses(extra) -> float:
+    """Largest midpoint miss of the 17-point start grid, computed in the test."""
+    grid = [-START_RANGE + 10.0 * k for k in range(17)]
+    t_out = rising_pair(extra)
+    return max(abs((t_out(a) + t_out(b)) / 2 - t_out((a + b) / 2)) for a, b in zip(grid, grid[1:]))
+
+
+@pytest.mark.parametrize("miss, points, rounds", [(0.99, 33, 1), (1.01, 37, 2)])
+def test_pair_split_just_past_one_ps(miss, points, rounds):
+    # c min(|s|, 10)^1.5 curves only in the two intervals beside zero; their miss is 4.63 c.
+    # Split once, the halves miss by 1.64 c and 0.86 c, under 1 ps, so two rounds converge.
+    shape = clamped(1.0, 10.0)
+    extra = clamped(miss / pair_misses(shape), 10.0)
+    assert pair_misses(extra) == pytest.approx(miss)
+    sweep = StandIn(rising_pair(extra)).sweep("Ar_Br_C1")
+    assert sweep.converged and not sweep.capped
+    assert len(sweep.points) == points
+    assert sweep.rounds == rounds
+
+
+@pytest.mark.parametrize("fifth_miss, converged", [(0.99, True), (1.01, False)])
+def test_pair_stops_after_five_rounds(fifth_miss, converged):
+    # c sqrt(min(|s|, 10)) keeps the two intervals beside zero missing as they halve: an
+    # interval [0, h] misses by c sqrt(h) (1/sqrt(2) - 1/2), and the fifth round checks h = 0.625 ps
+    coefficient = fifth_miss / (math.sqrt(0.625) * (1 / math.sqrt(2) - 0.5))
+    extra = lambda s: coefficient * math.sqrt(min(abs(s), 10.0))
+    sweep = StandIn(rising_pair(extra)).sweep("Ar_Br_C1")
+    assert sweep.rounds == 5
+    assert sweep.converged == converged and not sweep.capped
+    assert len(sweep.points) < 80
+    assert sweep.last_miss_ps == (0.0 if converged else pytest.approx(fifth_miss))
+
+
+def test_pair_cap_of_eighty_points():
+    # 5 |s|^1.5 out to 60 ps misses in every interval, so the rounds outgrow the cap
+    sweep = StandIn(rising_pair(clamped(5.0, 60.0))).sweep("Ar_Br_C1")
+    assert sweep.capped and not sweep.converged
+    assert len(sweep.points) == 80
+    assert sweep.last_miss_ps > 1.0
+
+
+# Triple refinement
+
+def test_triple_cap_of_250_points():
+    # all rising: the last arrival moves the output, plus a curved bowl that never converges
+    def t_out(s1, s2):
+        return max(DELAY, s1 + DELAY, s2 + DELAY) + 5.0 * min(abs(s1), 40.0) ** 1.5 + 5.0 * min(abs(s2), 40.0) ** 1.5
+
+    sweep = StandIn(t_out).sweep("Ar_Br_Cr")
+    assert sweep.settled and sweep.range_ps == START_RANGE
+    assert sweep.capped and not sweep.converged
+    assert len(sweep.points) == 250
