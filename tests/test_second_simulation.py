@@ -136,8 +136,57 @@ cl y 0 1f
     assert written == pytest.approx(expected_fj, rel=0.03)
 
 
-def nand3_sweeper(kit, run_folder, jobs):
-    """A sweeper of sg13g2_nand3_1 event Ar_Br_C1, set up as sweep_cell does."""
+def test_fall_capacitance_of_written_liberty(kit, tmp_path):
+    # charge drawn by pin A over a falling ramp at 329.4 ps, 64.8 fF, B = C = 1: the output rises
+    body = """
+vdd vdd 0 1.2
+vb b 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 1.2 20p 1.2 569p 0)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 64.8f
+.tran 5p 3000p
+.meas tran qa integ i(va) from=20p to=2900p
+"""
+    hand = run_deck(kit, tmp_path, body)
+    expected_ff = abs(hand["qa"]) / 1.2 * 1e15
+    text = LIBERTY.read_text()
+    written = float(re.search(r"pin \(A\) \{.*?fall_capacitance : ([\d.e+-]+);", text, re.S).group(1)) * 1000.0
+    assert written == pytest.approx(expected_ff, rel=0.02)
+
+
+def test_fall_energy_of_written_liberty(kit, tmp_path):
+    # A rising at 18.6 ps, B = C = 1, 1 fF: the output falls, so Characteriser.point takes no C V^2 off,
+    # only the start state's leakage (!A&B&C, about 89 pW) over the window, about 0.04 % of the figure here
+    body = """
+vdd vdd 0 1.2
+vb b 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 0 20p 0 51p 1.2)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 400p
+.meas tran q integ i(vdd) from=20p to=300p
+.meas tran idd avg i(vdd) from=0 to=19p
+.meas tran ib avg i(vb) from=0 to=19p
+.meas tran ic avg i(vc) from=0 to=19p
+"""
+    hand = run_deck(kit, tmp_path, body)
+    leakage_w = -1.2 * (hand["idd"] + hand["ib"] + hand["ic"])
+    expected_fj = -hand["q"] * 1.2 * 1e15 - leakage_w * 280e-12 * 1e15
+    text = LIBERTY.read_text()
+    power = re.search(r'internal_power \(\) \{\s*related_pin : "A";.*?fall_power .*?values \(\s*\\\s*"([^"]*)"',
+                      text, re.S).group(1)
+    written = float(power.split(",")[0]) * 1000.0
+    # About -0.064 fJ: the net of some 1 fC of charge pushed back into the supply and drawn from it (supply
+    # current +68 and -35 uA at its peaks). ngspice resolves it to about 0.0025 fJ only: this deck gave
+    # -0.0660 fJ at a 1 ps step, -0.0651 at 0.5 ps, -0.0638 at 0.2 ps, -0.0646 at 0.1 ps, and the product's
+    # own fixture -0.0647 alone at 1 ps against the -0.0636 written from its 16-fixture deck. 3 % is below
+    # that, so the bound is twice the scatter; halving, doubling or a sign error still miss by 0.03 fJ or more.
+    assert written == pytest.approx(expected_fj, abs=0.005)
+
+def nand3_sweeper(kit, run_folder, jobs, event_name):
+    """A sweeper of sg13g2_nand3_1 and its event of this name, set up as sweep_cell does."""
     settings = config.load()
     corner = config.corner(settings)
     library = KitLibrary(kit.liberty(corner.liberty))
@@ -146,13 +195,21 @@ def nand3_sweeper(kit, run_folder, jobs):
     ports, netlist = kit.subckt("sg13g2_nand3_1")
     logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ports)
     sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
-    event = next(e for e in events(logic) if e.name == "Ar_Br_C1")
+    event = next(e for e in events(logic) if e.name == event_name)
     return sweeper, event
+
+
+def own_sweep(sweeper, event, condition, requests):
+    """A Sweep of the event with the (kind, what) requests simulated and filled in by Sweeper._run."""
+    sweep = Sweep(event, condition, sweeper.baselines(sweeper.logic, event))
+    sweeper._run([(sweep, kind, what) for kind, what in requests], "hand check")
+    assert not sweep.failed
+    return sweep
 
 
 def test_sweep_output_time_against_hand_deck(kit, tmp_path):
     # A and B rising, B 30 ps after A, C = 1, 18.6 ps and 1 fF: t_out from A's 50 % crossing
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1)
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
     condition = Condition(18.6, 1.0)
     sweep = Sweep(event, condition, sweeper.baselines(sweeper.logic, event))
     estimate = sweeper.estimate(sweeper.logic, sweep.baselines, condition, "fall")
@@ -176,7 +233,7 @@ cl y 0 1f
 
 def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
     # 18.6 ps into 300 fF runs at a 20 ps step; alone, beside 38 other skews and at a 1 ps step, t_out must agree
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2)
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
     corner, pool = sweeper.corner, sweeper.pool
     condition = Condition(18.6, 300.0)
     estimate = sweeper.estimate(sweeper.logic, sweeper.baselines(sweeper.logic, event), condition, "fall")
@@ -189,3 +246,141 @@ def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
     alone, crowded, fine = (result.require()[0]["tout"] * 1e12 for result in results)
     assert alone == pytest.approx(fine, abs=0.2)
     assert crowded == pytest.approx(fine, abs=0.2)
+
+
+def test_sweep_fast_error_against_hand_decks(kit, tmp_path):
+    # Af_Bf_C1 at 18.6 ps and 1 fF, B falling 30 ps before A: t_out from A's 50 % crossing, and
+    # F = t_out - min(d_A, -30 + d_B) with the SIS delays at the side states Sweeper.baselines picks
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Af_Bf_C1")
+    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0), [("sis", 0), ("sis", 1), ("mis", (-30.0,))])
+    assert [(b.pin, b.side, b.in_edge) for b in sweep.baselines] == [("A", {"B": 1, "C": 1}, "fall"),
+                                                                       ("B", {"A": 1, "C": 1}, "fall")]
+    sweep.range_ps = 200.0
+    row = next(row for row in sweep.errors("own") if row["skews"] == (-30.0,))
+
+    mis = """
+vdd vdd 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 1.2 200p 1.2 231p 0)
+vb b 0 pwl(0 1.2 170p 1.2 201p 0)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran tout trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+"""
+    sis_a = """
+vdd vdd 0 1.2
+vb b 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 1.2 200p 1.2 231p 0)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran d trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+"""
+    sis_b = """
+vdd vdd 0 1.2
+va a 0 1.2
+vc c 0 1.2
+vb b 0 pwl(0 1.2 200p 1.2 231p 0)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran d trig v(b) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+"""
+    # A at 215.5 ps and B at 185.5 ps, each a 31 ps ramp from 1.2 V to 0
+    t_out = run_deck(kit, tmp_path / "mis", mis)["tout"] * 1e12
+    # A alone falling, B = C = 1; B alone falling, A = C = 1
+    d_a = run_deck(kit, tmp_path / "sis_a", sis_a)["d"] * 1e12
+    d_b = run_deck(kit, tmp_path / "sis_b", sis_b)["d"] * 1e12
+    # t_out about 1.0 ps, d_A 24.8 ps, d_B 29.0 ps: B decides the early composition (-1.0 ps), F about 2.1 ps
+    fast = t_out - min(0.0 + d_a, -30.0 + d_b)
+    assert row["t_out"] == pytest.approx(t_out, abs=0.3)
+    assert row["fast"] == pytest.approx(fast, abs=0.3)
+
+
+def test_triple_skew_order_against_hand_decks(kit, tmp_path):
+    # Ar_Br_Cr at 18.6 ps and 1 fF: (s_B, s_C) = (20, 40) leaves C last, (40, 20) leaves B last
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_Cr")
+    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0), [("mis", (20.0, 40.0)), ("mis", (40.0, 20.0))])
+    ours = {skews: sweep.points[skews][0] for skews in ((20.0, 40.0), (40.0, 20.0))}
+
+    body = """
+vdd vdd 0 1.2
+va a 0 pwl(0 0 200p 0 231p 1.2)
+vb b 0 pwl(0 0 {b}p 0 {b_end}p 1.2)
+vc c 0 pwl(0 0 {c}p 0 {c_end}p 1.2)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran tout trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+"""
+    # A at 215.5 ps, B at 235.5 ps, C at 255.5 ps (31 ps ramps from 0 to 1.2 V)
+    c_last = run_deck(kit, tmp_path / "c_last", body.format(b=220, b_end=251, c=240, c_end=271))["tout"] * 1e12
+    # A at 215.5 ps, B at 255.5 ps, C at 235.5 ps
+    b_last = run_deck(kit, tmp_path / "b_last", body.format(b=240, b_end=271, c=220, c_end=251))["tout"] * 1e12
+    # the orders differ by about 3.6 ps (95.3 against 91.6 ps), twelve times the tolerance, so swapped skews miss
+    assert abs(c_last - b_last) > 3 * 0.3
+    assert ours[(20.0, 40.0)] == pytest.approx(c_last, abs=0.3)
+    assert ours[(40.0, 20.0)] == pytest.approx(b_last, abs=0.3)
+
+
+def test_sweep_baseline_against_written_liberty(kit, tmp_path):
+    # own SIS delay of A rising with B = C = 1 (mis.sp.j2) against cell_fall of A (sis_edge.sp.j2), 329.4 ps, 64.8 fF
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
+    sweep = own_sweep(sweeper, event, Condition(329.4, 64.8), [("sis", 0)])
+    baseline = sweep.baselines[0]
+    assert (baseline.pin, baseline.side, baseline.in_edge) == ("A", {"B": 1, "C": 1}, "rise")
+    written = lib_value(LIBERTY.read_text(), "A", "cell_fall", 329.4, 64.8)
+    # 536.34 ps against 536.37 ps written: the two decks agree to 0.04 ps
+    assert baseline.own_delay == pytest.approx(written, abs=max(0.5, 0.005 * written))
+
+
+def test_end_offsets_against_hand_decks(kit, tmp_path):
+    # Ar_Br_C1 at 18.6 ps and 1 fF, R = 120 ps: at +R B controls, at -R A does
+    span = 120.0
+    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
+    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0),
+                      [("sis", 0), ("sis", 1), ("mis", (span,)), ("mis", (-span,))])
+    ours = {sign: sweeper.end_error(sweep, (sign * span,)) for sign in (1, -1)}
+
+    mis = """
+vdd vdd 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 0 {a}p 0 {a_end}p 1.2)
+vb b 0 pwl(0 0 {b}p 0 {b_end}p 1.2)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 800p
+.meas tran tout trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+"""
+    sis_a = """
+vdd vdd 0 1.2
+vb b 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 0 200p 0 231p 1.2)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran d trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+"""
+    sis_b = """
+vdd vdd 0 1.2
+va a 0 1.2
+vc c 0 1.2
+vb b 0 pwl(0 0 200p 0 231p 1.2)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 1p 600p
+.meas tran d trig v(b) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+"""
+    # A at 215.5 ps, B 120 ps later at 335.5 ps (31 ps ramps from 0 to 1.2 V)
+    late_b = run_deck(kit, tmp_path / "late_b", mis.format(a=200, a_end=231, b=320, b_end=351))["tout"] * 1e12
+    # B at 215.5 ps, A 120 ps later at 335.5 ps
+    late_a = run_deck(kit, tmp_path / "late_a", mis.format(a=320, a_end=351, b=200, b_end=231))["tout"] * 1e12
+    # A alone rising, B = C = 1; B alone rising, A = C = 1
+    d_a = run_deck(kit, tmp_path / "sis_a", sis_a)["d"] * 1e12
+    d_b = run_deck(kit, tmp_path / "sis_b", sis_b)["d"] * 1e12
+    # about -2.8 ps at +R (B 120 ps after A is still faster than B alone from rest) and 0.0 ps at -R
+    assert ours[1] == pytest.approx(late_b - (span + d_b), abs=0.3)
+    assert ours[-1] == pytest.approx(late_a - (0.0 + d_a), abs=0.3)
