@@ -185,6 +185,7 @@ cl y 0 1f
     # that, so the bound is twice the scatter; halving, doubling or a sign error still miss by 0.03 fJ or more.
     assert written == pytest.approx(expected_fj, abs=0.005)
 
+
 def nand3_sweeper(kit, run_folder, jobs, event_name):
     """A sweeper of sg13g2_nand3_1 and its event of this name, set up as sweep_cell does."""
     settings = config.load()
