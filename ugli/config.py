@@ -1,11 +1,14 @@
-"""Job configuration: the embedded default, optionally overlaid by a user file."""
+"""Job configuration: the embedded default, optionally overlaid by a user file, checked against one schema."""
 
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
+
+DEFAULT = "ugli/default.toml"
 
 
 class ConfigError(Exception):
@@ -21,6 +24,196 @@ class Corner:
     liberty: str
 
 
+@dataclass(frozen=True)
+class Rule:
+    kind: str
+    above: float | None = None
+    minimum: float | None = None
+    maximum: float | None = None
+    optional: bool = False
+
+    def allowed(self) -> str:
+        kind = {
+            "int": "a whole number",
+            "number": "a number",
+            "numbers": "a non-empty list of positive numbers",
+            "text": "a non-empty string",
+            "texts": "a non-empty list of non-empty strings",
+        }[self.kind]
+        if self.above == 0 and self.minimum is None and self.maximum is None:
+            return f"a positive {kind[2:]}"
+        limits = []
+        if self.above is not None:
+            limits.append(f"above {self.above:g}")
+        if self.minimum is not None:
+            limits.append(f"of at least {self.minimum:g}")
+        if self.maximum is not None:
+            limits.append(f"at most {self.maximum:g}")
+        return " ".join([kind, " and ".join(limits)]) if limits else kind
+
+    def holds(self, value) -> bool:
+        if self.kind == "int":
+            return type(value) is int and self._inside(value)
+        if self.kind == "number":
+            return _is_number(value) and self._inside(value)
+        if self.kind == "numbers":
+            return isinstance(value, list) and bool(value) and all(_is_number(item) and item > 0 for item in value)
+        if self.kind == "text":
+            return isinstance(value, str) and bool(value.strip())
+        if self.kind == "texts":
+            return (isinstance(value, list) and bool(value)
+                    and all(isinstance(item, str) and bool(item.strip()) for item in value))
+        raise ValueError(f"unknown rule kind {self.kind}")
+
+    def _inside(self, value) -> bool:
+        if self.above is not None and not value > self.above:
+            return False
+        if self.minimum is not None and value < self.minimum:
+            return False
+        if self.maximum is not None and value > self.maximum:
+            return False
+        return True
+
+
+def _is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+POSITIVE = Rule("number", above=0)
+ROUNDS = Rule("int", minimum=0)
+START_POINTS = Rule("int", minimum=2)
+CAP = Rule("int", minimum=1)
+
+TOP = {
+    "kit": Rule("text"),
+    "cells": Rule("texts"),
+    "corner": Rule("text"),
+}
+SECTIONS = {
+    "sis": {
+        "bound_pct": POSITIVE,
+        "bound_ps": POSITIVE,
+        "refine_share": Rule("number", above=0, maximum=1),
+        "refine_rounds": ROUNDS,
+    },
+    "verdict": {
+        "none_ps": POSITIVE,
+        "none_pct": POSITIVE,
+        "derate_min": Rule("number", above=0, maximum=1),
+        "derate_max": Rule("number", minimum=1),
+        "glitch_ps": POSITIVE,
+        "max_input_slew_ps": Rule("number", above=0, optional=True),
+    },
+    "sweep": {
+        "slews_ps": Rule("numbers"),
+        "loads_ff": Rule("numbers"),
+        "settle_ps": POSITIVE,
+        "range_doublings": ROUNDS,
+        "pair_start_points": START_POINTS,
+        "pair_miss_ps": POSITIVE,
+        "pair_rounds": ROUNDS,
+        "pair_cap": CAP,
+        "triple_start_points": START_POINTS,
+        "triple_miss_ps": POSITIVE,
+        "triple_cap": CAP,
+    },
+}
+CORNER = {
+    "section": Rule("text"),
+    "vdd": POSITIVE,
+    "temp": Rule("number"),
+    "liberty": Rule("text"),
+}
+JOB_KEYS = (*TOP, *SECTIONS, "corners")
+
+
+def _toml(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "a table"
+    return str(value)
+
+
+def _label(section: str, key: str) -> str:
+    return f"[{section}] {key}" if section else key
+
+
+def _check_table(table: dict, schema: dict, section: str, source: str, complete: bool) -> None:
+    for key, value in table.items():
+        if key not in schema:
+            raise ConfigError(f"{source}: {_label(section, key)} = {_toml(value)} is not a key of [{section}], "
+                              f"which takes {', '.join(schema)}")
+    for key, rule in schema.items():
+        if key not in table:
+            if complete and not rule.optional:
+                raise ConfigError(f"{source}: {_label(section, key)} is missing, expected {rule.allowed()}")
+        elif not rule.holds(table[key]):
+            raise ConfigError(f"{source}: {_label(section, key)} = {_toml(table[key])} is not {rule.allowed()}")
+
+
+def _check_keys(config: dict, source: str, complete: bool) -> None:
+    """Every key known and of its type and range. With complete, none may be missing."""
+    for key, value in config.items():
+        if key not in JOB_KEYS:
+            shown = f"[{key}]" if isinstance(value, dict) else f"{key} = {_toml(value)}"
+            raise ConfigError(f"{source}: {shown} is not a key of the job, which takes {', '.join(JOB_KEYS)}")
+    _check_table({key: config[key] for key in TOP if key in config}, TOP, "", source, complete)
+
+    for section, schema in SECTIONS.items():
+        if section not in config:
+            if complete:
+                raise ConfigError(f"{source}: [{section}] is missing")
+        elif not isinstance(config[section], dict):
+            raise ConfigError(f"{source}: {section} = {_toml(config[section])} is not a table")
+        else:
+            _check_table(config[section], schema, section, source, complete)
+
+    corners = config.get("corners")
+    if corners is None:
+        if complete:
+            raise ConfigError(f"{source}: [corners] is missing")
+        return
+    if not isinstance(corners, dict) or not all(isinstance(entry, dict) for entry in corners.values()):
+        raise ConfigError(f"{source}: corners = {_toml(corners)} is not a set of [corners.NAME] tables")
+    for name, entry in corners.items():
+        _check_table(entry, CORNER, f"corners.{name}", source, complete)
+
+
+def _check_job(config: dict, user: dict, path: str | None) -> None:
+    """Rules between keys, on the merged job."""
+
+    def source(section: str, *keys: str) -> str:
+        given = user.get(section, {}) if section else user
+        return path if path and any(key in given for key in keys) else DEFAULT
+
+    if config["corner"] not in config["corners"]:
+        raise ConfigError(f"{source('', 'corner')}: corner = {_toml(config['corner'])} is not an entry of "
+                          f"[corners], which holds {', '.join(config['corners'])}")
+
+    sweep = config["sweep"]
+    pairs = sweep["pair_start_points"]
+    if sweep["pair_cap"] < pairs:
+        raise ConfigError(f"{source('sweep', 'pair_cap', 'pair_start_points')}: [sweep] pair_cap = "
+                          f"{sweep['pair_cap']} is not a whole number of at least [sweep] pair_start_points ({pairs})")
+    grid = sweep["triple_start_points"] ** 2
+    if sweep["triple_cap"] < grid:
+        raise ConfigError(f"{source('sweep', 'triple_cap', 'triple_start_points')}: [sweep] triple_cap = "
+                          f"{sweep['triple_cap']} is not a whole number of at least [sweep] triple_start_points "
+                          f"squared ({grid})")
+
+
+def _parse(text: str, source: str) -> dict:
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{source}: {error}") from error
+
+
 def _merge(base: dict, extra: dict) -> dict:
     merged = dict(base)
     for key, value in extra.items():
@@ -31,21 +224,30 @@ def _merge(base: dict, extra: dict) -> dict:
     return merged
 
 
+def default_text() -> str:
+    return resources.files("ugli").joinpath("default.toml").read_text()
+
+
 def load(path: str | Path | None = None) -> dict:
-    text = resources.files("ugli").joinpath("default.toml").read_text()
-    config = tomllib.loads(text)
+    config = _parse(default_text(), DEFAULT)
+    _check_keys(config, DEFAULT, complete=True)
+    user: dict = {}
     if path is not None:
         try:
-            config = _merge(config, tomllib.loads(Path(path).read_text()))
-        except (OSError, tomllib.TOMLDecodeError) as error:
+            text = Path(path).read_text()
+        except OSError as error:
             raise ConfigError(f"{path}: {error}") from error
+        user = _parse(text, str(path))
+        _check_keys(user, str(path), complete=False)
+        config = _merge(config, user)
+        _check_keys(config, str(path), complete=True)
+    _check_job(config, user, None if path is None else str(path))
     return config
 
 
 def corner(config: dict, name: str | None = None) -> Corner:
     name = name or config["corner"]
-    try:
-        entry = config["corners"][name]
-        return Corner(name, entry["section"], float(entry["vdd"]), float(entry["temp"]), entry["liberty"])
-    except KeyError as error:
-        raise ConfigError(f"corner {name}: missing {error}") from error
+    if name not in config["corners"]:
+        raise ConfigError(f"corner {name} is not an entry of [corners], which holds {', '.join(config['corners'])}")
+    entry = config["corners"][name]
+    return Corner(name, entry["section"], float(entry["vdd"]), float(entry["temp"]), entry["liberty"])
