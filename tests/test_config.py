@@ -60,6 +60,9 @@ def test_unknown_section(tmp_path):
     ('[sis]\nrefine_rounds = "four"\n', '[sis] refine_rounds = "four" is not a whole number'),
     ("[sis]\nbound_ps = true\n", "[sis] bound_ps = true is not a positive number"),
     ("[sweep]\nsettle_ps = nan\n", "[sweep] settle_ps = nan is not a positive number"),
+    ("[sweep]\nsettle_ps = inf\n", "[sweep] settle_ps = inf is not a positive number"),
+    ("[corners.typ_1p20V_25C]\ntemp = nan\n", "[corners.typ_1p20V_25C] temp = nan is not a number"),
+    ("[sweep]\nslews_ps = []\n", "[sweep] slews_ps = [] is not a non-empty list of positive numbers"),
     ('[sweep]\nslews_ps = 18.6\n', "[sweep] slews_ps = 18.6 is not a non-empty list of positive numbers"),
     ('[sweep]\nloads_ff = [1.0, "64.8"]\n', '[sweep] loads_ff = [1.0, "64.8"] is not a non-empty list'),
     ('kit = 3\n', "kit = 3 is not a non-empty string"),
@@ -110,7 +113,8 @@ def test_floats_take_ints(tmp_path):
     ("sweep", "triple_cap", 0, 81),
 ])
 def test_range_limit(tmp_path, section, key, outside, inside):
-    refused(tmp_path, f"[{section}]\n{key} = {outside}\n", f"[{section}] {key} = {outside} is not")
+    allowed = config.SECTIONS[section][key].allowed()
+    refused(tmp_path, f"[{section}]\n{key} = {outside}\n", f"[{section}] {key} = {outside} is not {allowed}")
     job, _ = load_text(tmp_path, f"[{section}]\n{key} = {inside}\n")
     assert job[section][key] == inside
 

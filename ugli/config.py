@@ -143,45 +143,46 @@ def _label(section: str, key: str) -> str:
     return f"[{section}] {key}" if section else key
 
 
-def _check_table(table: dict, schema: dict, section: str, source: str, complete: bool) -> None:
-    for key, value in table.items():
-        if key not in schema:
-            raise ConfigError(f"{source}: {_label(section, key)} = {_toml(value)} is not a key of [{section}], "
-                              f"which takes {', '.join(schema)}")
-    for key, rule in schema.items():
-        if key not in table:
-            if complete and not rule.optional:
-                raise ConfigError(f"{source}: {_label(section, key)} is missing, expected {rule.allowed()}")
-        elif not rule.holds(table[key]):
-            raise ConfigError(f"{source}: {_label(section, key)} = {_toml(table[key])} is not {rule.allowed()}")
-
-
-def _check_keys(config: dict, source: str, complete: bool) -> None:
-    """Every key known and of its type and range. With complete, none may be missing."""
+def _tables(config: dict, source: str):
+    """The job's tables with their schemas, top-level keys first."""
     for key, value in config.items():
         if key not in JOB_KEYS:
             shown = f"[{key}]" if isinstance(value, dict) else f"{key} = {_toml(value)}"
             raise ConfigError(f"{source}: {shown} is not a key of the job, which takes {', '.join(JOB_KEYS)}")
-    _check_table({key: config[key] for key in TOP if key in config}, TOP, "", source, complete)
+    yield "", {key: config[key] for key in TOP if key in config}, TOP
 
     for section, schema in SECTIONS.items():
         if section not in config:
-            if complete:
-                raise ConfigError(f"{source}: [{section}] is missing")
-        elif not isinstance(config[section], dict):
+            continue
+        if not isinstance(config[section], dict):
             raise ConfigError(f"{source}: {section} = {_toml(config[section])} is not a table")
-        else:
-            _check_table(config[section], schema, section, source, complete)
+        yield section, config[section], schema
 
-    corners = config.get("corners")
-    if corners is None:
-        if complete:
-            raise ConfigError(f"{source}: [corners] is missing")
-        return
+    corners = config.get("corners", {})
     if not isinstance(corners, dict) or not all(isinstance(entry, dict) for entry in corners.values()):
         raise ConfigError(f"{source}: corners = {_toml(corners)} is not a set of [corners.NAME] tables")
     for name, entry in corners.items():
-        _check_table(entry, CORNER, f"corners.{name}", source, complete)
+        yield f"corners.{name}", entry, CORNER
+
+
+def _check_keys(config: dict, source: str) -> None:
+    for section, table, schema in _tables(config, source):
+        for key, value in table.items():
+            if key not in schema:
+                raise ConfigError(f"{source}: {_label(section, key)} = {_toml(value)} is not a key of [{section}], "
+                                  f"which takes {', '.join(schema)}")
+            if not schema[key].holds(value):
+                raise ConfigError(f"{source}: {_label(section, key)} = {_toml(value)} is not {schema[key].allowed()}")
+
+
+def _check_complete(config: dict, source: str) -> None:
+    for section in (*SECTIONS, "corners"):
+        if section not in config:
+            raise ConfigError(f"{source}: [{section}] is missing")
+    for section, table, schema in _tables(config, source):
+        for key, rule in schema.items():
+            if key not in table and not rule.optional:
+                raise ConfigError(f"{source}: {_label(section, key)} is missing, expected {rule.allowed()}")
 
 
 def _check_job(config: dict, user: dict, path: str | None) -> None:
@@ -230,7 +231,8 @@ def default_text() -> str:
 
 def load(path: str | Path | None = None) -> dict:
     config = _parse(default_text(), DEFAULT)
-    _check_keys(config, DEFAULT, complete=True)
+    _check_keys(config, DEFAULT)
+    _check_complete(config, DEFAULT)
     user: dict = {}
     if path is not None:
         try:
@@ -238,9 +240,9 @@ def load(path: str | Path | None = None) -> dict:
         except OSError as error:
             raise ConfigError(f"{path}: {error}") from error
         user = _parse(text, str(path))
-        _check_keys(user, str(path), complete=False)
+        _check_keys(user, str(path))
         config = _merge(config, user)
-        _check_keys(config, str(path), complete=True)
+        _check_complete(config, str(path))
     _check_job(config, user, None if path is None else str(path))
     return config
 
