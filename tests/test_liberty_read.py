@@ -125,6 +125,60 @@ def test_header_garbled_capacitance_unit(cases, tmp_path, garbled):
         KitLibrary(path)
 
 
+def test_header_default_max_transition(cases):
+    assert KitLibrary(cases / "header.lib").default_max_transition_ps == pytest.approx(500.0)
+
+
+def test_header_slew_thresholds_swapped(cases):
+    with pytest.raises(LibertyError, match=r"slew_lower_threshold_pct_rise \(90\) must lie below "
+                                           r"slew_upper_threshold_pct_rise \(10\)"):
+        KitLibrary(cases / "header_slew_swapped.lib")
+
+
+def test_header_slew_thresholds_equal(cases):
+    with pytest.raises(LibertyError, match=r"slew_lower_threshold_pct_fall \(20\) must lie below "
+                                           r"slew_upper_threshold_pct_fall \(20\)"):
+        KitLibrary(cases / "header_slew_equal.lib")
+
+
+@pytest.mark.parametrize("old, new, edge", [
+    ("slew_lower_threshold_pct_fall : 20", "slew_lower_threshold_pct_fall : 85", "fall"),
+    ("slew_upper_threshold_pct_rise : 90", "slew_upper_threshold_pct_rise : 10", "rise"),
+])
+def test_header_slew_thresholds_other_edge(cases, tmp_path, old, new, edge):
+    path = variant(cases, tmp_path, old, new)
+    with pytest.raises(LibertyError, match=f"slew_lower_threshold_pct_{edge} .* slew_upper_threshold_pct_{edge}"):
+        KitLibrary(path)
+
+
+def test_header_slew_thresholds_just_apart(cases, tmp_path):
+    path = variant(cases, tmp_path, "slew_lower_threshold_pct_fall : 20", "slew_lower_threshold_pct_fall : 79.9")
+    assert KitLibrary(path).thresholds.lower_fall == pytest.approx(0.799)
+
+
+def test_header_duplicated_attribute(cases):
+    with pytest.raises(LibertyError, match="sets slew_upper_threshold_pct_rise more than once"):
+        KitLibrary(cases / "header_duplicated.lib")
+
+
+def test_header_duplicated_attribute_not_read(cases, tmp_path):
+    path = variant(cases, tmp_path, "  nom_voltage : 1.2;\n", "  nom_voltage : 1.2;\n  nom_voltage : 1.2;\n")
+    with pytest.raises(LibertyError, match="sets nom_voltage more than once"):
+        KitLibrary(path)
+
+
+def test_header_missing_default_max_transition(cases):
+    with pytest.raises(LibertyError, match="no attribute default_max_transition"):
+        KitLibrary(cases / "header_no_max_transition.lib")
+
+
+@pytest.mark.parametrize("garbled", ["half", "0", "-0.5", "nan", "inf"])
+def test_header_garbled_default_max_transition(cases, tmp_path, garbled):
+    path = variant(cases, tmp_path, "default_max_transition : 0.5", f"default_max_transition : {garbled}")
+    with pytest.raises(LibertyError, match="default_max_transition"):
+        KitLibrary(path)
+
+
 # Kit corner
 
 def test_kit_thresholds(library):
@@ -143,3 +197,12 @@ def test_kit_delay_index(library):
 
 def test_kit_nand3_function(library):
     assert library.cell("sg13g2_nand3_1").functions == {"Y": "!(A*B*C)"}
+
+
+def test_kit_default_max_transition(library):
+    assert library.default_max_transition_ps == pytest.approx(2507.4)
+
+
+def test_kit_cell_names(library):
+    assert "sg13g2_nand3_1" in library.cell_names
+    assert "sg13g2_nosuchcell" not in library.cell_names

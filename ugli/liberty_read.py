@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -62,10 +63,15 @@ class Table:
         return float(bilinear(self.slews, self.loads, self.values, slew, load))
 
 
+def inside(axis, x: float) -> bool:
+    """Whether x lies in the index axis, allowing for rounding of the values read from the Liberty."""
+    axis = np.asarray(axis, float)
+    tolerance = 1e-9 * max(abs(axis[-1] - axis[0]), 1.0)
+    return axis[0] - tolerance <= x <= axis[-1] + tolerance
+
+
 def _segment(axis: np.ndarray, x: float, name: str) -> tuple[int, float]:
-    span = axis[-1] - axis[0]
-    tolerance = 1e-9 * max(abs(span), 1.0)
-    if x < axis[0] - tolerance or x > axis[-1] + tolerance:
+    if not inside(axis, x):
         raise LibertyError(f"{name} {x:g} lies outside the index {axis[0]:g} to {axis[-1]:g}")
     if len(axis) == 1:
         return 0, 0.0
@@ -152,12 +158,28 @@ class KitLibrary:
             self.header = parse_liberty(header_text)
         except Exception as error:
             raise LibertyError(f"{path}: header does not parse: {error}") from error
+        self._unique_attributes()
         self.thresholds = self._thresholds()
         self.time_ps = self._scale("time_unit", TIME_SCALE_PS)
         self.cap_ff = self._capacitance_scale()
         self.units = {name: _unquote(self.header[name]) for name in UNIT_ATTRIBUTES if self.header.get(name)}
         self.templates = self._templates()
+        self.default_max_transition_ps = self._positive("default_max_transition") * self.time_ps
         self._cells: dict[str, KitCell] = {}
+
+    def _unique_attributes(self) -> None:
+        # liberty-parser asserts on a repeated attribute when it is read, so name it here instead
+        seen = set()
+        for attribute in self.header.attributes:
+            if attribute.name in seen:
+                raise LibertyError(f"{self.path}: Liberty header sets {attribute.name} more than once")
+            seen.add(attribute.name)
+
+    def _positive(self, name: str) -> float:
+        value = _number(self.header, name)
+        if not (math.isfinite(value) and value > 0):
+            raise LibertyError(f"Liberty attribute {name} must be a positive number: {value}")
+        return value
 
     def _thresholds(self) -> Thresholds:
         pct = {name: _number(self.header, name) for name in THRESHOLD_ATTRIBUTES}
@@ -166,6 +188,11 @@ class KitLibrary:
                 raise LibertyError(f"Liberty attribute {name} is out of range: {value}")
         if not pct["slew_derate_from_library"] > 0:
             raise LibertyError("Liberty attribute slew_derate_from_library must be positive")
+        for edge in ("rise", "fall"):
+            lower, upper = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
+            if not pct[lower] < pct[upper]:
+                raise LibertyError(f"Liberty attribute {lower} ({pct[lower]:g}) must lie below "
+                                   f"{upper} ({pct[upper]:g})")
         f = {name: value / 100.0 for name, value in pct.items()}
         return Thresholds(
             f["input_threshold_pct_rise"], f["input_threshold_pct_fall"],
@@ -212,6 +239,10 @@ class KitLibrary:
         """The kit's delay template index (slews in ps, loads in fF)."""
         largest = max(self.templates.values(), key=lambda index: len(index[0]) * len(index[1]))
         return largest
+
+    @property
+    def cell_names(self) -> list[str]:
+        return list(self._cell_text)
 
     def cell(self, name: str) -> KitCell:
         if name not in self._cells:

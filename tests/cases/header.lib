@@ -8,6 +8,7 @@ library (ugli_header_typ) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
+  default_max_transition : 0.5;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   nom_voltage : 1.2;
