@@ -1,28 +1,60 @@
 import csv
 
+import click
+import pytest
 from click.testing import CliRunner
 
-from ugli.cli import main
+from ugli.cli import check_conditions, committed_report, main, selection_name
+from ugli.mis import Condition
+from ugli.pool import Pool
+
+CELL_FOLDER = ("build", "mis", "typ_1p20V_25C", "sg13g2_nand3_1")
+COMMITTED = "committed copy\n"
 
 
-def sweep_one(tmp_path, monkeypatch, event):
+def sweep_one(root, monkeypatch, event):
     """Sweep one event at 18.6 ps and 1 fF in a scratch folder; its own-baseline row and output folder."""
-    monkeypatch.chdir(tmp_path)
+    monkeypatch.chdir(root)
     result = CliRunner().invoke(main, ["sweep", "--event", event, "--condition", "18.6,1",
-                                       "--no-report", "--cache", "off", "--jobs", "2"])
+                                       "--cache", "off", "--jobs", "2"])
     assert result.exit_code == 0, result.output
-    folder = tmp_path / "build" / "mis" / "typ_1p20V_25C" / "sg13g2_nand3_1"
+    folder = root.joinpath(*CELL_FOLDER, "narrowed", f"{event}+18.6ps_1fF")
     own = next(row for row in csv.DictReader((folder / "events.csv").open()) if row["source"] == "own")
     return own, folder, result
 
 
-def test_sweep_one_pair_end_to_end(tmp_path, monkeypatch):
-    own, folder, result = sweep_one(tmp_path, monkeypatch, "Ar_Br_C1")
+# Narrowed sweeps
+
+@pytest.fixture(scope="module")
+def pair_sweep(tmp_path_factory):
+    """One pair swept narrowed, beside a committed report and a whole-cell sweep of the same cell."""
+    root = tmp_path_factory.mktemp("pair")
+    whole = root.joinpath(*CELL_FOLDER)
+    committed = [root / "reports" / "typ_1p20V_25C" / "sg13g2_nand3_1.md",
+                 whole / "points.csv", whole / "events.csv", whole / "report.md"]
+    for path in committed:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(COMMITTED)
+    with pytest.MonkeyPatch.context() as patch:
+        own, folder, result = sweep_one(root, patch, "Ar_Br_C1")
+    return own, folder, result, committed
+
+
+def test_sweep_one_pair_end_to_end(pair_sweep):
+    own, folder, result, _ = pair_sweep
     # A and B rising together: the stacked NMOS pull down later than either alone
     assert float(own["worst_slow_ps"]) > 2.0
     assert own["settled"] == "True" and own["converged"] == "True"
     assert (folder / "sg13g2_nand3_1_A_fall.png").stat().st_size > 0
+    assert (folder / "report.md").stat().st_size > 0
     assert "A->Y fall" in result.output
+
+
+def test_narrowed_sweep_leaves_committed_outputs(pair_sweep):
+    _, folder, _, committed = pair_sweep
+    for path in committed:
+        assert path.read_text() == COMMITTED, path
+    assert (folder / "points.csv").read_text() != COMMITTED
 
 
 def test_unknown_event_fails(tmp_path, monkeypatch):
@@ -37,3 +69,106 @@ def test_sweep_one_triple_end_to_end(tmp_path, monkeypatch):
     assert 81 < int(own["points"]) <= 250
     # all three rising: the stack pulls down later than any single input
     assert float(own["worst_slow_ps"]) > 2.0
+
+
+@pytest.mark.parametrize("report, narrowed, expected", [
+    (None, False, True),
+    (None, True, False),
+    (True, False, True),
+    (False, False, False),
+    (False, True, False),
+])
+def test_committed_report(report, narrowed, expected):
+    assert committed_report(report, narrowed) is expected
+
+
+def test_committed_report_refused_when_narrowed():
+    with pytest.raises(click.UsageError, match="--report"):
+        committed_report(True, True)
+
+
+def test_selection_name_ignores_order():
+    first, second = Condition(18.6, 300.0), Condition(329.4, 1.0)
+    assert selection_name(["Ar_Br_C1", "Af_Bf_C1"], [first, second]) == "Af_Bf_C1+Ar_Br_C1+18.6ps_300fF+329.4ps_1fF"
+    assert selection_name(["Af_Bf_C1", "Ar_Br_C1"], [second, first]) == "Af_Bf_C1+Ar_Br_C1+18.6ps_300fF+329.4ps_1fF"
+    assert selection_name([], [Condition(18.6, 64.8), Condition(18.6, 1.0)]) == "18.6ps_1fF+18.6ps_64.8fF"
+
+
+# Bad input stops before any simulation
+
+@pytest.fixture
+def refused(tmp_path, monkeypatch):
+    def simulate(self, decks):
+        raise AssertionError("ngspice was started")
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(Pool, "run", simulate)
+
+    def invoke(arguments, value, config=None):
+        if config is not None:
+            (tmp_path / "job.toml").write_text(config)
+            arguments = [*arguments, "--config", "job.toml"]
+        result = CliRunner().invoke(main, arguments)
+        errors = [line for line in result.output.splitlines() if line.startswith("Error:")]
+        assert result.exit_code == 2, result.output
+        assert isinstance(result.exception, SystemExit), result.exception
+        assert "Traceback" not in result.output
+        assert len(errors) == 1 and value in errors[0], result.output
+        return errors[0]
+
+    return invoke
+
+
+@pytest.mark.parametrize("condition", ["18.6", "abc,1", "18.6,1.0,5", "nan,1", "18.6,inf", "0,1", "18.6,-1", ""])
+def test_garbled_condition(refused, condition):
+    line = refused(["sweep", "--condition", condition, "--cache", "off"], repr(condition))
+    assert "SLEW_PS,LOAD_FF" in line
+
+
+@pytest.mark.parametrize("condition", ["18.5,1", "2507.5,1", "18.6,0.9", "18.6,300.5"])
+def test_condition_outside_index(refused, condition):
+    line = refused(["sweep", "--condition", condition, "--cache", "off"], condition)
+    assert "18.6 to 2507.4 ps" in line and "1 to 300 fF" in line
+
+
+def test_condition_on_index_ends(library):
+    check_conditions(library, [Condition(18.6, 1.0), Condition(2507.4, 300.0)], True)
+    with pytest.raises(click.BadParameter, match="2507.41,300"):
+        check_conditions(library, [Condition(18.6, 1.0), Condition(2507.41, 300.0)], True)
+
+
+def test_config_condition_outside_index(refused):
+    refused(["sweep", "--cache", "off"], "3000 ps at 1 fF", config="[sweep]\nslews_ps = [18.6, 3000.0]\n")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "1.5"])
+def test_bad_jobs(refused, jobs):
+    refused(["sweep", "--jobs", jobs, "--event", "Ar_Br_C1", "--cache", "off"], jobs)
+
+
+@pytest.mark.parametrize("command", ["sweep", "sis"])
+def test_unknown_cell(refused, command):
+    line = refused([command, "--cell", "sg13g2_nosuchcell", "--cache", "off"], "sg13g2_nosuchcell")
+    assert "'--cell'" in line
+
+
+def test_unknown_job_cell(refused):
+    line = refused(["sweep", "--cache", "off"], "sg13g2_nosuchcell", config='cells = ["sg13g2_nosuchcell"]\n')
+    assert "job cell" in line
+
+
+def test_config_with_unknown_kit(refused):
+    refused(["sweep", "--cache", "off"], "'nokit'", config='kit = "nokit"\n')
+
+
+def test_config_with_unknown_key(refused):
+    line = refused(["run", "--cache", "off"], "[sweep] pair_capp = 5", config="[sweep]\npair_capp = 5\n")
+    assert "job.toml" in line
+
+
+def test_unknown_corner_option(refused):
+    refused(["sis", "--corner", "nocorner", "--cache", "off"], "nocorner")
+
+
+def test_report_with_narrowing(refused):
+    refused(["sweep", "--report", "--event", "Ar_Br_C1", "--cache", "off"], "--report")

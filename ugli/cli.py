@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import shlex
 import sys
 import time
@@ -11,24 +12,86 @@ from pathlib import Path
 import click
 
 from . import config as configuration
-from .kit import open_kit
-from .liberty_read import KitLibrary
+from .kit import KitError, open_kit
+from .liberty_read import KitLibrary, LibertyError, inside
 from .pool import Pool
 
 BUILD = Path("build")
 
 
+class SetupError(click.ClickException):
+    """A job that cannot be set up, reported in one line like a usage error."""
+
+    exit_code = 2
+
+
 class Job:
     def __init__(self, config_path, jobs, cache, corner_name=None):
-        self.config = configuration.load(config_path)
-        self.corner = configuration.corner(self.config, corner_name)
-        self.kit = open_kit(self.config["kit"])
-        self.library = KitLibrary(self.kit.liberty(self.corner.liberty))
+        try:
+            self.config = configuration.load(config_path)
+            self.corner = configuration.corner(self.config, corner_name)
+            self.kit = open_kit(self.config["kit"])
+            self.library = KitLibrary(self.kit.liberty(self.corner.liberty))
+        except (configuration.ConfigError, KitError, LibertyError) as error:
+            raise SetupError(str(error)) from error
         cache_folder = None if cache == "off" else Path(cache)
         self.pool = Pool(self.kit, jobs, cache_folder, BUILD / "run")
 
     def cells(self, cells: tuple[str, ...]) -> list[str]:
-        return list(cells) or list(self.config["cells"])
+        chosen = list(cells) or list(self.config["cells"])
+        known = set(self.library.cell_names)
+        for cell in chosen:
+            if cell in known:
+                continue
+            if cells:
+                raise click.BadParameter(f"{cell} is not a cell of {self.library.path.name}", param_hint="'--cell'")
+            raise SetupError(f"job cell {cell} is not a cell of {self.library.path.name}")
+        return chosen
+
+
+class ConditionType(click.ParamType):
+    name = "SLEW_PS,LOAD_FF"
+
+    def convert(self, value, param, ctx):
+        if isinstance(value, tuple):
+            return value
+        parts = str(value).split(",")
+        try:
+            numbers = tuple(float(part) for part in parts)
+        except ValueError:
+            numbers = ()
+        if len(numbers) != 2 or not all(math.isfinite(number) and number > 0 for number in numbers):
+            self.fail(f"{value!r} is not SLEW_PS,LOAD_FF (two finite positive numbers, ps and fF)", param, ctx)
+        return numbers
+
+
+def check_conditions(library: KitLibrary, conditions, from_option: bool) -> None:
+    """Every condition inside the kit's delay index, where the kit tables can be read."""
+    slews, loads = library.delay_index
+    for condition in conditions:
+        if inside(slews, condition.slew) and inside(loads, condition.load):
+            continue
+        allowed = (f"the delay index of {library.path.name}, slews {slews[0]:g} to {slews[-1]:g} ps "
+                   f"and loads {loads[0]:g} to {loads[-1]:g} fF")
+        if from_option:
+            raise click.BadParameter(f"{condition.slew:g},{condition.load:g} lies outside {allowed}",
+                                     param_hint="'--condition'")
+        raise SetupError(f"[sweep] slews_ps and loads_ff give {condition.slew:g} ps at {condition.load:g} fF, "
+                         f"outside {allowed}")
+
+
+def committed_report(report: bool | None, narrowed: bool) -> bool:
+    """Whether to write reports/CORNER/CELL.md, which only a whole sweep of the cell may replace."""
+    if report and narrowed:
+        raise click.UsageError("--report cannot be given with --event or --condition, "
+                               "because a narrowed sweep never replaces the committed report")
+    return not narrowed if report is None else report
+
+
+def selection_name(event_names, conditions) -> str:
+    """Folder name of a narrowed sweep, such as Ar_Br_C1+18.6ps_1fF."""
+    ordered = sorted(set(conditions), key=lambda condition: (condition.slew, condition.load))
+    return "+".join(sorted(set(event_names)) + [condition.label for condition in ordered])
 
 
 def command_line() -> str:
@@ -37,7 +100,7 @@ def command_line() -> str:
 
 common = [
     click.option("--config", "config_path", type=click.Path(exists=True), help="TOML file laid over the default job"),
-    click.option("--jobs", type=int, help="ngspice workers (default: core count)"),
+    click.option("--jobs", type=click.IntRange(min=1), help="ngspice workers (default: core count)"),
     click.option("--cache", default=str(BUILD / "cache"), show_default=True, help="result cache folder, or off"),
     click.option("--corner", "corner_name", help="corner name (default: the job's)"),
 ]
@@ -96,20 +159,24 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
 @with_common
 @click.option("--cell", "cells", multiple=True, help="cell to sweep (repeatable; default: the job's)")
 @click.option("--event", "event_names", multiple=True, help="only this event (repeatable)")
-@click.option("--condition", "condition_texts", multiple=True, help="only SLEW_PS,LOAD_FF (repeatable)")
-@click.option("--report/--no-report", default=True, help="write the committed report under reports/")
-def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_texts, report):
+@click.option("--condition", "condition_values", type=ConditionType(), multiple=True,
+              help="only SLEW_PS,LOAD_FF inside the kit's delay index (repeatable)")
+@click.option("--report/--no-report", default=None,
+              help="write the committed report under reports/ (default: unless narrowed by --event or --condition)")
+def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report):
     """Skew sweeps of the merge events, arc verdicts and reports."""
     from . import report as reporting
     from .logic import events
     from .mis import Condition, Sweeper
 
+    narrowed = bool(event_names or condition_values)
+    report = committed_report(report, narrowed)
     job = Job(config_path, jobs, cache, corner_name)
     settings = job.config["sweep"]
     conditions = [Condition(float(slew), float(load)) for slew in settings["slews_ps"] for load in settings["loads_ff"]]
-    if condition_texts:
-        wanted = [tuple(float(value) for value in text.split(",")) for text in condition_texts]
-        conditions = [Condition(slew, load) for slew, load in wanted]
+    if condition_values:
+        conditions = [Condition(slew, load) for slew, load in condition_values]
+    check_conditions(job.library, conditions, bool(condition_values))
     commit = reporting.git_commit()
     for cell in job.cells(cells):
         started = time.time()
@@ -127,6 +194,8 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_t
         seconds = time.time() - started
 
         folder = BUILD / "mis" / job.corner.name / cell
+        if narrowed:
+            folder = folder / "narrowed" / selection_name(event_names, conditions if condition_values else ())
         folder.mkdir(parents=True, exist_ok=True)
         reporting.write_points(folder / "points.csv", sweeps)
         reporting.write_events(folder / "events.csv", sweeps)
@@ -153,7 +222,7 @@ def run(context, config_path, jobs, cache, corner_name):
     """The default job: own SIS Liberty, then the skew sweeps, of the job's cells."""
     shared = dict(config_path=config_path, jobs=jobs, cache=cache, corner_name=corner_name, cells=())
     context.invoke(sis, out=None, **shared)
-    context.invoke(sweep, event_names=(), condition_texts=(), report=True, **shared)
+    context.invoke(sweep, event_names=(), condition_values=(), report=True, **shared)
 
 
 @main.command()
