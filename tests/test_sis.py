@@ -120,6 +120,8 @@ def test_refinement_stops_after_four_rounds():
     assert edge.rounds == 4
     assert not edge.converged
     assert edge.last_miss_ps > 1.0
+    # the last round adds no index point whose grid and checks were never simulated
+    assert all(point in edge.points for point in edge.grid() + [point for _, point in edge.checks()])
 
 
 # Plain group of several states
