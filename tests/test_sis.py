@@ -60,11 +60,11 @@ def test_time_step(edge, step):
 
 
 def test_time_step_follows_the_slew_thresholds():
-    # a 480 ps slew is an 800 ps edge at 20 to 80 %, but 600 ps at 10 to 90 %
+    # a 500 ps slew is an 833 ps edge at 20 to 80 %, but 625 ps at 10 to 90 %
     twenty = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
     ten = Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.1, 0.9, 0.9, 1.0)
-    assert time_step(twenty.ramp_ps(480.0, "fall")) == 20.0
-    assert time_step(ten.ramp_ps(480.0, "fall")) == 10.0
+    assert time_step(twenty.ramp_ps(500.0, "fall")) == 20.0
+    assert time_step(ten.ramp_ps(500.0, "fall")) == 10.0
 
 
 # Refinement limits
@@ -153,3 +153,26 @@ def test_plain_group_takes_the_largest_slew_apart_from_the_delay(order):
     _, _, delay, slew = group_tables(result, group, "fall")
     assert delay.tolist() == [[120.0, 120.0], [120.0, 120.0]]
     assert slew.tolist() == [[60.0, 60.0], [60.0, 60.0]]
+
+
+def test_fixture_steps_follow_the_slew_thresholds():
+    # a 500 ps output slew from the kit tables: a 20 ps step at 20 to 80 %, 10 ps at 10 to 90 %
+    from ugli.config import Corner
+    from ugli.mis import Condition, Sweeper
+
+    ports = ["Y", "A", "B", "C", "VDD", "VSS"]
+    corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, "kit.lib")
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.corner = corner
+    characteriser.estimate_ps = lambda arc, edge, slew, load: (100.0, 500.0)
+    sweeper = Sweeper.__new__(Sweeper)
+    sweeper.corner, sweeper.ports = corner, ports
+    sweeper.logic = type("Logic", (), {"name": "sg13g2_nand3_1", "output": "Y"})()
+    roles = {"A": "in0", "B": "high", "C": "high"}
+    for low, high, step in ((0.2, 0.8, 20.0), (0.1, 0.9, 10.0)):
+        thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, low, low, high, high, 1.0)
+        characteriser.thresholds = sweeper.thresholds = thresholds
+        assert characteriser.edge_fixture(ports, ARC, "fall", 18.6, 1.0).params["step_ps"] == step
+        source = sweeper._source("in0", "rise", 100.0, 18.6)
+        fixture = sweeper._fixture("x", roles, [source], Condition(18.6, 1.0), "fall", (100.0, 500.0), None)
+        assert fixture.params["step_ps"] == step

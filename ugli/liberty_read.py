@@ -44,15 +44,10 @@ class Thresholds:
     upper_fall: float
     slew_derate: float
 
-    def swing(self, edge: str) -> float:
-        """Share of the swing between the slew thresholds of an edge."""
-        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
-        # thresholds are given in percent, so rounding keeps 80 - 20 % at 0.6 and not a bit above
-        return round(upper - lower, 9)
-
     def ramp_ps(self, slew_ps: float, edge: str) -> float:
         """0-100 % time of a straight ramp whose Liberty slew is slew_ps."""
-        return slew_ps * self.slew_derate / self.swing(edge)
+        lower, upper = (self.lower_rise, self.upper_rise) if edge == "rise" else (self.lower_fall, self.upper_fall)
+        return slew_ps * self.slew_derate / (upper - lower)
 
 
 @dataclass
