@@ -8,7 +8,7 @@ The first release covers sg13g2_nand3_1, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_
 Flow
 ----
 
-Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep.
+Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep. A narrowed sweep writes its outputs under ``build/mis/typ_1p20V_25C/CELL/narrowed/SELECTION/`` (for example ``Ar_Br_C1+18.6ps_1fF``) and never the committed report, so it cannot replace the results of the whole cell.
 
 ==========================  ====================================  =======================================================
 stage                       reads                                 writes
@@ -17,15 +17,17 @@ kit reading                 kit Liberty, netlists, LEF            thresholds, in
 own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
 MIS events                  cell functions                        event list per cell (in memory)
 skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``
-baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
+baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
 ==========================  ====================================  =======================================================
 
-Events, sweeps and verdicts all run inside ``ugli sweep``. The report names the command and commit that made it.
+Events, sweeps and verdicts all run inside ``ugli sweep``. The report names the command and the commit of the code that made it, asked of git in the package's own folder, and a report is never written when git cannot answer.
 
 Kit reading
 -----------
 
 Thresholds and units come from the header of the corner's kit Liberty (``input_threshold_pct_*``, ``output_threshold_pct_*``, ``slew_lower_threshold_pct_*``, ``slew_upper_threshold_pct_*``, ``slew_derate_from_library``), and a missing or garbled attribute is an error that names it. For ihp-sg13g2 these are 50 % for delay and 20 to 80 % for slew. The index is the kit's 7 by 7 delay template, slews 18.6, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps by loads 1, 23.4, 39, 64.8, 108, 180 and 300 fF. Kit tables are interpolated bilinearly inside their index, as OpenSTA does, and a point outside the index is an error. Cell functions come from the Liberty ``function`` attribute, port order from the ``.subckt`` line of the netlist, and area from the LEF ``SIZE``.
+
+The header is checked when it is read. The lower slew threshold must lie below the upper one for each edge, an attribute set twice at the top of the header is an error that names it (the ``liberty-parser`` package would otherwise fail on it later without a name), and ``default_max_transition`` must be a positive number, because it is the default largest input slew of the verdicts.
 
 Own single-input characterisation
 ---------------------------------
@@ -113,12 +115,17 @@ Decks are Jinja2 templates under ``ugli/decks/``. A rendered deck is the title l
 
 The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. The copy ends with ``set num_threads=1``, because ngspice otherwise evaluates devices on several threads whatever ``OMP_NUM_THREADS`` says (one 24-fixture sweep deck of the commit 849d290 run below, rerun alone under ``/usr/bin/time``, took 164 % of a core without it and 99 % with it), and eight such workers on eight cores ran the nand3_1 sweeps slower than two (893 s in ``ugli run --jobs 8`` at commit a5a7133 against 495 s in ``ugli sweep --jobs 2`` at commit 849d290, both on an empty cache). Results are cached under ``build/cache`` by the SHA-256 of the deck text, the worker's ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
 
+Job configuration
+-----------------
+
+A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``--config``. Every key is checked against one schema (``ugli/config.py``) when the job is read, before any deck runs: an unknown key, a value of the wrong type (a whole number is never a bool), a value out of its range and a missing key are each an error in one line that names the file, the key as ``[section] key``, the value and what is allowed. Keys of the user file are checked before the overlay, so the error names that file. A few rules join keys: ``corner`` must name an entry of ``[corners]``, ``pair_cap`` must hold the pair start grid and ``triple_cap`` the triple start grid. On the command line, ``--condition`` takes two finite positive numbers inside the kit's delay index, ``--jobs`` a whole number of at least 1 and ``--cell`` a cell of the kit Liberty. Each bad value, and a job that cannot be set up (a kit that is not on the machine, such as ``nokit``), ends in one line and exit code 2 with no simulation run.
+
 Sign-off and CI
 ---------------
 
 ``tools/test`` runs pytest (which includes one nand3_1 pair swept end to end at 18.6 ps and 1 fF), ``ugli pending``, a fresh SIS Liberty of the signed-off cells and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib`` and a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
-``signoff/pending`` lists every unmet figure and every part not built yet, one row each. An accuracy gate never stands there. ``ugli pending`` fails on a row under the signoff name for arcs, reference, the unseen-point check or the timed paths, because a missed figure must fail CI, while a ``spec:`` row for an unbuilt part is accepted.
+``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) never stand there, because a missed delay, slew or kit median must fail CI. The project's accuracy gates (``spec:heldout``, ``spec:paths`` and the same keys after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 
 Parts not built yet
 -------------------
@@ -138,6 +145,7 @@ MIS-bounded early and late Liberty pair        ``spec:mis_liberty``
 derate Tcl                                     ``spec:derate_tcl``
 timed paths and the bracket                    ``spec:paths``
 Verilog models and Yosys mapping               ``spec:yosys``
+one analysis per fixture, long-lived workers   ``spec:pool:analysis_per_fixture``
 Dask executor for the pool                     ``spec:executor:dask``
 sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
 =============================================  ==============================

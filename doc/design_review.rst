@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. Their figures are quoted from that review and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,61 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - serious
      - The SIS refinement also simulates the centre of every cell and adds its slew or load where it misses.
      - ``ugli/sis.py`` ``EdgeTable.checks``; signoff's arcs check in CI.
+   * - R22
+     - Triple tables triangulated by Delaunay over the whole skew plane: at 96 skew pairs drawn with seed 20261220, 22 missed 5 % of the shift or 2 ps, worst by 18.5 times the bound (Af_Bf_Cf at 2507.4 ps and 300 fF), and every triple hit its 250-point cap.
+     - serious
+     - Triangulate each arrival-order sector between the tie lines on its own, and let the unseen-point bench in CI judge the result. Not built yet.
+     - ``spec:sweep:constrained_triangulation``, ``spec:sweep:triples_capped``, ``spec:heldout``.
+   * - R23
+     - 24 fixtures side by side in one deck took 22.0 s against 6.1 s of summed analysis, because every fixture steps at every other fixture's breakpoints, while one ngspice per fixture pays 0.35 s for the model section each time.
+     - serious
+     - One analysis per fixture in a long-lived ngspice per worker, which reads the models once, with a cache entry per fixture. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
+   * - R24
+     - Every sg13g2_nand3_1 arc was avoid, decided by the 2507.4 ps conditions alone, and early factors of −2.105, −1.211 and −0.785 were printed where the SIS or MIS delay is not positive.
+     - serious
+     - Actions and factors per condition and over the conditions up to the job's largest input slew, and n/a where a delay is not positive.
+     - P13 and P14.
+   * - R25
+     - A sweep that failed was skipped by the arc verdicts, so an arc whose worst case sat in the failed sweep was reported from the others, and ``ugli sweep`` exited 0.
+     - serious
+     - An arc with a failed sweep is not measured and the command exits non-zero.
+     - P11.
+   * - R26
+     - A fixture whose ``tran`` aborts at 500 ps printed values in a long-lived worker with control-mode ``meas`` and ngspice exited 0, with the error on stderr and out of order.
+     - serious
+     - ``.meas`` lines stay in the netlist, each fixture must reach its stop time, fixture markers on both streams, and a cut-short result is never cached. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
+   * - R27
+     - Each ``tran`` keeps its plot, so 200 runs of one fixture grew ngspice from 17 to 59 MB.
+     - serious
+     - ``destroy all`` after each fixture, and a test that memory stays flat over 1,000 runs. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
+   * - R28
+     - A 30-minute guard per ngspice process kills a healthy long-lived worker and leaves a hung fixture unnoticed for 30 minutes.
+     - serious
+     - A deadline per fixture. On expiry only that fixture fails, the worker restarts and the rest are requeued. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
+   * - R29
+     - A job limit of 174 ps judged on the 18.6 ps conditions alone would read derate 1.12 for Ar_Br_C1 at 1 fF, where 174 ps itself needs 1.26 (avoid).
+     - serious
+     - Judge every condition up to and including the first swept slew at or above the limit.
+     - P14; ``tests/test_report.py::test_overall_action_up_to_the_input_slew_limit`` with a limit of 174 ps.
+   * - R30
+     - A glitch limit on the signed onset skew lets sg13g2_nand3_1 A↑B↓ pass (runts from +36 ps) and flags its mirror A↓B↑ (runts from −52 ps), the same dip of Y. sg13g2_xnor2_1 A↑B↑ has runts on both sides.
+     - serious
+     - Judge the distance from zero of the nearest runt onset on each side, and report two onsets for two-sided windows. Not built yet.
+     - ``spec:hazards``.
+   * - R31
+     - The last fixture's netlist ``.meas`` results are printed a second time after a ``.control`` block ends in batch mode.
+     - minor
+     - Tie each result line to its fixture. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
+   * - R32
+     - An ``alterparam`` that makes PWL times run backwards only warns, and ngspice returns a number (−278 ps).
+     - minor
+     - Check stimulus times before each run and fail on the warning. Not built yet.
+     - ``spec:pool:analysis_per_fixture``.
    * - C1
      - sg13g2_o21ai_1 with B1 rising at 0, A2 falling at 1 ns and A1 rising at 2 ns crosses 0.6 V three times, at 29.5, 1060.1 and 2045.0 ps (18.6 ps, 1 fF), and at 410.7, 1592.4 and 2289.9 ps (329.4 ps, 64.8 fF, where the middle pulse is a runt peaking at 0.931 V). A2 falling can only raise this output, yet t_late and t_early as first defined include it, and 48 of the 152 merges can cross three times.
      - serious
@@ -192,3 +247,128 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - One triple at 18.6 ps and 1 fF is swept in pytest.
      - ``tests/test_cli.py::test_sweep_one_triple_end_to_end``.
+   * - P1
+     - ``test_tie_at_the_kink_counts_for_both_pins`` built its tie where argmax already picks the pin it checks, so crediting only the argmax pin passed it.
+     - minor
+     - The tie is now the only slow-down (and, in a second test, the only speed-up) of the pin that argmax and argmin do not pick.
+     - ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins`` and ``test_tie_at_the_kink_counts_for_both_pins_early``.
+   * - P2
+     - ``test_triangle_interpolation_off_grid`` used a plane, which any triangle reproduces, so forcing simplex 0 in ``Sweep.interpolate`` passed it.
+     - minor
+     - ``s1 s2 + s1 + 2 s2`` on nine points with one Delaunay triangulation, with the weights and values of three queries worked out in the test, one of them in a corner triangle.
+     - ``tests/test_mis.py::test_triangle_interpolation_off_grid``.
+   * - P3
+     - ``test_both_baselines_get_an_action`` checked keys only, so computing the kit-table action from the own lists passed it.
+     - minor
+     - Own S = 1.9 ps against 31 ps delays gives none, and kit S = 2.9 ps on the kit's 30 ps arcs gives derate 1.097.
+     - ``tests/test_report.py::test_both_baselines_get_an_action``.
+   * - P4
+     - R5 named ``test_settling_just_past_limit`` as its cover, but that test calls ``settled()`` only. ``_settle``, ``end_error``, ``controlling`` and range doubling had no test.
+     - minor
+     - A sweeper whose fixtures are a closed-form ``t_out`` (``tests/test_sweep_limits.py::StandIn``) runs the whole sweep without ngspice.
+     - ``tests/test_sweep_limits.py``: ``test_controlling_input_follows_the_arrival_order``, ``test_end_error_against_the_controlling_input``, ``test_settled_sweep_keeps_its_range``, ``test_range_doubles_just_past_the_settle_limit``, ``test_range_doubles_twice_at_most``.
+   * - P5
+     - The SIS refinement limits had no case just past them: the 2 ps floor, a miss in slew only and the 4-round limit.
+     - minor
+     - Cases at 0.95 and 1.05 ps on a 30 ps arc, a slew 1.2 and 1.3 ps off with an exact delay, and a characteriser whose delays wiggle too fast for any index, which stops after the grid and 4 rounds.
+     - ``tests/test_sis.py::test_refinement_floor_of_two_ps``, ``test_refinement_miss_in_slew_only``, ``test_refinement_stops_after_four_rounds``.
+   * - P6
+     - The none bound had no case on the speed-up side, and the 2 ps floor none past it.
+     - minor
+     - −4.9 and −5.1 ps on 100 ps, and 2.1 and −2.1 ps on 30 ps.
+     - ``tests/test_mis.py::test_none_bound_on_the_speed_up_side``, ``test_none_floor_just_past_on_both_sides``.
+   * - P7
+     - The sweep limits (80 points per pair, 5 pair rounds, the 1 ps split, 2 range doublings, 250 points per triple) had no case past them.
+     - minor
+     - Each is run on the closed-form stand-in with a ``t_out`` that is not linear (``|s|^1.5`` and ``sqrt(|s|)``), with the miss set to 0.99 and 1.01 ps where the limit is a threshold.
+     - ``tests/test_sweep_limits.py``: ``test_pair_split_just_past_one_ps``, ``test_pair_stops_after_five_rounds``, ``test_pair_cap_of_eighty_points``, ``test_range_doubles_twice_at_most``, ``test_triple_cap_of_250_points``.
+   * - P8
+     - Found by the stand-in of P7: where every tie-line seed of a triple already lies on the start grid (equal own delays), the seeding round requested nothing, the refinement loop ended, and the triple was left unrefined at 81 points, not converged, with a last miss of 0 ps.
+     - serious
+     - The centre checks start in the seeding round when there is nothing to seed. The sg13g2_nand3_1 triples always have seeds, so their decks and results are unchanged.
+     - ``tests/test_sweep_limits.py::test_triple_cap_of_250_points`` (equal delays).
+   * - P9
+     - ``sis.group_tables``: changing ``max`` to ``min`` for the plain group of a pin with several states passed every test.
+     - minor
+     - Delays of 100 and 120 ps in both orders give 120 ps.
+     - ``tests/test_sis.py::test_plain_group_takes_the_largest_delay``.
+   * - P10
+     - The settle change ``max(changes, key=abs)`` and the worst S and F per source (``write_events``) and per arc (``arc_verdicts``) had no test with unequal values in both orders.
+     - minor
+     - ``mis.largest_change`` with [+0.4, −1.2] and [−1.2, +0.4], and both orders of points and of sweeps.
+     - ``tests/test_mis.py::test_settle_change_is_the_largest_in_both_orders``; ``tests/test_report.py::test_events_csv_worst_both_orders``, ``test_worst_slow_down_over_sweeps_both_orders``, ``test_worst_speed_up_over_sweeps_both_orders``.
+   * - P11
+     - A sweep with ``failed`` set was skipped by ``arc_verdicts``, so with two sweeps of which the one holding S = 50 ps failed the arc still got an action from the other, and ``ugli sweep`` exited 0. ``action([], [])`` returned none.
+     - serious
+     - Every arc of a failed sweep's event reads not measured with the sweep and its first failure named, the command exits non-zero after writing its outputs, and ``action`` refuses an empty input (R25).
+     - ``tests/test_report.py::test_failed_sweep_leaves_its_arcs_not_measured``, ``test_failed_sweep_reads_not_measured_in_report``; ``tests/test_mis.py::test_nothing_to_judge_fails``; ``tests/test_cli_verdicts.py::test_failed_sweep_makes_sweep_exit_non_zero`` and ``test_failed_sweep_makes_run_exit_non_zero``.
+   * - P12
+     - The report header wrote "unknown" when git failed, and took a failed ``git status`` for a clean tree.
+     - minor
+     - Both are errors that name the git command. Git runs in the package's own folder, so the commit is that of the code that made the report.
+     - ``tests/test_report.py::test_commit_outside_a_repository_fails``, ``test_failed_git_status_fails``.
+   * - P13
+     - The report printed early factors of −2.105, −1.211 and −0.785, where the SIS delay or the MIS delay d + F is not positive and (d + F) / d is no factor.
+     - serious
+     - Such a factor is n/a with its reason, and the action at that condition is avoid (R24).
+     - ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid_with_no_factor``, ``test_non_positive_sis_delay_is_avoid_with_no_factor``, ``test_mis_delay_just_past_zero``; ``tests/test_report.py::test_factor_na_is_printed_with_its_reason``, ``test_share_of_a_negative_delay_is_na``.
+   * - P14
+     - Every arc of sg13g2_nand3_1 was avoid, decided by the 2507.4 ps conditions alone, so a designer whose paths see 18.6 to 329.4 ps slews could not tell that a derate may do there.
+     - serious
+     - The action and both factors at each of the nine conditions, and the overall action up to and including the first swept slew at or above the design's largest input slew (``[verdict] max_input_slew_ps``, by default the kit's ``default_max_transition``) (R24, R29).
+     - ``tests/test_mis.py::test_judged_slews``; ``tests/test_report.py::test_overall_action_up_to_the_input_slew_limit`` (limits 18.6, 174, 329.4, 329.5 and 2507.4 ps), ``test_limit_beyond_the_swept_slews_is_marked``; ``reports/typ_1p20V_25C/sg13g2_nand3_1.md``.
+   * - P15
+     - The plain timing group of a pin with several states took, at each point, the slew of the state with the slowest delay, though a reader without conditions needs the largest slew too.
+     - minor
+     - The largest delay and, apart from it, the largest slew. No sg13g2_nand3_1 pin has several states, so its Liberty is unchanged.
+     - ``tests/test_sis.py::test_plain_group_takes_the_largest_slew_apart_from_the_delay``.
+   * - P16
+     - ``sis.time_step`` divided the output slew by a typed 0.6.
+     - minor
+     - The edge time comes from the library's slew thresholds and ``slew_derate_from_library``, as the input ramps do (``Thresholds.ramp_ps``). For ihp-sg13g2 the steps, and so the decks, are unchanged.
+     - ``tests/test_sis.py::test_time_step_follows_the_slew_thresholds``.
+   * - P17
+     - ``liberty_write.py`` said that energy is the voltage unit times the capacitance unit.
+     - minor
+     - The comment says C·V², the capacitance unit times the voltage unit squared. The scale was right because the voltage unit is 1 V.
+     - ``tests/test_second_simulation.py::test_rise_energy_of_written_liberty`` and ``test_fall_energy_of_written_liberty``.
+   * - P18
+     - ``pending.accuracy_rows`` needed a name before ``spec:``, so ``spec:heldout`` with a measured reason passed ``ugli pending``.
+     - serious
+     - signoff's arcs and reference checks never stand on the list. The project's gates (unseen points, timed paths) stand only with a reason that opens with "not built yet" and gives no measured figure. A left-out part stands under its own key with its measured error. The committed list is held to these rules.
+     - ``tests/test_pending.py``: ``test_signoff_gate_never_stands``, ``test_unbuilt_gate_stands``, ``test_gate_with_a_measured_figure_fails``, ``test_left_out_part_stands_with_its_measured_error`` (each in both spellings), ``test_gate_just_past_not_built``, ``test_committed_list_holds_no_gate``.
+   * - P19
+     - ``spec:executor:dask`` said that the pool takes no other executor, but ``Pool`` accepts any ``concurrent.futures.Executor``.
+     - minor
+     - The row now names what is missing: the ``--executor`` option, a Dask client started from it, and a test on a local cluster, and why threads are all that work today.
+     - ``signoff/pending``.
+   * - P20
+     - ``config.load`` accepted unknown keys and typos (``pair_capp = 5``), ``pair_cap = true`` as 1, ``pair_cap = 0`` and ``pair_rounds = -3``, and ``cells = "sg13g2_nand3_1"`` as a list of letters. ``pair_cap = "eighty"`` first failed inside the sweep after the start and settle runs, and ``refine_rounds = "four"`` gave a bare ``ValueError``.
+     - serious
+     - One schema for every key of the job, checked when the job is read, with the file, key, value and what is allowed in one line (see Job configuration in ``doc/design.rst``).
+     - ``tests/test_config.py`` (``test_unknown_key``, ``test_unknown_section``, ``test_wrong_type``, ``test_cells_as_string``, ``test_range_limit``, ``test_pair_cap_below_start_points``, ``test_triple_cap_below_start_grid``, ``test_corner_missing_key``, ``test_default_missing_key``, ``test_unknown_corner`` and others).
+   * - P21
+     - ``--condition 18.6``, ``abc,1`` and ``18.6,1.0,5`` ended in a traceback, ``nan,1`` reached ngspice as ``nanp``, ``--jobs 0`` ran on every core and ``--jobs -1`` on one, and ``--cell sg13g2_nosuchcell`` and the kit ``nokit`` ended in tracebacks.
+     - minor
+     - Each is one line naming the value and what is allowed, with exit code 2, before any deck runs. A condition must also lie inside the kit's delay index.
+     - ``tests/test_cli.py``: ``test_garbled_condition``, ``test_condition_outside_index``, ``test_condition_on_index_ends``, ``test_config_condition_outside_index``, ``test_bad_jobs``, ``test_unknown_cell``, ``test_unknown_job_cell``, ``test_config_with_unknown_kit``, ``test_config_with_unknown_key``, ``test_unknown_corner_option``.
+   * - P22
+     - In the kit Liberty header, swapped slew thresholds passed the header check and failed later as "f0_tout is not finite", equal ones gave ``ZeroDivisionError``, and a duplicated attribute gave an ``AssertionError`` from the parser.
+     - minor
+     - The lower slew threshold must lie below the upper one for each edge, and a repeated top-level attribute is an error that names it. ``default_max_transition`` is read and must be positive. A repeated attribute inside a template or cell group still gives the parser's ``AssertionError`` (not handled).
+     - ``tests/test_liberty_read.py``: ``test_header_slew_thresholds_swapped``, ``test_header_slew_thresholds_equal``, ``test_header_slew_thresholds_other_edge``, ``test_header_slew_thresholds_just_apart``, ``test_header_duplicated_attribute``, ``test_header_missing_default_max_transition``, ``test_header_garbled_default_max_transition``, ``test_kit_default_max_transition``.
+   * - P23
+     - A sweep narrowed with ``--event`` or ``--condition`` overwrote the committed report and the cell's ``points.csv`` and ``events.csv`` with only what it ran.
+     - serious
+     - A narrowed sweep writes under ``build/mis/CORNER/CELL/narrowed/SELECTION/``, never writes the committed report, and refuses ``--report``.
+     - ``tests/test_cli.py::test_narrowed_sweep_leaves_committed_outputs``, ``test_report_with_narrowing``, ``test_committed_report_refused_when_narrowed``, ``test_selection_name_ignores_order``.
+   * - P24
+     - ``doc/design.rst`` said that tie-point seeding cut the last centre miss of Ar_Br_Cr at 18.6 ps and 300 fF to 7.5 ps (commit b1b2fcc), but the run that made the report ended at 152.5 ps.
+     - minor
+     - The document gives the figure of the run it names: 152.5 ps at 250 points in ``ugli run --jobs 6 --cache /work/ugli_cache`` at commit e95343f on an empty cache, which also reproduced every figure of the committed report.
+     - ``doc/design.rst`` (Skew sweeps).
+   * - P25
+     - Hand-written decks were missing for an output-rise event, the skew order of a triple, the sweep's own SIS baseline against the written Liberty, an end offset, the pin capacitance on the falling edge and ``fall_power``.
+     - minor
+     - Six hand-written decks. Af_Bf_C1 at s = −30 ps gave t_out 1.019 ps and F 2.052 ps in the product against 1.018 and 2.052 ps. Ar_Br_Cr gave 95.26 ps at (20, 40) and 91.62 ps at (40, 20), 3.65 ps apart, both within 0.003 ps of the decks. The own SIS delay of A at 329.4 ps and 64.8 fF was 536.34 ps against 536.37 ps written. The end offsets at ±120 ps agreed within 0.002 ps, and the falling capacitance within 0.01 %. The falling-output energy of pin A at 18.6 ps and 1 fF is only about −0.064 fJ, which ngspice resolves to about 0.0025 fJ (the deck moved by that much between steps of 0.1 and 1 ps), so that test holds 0.005 fJ and not 3 %.
+     - ``tests/test_second_simulation.py``: ``test_sweep_fast_error_against_hand_decks``, ``test_triple_skew_order_against_hand_decks``, ``test_sweep_baseline_against_written_liberty``, ``test_end_offsets_against_hand_decks``, ``test_fall_capacitance_of_written_liberty``, ``test_fall_energy_of_written_liberty``.
