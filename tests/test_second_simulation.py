@@ -186,6 +186,17 @@ cl y 0 1f
     assert written == pytest.approx(expected_fj, abs=0.005)
 
 
+def hand_sis_delay(kit, folder: Path, pin: str, rising: bool) -> float:
+    """Delay in ps of one nand3_1 input alone at 18.6 ps (a 31 ps ramp at 200 ps) into 1 fF, the others at 1.2 V."""
+    held = "".join(f"v{other} {other} 0 1.2\n" for other in "abc" if other != pin)
+    start, end = ("0", "1.2") if rising else ("1.2", "0")
+    in_edge, out_edge = ("rise", "fall") if rising else ("fall", "rise")
+    body = (f"vdd vdd 0 1.2\n{held}v{pin} {pin} 0 pwl(0 {start} 200p {start} 231p {end})\n"
+            "x1 y a b c vdd 0 sg13g2_nand3_1\ncl y 0 1f\n.tran 1p 600p\n"
+            f".meas tran d trig v({pin}) val=0.6 {in_edge}=1 targ v(y) val=0.6 {out_edge}=1\n")
+    return run_deck(kit, folder, body)["d"] * 1e12
+
+
 def nand3_sweeper(kit, run_folder, jobs, event_name):
     """A sweeper of sg13g2_nand3_1 and its event of this name, set up as sweep_cell does."""
     settings = config.load()
@@ -269,31 +280,11 @@ cl y 0 1f
 .tran 1p 600p
 .meas tran tout trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
 """
-    sis_a = """
-vdd vdd 0 1.2
-vb b 0 1.2
-vc c 0 1.2
-va a 0 pwl(0 1.2 200p 1.2 231p 0)
-x1 y a b c vdd 0 sg13g2_nand3_1
-cl y 0 1f
-.tran 1p 600p
-.meas tran d trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
-"""
-    sis_b = """
-vdd vdd 0 1.2
-va a 0 1.2
-vc c 0 1.2
-vb b 0 pwl(0 1.2 200p 1.2 231p 0)
-x1 y a b c vdd 0 sg13g2_nand3_1
-cl y 0 1f
-.tran 1p 600p
-.meas tran d trig v(b) val=0.6 fall=1 targ v(y) val=0.6 rise=1
-"""
     # A at 215.5 ps and B at 185.5 ps, each a 31 ps ramp from 1.2 V to 0
     t_out = run_deck(kit, tmp_path / "mis", mis)["tout"] * 1e12
     # A alone falling, B = C = 1; B alone falling, A = C = 1
-    d_a = run_deck(kit, tmp_path / "sis_a", sis_a)["d"] * 1e12
-    d_b = run_deck(kit, tmp_path / "sis_b", sis_b)["d"] * 1e12
+    d_a = hand_sis_delay(kit, tmp_path / "sis_a", "a", rising=False)
+    d_b = hand_sis_delay(kit, tmp_path / "sis_b", "b", rising=False)
     # t_out about 1.0 ps, d_A 24.8 ps, d_B 29.0 ps: B decides the early composition (-1.0 ps), F about 2.1 ps
     fast = t_out - min(0.0 + d_a, -30.0 + d_b)
     assert row["t_out"] == pytest.approx(t_out, abs=0.3)
@@ -355,33 +346,13 @@ cl y 0 1f
 .tran 1p 800p
 .meas tran tout trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
 """
-    sis_a = """
-vdd vdd 0 1.2
-vb b 0 1.2
-vc c 0 1.2
-va a 0 pwl(0 0 200p 0 231p 1.2)
-x1 y a b c vdd 0 sg13g2_nand3_1
-cl y 0 1f
-.tran 1p 600p
-.meas tran d trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
-"""
-    sis_b = """
-vdd vdd 0 1.2
-va a 0 1.2
-vc c 0 1.2
-vb b 0 pwl(0 0 200p 0 231p 1.2)
-x1 y a b c vdd 0 sg13g2_nand3_1
-cl y 0 1f
-.tran 1p 600p
-.meas tran d trig v(b) val=0.6 rise=1 targ v(y) val=0.6 fall=1
-"""
     # A at 215.5 ps, B 120 ps later at 335.5 ps (31 ps ramps from 0 to 1.2 V)
     late_b = run_deck(kit, tmp_path / "late_b", mis.format(a=200, a_end=231, b=320, b_end=351))["tout"] * 1e12
     # B at 215.5 ps, A 120 ps later at 335.5 ps
     late_a = run_deck(kit, tmp_path / "late_a", mis.format(a=320, a_end=351, b=200, b_end=231))["tout"] * 1e12
     # A alone rising, B = C = 1; B alone rising, A = C = 1
-    d_a = run_deck(kit, tmp_path / "sis_a", sis_a)["d"] * 1e12
-    d_b = run_deck(kit, tmp_path / "sis_b", sis_b)["d"] * 1e12
+    d_a = hand_sis_delay(kit, tmp_path / "sis_a", "a", rising=True)
+    d_b = hand_sis_delay(kit, tmp_path / "sis_b", "b", rising=True)
     # about -2.8 ps at +R (B 120 ps after A is still faster than B alone from rest) and 0.0 ps at -R
     assert ours[1] == pytest.approx(late_b - (span + d_b), abs=0.3)
     assert ours[-1] == pytest.approx(late_a - (0.0 + d_a), abs=0.3)

@@ -15,15 +15,15 @@ def checker():
     return characteriser
 
 
-def table(centre_delay: float) -> EdgeTable:
+def table(centre_delay: float, centre_slew: float = 50.0, corners=None) -> EdgeTable:
     """A 2 x 2 table whose corners all differ; every check is exact but the centre."""
-    corners = {(10.0, 1.0): 100.0, (10.0, 3.0): 140.0, (30.0, 1.0): 180.0, (30.0, 3.0): 260.0}
+    corners = corners or {(10.0, 1.0): 100.0, (10.0, 3.0): 140.0, (30.0, 1.0): 180.0, (30.0, 3.0): 260.0}
     edge = EdgeTable(ARC, "fall", [10.0, 30.0], [1.0, 3.0])
     for point, delay in corners.items():
         edge.points[point] = Point(delay, 50.0, 1.0, 1.0)
     for kind, (slew, load) in edge.checks():
         edge.points[(slew, load)] = Point(edge.lookup("delay", slew, load), 50.0, 1.0, 1.0)
-    edge.points[(20.0, 2.0)] = Point(centre_delay, 50.0, 1.0, 1.0)
+    edge.points[(20.0, 2.0)] = Point(centre_delay, centre_slew, 1.0, 1.0)
     return edge
 
 
@@ -70,15 +70,9 @@ def test_time_step_follows_the_slew_thresholds():
 # Refinement limits
 
 def thirty_ps_table(centre_delay: float, centre_slew: float = 50.0) -> EdgeTable:
-    """A 2 x 2 table of a 30 ps arc whose corners all differ; bilinear gives 31.5 ps at the centre."""
+    """A table of a 30 ps arc; bilinear gives 31.5 ps at the centre."""
     corners = {(10.0, 1.0): 28.0, (10.0, 3.0): 30.0, (30.0, 1.0): 32.0, (30.0, 3.0): 36.0}
-    edge = EdgeTable(ARC, "fall", [10.0, 30.0], [1.0, 3.0])
-    for point, delay in corners.items():
-        edge.points[point] = Point(delay, 50.0, 1.0, 1.0)
-    for kind, (slew, load) in edge.checks():
-        edge.points[(slew, load)] = Point(edge.lookup("delay", slew, load), 50.0, 1.0, 1.0)
-    edge.points[(20.0, 2.0)] = Point(centre_delay, centre_slew, 1.0, 1.0)
-    return edge
+    return table(centre_delay, centre_slew, corners)
 
 
 def test_refinement_floor_of_two_ps():
