@@ -23,9 +23,10 @@ _RUN_ERRORS = (
     re.compile(r"unknown (subckt|model|device)", re.I),
     re.compile(r"singular matrix", re.I),
     re.compile(r"gmin stepping failed", re.I),
+    re.compile(r"non-increasing PWL time points", re.I),
 )
 _SECTION_START = re.compile(r"^\s*Measurements for \w+ Analysis", re.I)
-_SECTION_END = re.compile(r"^\s*(Total analysis time|Total elapsed time|Doing analysis|\*\*\*)", re.I)
+_SECTION_END = re.compile(r"^\s*(Total analysis time|Total elapsed time|Doing analysis|\*\*\*|ngspice \d+ ->)", re.I)
 
 
 @dataclass

@@ -1,27 +1,38 @@
-"""Decks, the ngspice job pool and its result cache."""
+"""Fixtures, their decks, and the pool of long-lived ngspice workers that runs them."""
 
 from __future__ import annotations
 
 import hashlib
-import json
 import os
-import queue
-import re
-import subprocess
+import shutil
 import sys
 import tempfile
 import threading
-from concurrent.futures import Executor, ThreadPoolExecutor
+from collections import deque
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import jinja2
 from tqdm import tqdm
 
-from . import measure
+from .cache import Cache, CacheError, cache_key, run_spiceinit, write_atomic
 from .config import Corner
 from .kit import Kit
+from .worker import DeadlinePassed, Outcome, Worker, WorkerDied
+
+PREFIX = "f0"
+# fixtures of one shape handed to a worker at a time; small enough to spread a sweep over the workers
+CHUNK = 16
+
+
+def _number(value: float) -> str:
+    return "%.6g" % value
+
+
+def _parameter(name: str, scale: str) -> str:
+    """A reference to a fixture parameter, scaled to SI units inside ngspice."""
+    return "{%s*%s}" % (name, scale)
+
 
 DECKS = jinja2.Environment(
     loader=jinja2.PackageLoader("ugli", "decks"),
@@ -30,6 +41,8 @@ DECKS = jinja2.Environment(
     trim_blocks=True,
     lstrip_blocks=True,
 )
+DECKS.filters["number"] = _number
+DECKS.globals["parameter"] = _parameter
 
 
 class SimulationError(Exception):
@@ -38,278 +51,321 @@ class SimulationError(Exception):
 
 @dataclass
 class Fixture:
-    """One circuit in a deck, rendered from a template with its own node prefix.
+    """One circuit and its analysis.
 
-    Measures listed as optional may fail without making the fixture fail.
+    params shape the circuit (connections, edges, levels, measures), values are
+    the numbers that vary between fixtures of one shape (ramp starts, ramp times,
+    load), written as .param lines and altered between analyses. Measures listed
+    as optional may fail without making the fixture fail.
     """
 
     template: str
     params: dict
+    values: dict[str, float]
     measures: list[str]
+    step_ps: float
+    stop_ps: float
+    label: str
     optional: frozenset[str] = frozenset()
-    stop_ps: float = 0.0
     tag: object = None
 
+    @property
+    def run_stop_ps(self) -> float:
+        # run a little past the window, because ngspice can fail on its final step
+        return self.stop_ps * 1.01 + 10 * self.step_ps
 
-@dataclass
-class Deck:
-    title: str
+
+@dataclass(frozen=True)
+class Setting:
+    """What every fixture of a run shares: the corner, the cell netlists and any sample parameters."""
+
     corner: Corner
-    cells: dict[str, str]
-    fixtures: list[Fixture]
-    step_ps: float
-    parameters: dict[str, float] = field(default_factory=dict)
+    cells: tuple[tuple[str, str], ...]
+    parameters: tuple[tuple[str, float], ...] = ()
 
-    def prefix(self, index: int) -> str:
-        return f"f{index}"
+    @classmethod
+    def of(cls, corner: Corner, cells: dict[str, str], parameters: dict | None = None) -> "Setting":
+        return cls(corner, tuple(cells.items()), tuple((parameters or {}).items()))
 
-    def render(self) -> str:
-        bodies = [
-            DECKS.get_template(fixture.template).render(p=self.prefix(index), vdd=self.corner.vdd, **fixture.params)
-            for index, fixture in enumerate(self.fixtures)
-        ]
-        # run a little past the last window, because ngspice can fail on its final step
-        stop = max(fixture.stop_ps for fixture in self.fixtures) * 1.01 + 10 * self.step_ps
-        return DECKS.get_template("deck.sp.j2").render(
-            title=self.title, corner=self.corner, cells=self.cells, parameters=self.parameters,
-            fixtures=bodies, step_ps=self.step_ps, stop_ps=stop,
-        )
+
+def body(fixture: Fixture, prefix: str, vdd: float) -> str:
+    return DECKS.get_template(fixture.template).render(prefix=prefix, vdd=vdd, **fixture.params)
+
+
+def parameter_lines(fixture: Fixture, prefix: str) -> list[str]:
+    return [f".param {prefix}_{name}={value!r}" for name, value in fixture.values.items()]
+
+
+def render(setting: Setting, title: str, bodies: list[str], parameters: list[str],
+           tran: tuple[float, float] | None) -> str:
+    return DECKS.get_template("deck.sp.j2").render(
+        title=title, corner=setting.corner, cells=dict(setting.cells), parameters=dict(setting.parameters),
+        fixture_parameters=parameters, fixtures=bodies, tran=tran)
+
+
+def deck_text(setting: Setting, fixture: Fixture) -> str:
+    """The deck that runs this fixture alone with ngspice -b; its text is the fixture's cache key."""
+    return render(setting, fixture.label, [body(fixture, PREFIX, setting.corner.vdd)],
+                  parameter_lines(fixture, PREFIX), (fixture.step_ps, fixture.run_stop_ps))
+
+
+def shape_text(setting: Setting, fixture: Fixture) -> str:
+    """The circuit a worker loads: the deck without its analysis."""
+    return render(setting, fixture.label, [body(fixture, PREFIX, setting.corner.vdd)],
+                  parameter_lines(fixture, PREFIX), None)
+
+
+def shape_key(text: str) -> str:
+    """Fixtures whose circuits differ only in title and parameter values share a shape."""
+    lines = text.splitlines()[1:]
+    kept = [line for line in lines if not line.startswith(f".param {PREFIX}_")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
+def batched_deck(setting: Setting, title: str, fixtures: list[Fixture], step_ps: float) -> str:
+    """Fixtures side by side in one circuit and one transient, each with its own prefix.
+
+    The pool no longer runs decks like this. It stays for the comparison test and
+    the pool benchmark, which measure what running side by side costs.
+    """
+    bodies, parameters = [], []
+    for index, fixture in enumerate(fixtures):
+        bodies.append(body(fixture, f"f{index}", setting.corner.vdd))
+        parameters += parameter_lines(fixture, f"f{index}")
+    stop = max(fixture.run_stop_ps for fixture in fixtures)
+    return render(setting, title, bodies, parameters, (step_ps, stop))
+
+
+def check_stimulus(fixture: Fixture) -> None:
+    """Ramp starts and ramp times that would make PWL times run backwards are refused before the run."""
+    for name, value in fixture.values.items():
+        if name.startswith(("start", "t0")) and not value > 0:
+            raise SimulationError(f"{fixture.label}: {name} = {value:g} ps, but a ramp must start after 0")
+        if name.startswith("ramp") and not value > 0:
+            raise SimulationError(f"{fixture.label}: {name} = {value:g} ps, but a ramp must take some time")
 
 
 @dataclass
-class DeckResult:
-    """Per fixture, its measured values or the reason it was not measured."""
+class Result:
+    """One fixture's measured values, or the reason it was not measured."""
 
-    deck: Deck
-    values: list[dict[str, float] | None]
-    errors: list[str | None]
+    fixture: Fixture
+    key: str
+    values: dict[str, float] | None
+    error: str | None
     cached: bool = False
 
-    def require(self) -> list[dict[str, float]]:
-        failures = [f"{self.deck.title}: fixture {index}: {error}" for index, error in enumerate(self.errors) if error]
-        if failures:
-            raise SimulationError("; ".join(failures))
+    def require(self) -> dict[str, float]:
+        if self.error:
+            raise SimulationError(f"{self.fixture.label}: {self.error} (deck {self.key[:16]})")
         return self.values
 
 
-def _split(deck: Deck, parsed: measure.Measurements) -> tuple[list, list]:
-    values, errors = [], []
-    for index, fixture in enumerate(deck.fixtures):
-        prefix = deck.prefix(index)
-        found, missing = {}, []
-        for name in fixture.measures:
-            key = f"{prefix}_{name}".lower()
-            if key in parsed.values:
-                found[name] = parsed.values[key]
-            elif name not in fixture.optional:
-                reason = "failed" if key in parsed.failed else "missing"
-                missing.append(f"{name} {reason}")
-        if parsed.run_errors:
-            values.append(None)
-            errors.append("run error: " + " | ".join(parsed.run_errors[:4]))
-        elif missing:
-            values.append(None)
-            errors.append(", ".join(missing))
-        else:
-            values.append(found)
-            errors.append(None)
-    return values, errors
+def _split(fixture: Fixture, values: dict[str, float], failed: list[str]) -> tuple[dict | None, str | None]:
+    """The fixture's own measures, with the prefix taken off; a required one that is absent fails it."""
+    found, missing = {}, []
+    for name in fixture.measures:
+        key = f"{PREFIX}_{name}".lower()
+        if key in values:
+            found[name] = values[key]
+        elif name not in fixture.optional:
+            missing.append(f"{name} {'failed' if key in failed else 'missing'}")
+    if missing:
+        return None, ", ".join(missing)
+    return found, None
 
 
 def _interactive() -> bool:
     return sys.stderr.isatty()
 
 
-# Cache key
-
-_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?(\s+\S+)?", re.I)
-
-
-@lru_cache(maxsize=None)
-def _file_digest(path: str, size: int, mtime_ns: int) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def file_digest(path: Path) -> str:
-    stat = path.stat()
-    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+@dataclass
+class _Job:
+    index: int
+    fixture: Fixture
+    key: str
+    deck: str
+    shape: str
+    shape_key: str
+    outcome: Outcome | None = None
 
 
-def _resolve(name: str, here: Path | None, sourcepath: list[Path]) -> Path:
-    candidate = Path(name)
-    if candidate.is_absolute():
-        if candidate.is_file():
-            return candidate
-    else:
-        for folder in ([here] if here else []) + sourcepath:
-            if (folder / candidate).is_file():
-                return folder / candidate
-    raise SimulationError(f"deck reads {name}, which is not on the sourcepath")
+@dataclass
+class _Queue:
+    """Chunks of fixtures by shape; a worker keeps to the shape it has loaded while any is left."""
 
+    by_shape: dict[str, deque] = field(default_factory=dict)
+    lock: threading.Lock = field(default_factory=threading.Lock)
 
-def dependencies(text: str, sourcepath: list[Path], here: Path | None = None, seen: set | None = None) -> list[Path]:
-    """Every file a deck or model file reads, followed through nested includes."""
-    seen = set() if seen is None else seen
-    found = []
-    for line in text.splitlines():
-        match = _INCLUDE.match(line)
-        if not match:
-            continue
-        if line.strip().lower().startswith(".lib") and not match.group(2):
-            continue  # a section header, not a reference
-        path = _resolve(match.group(1), here, sourcepath)
-        if path in seen:
-            continue
-        seen.add(path)
-        found.append(path)
-        found += dependencies(path.read_text(errors="replace"), sourcepath, path.parent, seen)
-    return found
+    def add(self, jobs: list[_Job]) -> None:
+        grouped: dict[str, list[_Job]] = {}
+        for job in jobs:
+            grouped.setdefault(job.shape_key, []).append(job)
+        for key, group in grouped.items():
+            self.by_shape[key] = deque(group[start:start + CHUNK] for start in range(0, len(group), CHUNK))
 
-
-@lru_cache(maxsize=None)
-def ngspice_version(executable: str = "ngspice") -> str:
-    try:
-        output = subprocess.run([executable, "--version"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"ngspice is not usable: {error}") from error
-    match = re.search(r"ngspice-\S+", output)
-    if not match:
-        raise SimulationError(f"ngspice --version printed no version: {output[:200]!r}")
-    return match.group(0)
-
-
-# ngspice evaluates devices on several threads unless told otherwise, and
-# OMP_NUM_THREADS does not reach it; one thread a run keeps N workers on N cores.
-SINGLE_THREAD = "\n* one thread for this ngspice run\nset num_threads=1\n"
-
-
-def run_spiceinit(kit: Kit) -> bytes:
-    """The worker's .spiceinit: the kit's own, then the thread setting."""
-    return kit.spiceinit.read_bytes() + SINGLE_THREAD.encode()
-
-
-def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
-    digest = hashlib.sha256()
-    digest.update(text.encode())
-    digest.update(run_spiceinit(kit))
-    for path in dependencies(text, kit.sourcepath()) + kit.osdi_files():
-        digest.update(str(path.name).encode())
-        digest.update(file_digest(path).encode())
-    digest.update(ngspice_version(executable).encode())
-    return digest.hexdigest()
-
-
-class Cache:
-    def __init__(self, folder: Path | None):
-        self.folder = Path(folder) if folder else None
-
-    def _path(self, key: str) -> Path:
-        return self.folder / key[:2] / f"{key}.json"
-
-    def get(self, key: str) -> dict | None:
-        if self.folder is None:
-            return None
-        path = self._path(key)
-        try:
-            entry = json.loads(path.read_text())
-            return {"values": dict(entry["values"]), "failed": list(entry["failed"])}
-        except FileNotFoundError:
-            return None
-        except (json.JSONDecodeError, KeyError) as error:
-            raise SimulationError(f"cache entry {path} is damaged: {error}") from error
-
-    def put(self, key: str, parsed: measure.Measurements) -> None:
-        if self.folder is None:
-            return
-        path = self._path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".tmp-", suffix=".json")
-        with os.fdopen(handle, "w") as stream:
-            json.dump({"values": parsed.values, "failed": sorted(parsed.failed)}, stream)
-        os.replace(temporary, path)
+    def take(self, loaded: str | None) -> list[_Job] | None:
+        with self.lock:
+            if loaded in self.by_shape and self.by_shape[loaded]:
+                return self.by_shape[loaded].popleft()
+            waiting = [(sum(len(chunk) for chunk in chunks), key) for key, chunks in self.by_shape.items() if chunks]
+            if not waiting:
+                return None
+            return self.by_shape[max(waiting)[1]].popleft()
 
 
 class Pool:
-    """N workers, each with its own run folder and one single-threaded ngspice at a time."""
+    """N long-lived ngspice workers, each in a run folder that belongs to this process alone."""
 
     def __init__(self, kit: Kit, jobs: int | None = None, cache_folder: Path | None = None,
                  run_folder: Path = Path("build/run"), executable: str = "ngspice",
-                 guard_seconds: float = 1800.0, executor: Executor | None = None):
+                 deadline_floor_s: float = 60.0):
         self.kit = kit
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.cache = Cache(cache_folder)
         self.executable = executable
-        self.guard_seconds = guard_seconds
-        self.executor = executor
+        self.deadline_floor_s = deadline_floor_s
+        self.run_folder = Path(run_folder)
         self.simulated = 0
         self.hits = 0
+        self.restarts = 0
         self._lock = threading.Lock()
-        self._folders: queue.Queue[Path] = queue.Queue()
-        for index in range(self.jobs):
-            folder = Path(run_folder) / f"worker{index}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_bytes(run_spiceinit(kit))
-            self._folders.put(folder)
+        self._stopping = threading.Event()
+        self._root: Path | None = None
+        self._workers: list[Worker] = []
 
-    def run(self, decks: list[Deck]) -> list[DeckResult]:
-        executor = self.executor or ThreadPoolExecutor(self.jobs)
-        try:
-            bar = tqdm(total=len(decks), unit="deck", leave=False, disable=not _interactive())
-            results = []
-            for result in executor.map(self._run_one, decks):
-                results.append(result)
-                bar.update()
-            bar.close()
-            return results
-        finally:
-            if self.executor is None:
-                executor.shutdown()
+    @property
+    def damaged(self) -> list[str]:
+        return self.cache.damaged
 
-    def _run_one(self, deck: Deck) -> DeckResult:
-        text = deck.render()
-        try:
-            key = cache_key(self.kit, text, self.executable)
-        except (SimulationError, OSError) as error:
-            raise SimulationError(f"{deck.title}: {error}") from error
-        cached = self.cache.get(key)
-        if cached is not None:
-            # the entry holds every measure of the deck, so each fixture is judged afresh
-            parsed = measure.Measurements(cached["values"], set(cached["failed"]))
-            values, errors = _split(deck, parsed)
-            with self._lock:
-                self.hits += len(deck.fixtures)
-            return DeckResult(deck, values, errors, cached=True)
+    def deadline_s(self, fixture: Fixture) -> float:
+        # a nand3_1 fixture took about 0.3 ms per largest step; 20 times 0.5 ms, and at least the floor
+        expected = 0.5e-3 * fixture.run_stop_ps / fixture.step_ps
+        return max(self.deadline_floor_s, 20 * expected)
 
-        folder = self._folders.get()
-        try:
-            log = self._simulate(folder, text, deck.title)
-        finally:
-            self._folders.put(folder)
-        try:
-            parsed = measure.parse(log)
-        except measure.MeasureError as error:
-            raise SimulationError(f"{deck.title}: {error}") from error
-        values, errors = _split(deck, parsed)
+    def _worker(self, index: int) -> Worker:
+        if self._root is None:
+            self.run_folder.mkdir(parents=True, exist_ok=True)
+            self._root = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.run_folder))
+        while len(self._workers) <= index:
+            folder = self._root / f"worker{len(self._workers)}"
+            self._workers.append(Worker(folder, run_spiceinit(self.kit), self.kit.environment(), self.executable))
+        return self._workers[index]
+
+    def close(self) -> None:
+        for worker in self._workers:
+            worker.close()
+        self._workers = []
+        if self._root is not None:
+            shutil.rmtree(self._root, ignore_errors=True)
+            self._root = None
+
+    def __enter__(self) -> "Pool":
+        return self
+
+    def __exit__(self, *exception) -> None:
+        self.close()
+
+    # running
+
+    def run(self, fixtures: list[Fixture], setting: Setting) -> list[Result]:
+        """Measure every fixture, from the cache where it holds a whole entry; results in the given order."""
+        results: list[Result | None] = [None] * len(fixtures)
+        pending: dict[str, list[_Job]] = {}
+        for index, fixture in enumerate(fixtures):
+            check_stimulus(fixture)
+            deck = deck_text(setting, fixture)
+            try:
+                key = cache_key(self.kit, deck, self.executable)
+            except (CacheError, OSError) as error:
+                raise SimulationError(f"{fixture.label}: {error}") from error
+            entry = self.cache.get(key)
+            if entry is not None:
+                values, error = _split(fixture, entry.values, entry.failed)
+                results[index] = Result(fixture, key, values, error, cached=True)
+                continue
+            shape = shape_text(setting, fixture)
+            pending.setdefault(key, []).append(_Job(index, fixture, key, deck, shape, shape_key(shape)))
         with self._lock:
-            self.simulated += len(deck.fixtures)
-        if not any(errors):
-            self.cache.put(key, parsed)
-        return DeckResult(deck, values, errors)
+            self.hits += sum(result is not None for result in results)
 
-    def _simulate(self, folder: Path, text: str, title: str) -> str:
-        (folder / "deck.sp").write_text(text)
+        # one simulation a key, however often it is asked for
+        unique = [jobs[0] for jobs in pending.values()]
+        if unique:
+            self._simulate(unique)
+        for jobs in pending.values():
+            outcome = jobs[0].outcome
+            for job in jobs:
+                if outcome.error:
+                    results[job.index] = Result(job.fixture, job.key, None, outcome.error)
+                else:
+                    values, error = _split(job.fixture, outcome.values, outcome.failed)
+                    results[job.index] = Result(job.fixture, job.key, values, error)
+        return results
+
+    def _simulate(self, jobs: list[_Job]) -> None:
+        queue = _Queue()
+        queue.add(jobs)
+        bar = tqdm(total=len(jobs), unit="fixture", leave=False, disable=not _interactive())
+        threads = [threading.Thread(target=self._serve, args=(self._worker(index), queue, bar), daemon=True)
+                   for index in range(min(self.jobs, len(jobs)))]
+        for thread in threads:
+            thread.start()
         try:
-            completed = subprocess.run(
-                [self.executable, "-b", "deck.sp"], cwd=folder, env=self.kit.environment(),
-                capture_output=True, text=True, timeout=self.guard_seconds,
-            )
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{title}: ngspice killed after {self.guard_seconds:.0f} s") from error
-        except OSError as error:
-            raise SimulationError(f"{title}: ngspice did not start: {error}") from error
-        log = completed.stdout + completed.stderr
-        (folder / "deck.log").write_text(log)
-        if completed.returncode != 0:
-            tail = " | ".join(line for line in log.splitlines()[-8:] if line.strip())
-            raise SimulationError(f"{title}: ngspice exit {completed.returncode}: {tail}")
-        return log
+            for thread in threads:
+                while thread.is_alive():
+                    thread.join(timeout=0.2)
+        except BaseException:
+            # Ctrl-C: end every ngspice at once; entries already written are whole
+            self._stopping.set()
+            for worker in self._workers:
+                worker.kill()
+            for thread in threads:
+                thread.join(timeout=10)
+            raise
+        finally:
+            bar.close()
+        unfinished = [job for job in jobs if job.outcome is None]
+        if unfinished:
+            raise SimulationError(f"{len(unfinished)} fixtures were never run, first {unfinished[0].fixture.label}")
+
+    def _serve(self, worker: Worker, queue: _Queue, bar) -> None:
+        while not self._stopping.is_set():
+            chunk = queue.take(worker.shape)
+            if chunk is None:
+                return
+            for job in chunk:
+                if self._stopping.is_set():
+                    return
+                job.outcome = self._run_one(worker, job)
+                with self._lock:
+                    self.simulated += 1
+                bar.update()
+
+    def _run_one(self, worker: Worker, job: _Job) -> Outcome:
+        fixture = job.fixture
+        values = {f"{PREFIX}_{name}": value for name, value in fixture.values.items()}
+        attempts: list[str] = []
+        outcome = None
+        while outcome is None and len(attempts) < 2:
+            try:
+                outcome = worker.run(job.shape_key, job.shape, values, fixture.step_ps, fixture.run_stop_ps,
+                                     self.deadline_s(fixture))
+            except DeadlinePassed as error:
+                outcome = Outcome(None, [], str(error))
+            except WorkerDied as error:
+                attempts.append(str(error))
+                with self._lock:
+                    self.restarts += 1
+                if self._stopping.is_set():
+                    return Outcome(None, [], "stopped by an interrupt")
+        if outcome is None:
+            outcome = Outcome(None, [], "ngspice died twice on this fixture: " + " / ".join(attempts))
+        if outcome.error is None and _split(fixture, outcome.values, outcome.failed)[1] is None:
+            self.cache.put(job.key, outcome.values, outcome.failed, job.deck)
+        else:
+            self._keep_failed(job)
+        return outcome
+
+    def _keep_failed(self, job: _Job) -> None:
+        write_atomic(self.run_folder / "failed" / f"{job.key[:16]}.sp", job.deck)

@@ -7,9 +7,14 @@
 {{ text }}
 {% endfor %}
 .temp {{ corner.temp }}
+{% for line in fixture_parameters %}
+{{ line }}
+{% endfor %}
 
 {% for body in fixtures %}
 {{ body }}
 {% endfor %}
-.tran {{ '%.4g' % step_ps }}p {{ '%.6g' % stop_ps }}p
+{% if tran %}
+.tran {{ '%.4g' % tran[0] }}p {{ '%.6g' % tran[1] }}p
+{% endif %}
 .end

@@ -1,4 +1,4 @@
-* {{ label }}
 {% include "cell.sp.j2" %}
-.meas tran {{ p }}_supply avg i(V{{ p }}dd) from={{ '%.6g' % from_ps }}p to={{ '%.6g' % stop_ps }}p
-.meas tran {{ p }}_high avg i(V{{ p }}hi) from={{ '%.6g' % from_ps }}p to={{ '%.6g' % stop_ps }}p
+* measures
+.meas tran {{ prefix }}_supply avg i(V{{ prefix }}dd) from={{ from_ps | number }}p to={{ stop_ps | number }}p
+.meas tran {{ prefix }}_high avg i(V{{ prefix }}hi) from={{ from_ps | number }}p to={{ stop_ps | number }}p

@@ -1,10 +1,12 @@
-* {{ label }}
 {% import "ramp.sp.j2" as ramp %}
 {% include "cell.sp.j2" %}
+* stimulus
 {% for source in sources %}
-V{{ p }}{{ source.role }} {{ p }}{{ source.role }} 0 {{ ramp.pwl(source.start_ps, source.ramp_ps, source.v_start, source.v_end) }}
+V{{ prefix }}{{ source.role }} {{ prefix }}{{ source.role }} 0 {{ ramp.pwl(prefix ~ '_start_' ~ source.role, prefix ~ '_ramp_' ~ source.role, source.v_start, source.v_end) }}
 {% endfor %}
-C{{ p }} {{ p }}y 0 {{ '%.6g' % load_ff }}f
-.meas tran {{ p }}_tout trig v({{ p }}{{ reference.role }}) val={{ '%.6g' % reference.v_mid }} {{ reference.edge }}=1 targ v({{ p }}y) val={{ '%.6g' % v_out }} {{ out_edge }}=1
-.meas tran {{ p }}_slew trig v({{ p }}y) val={{ '%.6g' % v_first }} {{ out_edge }}=1 targ v({{ p }}y) val={{ '%.6g' % v_second }} {{ out_edge }}=1
-.meas tran {{ p }}_extra when v({{ p }}y)={{ '%.6g' % v_out }} {{ other_edge }}=1
+* load
+C{{ prefix }} {{ prefix }}y 0 {{ parameter(prefix ~ '_load', '1e-15') }}
+* measures
+.meas tran {{ prefix }}_tout trig v({{ prefix }}{{ reference.role }}) val={{ reference.v_mid | number }} {{ reference.edge }}=1 targ v({{ prefix }}y) val={{ v_out | number }} {{ out_edge }}=1
+.meas tran {{ prefix }}_slew trig v({{ prefix }}y) val={{ v_first | number }} {{ out_edge }}=1 targ v({{ prefix }}y) val={{ v_second | number }} {{ out_edge }}=1
+.meas tran {{ prefix }}_extra when v({{ prefix }}y)={{ v_out | number }} {{ other_edge }}=1

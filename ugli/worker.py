@@ -1,0 +1,163 @@
+"""One long-lived ngspice on a pipe: it reads a circuit's models once and runs fixture after fixture.
+
+Fixtures of one shape (the same circuit with other parameter values) run as
+alterparam, reset and tran on the loaded circuit. A new shape replaces the
+circuit. Every fixture ends with a marker line, and stderr is merged into an
+unbuffered stdout, so each output line belongs to exactly one fixture.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import select
+import signal
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import measure
+
+MARKER = "@@ugli-end"
+_END_TIME = re.compile(r"^time\[length\(time\)-1\]\s*=\s*(\S+)")
+
+
+class WorkerDied(Exception):
+    """ngspice ended, or was killed, before the fixture's marker came."""
+
+
+class DeadlinePassed(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    values: dict[str, float] | None
+    failed: list[str]
+    error: str | None
+
+
+class Worker:
+    """An ngspice process in its own run folder, started on first use and restarted after it dies."""
+
+    def __init__(self, folder: Path, spiceinit: bytes, environment: dict[str, str], executable: str = "ngspice"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_bytes(spiceinit)
+        self.environment = environment
+        self.executable = executable
+        self.process: subprocess.Popen | None = None
+        self.shape: str | None = None
+        self.count = 0
+        self.starts = 0
+        self._buffer = b""
+
+    # process
+
+    def start(self) -> None:
+        # its own session, so a Ctrl-C at the terminal reaches ugli, which then kills this process itself
+        self.process = subprocess.Popen(
+            ["stdbuf", "-o0", "-e0", self.executable, "-p"], cwd=self.folder, env=self.environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+        self.shape = None
+        self._buffer = b""
+        self.starts += 1
+
+    def kill(self) -> None:
+        if self.process is None:
+            return
+        if self.process.poll() is None:
+            try:
+                os.killpg(self.process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
+        self.process = None
+        self.shape = None
+
+    def close(self) -> None:
+        if self.process is not None and self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                pass
+        self.kill()
+
+    # one fixture
+
+    def run(self, shape_key: str, shape_text: str, values: dict[str, float], step_ps: float, stop_ps: float,
+            deadline_s: float) -> Outcome:
+        """Run one fixture; raise WorkerDied or DeadlinePassed when ngspice does not answer it."""
+        if self.process is None or self.process.poll() is not None:
+            self.start()
+        self.count += 1
+        token = f"{MARKER} {self.count}"
+        commands = []
+        if self.shape != shape_key:
+            (self.folder / "shape.sp").write_text(shape_text)
+            commands += ["remcirc"] if self.shape is not None else []
+            commands += ["source shape.sp"]
+            self.shape = shape_key
+        else:
+            commands += [f"alterparam {name}={value!r}" for name, value in values.items()]
+            commands += ["reset"]
+        commands += [f"tran {step_ps:.4g}p {stop_ps:.6g}p", "print time[length(time)-1]", f"echo {token}",
+                     "destroy all"]
+        try:
+            self.process.stdin.write(("\n".join(commands) + "\n").encode())
+            self.process.stdin.flush()
+        except OSError as error:
+            self.kill()
+            raise WorkerDied(f"ngspice took no input: {error}") from error
+        lines = self._read_until(token, time.monotonic() + deadline_s, deadline_s)
+        return judge(lines, stop_ps)
+
+    def _read_until(self, token: str, deadline: float, deadline_s: float) -> list[str]:
+        lines = []
+        stream = self.process.stdout
+        while True:
+            while b"\n" in self._buffer:
+                raw, self._buffer = self._buffer.split(b"\n", 1)
+                line = raw.decode(errors="replace").rstrip("\r")
+                if line.strip() == token:
+                    return lines
+                lines.append(line)
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                self.kill()
+                raise DeadlinePassed(f"no answer within the fixture's deadline of {deadline_s:.0f} s")
+            ready, _, _ = select.select([stream], [], [], remaining)
+            if not ready:
+                continue
+            chunk = os.read(stream.fileno(), 65536)
+            if not chunk:
+                tail = " | ".join(line for line in lines[-6:] if line.strip())
+                code = self.process.wait()
+                self.kill()
+                raise WorkerDied(f"ngspice ended with exit {code}: {tail}")
+            self._buffer += chunk
+
+
+def judge(lines: list[str], stop_ps: float) -> Outcome:
+    """Measures of one fixture's output, and the reason it was not measured, if it was not."""
+    try:
+        parsed = measure.parse("\n".join(lines))
+    except measure.MeasureError as error:
+        return Outcome(None, [], str(error))
+    if parsed.run_errors:
+        return Outcome(None, sorted(parsed.failed), "run error: " + " | ".join(parsed.run_errors[:4]))
+    ends = [float(match.group(1)) for match in map(_END_TIME.match, lines) if match]
+    if len(ends) != 1:
+        return Outcome(None, sorted(parsed.failed), "the transient left no time vector")
+    if ends[0] * 1e12 < stop_ps * (1 - 1e-9):
+        return Outcome(None, sorted(parsed.failed),
+                       f"the transient stopped at {ends[0] * 1e12:.6g} ps of {stop_ps:.6g} ps")
+    return Outcome(parsed.values, sorted(parsed.failed), None)
