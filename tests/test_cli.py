@@ -5,7 +5,7 @@ import pytest
 from click.testing import CliRunner
 
 from ugli.cli import check_conditions, committed_report, main, selection_name
-from ugli.mis import Condition
+from ugli.table import Condition
 from ugli.pool import Pool
 
 CELL_FOLDER = ("build", "mis", "typ_1p20V_25C", "sg13g2_nand3_1")

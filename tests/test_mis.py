@@ -1,8 +1,8 @@
 import pytest
 
 from ugli.logic import Event
-from ugli.mis import (Baseline, Condition, Sweep, action, composition, judged_slews, largest_change, settled,
-                      worst)
+from ugli.mis import action, judged_slews, worst
+from ugli.table import Baseline, Condition, Sweep, composition, largest_change, settled
 
 VERDICT = dict(none_ps=2.0, none_pct=5.0, derate_min=0.85, derate_max=1.15)
 

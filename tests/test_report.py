@@ -4,7 +4,8 @@ import os
 import pytest
 
 from ugli import report
-from ugli.mis import Action, Condition
+from ugli.mis import Action
+from ugli.table import Condition
 from ugli.report import Extreme, action_text, arc_verdicts, cell_report, describe, write_events
 
 from test_mis import VERDICT, pair_sweep

@@ -15,8 +15,9 @@ from ugli import config
 from ugli.kit import open_kit
 from ugli.liberty_read import KitLibrary
 from ugli.logic import CellLogic, events
-from ugli.mis import Condition, Sweep, Sweeper
+from ugli.mis import Sweeper
 from ugli.pool import Deck, Pool
+from ugli.table import Condition, Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "liberty" / "ugli_typ_1p20V_25C.lib"

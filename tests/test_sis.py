@@ -152,7 +152,8 @@ def test_plain_group_takes_the_largest_slew_apart_from_the_delay(order):
 def test_fixture_steps_follow_the_slew_thresholds():
     # a 500 ps output slew from the kit tables: a 20 ps step at 20 to 80 %, 10 ps at 10 to 90 %
     from ugli.config import Corner
-    from ugli.mis import Condition, Sweeper
+    from ugli.mis import Sweeper
+    from ugli.table import Condition
 
     ports = ["Y", "A", "B", "C", "VDD", "VSS"]
     corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, "kit.lib")

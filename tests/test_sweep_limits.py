@@ -7,7 +7,8 @@ import pytest
 from ugli import config
 from ugli.liberty_read import Thresholds
 from ugli.logic import CellLogic, events
-from ugli.mis import Condition, Sweep, Sweeper
+from ugli.mis import Sweeper
+from ugli.table import Condition, Sweep
 
 NAND3 = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ["Y", "A", "B", "C", "VDD", "VSS"])
 EVENTS = {event.name: event for event in events(NAND3)}

@@ -167,7 +167,8 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     """Skew sweeps of the merge events, arc verdicts and reports."""
     from . import report as reporting
     from .logic import events
-    from .mis import Condition, Sweeper
+    from .mis import Sweeper
+    from .table import Condition
 
     narrowed = bool(event_names or condition_values)
     report = committed_report(report, narrowed)

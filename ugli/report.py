@@ -7,7 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .mis import Action, Sweep, action, judged_slews, worst
+from .mis import Action, action, judged_slews, worst
+from .table import Sweep
 
 SOURCES = ("own", "table")
 

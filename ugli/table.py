@@ -1,0 +1,147 @@
+"""Skew sweep tables: output times over skew and their errors against static timing."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.spatial import Delaunay
+
+from .logic import Event
+
+TIE_PS = 1e-6
+
+
+@dataclass(frozen=True)
+class Condition:
+    slew: float
+    load: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.slew:g}ps_{self.load:g}fF"
+
+
+@dataclass
+class Baseline:
+    """SIS delay of one switching pin at the side state it sees in the event."""
+
+    pin: str
+    side: dict
+    in_edge: str
+    own_delay: float = float("nan")
+    own_slew: float = float("nan")
+    table_delay: float = float("nan")
+    fallback: bool = False
+
+
+def composition(skews: tuple[float, ...], delays: list[float]) -> tuple[float, float, int, int]:
+    """t_late, t_early and the index of the pin each one takes. The first pin arrives at 0."""
+    arrivals = [0.0, *skews]
+    totals = [arrival + delay for arrival, delay in zip(arrivals, delays)]
+    late = int(np.argmax(totals))
+    early = int(np.argmin(totals))
+    return totals[late], totals[early], late, early
+
+
+def tied(skews: tuple[float, ...], delays: list[float], value: float) -> list[int]:
+    """Every pin whose arrival plus delay equals value: at a kink STA may take any of them."""
+    arrivals = [0.0, *skews]
+    return [k for k, (arrival, delay) in enumerate(zip(arrivals, delays)) if abs(arrival + delay - value) <= TIE_PS]
+
+
+def settled(change_ps: float, limit_ps: float) -> bool:
+    return abs(change_ps) < limit_ps
+
+
+def largest_change(changes: list[float]) -> float:
+    """The end-error change of largest size, with its sign; ties keep the first."""
+    if not changes:
+        raise ValueError("no end points to judge settling on")
+    return max(changes, key=abs)
+
+
+@dataclass
+class Sweep:
+    """One event at one condition: t_out over skew, with the state of its settling and refinement.
+
+    We store t_out, the output crossing measured from the first pin's input
+    crossing, because it is smooth in skew. S and F are derived from it with
+    the analytic t_late and t_early, whose kinks are known exactly.
+    """
+
+    event: Event
+    condition: Condition
+    baselines: list[Baseline]
+    range_ps: float = 0.0
+    settle_change_ps: float = 0.0
+    settled: bool = False
+    end_offsets: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)  # skews tuple -> (t_out ps, output slew ps)
+    rounds: int = 0
+    converged: bool = False
+    capped: bool = False
+    last_miss_ps: float = 0.0
+    extra_crossings: int = 0
+    failed: dict = field(default_factory=dict)
+    vertices: set = field(default_factory=set)
+    _triangulation: tuple | None = field(default=None, repr=False, compare=False)
+
+    @property
+    def dimension(self) -> int:
+        return len(self.event.pins) - 1
+
+    def delays(self, source: str) -> list[float]:
+        return [getattr(baseline, f"{source}_delay") for baseline in self.baselines]
+
+    def kinks(self, source: str) -> list[tuple[float, ...]]:
+        """Skews where two compositions cross, inside the range."""
+        delays = self.delays(source)
+        found = []
+        if self.dimension == 1:
+            found.append((delays[0] - delays[1],))
+        else:
+            d0, d1, d2 = delays
+            found += [(d0 - d1, s2) for s2 in self.axis()]
+            found += [(s1, d0 - d2) for s1 in self.axis()]
+            found += [(s1, s1 + d1 - d2) for s1 in self.axis()]
+            found.append((d0 - d1, d0 - d2))
+        limit = self.range_ps
+        return [point for point in found if all(abs(value) <= limit for value in point)]
+
+    def axis(self) -> list[float]:
+        return sorted({point[0] for point in self.points})
+
+    def interpolate(self, skews: tuple[float, ...]) -> float:
+        keys = sorted(self.points)
+        if self.dimension == 1:
+            xs = [key[0] for key in keys]
+            return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
+        if self._triangulation is None or self._triangulation[0] != keys:
+            self._triangulation = (keys, Delaunay(np.array(keys)))
+        triangulation = self._triangulation[1]
+        simplex = int(triangulation.find_simplex(np.array(skews)))
+        if simplex < 0:
+            raise ValueError(f"skews {skews} outside the triangulated range")
+        vertices = triangulation.simplices[simplex]
+        transform = triangulation.transform[simplex]
+        bary = transform[:2].dot(np.array(skews) - transform[2])
+        weights = np.append(bary, 1 - bary.sum())
+        return float(sum(weight * self.points[keys[v]][0] for weight, v in zip(weights, vertices)))
+
+    def errors(self, source: str) -> list[dict]:
+        """S and F at every table point and every kink of the compositions."""
+        delays = self.delays(source)
+        rows = []
+        evaluation = list(self.points) + self.kinks(source)
+        for skews in dict.fromkeys(evaluation):
+            t_out = self.points[skews][0] if skews in self.points else self.interpolate(skews)
+            t_late, t_early, late, early = composition(skews, delays)
+            arrivals = [0.0, *skews]
+            rows.append(dict(skews=skews, t_out=t_out, slow=t_out - t_late, fast=t_out - t_early,
+                             late_pin=self.baselines[late].pin, early_pin=self.baselines[early].pin,
+                             late_delay=delays[late], early_delay=delays[early],
+                             late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early],
+                             late_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_late)],
+                             early_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_early)]))
+        return rows
