@@ -1,8 +1,8 @@
 import pytest
 
 from ugli.logic import Event
-from ugli.mis import action, judged_slews, worst
 from ugli.table import Baseline, Condition, Sweep, composition, largest_change, settled
+from ugli.verdicts import action, judged_slews, worst
 
 VERDICT = dict(none_ps=2.0, none_pct=5.0, derate_min=0.85, derate_max=1.15)
 

@@ -1,12 +1,13 @@
 import csv
+import dataclasses
 import os
 
 import pytest
 
 from ugli import report
-from ugli.mis import Action
+from ugli.report import action_text, cell_report, describe, write_events
 from ugli.table import Condition
-from ugli.report import Extreme, action_text, arc_verdicts, cell_report, describe, write_events
+from ugli.verdicts import Action, Extreme, arc_verdicts
 
 from test_mis import VERDICT, pair_sweep
 
@@ -129,6 +130,18 @@ def test_failed_sweep_reads_not_measured_in_report():
     row = next(line for line in lines if line.startswith("| A→Y"))
     assert "not measured: Ar_Br_C1 at 18.6 ps, 1 fF: 1 fixtures failed, first: delay missing" in row
     assert "none" not in row and "avoid" not in row
+
+
+def test_rows_name_the_output_pin():
+    sweep = pair_sweep({-200.0: 40.0, 25.0: 76.0, 200.0: 250.0})
+    sweep.event = dataclasses.replace(sweep.event, output="X")
+    verdicts = arc_verdicts([sweep], VERDICT, LIMIT_PS)
+    assert [verdict.arc("->") for verdict in verdicts] == ["A->X", "B->X"]
+    lines = cell_report("sg13g2_nand3_1", "typ_1p20V_25C", [sweep], verdicts, "ugli sweep", "abc", 1, 1.0,
+                        LIMIT_PS, "the kit Liberty's default_max_transition")
+    assert any(line.startswith("| A→X | fall |") for line in lines)
+    assert any(line.startswith("B→X fall, overall") for line in lines)
+    assert not any("→Y" in line for line in lines)
 
 
 # Actions by condition and the input slew limit

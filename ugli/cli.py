@@ -169,6 +169,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     from .logic import events
     from .mis import Sweeper
     from .table import Condition
+    from .verdicts import arc_verdicts
 
     narrowed = bool(event_names or condition_values)
     report = committed_report(report, narrowed)
@@ -196,7 +197,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
         sweeps = sweeper.sweep_cell(cell, chosen, conditions)
-        verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"], limit_ps)
+        verdicts = arc_verdicts(sweeps, job.config["verdict"], limit_ps)
         seconds = time.time() - started
 
         folder = BUILD / "mis" / job.corner.name / cell
@@ -219,10 +220,10 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                    f"{len(plots)} plots in {folder}")
         for verdict in verdicts:
             if verdict.not_measured:
-                click.echo(f"  {verdict.pin}->Y {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
-                not_measured.append(f"{cell} {verdict.pin}->Y {verdict.edge}")
+                click.echo(f"  {verdict.arc('->')} {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
+                not_measured.append(f"{cell} {verdict.arc('->')} {verdict.edge}")
                 continue
-            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
+            click.echo(f"  {verdict.arc('->')} {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
                        f"{verdict.actions['table'].name} with the kit Liberty")
     if not_measured:
         raise click.ClickException(f"not measured: {', '.join(not_measured)}")

@@ -1,9 +1,8 @@
-"""Skew sweeps of merge events, and the timing action per arc and edge."""
+"""Skew sweeps of merge events."""
 
 from __future__ import annotations
 
 import itertools
-from typing import NamedTuple
 
 import numpy as np
 from scipy.spatial import Delaunay
@@ -13,81 +12,6 @@ from .logic import CellLogic, Event, parse_function
 from .pool import Deck, Fixture
 from .sis import T0_PS, Stage, connections, side_roles, time_step
 from .table import Baseline, Condition, Sweep, largest_change, settled
-
-
-def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, object]:
-    """The largest (or least) value with its tag; ties keep the first."""
-    if not values:
-        raise ValueError("no values to pick from")
-    best = values[0]
-    for value in values[1:]:
-        if (value[0] > best[0]) if largest else (value[0] < best[0]):
-            best = value
-    return best
-
-
-class Action(NamedTuple):
-    """A timing action with its late and early derate factors.
-
-    A factor is None where it is no factor, because the SIS delay or the MIS
-    delay is not positive; reasons then says which.
-    """
-
-    name: str
-    late: float | None
-    early: float | None
-    reasons: tuple[str, ...] = ()
-
-
-def action(slow: list[tuple[float, float]], fast: list[tuple[float, float]], none_ps: float, none_pct: float,
-           derate_min: float, derate_max: float) -> Action:
-    """Timing action of one arc and edge, with its late and early derate factors.
-
-    slow holds (S, SIS delay) where STA late takes this arc, fast holds
-    (F, SIS delay) where STA early takes it, over the skews and conditions judged.
-    """
-    if not slow and not fast:
-        raise ValueError("no slow-down or speed-up to judge")
-
-    def bound(delay: float) -> float:
-        return max(none_ps, none_pct / 100.0 * abs(delay))
-
-    reasons = []
-    late_delays = [delay for _, delay in slow]
-    early_delays = [delay for _, delay in fast]
-    if late_delays and min(late_delays) <= 0.0:
-        reasons.append(f"late: SIS delay {min(late_delays):.2f} ps is not positive")
-    if early_delays and min(early_delays) <= 0.0:
-        reasons.append(f"early: SIS delay {min(early_delays):.2f} ps is not positive")
-    mis_delays = [delay + error for error, delay in fast]
-    if mis_delays and min(mis_delays) <= 0.0:
-        reasons.append(f"early: MIS delay d + F = {min(mis_delays):.2f} ps is not positive")
-    late_invalid = any(reason.startswith("late") for reason in reasons)
-    early_invalid = any(reason.startswith("early") for reason in reasons)
-    late = None if late_invalid else max([1.0] + [(delay + error) / delay for error, delay in slow])
-    early = None if early_invalid else min([1.0] + [(delay + error) / delay for error, delay in fast])
-    if reasons:
-        return Action("avoid", late, early, tuple(reasons))
-    if all(error <= bound(delay) for error, delay in slow) and all(error >= -bound(delay) for error, delay in fast):
-        return Action("none", late, early)
-    if derate_min <= early and late <= derate_max:
-        return Action("derate", late, early)
-    return Action("avoid", late, early)
-
-
-def judged_slews(swept: list[float], limit_ps: float) -> tuple[list[float], bool]:
-    """Swept slews up to and including the first at or above the limit.
-
-    The flag is False where every swept slew lies below the limit, so the
-    slews returned do not reach the largest input slew of the design.
-    """
-    slews = sorted(set(swept))
-    if not slews:
-        raise ValueError("no swept slews to judge")
-    for index, slew in enumerate(slews):
-        if slew >= limit_ps:
-            return slews[:index + 1], True
-    return slews, False
 
 
 class Sweeper(Stage):

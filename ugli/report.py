@@ -1,143 +1,13 @@
-"""Arc verdicts and the sweep outputs: CSV, Markdown and plots."""
+"""Sweep outputs: CSV, Markdown and plots."""
 
 from __future__ import annotations
 
 import csv
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
-from .mis import Action, action, judged_slews, worst
-from .table import Sweep
-
-SOURCES = ("own", "table")
-
-
-@dataclass
-class Extreme:
-    value: float
-    delay: float
-    event: str
-    skews: tuple
-    slew: float
-    load: float
-    simulated: bool = True
-    converged: bool = True
-    miss_ps: float = 0.0
-
-    @property
-    def share(self) -> float | None:
-        """The value as a share of the SIS delay; None where that delay is not positive."""
-        return self.value / self.delay if self.delay > 0.0 else None
-
-    def text(self) -> str:
-        skews = ", ".join(f"{value:.1f}" for value in self.skews)
-        share = (f"{100 * self.share:+.1f} %" if self.share is not None
-                 else f"share n/a, SIS delay {self.delay:.2f} ps")
-        text = (f"{self.value:.2f} ps ({share}) in {self.event} at skew {skews} ps, "
-                f"slew {self.slew:g} ps, load {self.load:g} fF")
-        if not self.simulated and not self.converged:
-            text += f" (interpolated in a sweep that did not converge, last miss {self.miss_ps:.1f} ps)"
-        return text
-
-
-@dataclass
-class ArcVerdict:
-    """Worst values and actions of one arc and edge, per baseline.
-
-    actions holds the overall action of each baseline over the judged
-    conditions, and by_condition the action at every swept condition. An arc
-    with a failed sweep has no actions, and not_measured names the sweeps.
-    """
-
-    cell: str
-    pin: str
-    edge: str
-    slow: dict
-    fast: dict
-    actions: dict
-    by_condition: dict
-    conditions: list
-    judged: list
-    reaches_limit: bool
-    not_measured: list
-
-    @property
-    def action(self) -> str:
-        return "not measured" if self.not_measured else self.actions["own"].name
-
-
-def sweep_label(sweep: Sweep) -> str:
-    return f"{sweep.event.name} at {sweep.condition.slew:g} ps, {sweep.condition.load:g} fF"
-
-
-def arc_verdicts(sweeps: list[Sweep], verdict: dict, limit_ps: float) -> list[ArcVerdict]:
-    """One verdict per related pin and output edge, against each baseline.
-
-    A slow-down counts for every pin that STA late takes at that skew, and a
-    speed-up for every pin that STA early takes, so a tie at a kink counts for
-    both pins. The own-baseline action holds for timing with our Liberty, the
-    kit-table action for timing with the kit's. The overall action covers the
-    conditions up to and including the first swept slew at or above limit_ps.
-    A failed sweep leaves every arc of its event not measured.
-    """
-    def empty():
-        return {"slow": {s: {} for s in SOURCES}, "fast": {s: {} for s in SOURCES}, "failed": []}
-
-    collected: dict[tuple[str, str], dict] = {}
-    for sweep in sweeps:
-        edge = sweep.event.output_edge
-        if sweep.failed:
-            first = next(iter(sweep.failed.values()))
-            for pin in sweep.event.pins:
-                entry = collected.setdefault((pin, edge), empty())
-                entry["failed"].append(f"{sweep_label(sweep)}: {len(sweep.failed)} fixtures failed, first: {first}")
-            continue
-        condition = sweep.condition
-        for source in SOURCES:
-            for row in sweep.errors(source):
-                where = (sweep.event.name, row["skews"], condition.slew, condition.load)
-                quality = dict(simulated=row["skews"] in sweep.points, converged=sweep.converged,
-                               miss_ps=sweep.last_miss_ps)
-                for pin, delay in row["late_tied"]:
-                    entry = collected.setdefault((pin, edge), empty())
-                    entry["slow"][source].setdefault(condition, []).append(
-                        (row["slow"], Extreme(row["slow"], delay, *where, **quality)))
-                for pin, delay in row["early_tied"]:
-                    entry = collected.setdefault((pin, edge), empty())
-                    entry["fast"][source].setdefault(condition, []).append(
-                        (row["fast"], Extreme(row["fast"], delay, *where, **quality)))
-
-    limits = (verdict["none_ps"], verdict["none_pct"], verdict["derate_min"], verdict["derate_max"])
-    swept = sorted({sweep.condition for sweep in sweeps}, key=lambda c: (c.slew, c.load))
-    judged_slew_values, reaches = judged_slews([c.slew for c in swept], limit_ps) if swept else ([], False)
-    judged = [condition for condition in swept if condition.slew in judged_slew_values]
-    verdicts = []
-    cell = sweeps[0].event.cell if sweeps else ""
-    for (pin, edge), data in sorted(collected.items()):
-        if data["failed"]:
-            verdicts.append(ArcVerdict(cell, pin, edge, {}, {}, {}, {}, swept, judged, reaches, data["failed"]))
-            continue
-        slow, fast, actions, by_condition = {}, {}, {}, {}
-        for source in SOURCES:
-            slow_items = [item for condition in swept for item in data["slow"][source].get(condition, [])]
-            fast_items = [item for condition in swept for item in data["fast"][source].get(condition, [])]
-            if slow_items:
-                slow[source] = worst(slow_items, largest=True)[1]
-            if fast_items:
-                fast[source] = worst(fast_items, largest=False)[1]
-            by_condition[source] = {}
-            for condition in swept:
-                pairs = ([(e.value, e.delay) for _, e in data["slow"][source].get(condition, [])],
-                         [(e.value, e.delay) for _, e in data["fast"][source].get(condition, [])])
-                if pairs[0] or pairs[1]:
-                    by_condition[source][condition] = action(*pairs, *limits)
-            overall = ([(e.value, e.delay) for c in judged for _, e in data["slow"][source].get(c, [])],
-                       [(e.value, e.delay) for c in judged for _, e in data["fast"][source].get(c, [])])
-            actions[source] = action(*overall, *limits)
-        verdicts.append(ArcVerdict(cell, pin, edge, slow, fast, actions, by_condition, swept, judged, reaches, []))
-    return verdicts
-
+from .table import SOURCES, Sweep
+from .verdicts import Action, ArcVerdict, Extreme, sweep_label
 
 def describe(extreme: Extreme | None, largest: bool) -> str:
     if extreme is None:
@@ -253,12 +123,12 @@ def arcs_table(verdicts: list[ArcVerdict]) -> list[str]:
     for verdict in verdicts:
         if verdict.not_measured:
             reason = "not measured: " + "; ".join(verdict.not_measured)
-            lines.append(f"| {verdict.pin}→Y | {verdict.edge} | {reason} | not measured | not measured | "
+            lines.append(f"| {verdict.arc('→')} | {verdict.edge} | {reason} | not measured | not measured | "
                          f"not measured | not measured | not measured |")
             continue
         own, kit = verdict.actions["own"], verdict.actions["table"]
         lines.append(
-            f"| {verdict.pin}→Y | {verdict.edge} | {describe(verdict.slow.get('own'), True)} | "
+            f"| {verdict.arc('→')} | {verdict.edge} | {describe(verdict.slow.get('own'), True)} | "
             f"{describe(verdict.fast.get('own'), False)} | {action_text(own)} | "
             f"{describe(verdict.slow.get('table'), True)} | {describe(verdict.fast.get('table'), False)} | "
             f"{action_text(kit)} |")
@@ -274,7 +144,7 @@ def condition_tables(verdicts: list[ArcVerdict], source: str) -> list[str]:
         slews = sorted({c.slew for c in verdict.conditions})
         loads = sorted({c.load for c in verdict.conditions})
         actions = {(c.slew, c.load): item for c, item in verdict.by_condition[source].items()}
-        lines += [f"{verdict.pin}→Y {verdict.edge}, overall {action_text(verdict.actions[source])}:", "",
+        lines += [f"{verdict.arc('→')} {verdict.edge}, overall {action_text(verdict.actions[source])}:", "",
                   "| slew / load | " + " | ".join(f"{load:g} fF" for load in loads) + " |",
                   "|---|" + "---|" * len(loads)]
         for slew in slews:
@@ -332,7 +202,7 @@ def plot_arcs(folder: Path, sweeps: list[Sweep], verdicts: list[ArcVerdict]) -> 
         axes[0].set_ylim(worst_slow - 3 * span, worst_slow + span)
         axes[1].set_ylim(worst_fast - span, worst_fast + 3 * span)
         for ax, title in zip(axes, ("slow-down S(s)", "speed-up F(s)")):
-            ax.set_title(f"{verdict.cell} {verdict.pin}→Y {verdict.edge}: {title}")
+            ax.set_title(f"{verdict.cell} {verdict.arc('→')} {verdict.edge}: {title}")
             ax.set_xlabel("skew s = t(second) − t(first) [ps]")
             ax.set_ylabel("ps")
             ax.axhline(0, color="grey", linewidth=0.5)

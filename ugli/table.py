@@ -9,6 +9,7 @@ from scipy.spatial import Delaunay
 
 from .logic import Event
 
+SOURCES = ("own", "table")
 TIE_PS = 1e-6
 
 
