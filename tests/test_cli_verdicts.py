@@ -5,7 +5,7 @@ from ugli.cli import main
 from ugli.mis import Sweeper
 
 
-def fail_every_sweep(self, sweeps):
+def fail_every_sweep(self, view, sweeps):
     for sweep in sweeps:
         sweep.failed = {("sis", 0): "ngspice exit 1: timestep too small"}
 
@@ -34,7 +34,7 @@ def test_failed_sweep_makes_run_exit_non_zero(tmp_path, monkeypatch):
 
 
 
-def closed_form_pair(self, sweeps):
+def closed_form_pair(self, view, sweeps):
     # A and B with 40 and 50 ps, and the output 5 ps past STA late at s = 25 ps
     for sweep in sweeps:
         for baseline, delay in zip(sweep.baselines, (40.0, 50.0)):

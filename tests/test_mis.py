@@ -239,18 +239,16 @@ def test_o21ai_fallback():
 
 def test_triple_settling_points_keep_the_controlling_input_apart():
     from ugli.logic import CellLogic, events
-    from ugli.mis import Sweeper
+    from ugli.mis import end_points
 
     logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ["Y", "A", "B", "C", "VDD", "VSS"])
-    sweeper = Sweeper.__new__(Sweeper)
-    sweeper.logic = logic
     rising = next(e for e in events(logic) if e.name == "Ar_Br_Cr")
-    points = sweeper.end_points(Sweep(rising, Condition(18.6, 1.0), []), 100.0)
+    points = end_points(logic, Sweep(rising, Condition(18.6, 1.0), []), 100.0)
     # the last arrival controls: A last by 100 ps, or B or C last by at least 100 ps
     assert (-100.0, -100.0) in points and (100.0, 0.0) in points and (0.0, 100.0) in points
     assert (100.0, 100.0) not in points and (100.0, 50.0) not in points
     falling = next(e for e in events(logic) if e.name == "Af_Bf_Cf")
-    points = sweeper.end_points(Sweep(falling, Condition(18.6, 1.0), []), 100.0)
+    points = end_points(logic, Sweep(falling, Condition(18.6, 1.0), []), 100.0)
     # the first arrival controls: A first with B and C tied 100 ps later is settled
     assert (100.0, 100.0) in points and (-100.0, 0.0) in points
     assert (-100.0, -100.0) not in points and (-100.0, -50.0) not in points

@@ -11,7 +11,7 @@ from ugli.kit import Kit
 from ugli.config import Corner
 from ugli.measure import Measurements
 from ugli.pool import Cache, Deck, Fixture, Pool, SimulationError, cache_key
-from ugli.sis import connections
+from ugli.stage import connections
 
 CELL = "sg13g2_nand3_1"
 SLEW_PS = 18.6

@@ -14,8 +14,8 @@ import pytest
 from ugli import config
 from ugli.kit import open_kit
 from ugli.liberty_read import KitLibrary
-from ugli.logic import CellLogic, events
-from ugli.mis import Sweeper
+from ugli.logic import events
+from ugli.mis import Sweeper, end_error
 from ugli.pool import Deck, Pool
 from ugli.table import Condition, Sweep
 
@@ -199,35 +199,38 @@ def hand_sis_delay(kit, folder: Path, pin: str, rising: bool) -> float:
 
 
 def nand3_sweeper(kit, run_folder, jobs, event_name):
-    """A sweeper of sg13g2_nand3_1 and its event of this name, set up as sweep_cell does."""
+    """A sweeper of the default job, the cell view of sg13g2_nand3_1 and its event of this name."""
     settings = config.load()
     corner = config.corner(settings)
     library = KitLibrary(kit.liberty(corner.liberty))
     pool = Pool(kit, jobs, None, run_folder)
     sweeper = Sweeper(kit, library, corner, pool, settings["sweep"])
-    ports, netlist = kit.subckt("sg13g2_nand3_1")
-    logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ports)
-    sweeper.cells, sweeper.ports, sweeper.logic = {"sg13g2_nand3_1": netlist}, ports, logic
-    event = next(e for e in events(logic) if e.name == event_name)
-    return sweeper, event
+    view = sweeper.cell_view("sg13g2_nand3_1")
+    event = next(e for e in events(view.logic) if e.name == event_name)
+    return sweeper, view, event
 
 
-def own_sweep(sweeper, event, condition, requests):
-    """A Sweep of the event with the (kind, what) requests simulated and filled in by Sweeper._run."""
-    sweep = Sweep(event, condition, sweeper.baselines(sweeper.logic, event))
-    sweeper._run([(sweep, kind, what) for kind, what in requests], "hand check")
+def own_sweep(sweeper, view, event, condition, requests):
+    """A Sweep of the event with the (kind, what) requests simulated and filled in by Sweeper.simulate."""
+    sweep = Sweep(event, condition, sweeper.baselines(view.logic, event))
+    sweeper.simulate(view, [(sweep, kind, what) for kind, what in requests], "hand check")
     assert not sweep.failed
     return sweep
 
 
+def point_fixture(sweeper, view, event, condition, skews, estimate):
+    """The sweep fixture of one skew point, placed by the sweeper's own stimulus."""
+    crossings = sweeper.stimulus(skews, condition.slew)
+    return sweeper.mis_fixture(view, event, condition, skews, crossings, estimate, None)
+
+
 def test_sweep_output_time_against_hand_deck(kit, tmp_path):
     # A and B rising, B 30 ps after A, C = 1, 18.6 ps and 1 fF: t_out from A's 50 % crossing
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
     condition = Condition(18.6, 1.0)
-    sweep = Sweep(event, condition, sweeper.baselines(sweeper.logic, event))
-    estimate = sweeper.estimate(sweeper.logic, sweep.baselines, condition, "fall")
-    fixture = sweeper.mis_fixture(event, condition, (30.0,), estimate, None)
-    deck = Deck("sweep point", sweeper.corner, sweeper.cells, [fixture], fixture.params["step_ps"])
+    estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
+    fixture = point_fixture(sweeper, view, event, condition, (30.0,), estimate)
+    deck = Deck("sweep point", sweeper.corner, view.cells, [fixture], fixture.params["step_ps"])
     ours = sweeper.pool.run([deck])[0].require()[0]["tout"] * 1e12
 
     body = """
@@ -246,16 +249,16 @@ cl y 0 1f
 
 def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
     # 18.6 ps into 300 fF runs at a 20 ps step; alone, beside 38 other skews and at a 1 ps step, t_out must agree
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
     corner, pool = sweeper.corner, sweeper.pool
     condition = Condition(18.6, 300.0)
-    estimate = sweeper.estimate(sweeper.logic, sweeper.baselines(sweeper.logic, event), condition, "fall")
-    target = sweeper.mis_fixture(event, condition, (0.0,), estimate, None)
-    others = [sweeper.mis_fixture(event, condition, (float(skew),), estimate, None) for skew in range(-900, 900, 47)]
+    estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
+    target = point_fixture(sweeper, view, event, condition, (0.0,), estimate)
+    others = [point_fixture(sweeper, view, event, condition, (float(skew),), estimate) for skew in range(-900, 900, 47)]
     assert target.params["step_ps"] == 20.0
-    results = pool.run([Deck("alone", corner, sweeper.cells, [target], 20.0),
-                        Deck("crowded", corner, sweeper.cells, [target] + others, 20.0),
-                        Deck("fine", corner, sweeper.cells, [target], 1.0)])
+    results = pool.run([Deck("alone", corner, view.cells, [target], 20.0),
+                        Deck("crowded", corner, view.cells, [target] + others, 20.0),
+                        Deck("fine", corner, view.cells, [target], 1.0)])
     alone, crowded, fine = (result.require()[0]["tout"] * 1e12 for result in results)
     assert alone == pytest.approx(fine, abs=0.2)
     assert crowded == pytest.approx(fine, abs=0.2)
@@ -264,8 +267,8 @@ def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
 def test_sweep_fast_error_against_hand_decks(kit, tmp_path):
     # Af_Bf_C1 at 18.6 ps and 1 fF, B falling 30 ps before A: t_out from A's 50 % crossing, and
     # F = t_out - min(d_A, -30 + d_B) with the SIS delays at the side states Sweeper.baselines picks
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Af_Bf_C1")
-    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0), [("sis", 0), ("sis", 1), ("mis", (-30.0,))])
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Af_Bf_C1")
+    sweep = own_sweep(sweeper, view, event, Condition(18.6, 1.0), [("sis", 0), ("sis", 1), ("mis", (-30.0,))])
     assert [(b.pin, b.side, b.in_edge) for b in sweep.baselines] == [("A", {"B": 1, "C": 1}, "fall"),
                                                                        ("B", {"A": 1, "C": 1}, "fall")]
     sweep.range_ps = 200.0
@@ -294,8 +297,8 @@ cl y 0 1f
 
 def test_triple_skew_order_against_hand_decks(kit, tmp_path):
     # Ar_Br_Cr at 18.6 ps and 1 fF: (s_B, s_C) = (20, 40) leaves C last, (40, 20) leaves B last
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_Cr")
-    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0), [("mis", (20.0, 40.0)), ("mis", (40.0, 20.0))])
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_Cr")
+    sweep = own_sweep(sweeper, view, event, Condition(18.6, 1.0), [("mis", (20.0, 40.0)), ("mis", (40.0, 20.0))])
     ours = {skews: sweep.points[skews][0] for skews in ((20.0, 40.0), (40.0, 20.0))}
 
     body = """
@@ -320,8 +323,8 @@ cl y 0 1f
 
 def test_sweep_baseline_against_written_liberty(kit, tmp_path):
     # own SIS delay of A rising with B = C = 1 (mis.sp.j2) against cell_fall of A (sis_edge.sp.j2), 329.4 ps, 64.8 fF
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
-    sweep = own_sweep(sweeper, event, Condition(329.4, 64.8), [("sis", 0)])
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 1, "Ar_Br_C1")
+    sweep = own_sweep(sweeper, view, event, Condition(329.4, 64.8), [("sis", 0)])
     baseline = sweep.baselines[0]
     assert (baseline.pin, baseline.side, baseline.in_edge) == ("A", {"B": 1, "C": 1}, "rise")
     written = lib_value(LIBERTY.read_text(), "A", "cell_fall", 329.4, 64.8)
@@ -332,10 +335,10 @@ def test_sweep_baseline_against_written_liberty(kit, tmp_path):
 def test_end_offsets_against_hand_decks(kit, tmp_path):
     # Ar_Br_C1 at 18.6 ps and 1 fF, R = 120 ps: at +R B controls, at -R A does
     span = 120.0
-    sweeper, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
-    sweep = own_sweep(sweeper, event, Condition(18.6, 1.0),
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
+    sweep = own_sweep(sweeper, view, event, Condition(18.6, 1.0),
                       [("sis", 0), ("sis", 1), ("mis", (span,)), ("mis", (-span,))])
-    ours = {sign: sweeper.end_error(sweep, (sign * span,)) for sign in (1, -1)}
+    ours = {sign: end_error(view.logic, sweep, (sign * span,)) for sign in (1, -1)}
 
     mis = """
 vdd vdd 0 1.2

@@ -1,18 +1,25 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
+from ugli.config import Corner
 from ugli.liberty_read import Thresholds
-from ugli.logic import Arc, TimingGroup
-from ugli.sis import CellResult, Characteriser, EdgeTable, Point, additions, group_tables, time_step
+from ugli.logic import Arc, CellLogic, TimingGroup, events
+from ugli.sis import CellResult, Characteriser, EdgeTable, Point, additions, group_tables
+from ugli.stage import CellView, Stage, time_step
+from ugli.table import Baseline, Condition
 
 ARC = Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 1)), "negative_unate")
+PORTS = ("Y", "A", "B", "C", "VDD", "VSS")
+NAND3 = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", PORTS)
+VIEW = CellView("sg13g2_nand3_1", NAND3, PORTS, "")
+SETTINGS = dict(bound_pct=5.0, bound_ps=2.0, refine_share=0.5, refine_rounds=4)
 
 
-def checker():
-    characteriser = Characteriser.__new__(Characteriser)
-    characteriser.bound_pct, characteriser.bound_ps, characteriser.share = 5.0, 2.0, 0.5
-    return characteriser
+@pytest.fixture
+def checker(library, corner):
+    return Characteriser(None, library, corner, None, SETTINGS)
 
 
 def table(centre_delay: float, centre_slew: float = 50.0, corners=None) -> EdgeTable:
@@ -32,10 +39,10 @@ def test_centre_interpolates_bilinear():
     assert table(170.0).lookup("delay", 20.0, 2.0) == pytest.approx(170.0)
 
 
-def test_refinement_just_past_half_bound():
+def test_refinement_just_past_half_bound(checker):
     # half the bound is 2.5 % of the simulated centre, 4.36 ps here
-    assert checker().misses(table(170.0 + 4.3)) == []
-    missed = checker().misses(table(170.0 + 4.45))
+    assert checker.misses(table(170.0 + 4.3)) == []
+    missed = checker.misses(table(170.0 + 4.45))
     assert [(kind, point) for kind, point, _ in missed] == [("centre", (20.0, 2.0))]
     assert missed[0][2] == pytest.approx(4.45)
 
@@ -75,18 +82,18 @@ def thirty_ps_table(centre_delay: float, centre_slew: float = 50.0) -> EdgeTable
     return table(centre_delay, centre_slew, corners)
 
 
-def test_refinement_floor_of_two_ps():
+def test_refinement_floor_of_two_ps(checker):
     # 5 % of 32.5 ps is 1.6 ps, so the 2 ps floor holds and half of it is 1 ps
-    assert checker().misses(thirty_ps_table(31.5 + 0.95)) == []
-    missed = checker().misses(thirty_ps_table(31.5 + 1.05))
+    assert checker.misses(thirty_ps_table(31.5 + 0.95)) == []
+    missed = checker.misses(thirty_ps_table(31.5 + 1.05))
     assert [(kind, point) for kind, point, _ in missed] == [("centre", (20.0, 2.0))]
     assert missed[0][2] == pytest.approx(1.05)
 
 
-def test_refinement_miss_in_slew_only():
+def test_refinement_miss_in_slew_only(checker):
     # delay exact, slew 1.3 ps off on a 50 ps slew: past half of the 2.5 ps bound
-    assert checker().misses(thirty_ps_table(31.5, 50.0 + 1.2)) == []
-    missed = checker().misses(thirty_ps_table(31.5, 50.0 + 1.3))
+    assert checker.misses(thirty_ps_table(31.5, 50.0 + 1.2)) == []
+    missed = checker.misses(thirty_ps_table(31.5, 50.0 + 1.3))
     assert [(kind, point) for kind, point, _ in missed] == [("centre", (20.0, 2.0))]
     assert missed[0][2] == pytest.approx(1.3)
 
@@ -94,21 +101,21 @@ def test_refinement_miss_in_slew_only():
 class AlwaysMisses(Characteriser):
     """A characteriser whose delays wiggle too fast in slew and load for any index to follow."""
 
-    def __init__(self):
-        self.bound_pct, self.bound_ps, self.share, self.rounds = 5.0, 2.0, 0.5, 4
+    def __init__(self, library, corner):
+        super().__init__(None, library, corner, None, SETTINGS)
         self.calls = 0
 
-    def simulate(self, ports, cells, wanted, leakage, title):
+    def simulate(self, view, wanted, leakage, title):
         self.calls += 1
         for table, (slew, load) in wanted:
             delay = 200.0 + 60.0 * math.sin(slew) + 60.0 * math.sin(3.0 * load)
             table.points[(slew, load)] = Point(delay, 50.0, 1.0, 1.0)
 
 
-def test_refinement_stops_after_four_rounds():
-    characteriser = AlwaysMisses()
+def test_refinement_stops_after_four_rounds(library, corner):
+    characteriser = AlwaysMisses(library, corner)
     edge = EdgeTable(ARC, "fall", [10.0, 30.0], [1.0, 3.0])
-    characteriser.refine(None, {"c": ""}, {(ARC, "fall"): edge}, None)
+    characteriser.refine(VIEW, {(ARC, "fall"): edge}, None)
     # the grid with its checks, then four rounds of additions
     assert characteriser.calls == 5
     assert edge.rounds == 4
@@ -151,23 +158,16 @@ def test_plain_group_takes_the_largest_slew_apart_from_the_delay(order):
 
 def test_fixture_steps_follow_the_slew_thresholds():
     # a 500 ps output slew from the kit tables: a 20 ps step at 20 to 80 %, 10 ps at 10 to 90 %
-    from ugli.config import Corner
-    from ugli.mis import Sweeper
-    from ugli.table import Condition
-
-    ports = ["Y", "A", "B", "C", "VDD", "VSS"]
     corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, "kit.lib")
-    characteriser = Characteriser.__new__(Characteriser)
-    characteriser.corner = corner
-    characteriser.estimate_ps = lambda arc, edge, slew, load: (100.0, 500.0)
-    sweeper = Sweeper.__new__(Sweeper)
-    sweeper.corner, sweeper.ports = corner, ports
-    sweeper.logic = type("Logic", (), {"name": "sg13g2_nand3_1", "output": "Y"})()
-    roles = {"A": "in0", "B": "high", "C": "high"}
+    event = next(event for event in events(NAND3) if event.name == "Ar_Br_C1")
+    baseline = Baseline("A", {"B": 1, "C": 1}, "rise")
+    condition = Condition(18.6, 1.0)
     for low, high, step in ((0.2, 0.8, 20.0), (0.1, 0.9, 10.0)):
         thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, low, low, high, high, 1.0)
-        characteriser.thresholds = sweeper.thresholds = thresholds
-        assert characteriser.edge_fixture(ports, ARC, "fall", 18.6, 1.0).params["step_ps"] == step
-        source = sweeper._source("in0", "rise", 100.0, 18.6)
-        fixture = sweeper._fixture("x", roles, [source], Condition(18.6, 1.0), "fall", (100.0, 500.0), None)
+        stage = Stage(None, SimpleNamespace(thresholds=thresholds), corner, None, {})
+        stage.estimate_ps = lambda arc, edge, slew, load: (100.0, 500.0)
+        assert stage.edge_fixture(VIEW, ARC, "fall", 18.6, 1.0).params["step_ps"] == step
+        fixture = stage.baseline_fixture(VIEW, event, baseline, condition, (100.0, 500.0), None)
+        assert fixture.params["step_ps"] == step
+        fixture = stage.mis_fixture(VIEW, event, condition, (10.0,), [100.0, 110.0], (100.0, 500.0), None)
         assert fixture.params["step_ps"] == step

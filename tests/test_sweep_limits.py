@@ -1,16 +1,20 @@
 """Settling, refinement and caps of the skew sweep, with a closed-form output time in place of ngspice."""
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from ugli import config
 from ugli.liberty_read import Thresholds
 from ugli.logic import CellLogic, events
-from ugli.mis import Sweeper
+from ugli.mis import Sweeper, controlling, end_error
+from ugli.stage import CellView
 from ugli.table import Condition, Sweep
 
-NAND3 = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ["Y", "A", "B", "C", "VDD", "VSS"])
+PORTS = ("Y", "A", "B", "C", "VDD", "VSS")
+NAND3 = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", PORTS)
+VIEW = CellView("sg13g2_nand3_1", NAND3, PORTS, "")
 EVENTS = {event.name: event for event in events(NAND3)}
 # 20 to 80 % slews: a 6 ps slew is a 10 ps ramp, so the range starts at 60 + 2 * 10 = 80 ps
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
@@ -23,9 +27,8 @@ class StandIn(Sweeper):
     """A sweeper whose fixtures are a closed-form t_out and fixed SIS delays."""
 
     def __init__(self, t_out, delays=(DELAY, DELAY, DELAY), **settings):
-        self.settings = {**config.load()["sweep"], **settings}
-        self.thresholds = THRESHOLDS
-        self.logic = NAND3
+        library = SimpleNamespace(thresholds=THRESHOLDS)
+        super().__init__(None, library, None, None, {**config.load()["sweep"], **settings})
         self.t_out = t_out
         self.sis_delays = delays
         self.simulated = []
@@ -33,7 +36,7 @@ class StandIn(Sweeper):
     def estimate(self, logic, baselines, condition, edge):
         return 60.0, 20.0
 
-    def _run(self, requests, title):
+    def simulate(self, view, requests, title):
         for sweep, kind, what in requests:
             self.simulated.append((kind, what))
             if kind == "sis":
@@ -45,7 +48,7 @@ class StandIn(Sweeper):
     def sweep(self, name: str) -> Sweep:
         event = EVENTS[name]
         sweep = Sweep(event, CONDITION, self.baselines(NAND3, event))
-        self.measure([sweep])
+        self.measure(VIEW, [sweep])
         return sweep
 
 
@@ -62,22 +65,19 @@ def clamped(coefficient, width):
 # Controlling input and end error
 
 def test_controlling_input_follows_the_arrival_order():
-    sweeper = StandIn(rising_pair(lambda s: 0.0))
-    rising, falling = (Sweep(EVENTS[name], CONDITION, []) for name in ("Ar_Br_C1", "Af_Bf_C1"))
+    rising, falling, triple = EVENTS["Ar_Br_C1"], EVENTS["Af_Bf_C1"], EVENTS["Ar_Br_Cr"]
     # rising inputs: the last arrival lets the output fall; falling: the first lets it rise
-    assert sweeper.controlling(rising, (30.0,)) == 1 and sweeper.controlling(rising, (-30.0,)) == 0
-    assert sweeper.controlling(falling, (30.0,)) == 0 and sweeper.controlling(falling, (-30.0,)) == 1
-    triple = Sweep(EVENTS["Ar_Br_Cr"], CONDITION, [])
-    assert sweeper.controlling(triple, (20.0, 40.0)) == 2
-    assert sweeper.controlling(triple, (40.0, 20.0)) == 1
+    assert controlling(NAND3, rising, (30.0,)) == 1 and controlling(NAND3, rising, (-30.0,)) == 0
+    assert controlling(NAND3, falling, (30.0,)) == 0 and controlling(NAND3, falling, (-30.0,)) == 1
+    assert controlling(NAND3, triple, (20.0, 40.0)) == 2
+    assert controlling(NAND3, triple, (40.0, 20.0)) == 1
 
 
 def test_end_error_against_the_controlling_input():
     # t_out = max(40, s + 45) + 0.3 with B slower by 5 ps: at +80 ps B controls, at -80 ps A does
-    sweeper = StandIn(lambda s: max(DELAY, s + 45.0) + 0.3, delays=(DELAY, 45.0))
-    sweep = sweeper.sweep("Ar_Br_C1")
-    assert sweeper.end_error(sweep, (80.0,)) == pytest.approx(0.3)
-    assert sweeper.end_error(sweep, (-80.0,)) == pytest.approx(0.3)
+    sweep = StandIn(lambda s: max(DELAY, s + 45.0) + 0.3, delays=(DELAY, 45.0)).sweep("Ar_Br_C1")
+    assert end_error(NAND3, sweep, (80.0,)) == pytest.approx(0.3)
+    assert end_error(NAND3, sweep, (-80.0,)) == pytest.approx(0.3)
     assert sweep.end_offsets == {(-80.0,): pytest.approx(0.3), (80.0,): pytest.approx(0.3)}
 
 

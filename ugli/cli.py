@@ -188,15 +188,15 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     for cell in job.cells(cells):
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
-        logic, _, _ = sweeper.cell_view(cell)
-        chosen = [event for event in events(logic) if event.kind == "merge" and not event.reconvergent]
+        view = sweeper.cell_view(cell)
+        chosen = [event for event in events(view.logic) if event.kind == "merge" and not event.reconvergent]
         if event_names:
             chosen = [event for event in chosen if event.name in event_names]
             missing = set(event_names) - {event.name for event in chosen}
             if missing:
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
-        sweeps = sweeper.sweep_cell(cell, chosen, conditions)
+        sweeps = sweeper.sweep_cell(view, chosen, conditions)
         verdicts = arc_verdicts(sweeps, job.config["verdict"], limit_ps)
         seconds = time.time() - started
 

@@ -9,8 +9,8 @@ from scipy.spatial import Delaunay
 
 from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
-from .pool import Deck, Fixture
-from .sis import T0_PS, Stage, connections, side_roles, time_step
+from .pool import Deck
+from .stage import T0_PS, CellView, Stage
 from .table import Baseline, Condition, Sweep, largest_change, settled
 
 
@@ -55,15 +55,7 @@ class Sweeper(Stage):
                 states += 1
         return default, states > 1
 
-    # fixtures
-
-    def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
-        vdd, th = self.corner.vdd, self.thresholds
-        ramp = th.ramp_ps(slew, edge)
-        share = th.input_rise if edge == "rise" else 1.0 - th.input_fall
-        return dict(role=role, edge=edge, ramp_ps=ramp, start_ps=crossing_ps - share * ramp,
-                    v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
-                    v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
+    # estimates and stimulus
 
     def stimulus(self, skews: tuple[float, ...], slew: float) -> list[float]:
         """Each pin's 50 % crossing, with every ramp starting after T0."""
@@ -80,37 +72,10 @@ class Sweeper(Stage):
             transitions.append(arc.tables[f"{edge}_transition"].lookup(condition.slew, condition.load))
         return max(delays), max(transitions)
 
-    def _fixture(self, label: str, roles: dict, sources: list[dict], condition: Condition, edge: str,
-                 estimate, tag) -> Fixture:
-        delay, transition = estimate
-        stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
-        params = dict(label=label, cell=self.logic.name, connections=connections(self.ports, self.logic.output, roles),
-                      sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(self.thresholds.ramp_ps(transition, edge)), **self.output_levels(edge))
-        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
-                       stop_ps=stop, tag=tag)
-
-    def mis_fixture(self, event: Event, condition: Condition, skews, estimate, tag) -> Fixture:
-        crossings = self.stimulus(skews, condition.slew)
-        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
-                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
-        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
-        return self._fixture(f"{event.name} {condition.label} skews {skews}", roles, sources, condition,
-                             event.output_edge, estimate, tag)
-
-    def sis_fixture(self, event: Event, baseline: Baseline, condition: Condition, estimate, tag) -> Fixture:
-        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, "rise")
-        sources = [self._source("in0", baseline.in_edge, crossing, condition.slew)]
-        roles = {**side_roles(baseline.side), baseline.pin: "in0"}
-        return self._fixture(f"SIS {baseline.pin} {condition.label}", roles, sources, condition,
-                             event.output_edge, estimate, tag)
-
     # sweeping
 
-    def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
-        logic, ports, netlist = self.cell_view(cell)
-        self.cells = {cell: netlist}
-        self.ports, self.logic = ports, logic
+    def sweep_cell(self, view: CellView, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
+        logic = view.logic
         sweeps = []
         for event in events:
             if event.kind != "merge" or event.reconvergent:
@@ -122,16 +87,16 @@ class Sweeper(Stage):
                     baseline.table_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
                                                                                          condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
-        self.measure(sweeps)
+        self.measure(view, sweeps)
         return sweeps
 
-    def measure(self, sweeps: list[Sweep]) -> None:
+    def measure(self, view: CellView, sweeps: list[Sweep]) -> None:
         """Start grid with the own SIS delays, settling, then refinement."""
-        self._start(sweeps)
-        self._settle(sweeps)
-        self._refine(sweeps)
+        self.start(view, sweeps)
+        self.settle(view, sweeps)
+        self._refine(view, sweeps)
 
-    def _run(self, requests: list[tuple[Sweep, str, object]], title: str) -> None:
+    def simulate(self, view: CellView, requests: list[tuple[Sweep, str, object]], title: str) -> None:
         """Simulate (sweep, kind, what) requests: kind 'sis' with a baseline index, or 'mis' with skews."""
         by_sweep: dict[int, list] = {}
         for request in requests:
@@ -139,21 +104,22 @@ class Sweeper(Stage):
         decks = []
         for group in by_sweep.values():
             sweep = group[0][0]
-            estimate = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+            estimate = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             fixtures = []
             for _, kind, what in group:
                 if kind == "sis":
-                    fixtures.append(self.sis_fixture(sweep.event, sweep.baselines[what], sweep.condition, estimate,
-                                                     (sweep, kind, what)))
+                    fixtures.append(self.baseline_fixture(view, sweep.event, sweep.baselines[what], sweep.condition,
+                                                          estimate, (sweep, kind, what)))
                 else:
-                    fixtures.append(self.mis_fixture(sweep.event, sweep.condition, what, estimate,
+                    crossings = self.stimulus(what, sweep.condition.slew)
+                    fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, what, crossings, estimate,
                                                      (sweep, kind, what)))
             size = 24
             for start in range(0, len(fixtures), size):
                 chunk = fixtures[start:start + size]
                 step = min(fixture.params["step_ps"] for fixture in chunk)
                 decks.append(Deck(f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} {title}",
-                                  self.corner, self.cells, chunk, step))
+                                  self.corner, view.cells, chunk, step))
         for result in self.pool.run(decks):
             for fixture, values, error in zip(result.deck.fixtures, result.values, result.errors):
                 sweep, kind, what = fixture.tag
@@ -168,7 +134,9 @@ class Sweeper(Stage):
                     if "extra" in values:
                         sweep.extra_crossings += 1
 
-    def _grid(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+    # start and settling
+
+    def grid(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
         if sweep.dimension == 1:
             count = int(self.settings["pair_start_points"])
             return [(float(s),) for s in np.linspace(-limit, limit, count)]
@@ -176,91 +144,59 @@ class Sweeper(Stage):
         axis = np.linspace(-limit, limit, count)
         return [(float(a), float(b)) for a in axis for b in axis]
 
-    def _start(self, sweeps: list[Sweep]) -> None:
+    def start(self, view: CellView, sweeps: list[Sweep]) -> None:
         requests = []
         for sweep in sweeps:
-            delay, _ = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+            delay, _ = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             ramp = self.thresholds.ramp_ps(sweep.condition.slew, "rise")
             sweep.range_ps = round(delay + 2 * ramp, 3)
             requests += [(sweep, "sis", index) for index in range(len(sweep.baselines))]
-            requests += [(sweep, "mis", skews) for skews in self._grid(sweep, sweep.range_ps)]
-        self._run(requests, "start")
+            requests += [(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
+        self.simulate(view, requests, "start")
 
-    def controlling(self, sweep: Sweep, skews: tuple[float, ...]) -> int:
-        """Index of the input that moves the output in this arrival order."""
-        event = sweep.event
-        arrivals = [0.0, *skews]
-        values = event.start_values()
-        level = self.logic(values)
-        for index in sorted(range(len(arrivals)), key=lambda k: arrivals[k]):
-            values[event.pins[index]] = 1 - values[event.pins[index]]
-            if self.logic(values) != level:
-                return index
-        raise ValueError(f"{event.name}: output never moves")
-
-    def end_points(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
-        """Points on the edge of the range where the controlling input is settled.
-
-        A pair takes both ends. A triple takes every point of a half-range raster
-        on the edge of its square where the controlling input lies at least the
-        range away from both other inputs; those two may be close or tied.
-        """
-        if sweep.dimension == 1:
-            return [(-limit,), (limit,)]
-        raster = [k * limit / 2 for k in range(-2, 3)]
-        found = []
-        for point in itertools.product(raster, repeat=2):
-            if max(abs(value) for value in point) < limit:
-                continue
-            arrivals = [0.0, *point]
-            index = self.controlling(sweep, point)
-            gap = min(abs(arrivals[index] - other) for k, other in enumerate(arrivals) if k != index)
-            if gap >= limit - 1e-9:
-                found.append(point)
-        return found
-
-    def end_error(self, sweep: Sweep, skews: tuple[float, ...]) -> float:
-        index = self.controlling(sweep, skews)
-        arrivals = [0.0, *skews]
-        return sweep.points[skews][0] - (arrivals[index] + sweep.baselines[index].own_delay)
-
-    def _settle(self, sweeps: list[Sweep]) -> None:
+    def settle(self, view: CellView, sweeps: list[Sweep]) -> None:
+        """End offsets of every sweep, doubling the range while the end error still moves."""
+        logic = view.logic
         limit_ps = float(self.settings["settle_ps"])
+        doublings = int(self.settings["range_doublings"])
         active = [sweep for sweep in sweeps if not sweep.failed]
-        for doubling in range(int(self.settings["range_doublings"]) + 1):
+        for doubling in range(doublings + 1):
             requests = []
             for sweep in active:
-                wider = [tuple(2 * value for value in point) for point in self.end_points(sweep, sweep.range_ps)]
-                requests += [(sweep, "mis", point) for point in wider + self.end_points(sweep, sweep.range_ps)
-                             if point not in sweep.points]
-            self._run(requests, f"settle {doubling}")
+                ends = end_points(logic, sweep, sweep.range_ps)
+                wider = [tuple(2 * value for value in point) for point in ends]
+                requests += [(sweep, "mis", point) for point in wider + ends if point not in sweep.points]
+            self.simulate(view, requests, f"settle {doubling}")
+
             still = []
             for sweep in active:
                 if sweep.failed:
                     continue
-                changes = []
-                for point in self.end_points(sweep, sweep.range_ps):
-                    wide = tuple(2 * value for value in point)
-                    changes.append(self.end_error(sweep, wide) - self.end_error(sweep, point))
+                ends = end_points(logic, sweep, sweep.range_ps)
+                changes = [end_error(logic, sweep, tuple(2 * value for value in point)) - end_error(logic, sweep, point)
+                           for point in ends]
                 sweep.settle_change_ps = largest_change(changes)
-                sweep.end_offsets = {point: round(self.end_error(sweep, point), 3)
-                                     for point in self.end_points(sweep, sweep.range_ps)}
+                sweep.end_offsets = {point: round(end_error(logic, sweep, point), 3) for point in ends}
                 sweep.settled = all(settled(change, limit_ps) for change in changes)
-                if not sweep.settled and doubling < int(self.settings["range_doublings"]):
+                if not sweep.settled and doubling < doublings:
                     sweep.range_ps *= 2
                     still.append(sweep)
             if not still:
                 break
+
             # a doubled range needs its own start grid
-            self._run([(sweep, "mis", skews) for sweep in still for skews in self._grid(sweep, sweep.range_ps)
-                       if skews not in sweep.points], f"regrid {doubling}")
+            regrid = [(sweep, "mis", skews) for sweep in still for skews in self.grid(sweep, sweep.range_ps)
+                      if skews not in sweep.points]
+            self.simulate(view, regrid, f"regrid {doubling}")
             active = still
         for sweep in sweeps:
             limit = sweep.range_ps
             sweep.points = {key: value for key, value in sweep.points.items()
                             if all(abs(v) <= limit + 1e-9 for v in key)}
 
-    def _refine(self, sweeps: list[Sweep]) -> None:
+    # refinement
+
+    def _refine(self, view: CellView, sweeps: list[Sweep]) -> None:
         pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
         triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
         open_intervals = {id(sweep): None for sweep in pairs}
@@ -314,7 +250,7 @@ class Sweeper(Stage):
                 requests += [(sweep, "mis", centre) for centre, _ in centres]
             if not requests:
                 break
-            self._run(requests, f"refine {round_number}")
+            self.simulate(view, requests, f"refine {round_number}")
             for sweep in pairs:
                 if id(sweep) not in plans:
                     continue
@@ -388,3 +324,43 @@ class Sweeper(Stage):
         # when the cap cuts a round short, the triangles on the creases are checked first
         ranked.sort()
         return [(centre, vertices) for _, _, centre, vertices in ranked]
+
+
+def controlling(logic: CellLogic, event: Event, skews: tuple[float, ...]) -> int:
+    """Index of the input that moves the output in this arrival order."""
+    arrivals = [0.0, *skews]
+    values = event.start_values()
+    level = logic(values)
+    for index in sorted(range(len(arrivals)), key=lambda k: arrivals[k]):
+        values[event.pins[index]] = 1 - values[event.pins[index]]
+        if logic(values) != level:
+            return index
+    raise ValueError(f"{event.name}: output never moves")
+
+
+def end_points(logic: CellLogic, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+    """Points on the edge of the range where the controlling input is settled.
+
+    A pair takes both ends. A triple takes every point of a half-range raster
+    on the edge of its square where the controlling input lies at least the
+    range away from both other inputs; those two may be close or tied.
+    """
+    if sweep.dimension == 1:
+        return [(-limit,), (limit,)]
+    raster = [k * limit / 2 for k in range(-2, 3)]
+    found = []
+    for point in itertools.product(raster, repeat=2):
+        if max(abs(value) for value in point) < limit:
+            continue
+        arrivals = [0.0, *point]
+        index = controlling(logic, sweep.event, point)
+        gap = min(abs(arrivals[index] - other) for k, other in enumerate(arrivals) if k != index)
+        if gap >= limit - 1e-9:
+            found.append(point)
+    return found
+
+
+def end_error(logic: CellLogic, sweep: Sweep, skews: tuple[float, ...]) -> float:
+    index = controlling(logic, sweep.event, skews)
+    arrivals = [0.0, *skews]
+    return sweep.points[skews][0] - (arrivals[index] + sweep.baselines[index].own_delay)

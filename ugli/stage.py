@@ -1,0 +1,180 @@
+"""The kit, corner and pool of a flow stage, and the fixtures both stages simulate."""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from .config import Corner
+from .kit import Kit, KitError
+from .liberty_read import KitLibrary
+from .logic import Arc, CellLogic, Event, when_expression
+from .pool import Fixture, Pool
+from .table import Baseline, Condition
+
+T0_PS = 20.0
+SUPPLY_PORTS = {"VDD": "vdd", "VSS": "vss"}
+
+
+def time_step(edge_ps: float) -> float:
+    """Largest time step, about a fortieth of the output edge's 0 to 100 % time and 1 to 20 ps.
+
+    The input ramp needs no small step of its own, because its corners are
+    breakpoints: at 18.6 ps and 300 fF a 20 ps step moved the delay by 0.6 ps
+    of 1821 ps and cost a third of the time of a 1 ps step.
+    """
+    steps = (1.0, 2.0, 5.0, 10.0, 20.0)
+    return max([step for step in steps if step <= edge_ps / 40.0] or [1.0])
+
+
+def connections(ports: list[str], output: str, roles: dict[str, str]) -> list[str]:
+    wired = []
+    for port in ports:
+        if port == output:
+            wired.append("out")
+        elif port in SUPPLY_PORTS:
+            wired.append(SUPPLY_PORTS[port])
+        elif port in roles:
+            wired.append(roles[port])
+        else:
+            raise KitError(f"port {port} has no connection")
+    return wired
+
+
+def side_roles(side: dict) -> dict[str, str]:
+    return {name: "high" if value else "low" for name, value in side.items()}
+
+
+@dataclass(frozen=True)
+class CellView:
+    """A cell as the decks see it: logic from the kit Liberty, port order and subcircuit from the kit netlist."""
+
+    name: str
+    logic: CellLogic
+    ports: tuple[str, ...]
+    netlist: str
+
+    @property
+    def cells(self) -> dict[str, str]:
+        return {self.name: self.netlist}
+
+
+class Stage:
+    """A flow stage: the kit, the corner's kit Liberty, the corner, the job pool and the stage's settings."""
+
+    def __init__(self, kit: Kit, library: KitLibrary, corner: Corner, pool: Pool, settings: dict):
+        self.kit = kit
+        self.library = library
+        self.corner = corner
+        self.pool = pool
+        self.thresholds = library.thresholds
+        self.settings = settings
+
+    def cell_view(self, cell: str) -> CellView:
+        kit_cell = self.library.cell(cell)
+        if len(kit_cell.functions) != 1:
+            raise KitError(f"{cell}: only single-output cells are handled")
+        ports, netlist = self.kit.subckt(cell)
+        output, expression = next(iter(kit_cell.functions.items()))
+        return CellView(cell, CellLogic.from_liberty(cell, output, expression, ports), tuple(ports), netlist)
+
+    def output_levels(self, edge: str) -> dict:
+        """Output threshold and the slew thresholds in the order the edge crosses them."""
+        vdd, th = self.corner.vdd, self.thresholds
+        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
+        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        return dict(out_edge=edge, other_edge="fall" if edge == "rise" else "rise",
+                    v_out=vdd * (th.output_rise if edge == "rise" else th.output_fall),
+                    v_first=first, v_second=second)
+
+    # single-input fixtures
+
+    def edge_levels(self, arc: Arc, edge: str) -> dict:
+        vdd = self.corner.vdd
+        in_edge = arc.input_edge(edge)
+        rising_in = in_edge == "rise"
+        v_in = vdd * (self.thresholds.input_rise if rising_in else self.thresholds.input_fall)
+        return dict(in_edge=in_edge, v_start=0 if rising_in else vdd, v_end=vdd if rising_in else 0, v_in=v_in,
+                    **self.output_levels(edge))
+
+    def estimate_ps(self, arc: Arc, edge: str, slew: float, load: float) -> tuple[float, float]:
+        """Delay and slew from the kit's default arc, used only to size the stop time and step."""
+        kit_arc = self.library.default_arc(arc.cell, arc.output, arc.pin)
+        delay = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
+        transition = kit_arc.tables[f"{edge}_transition"].lookup(slew, load)
+        return delay, transition
+
+    def edge_fixture(self, view: CellView, arc: Arc, edge: str, slew: float, load: float, tag=None) -> Fixture:
+        ramp = self.thresholds.ramp_ps(slew, arc.input_edge(edge))
+        delay, transition = self.estimate_ps(arc, edge, slew, load)
+        stop = T0_PS + ramp + 2.0 * (delay + transition) + 100.0
+        roles = {**side_roles(arc.side_dict), arc.pin: "in"}
+        params = dict(label=f"{arc.label} {edge} slew {slew:g} ps load {load:g} fF", cell=arc.cell,
+                      connections=connections(view.ports, arc.output, roles), t0_ps=T0_PS, ramp_ps=ramp,
+                      load_ff=load, stop_ps=stop, step_ps=time_step(self.thresholds.ramp_ps(transition, edge)),
+                      **self.edge_levels(arc, edge))
+        return Fixture("sis_edge.sp.j2", params, ["delay", "slew", "supply", "input"], stop_ps=stop, tag=tag)
+
+    def leakage_fixtures(self, view: CellView) -> list[Fixture]:
+        """Every input state at DC, tagged with the state."""
+        logic = view.logic
+        fixtures = []
+        for values in itertools.product((0, 1), repeat=len(logic.inputs)):
+            state = dict(zip(logic.inputs, values))
+            params = dict(label=f"leakage {when_expression(state)}", cell=view.name,
+                          connections=connections(view.ports, logic.output, side_roles(state)),
+                          from_ps=500.0, stop_ps=1000.0)
+            fixtures.append(Fixture("leakage.sp.j2", params, ["supply", "high"], stop_ps=1000.0,
+                                    tag=tuple(state.items())))
+        return fixtures
+
+    def capacitance_fixtures(self, view: CellView, arcs: list[Arc]) -> list[Fixture]:
+        """Both edges of each pin's first sensitising state at the middle of the index, tagged (pin, input edge)."""
+        slews, loads = self.library.delay_index
+        slew = float(slews[len(slews) // 2])
+        load = float(loads[len(loads) // 2])
+        first = {}
+        for arc in arcs:
+            first.setdefault(arc.pin, arc)
+        return [self.edge_fixture(view, arc, edge, slew, load, tag=(pin, arc.input_edge(edge)))
+                for pin, arc in first.items() for edge in ("rise", "fall")]
+
+    # sweep fixtures
+
+    def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
+        vdd, th = self.corner.vdd, self.thresholds
+        ramp = th.ramp_ps(slew, edge)
+        share = th.input_rise if edge == "rise" else 1.0 - th.input_fall
+        return dict(role=role, edge=edge, ramp_ps=ramp, start_ps=crossing_ps - share * ramp,
+                    v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
+                    v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
+
+    def _sweep_fixture(self, view: CellView, label: str, roles: dict, sources: list[dict], condition: Condition,
+                       edge: str, estimate, tag) -> Fixture:
+        delay, transition = estimate
+        stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
+        params = dict(label=label, cell=view.logic.name,
+                      connections=connections(view.ports, view.logic.output, roles),
+                      sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
+                      step_ps=time_step(self.thresholds.ramp_ps(transition, edge)), **self.output_levels(edge))
+        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
+                       stop_ps=stop, tag=tag)
+
+    def mis_fixture(self, view: CellView, event: Event, condition: Condition, skews: tuple[float, ...],
+                    crossings: list[float], estimate, tag) -> Fixture:
+        """One skew point of the event, with each pin's 50 % crossing where the stimulus puts it."""
+        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
+                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
+        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
+        return self._sweep_fixture(view, f"{event.name} {condition.label} skews {skews}", roles, sources, condition,
+                                   event.output_edge, estimate, tag)
+
+    def baseline_fixture(self, view: CellView, event: Event, baseline: Baseline, condition: Condition, estimate,
+                         tag) -> Fixture:
+        """The own SIS delay of one switching pin of the event, in the same circuit as its skew points."""
+        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, "rise")
+        sources = [self._source("in0", baseline.in_edge, crossing, condition.slew)]
+        roles = {**side_roles(baseline.side), baseline.pin: "in0"}
+        return self._sweep_fixture(view, f"SIS {baseline.pin} {condition.label}", roles, sources, condition,
+                                   event.output_edge, estimate, tag)
