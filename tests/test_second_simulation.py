@@ -17,6 +17,7 @@ from ugli.liberty_read import KitLibrary
 from ugli.logic import events
 from ugli.mis import Sweeper, end_error
 from ugli.pool import Deck, Pool
+from ugli.refine import Request
 from ugli.table import Condition, Sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,7 +214,7 @@ def nand3_sweeper(kit, run_folder, jobs, event_name):
 def own_sweep(sweeper, view, event, condition, requests):
     """A Sweep of the event with the (kind, what) requests simulated and filled in by Sweeper.simulate."""
     sweep = Sweep(event, condition, sweeper.baselines(view.logic, event))
-    sweeper.simulate(view, [(sweep, kind, what) for kind, what in requests], "hand check")
+    sweeper.simulate(view, [Request(sweep, kind, what) for kind, what in requests], "hand check")
     assert not sweep.failed
     return sweep
 

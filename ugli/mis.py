@@ -3,15 +3,18 @@
 from __future__ import annotations
 
 import itertools
+from functools import partial
 
 import numpy as np
-from scipy.spatial import Delaunay
 
 from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
 from .pool import Deck
+from .refine import Request, refine
 from .stage import T0_PS, CellView, Stage
 from .table import Baseline, Condition, Sweep, largest_change, settled
+
+FIXTURES_PER_DECK = 24
 
 
 class Sweeper(Stage):
@@ -94,29 +97,28 @@ class Sweeper(Stage):
         """Start grid with the own SIS delays, settling, then refinement."""
         self.start(view, sweeps)
         self.settle(view, sweeps)
-        self._refine(view, sweeps)
+        refine(sweeps, self.settings, partial(self.simulate, view))
 
-    def simulate(self, view: CellView, requests: list[tuple[Sweep, str, object]], title: str) -> None:
-        """Simulate (sweep, kind, what) requests: kind 'sis' with a baseline index, or 'mis' with skews."""
-        by_sweep: dict[int, list] = {}
+    def simulate(self, view: CellView, requests: list[Request], title: str) -> None:
+        """Each sweep's requests in its own decks, with the results stored on the sweep."""
+        by_sweep: dict[Sweep, list[Request]] = {}
         for request in requests:
-            by_sweep.setdefault(id(request[0]), []).append(request)
+            by_sweep.setdefault(request.sweep, []).append(request)
         decks = []
-        for group in by_sweep.values():
-            sweep = group[0][0]
+        for sweep, group in by_sweep.items():
             estimate = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             fixtures = []
-            for _, kind, what in group:
-                if kind == "sis":
-                    fixtures.append(self.baseline_fixture(view, sweep.event, sweep.baselines[what], sweep.condition,
-                                                          estimate, (sweep, kind, what)))
+            for request in group:
+                if request.kind == "sis":
+                    baseline = sweep.baselines[request.what]
+                    fixtures.append(self.baseline_fixture(view, sweep.event, baseline, sweep.condition, estimate,
+                                                          request))
                 else:
-                    crossings = self.stimulus(what, sweep.condition.slew)
-                    fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, what, crossings, estimate,
-                                                     (sweep, kind, what)))
-            size = 24
-            for start in range(0, len(fixtures), size):
-                chunk = fixtures[start:start + size]
+                    crossings = self.stimulus(request.what, sweep.condition.slew)
+                    fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, request.what, crossings,
+                                                     estimate, request))
+            for start in range(0, len(fixtures), FIXTURES_PER_DECK):
+                chunk = fixtures[start:start + FIXTURES_PER_DECK]
                 step = min(fixture.params["step_ps"] for fixture in chunk)
                 decks.append(Deck(f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} {title}",
                                   self.corner, view.cells, chunk, step))
@@ -150,8 +152,8 @@ class Sweeper(Stage):
             delay, _ = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             ramp = self.thresholds.ramp_ps(sweep.condition.slew, "rise")
             sweep.range_ps = round(delay + 2 * ramp, 3)
-            requests += [(sweep, "sis", index) for index in range(len(sweep.baselines))]
-            requests += [(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
+            requests += [Request(sweep, "sis", index) for index in range(len(sweep.baselines))]
+            requests += [Request(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
         self.simulate(view, requests, "start")
 
     def settle(self, view: CellView, sweeps: list[Sweep]) -> None:
@@ -165,7 +167,7 @@ class Sweeper(Stage):
             for sweep in active:
                 ends = end_points(logic, sweep, sweep.range_ps)
                 wider = [tuple(2 * value for value in point) for point in ends]
-                requests += [(sweep, "mis", point) for point in wider + ends if point not in sweep.points]
+                requests += [Request(sweep, "mis", point) for point in wider + ends if point not in sweep.points]
             self.simulate(view, requests, f"settle {doubling}")
 
             still = []
@@ -185,7 +187,7 @@ class Sweeper(Stage):
                 break
 
             # a doubled range needs its own start grid
-            regrid = [(sweep, "mis", skews) for sweep in still for skews in self.grid(sweep, sweep.range_ps)
+            regrid = [Request(sweep, "mis", skews) for sweep in still for skews in self.grid(sweep, sweep.range_ps)
                       if skews not in sweep.points]
             self.simulate(view, regrid, f"regrid {doubling}")
             active = still
@@ -193,137 +195,6 @@ class Sweeper(Stage):
             limit = sweep.range_ps
             sweep.points = {key: value for key, value in sweep.points.items()
                             if all(abs(v) <= limit + 1e-9 for v in key)}
-
-    # refinement
-
-    def _refine(self, view: CellView, sweeps: list[Sweep]) -> None:
-        pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
-        triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
-        open_intervals = {id(sweep): None for sweep in pairs}
-        checked: dict[int, set] = {id(sweep): set() for sweep in triples}
-        rounds = int(self.settings["pair_rounds"])
-        miss_ps = float(self.settings["pair_miss_ps"])
-        triple_miss = float(self.settings["triple_miss_ps"])
-        round_number = 0
-        while True:
-            requests = []
-            plans = {}
-            for sweep in pairs:
-                if sweep.converged or sweep.capped or sweep.rounds >= rounds:
-                    continue
-                keys = sorted(sweep.points)
-                intervals = open_intervals[id(sweep)]
-                if intervals is None:
-                    intervals = list(zip(keys, keys[1:]))
-                kinks = [k for k in sweep.kinks("own") if k not in sweep.points] if sweep.rounds == 0 else []
-                room = int(self.settings["pair_cap"]) - len(sweep.points) - len(kinks)
-                mids = [((a[0] + b[0]) / 2,) for a, b in intervals]
-                if len(mids) > room:
-                    sweep.capped = True
-                    mids = mids[:max(room, 0)]
-                if not mids and not kinks:
-                    continue
-                plans[id(sweep)] = (intervals[:len(mids)], mids)
-                requests += [(sweep, "mis", point) for point in mids + kinks]
-            for sweep in triples:
-                if sweep.converged or sweep.capped:
-                    continue
-                if not sweep.vertices:
-                    sweep.vertices = set(sweep.points)
-                    # t_out creases along the tie lines of the compositions, so seed them as vertices
-                    seeds = []
-                    for point in self.tie_points(sweep):
-                        if point not in sweep.points and len(sweep.vertices) < int(self.settings["triple_cap"]):
-                            seeds.append((sweep, "mis", point))
-                            sweep.vertices.add(point)
-                    # tie lines on the start grid need no seeding round, and the centre checks start at once
-                    if seeds:
-                        requests += seeds
-                        plans[id(sweep)] = []
-                        continue
-                centres = self._triangle_centres(sweep, checked[id(sweep)])
-                room = int(self.settings["triple_cap"]) - len(sweep.points)
-                if len(centres) > room:
-                    sweep.capped = True
-                    centres = centres[:max(room, 0)]
-                plans[id(sweep)] = centres
-                requests += [(sweep, "mis", centre) for centre, _ in centres]
-            if not requests:
-                break
-            self.simulate(view, requests, f"refine {round_number}")
-            for sweep in pairs:
-                if id(sweep) not in plans:
-                    continue
-                intervals, mids = plans[id(sweep)]
-                following, worst_miss = [], 0.0
-                for (a, b), mid in zip(intervals, mids):
-                    if mid not in sweep.points:
-                        continue
-                    line = (sweep.points[a][0] + sweep.points[b][0]) / 2
-                    miss = abs(sweep.points[mid][0] - line)
-                    if miss > miss_ps:
-                        following += [(a, mid), (mid, b)]
-                        worst_miss = max(worst_miss, miss)
-                sweep.rounds += 1
-                # a capped round checks only part of the open intervals, so an earlier miss still stands
-                if mids and (worst_miss > 0 or not sweep.capped):
-                    sweep.last_miss_ps = worst_miss
-                open_intervals[id(sweep)] = following
-                sweep.converged = not following and not sweep.capped
-            for sweep in triples:
-                if id(sweep) not in plans:
-                    continue
-                worst_miss, missed = 0.0, False
-                for centre, vertices in plans[id(sweep)]:
-                    checked[id(sweep)].add(vertices)
-                    if centre not in sweep.points or any(v not in sweep.points for v in vertices):
-                        continue
-                    line = sum(sweep.points[v][0] for v in vertices) / 3
-                    miss = abs(sweep.points[centre][0] - line)
-                    if miss > triple_miss:
-                        missed = True
-                        worst_miss = max(worst_miss, miss)
-                        sweep.vertices.add(centre)
-                sweep.rounds += 1
-                if plans[id(sweep)] and (worst_miss > 0 or not sweep.capped):
-                    sweep.last_miss_ps = worst_miss
-                if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
-                    sweep.converged = not sweep.capped
-            round_number += 1
-
-    def tie_points(self, sweep: Sweep) -> list[tuple[float, float]]:
-        """The point where all three compositions tie, then points along each tie line
-        at the start grid's spacing."""
-        d0, d1, d2 = sweep.delays("own")
-        limit = sweep.range_ps
-        axis = np.linspace(-limit, limit, int(self.settings["triple_start_points"]))
-        points = [(d0 - d1, d0 - d2)]
-        points += [(d0 - d1, float(value)) for value in axis]
-        points += [(float(value), d0 - d2) for value in axis]
-        points += [(float(value), float(value) + d1 - d2) for value in axis]
-        inside = [point for point in points if all(abs(value) < limit for value in point)]
-        return list(dict.fromkeys(inside))
-
-    def _triangle_centres(self, sweep: Sweep, checked: set) -> list:
-        """Centres of triangles not yet checked. A passing centre stays out of the
-        triangulation, so that it does not split a triangle that needs no split."""
-        keys = sorted(sweep.vertices)
-        triangulation = Delaunay(np.array(keys))
-        d0, d1, d2 = sweep.delays("own")
-        ties = (lambda s1, s2: s1 - (d0 - d1), lambda s1, s2: s2 - (d0 - d2), lambda s1, s2: s2 - s1 - (d1 - d2))
-        ranked = []
-        for simplex in triangulation.simplices:
-            vertices = tuple(sorted(keys[v] for v in simplex))
-            if vertices in checked:
-                continue
-            centre = tuple(float(np.mean([v[axis] for v in vertices])) for axis in range(2))
-            (a1, a2), (b1, b2), (c1, c2) = vertices
-            area = abs((b1 - a1) * (c2 - a2) - (c1 - a1) * (b2 - a2)) / 2
-            crosses = any(min(tie(*v) for v in vertices) <= 0 <= max(tie(*v) for v in vertices) for tie in ties)
-            ranked.append((not crosses, -area, centre, vertices))
-        # when the cap cuts a round short, the triangles on the creases are checked first
-        ranked.sort()
-        return [(centre, vertices) for _, _, centre, vertices in ranked]
 
 
 def controlling(logic: CellLogic, event: Event, skews: tuple[float, ...]) -> int:

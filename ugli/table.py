@@ -62,13 +62,14 @@ def largest_change(changes: list[float]) -> float:
     return max(changes, key=abs)
 
 
-@dataclass
+@dataclass(eq=False)
 class Sweep:
     """One event at one condition: t_out over skew, with the state of its settling and refinement.
 
     We store t_out, the output crossing measured from the first pin's input
     crossing, because it is smooth in skew. S and F are derived from it with
-    the analytic t_late and t_early, whose kinks are known exactly.
+    the analytic t_late and t_early, whose kinks are known exactly. Sweeps
+    compare by identity, so that a sweep can key a dict.
     """
 
     event: Event
@@ -85,7 +86,11 @@ class Sweep:
     last_miss_ps: float = 0.0
     extra_crossings: int = 0
     failed: dict = field(default_factory=dict)
+    # refinement state: a pair's intervals still open (None before its first round),
+    # a triple's triangulation vertices and the triangles already checked
+    open_intervals: list | None = None
     vertices: set = field(default_factory=set)
+    checked: set = field(default_factory=set)
     _triangulation: tuple | None = field(default=None, repr=False, compare=False)
 
     @property
