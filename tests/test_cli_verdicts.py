@@ -38,7 +38,7 @@ def closed_form_pair(self, view, sweeps):
     # A and B with 40 and 50 ps, and the output 5 ps past STA late at s = 25 ps
     for sweep in sweeps:
         for baseline, delay in zip(sweep.baselines, (40.0, 50.0)):
-            baseline.own_delay = baseline.table_delay = delay
+            baseline.own_delay = baseline.kit_delay = delay
         sweep.range_ps = 200.0
         sweep.points = {(s,): (t_out, 30.0) for s, t_out in ((-200.0, 40.0), (-10.0, 40.0), (25.0, 80.0),
                                                              (200.0, 250.0))}
@@ -56,6 +56,7 @@ def test_input_slew_limit_from_the_job(tmp_path, monkeypatch):
     assert "329.4 ps (set by the job), so here the slews 18.6, 329.4 ps." in report
     actions = next(tmp_path.glob("build/mis/**/actions.csv")).read_text()
     assert "B,fall,own,up to 329.4,all,derate,1.100,1.000," in actions
+    assert "B,fall,kit,up to 329.4,all,derate,1.100,1.000," in actions
 
 
 def test_input_slew_limit_beyond_the_swept_slews_is_refused(tmp_path, monkeypatch):

@@ -11,10 +11,10 @@ def pair_event(edges=("rise", "rise")):
     return Event("sg13g2_nand3_1", "Y", ("A", "B"), edges, (("C", 1),), "merge", 1, 0, False)
 
 
-def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, table=None):
-    table = table or (delays[0] + 1, delays[1] - 1)
-    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], table_delay=table[0]),
-                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], table_delay=table[1])]
+def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, kit=None):
+    kit = kit or (delays[0] + 1, delays[1] - 1)
+    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], kit_delay=kit[0]),
+                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], kit_delay=kit[1])]
     sweep = Sweep(pair_event(), Condition(18.6, 1.0), baselines, range_ps=range_ps)
     sweep.points = {(skew,): (t_out, 30.0) for skew, t_out in points.items()}
     return sweep
@@ -64,11 +64,11 @@ def test_kink_is_evaluated():
     assert rows[(-10.0,)]["fast"] == pytest.approx(34.0 - 40.0)
 
 
-def test_table_baseline_differs():
+def test_kit_baseline_differs():
     sweep = pair_sweep({-200.0: 0.0, 25.0: 80.0, 200.0: 250.0})
     own = next(row for row in sweep.errors("own") if row["skews"] == (25.0,))
-    table = next(row for row in sweep.errors("table") if row["skews"] == (25.0,))
-    assert table["slow"] == pytest.approx(own["slow"] + 1.0)
+    kit = next(row for row in sweep.errors("kit") if row["skews"] == (25.0,))
+    assert kit["slow"] == pytest.approx(own["slow"] + 1.0)
 
 
 def test_pair_interpolation_last_interval():

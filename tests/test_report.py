@@ -55,13 +55,13 @@ def test_tie_at_the_kink_counts_for_both_pins_early():
 
 def test_both_baselines_get_an_action():
     # own S = 1.9 ps against 31 ps delays: none; kit S = 2.9 ps on the kit's 30 ps arcs: derate 1.097
-    sweep = pair_sweep({-200.0: 31.0, 0.0: 32.9, 200.0: 231.0}, delays=(31.0, 31.0), table=(30.0, 30.0))
+    sweep = pair_sweep({-200.0: 31.0, 0.0: 32.9, 200.0: 231.0}, delays=(31.0, 31.0), kit=(30.0, 30.0))
     verdict = verdicts_by_pin([sweep])["B"]
     assert verdict.slow["own"].value == pytest.approx(1.9)
-    assert verdict.slow["table"].value == pytest.approx(2.9)
+    assert verdict.slow["kit"].value == pytest.approx(2.9)
     assert verdict.actions["own"].name == "none"
-    assert verdict.actions["table"].name == "derate"
-    assert verdict.actions["table"].late == pytest.approx(32.9 / 30.0)
+    assert verdict.actions["kit"].name == "derate"
+    assert verdict.actions["kit"].late == pytest.approx(32.9 / 30.0)
 
 
 # Worst over sweeps, in both orders

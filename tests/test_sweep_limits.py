@@ -41,7 +41,7 @@ class StandIn(Sweeper):
             self.simulated.append((kind, what))
             if kind == "sis":
                 sweep.baselines[what].own_delay = self.sis_delays[what]
-                sweep.baselines[what].table_delay = self.sis_delays[what]
+                sweep.baselines[what].kit_delay = self.sis_delays[what]
             else:
                 sweep.points[what] = (self.t_out(*what), 20.0)
 

@@ -224,7 +224,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                 not_measured.append(f"{cell} {verdict.arc('->')} {verdict.edge}")
                 continue
             click.echo(f"  {verdict.arc('->')} {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
-                       f"{verdict.actions['table'].name} with the kit Liberty")
+                       f"{verdict.actions['kit'].name} with the kit Liberty")
     if not_measured:
         raise click.ClickException(f"not measured: {', '.join(not_measured)}")
 

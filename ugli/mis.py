@@ -87,7 +87,7 @@ class Sweeper(Stage):
                 baselines = self.baselines(logic, event)
                 for baseline in baselines:
                     arc, baseline.fallback = self.kit_arc(logic, baseline)
-                    baseline.table_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
+                    baseline.kit_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
                                                                                          condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
         self.measure(view, sweeps)

@@ -126,11 +126,11 @@ def arcs_table(verdicts: list[ArcVerdict]) -> list[str]:
             lines.append(f"| {verdict.arc('→')} | {verdict.edge} | {reason} | not measured | not measured | "
                          f"not measured | not measured | not measured |")
             continue
-        own, kit = verdict.actions["own"], verdict.actions["table"]
+        own, kit = verdict.actions["own"], verdict.actions["kit"]
         lines.append(
             f"| {verdict.arc('→')} | {verdict.edge} | {describe(verdict.slow.get('own'), True)} | "
             f"{describe(verdict.fast.get('own'), False)} | {action_text(own)} | "
-            f"{describe(verdict.slow.get('table'), True)} | {describe(verdict.fast.get('table'), False)} | "
+            f"{describe(verdict.slow.get('kit'), True)} | {describe(verdict.fast.get('kit'), False)} | "
             f"{action_text(kit)} |")
     return lines
 
@@ -257,7 +257,7 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
         *condition_tables(verdicts, "own"),
         "## Actions by condition with the kit Liberty",
         "",
-        *condition_tables(verdicts, "table"),
+        *condition_tables(verdicts, "kit"),
     ]
     notes = sweep_notes(sweeps)
     if notes:

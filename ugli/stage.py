@@ -80,12 +80,12 @@ class Stage:
 
     def output_levels(self, edge: str) -> dict:
         """Output threshold and the slew thresholds in the order the edge crosses them."""
-        vdd, th = self.corner.vdd, self.thresholds
-        lower = vdd * (th.lower_rise if edge == "rise" else th.lower_fall)
-        upper = vdd * (th.upper_rise if edge == "rise" else th.upper_fall)
+        vdd, thresholds = self.corner.vdd, self.thresholds
+        lower = vdd * (thresholds.lower_rise if edge == "rise" else thresholds.lower_fall)
+        upper = vdd * (thresholds.upper_rise if edge == "rise" else thresholds.upper_fall)
         first, second = (lower, upper) if edge == "rise" else (upper, lower)
         return dict(out_edge=edge, other_edge="fall" if edge == "rise" else "rise",
-                    v_out=vdd * (th.output_rise if edge == "rise" else th.output_fall),
+                    v_out=vdd * (thresholds.output_rise if edge == "rise" else thresholds.output_fall),
                     v_first=first, v_second=second)
 
     # single-input fixtures
@@ -143,12 +143,12 @@ class Stage:
     # sweep fixtures
 
     def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
-        vdd, th = self.corner.vdd, self.thresholds
-        ramp = th.ramp_ps(slew, edge)
-        share = th.input_rise if edge == "rise" else 1.0 - th.input_fall
+        vdd, thresholds = self.corner.vdd, self.thresholds
+        ramp = thresholds.ramp_ps(slew, edge)
+        share = thresholds.input_rise if edge == "rise" else 1.0 - thresholds.input_fall
         return dict(role=role, edge=edge, ramp_ps=ramp, start_ps=crossing_ps - share * ramp,
                     v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
-                    v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
+                    v_mid=vdd * (thresholds.input_rise if edge == "rise" else thresholds.input_fall))
 
     def _sweep_fixture(self, view: CellView, label: str, roles: dict, sources: list[dict], condition: Condition,
                        edge: str, estimate, tag) -> Fixture:

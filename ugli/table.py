@@ -9,7 +9,7 @@ from scipy.spatial import Delaunay
 
 from .logic import Event
 
-SOURCES = ("own", "table")
+SOURCES = ("own", "kit")
 TIE_PS = 1e-6
 
 
@@ -32,7 +32,7 @@ class Baseline:
     in_edge: str
     own_delay: float = float("nan")
     own_slew: float = float("nan")
-    table_delay: float = float("nan")
+    kit_delay: float = float("nan")
     fallback: bool = False
 
 
