@@ -1,36 +1,27 @@
-"""Writing our own single-input Liberty from characterisation results."""
+"""Our own single-input Liberty, written one Liberty group at a time."""
 
 from __future__ import annotations
 
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from .config import Corner
 from .liberty_read import THRESHOLD_ATTRIBUTES, KitLibrary
-from .logic import when_expression
+from .logic import TimingGroup, when_expression
 from .sis import CellResult, group_tables
 
 DELAY_TEMPLATE = "ugli_delay"
 ENERGY_TEMPLATE = "ugli_energy"
 
 
-def _numbers(values, scale: float) -> str:
-    return ", ".join(f"{value * scale:.6g}" for value in values)
+class Scales(NamedTuple):
+    """Factors from ps, fF and fJ to the units of the kit Liberty."""
 
-
-def _table(kind: str, template: str, slews, loads, values, time_scale: float, cap_scale: float,
-           value_scale: float, indent: str) -> list[str]:
-    rows = [f'{indent}    "{_numbers(row, value_scale)}"' for row in np.asarray(values)]
-    return [
-        f"{indent}{kind} ({template}) {{",
-        f'{indent}  index_1 ("{_numbers(slews, time_scale)}");',
-        f'{indent}  index_2 ("{_numbers(loads, cap_scale)}");',
-        f"{indent}  values ( \\",
-        ", \\\n".join(rows) + " \\",
-        f"{indent}  );",
-        f"{indent}}}",
-    ]
+    time: float
+    cap: float
+    energy: float
 
 
 def library_name(corner: Corner) -> str:
@@ -43,14 +34,28 @@ def write(path: Path, corner: Corner, kit_library: KitLibrary, cells: list[CellR
     for attribute, unit in (("voltage_unit", "1V"), ("leakage_power_unit", "1pW")):
         if kit_library.units.get(attribute) != unit:
             raise ValueError(f"kit Liberty {attribute} is {kit_library.units.get(attribute)}, we write {unit} only")
-    time_scale = 1.0 / kit_library.time_ps
-    cap_scale = 1.0 / kit_library.cap_ff
     # energy is C·V², the capacitance unit times the voltage unit squared, and the voltage unit is 1 V
-    energy_scale = cap_scale
+    scales = Scales(1.0 / kit_library.time_ps, 1.0 / kit_library.cap_ff, 1.0 / kit_library.cap_ff)
     slews, loads = kit_library.delay_index
-    header = kit_library.header
-    name = library_name(corner)
 
+    lines = library_header(corner, kit_library, command, scales)
+    lines += templates(slews, loads, scales)
+    for cell in cells:
+        lines += cell_group(cell, kit_library, slews, loads, scales)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _numbers(values, scale: float) -> str:
+    return ", ".join(f"{value * scale:.6g}" for value in values)
+
+
+def library_header(corner: Corner, kit_library: KitLibrary, command: str, scales: Scales) -> list[str]:
+    name = library_name(corner)
+    header = kit_library.header
+    slews, _ = kit_library.delay_index
     lines = [
         "/*",
         f" {name}: single-input timing of IHP sg13g2_stdcell cells at {corner.name}.",
@@ -76,36 +81,45 @@ def write(path: Path, corner: Corner, kit_library: KitLibrary, cells: list[CellR
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
-        f"  default_max_transition : {slews[-1] * time_scale:g};",
+        f"  default_max_transition : {slews[-1] * scales.time:g};",
+    ]
+    return lines
+
+
+def templates(slews, loads, scales: Scales) -> list[str]:
+    return [
         f"  lu_table_template ({DELAY_TEMPLATE}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_numbers(slews, time_scale)}");',
-        f'    index_2 ("{_numbers(loads, cap_scale)}");',
+        f'    index_1 ("{_numbers(slews, scales.time)}");',
+        f'    index_2 ("{_numbers(loads, scales.cap)}");',
         "  }",
         f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_numbers(slews, time_scale)}");',
-        f'    index_2 ("{_numbers(loads, cap_scale)}");',
+        f'    index_1 ("{_numbers(slews, scales.time)}");',
+        f'    index_2 ("{_numbers(loads, scales.cap)}");',
         "  }",
     ]
-    for cell in cells:
-        lines += _cell(cell, kit_library, time_scale, cap_scale, energy_scale, slews, loads)
-    lines.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
-def _cell(cell: CellResult, kit_library: KitLibrary, time_scale, cap_scale, energy_scale, slews, loads) -> list[str]:
-    logic = cell.logic
+def cell_group(cell: CellResult, kit_library: KitLibrary, slews, loads, scales: Scales) -> list[str]:
     mean_leakage = float(np.mean(list(cell.leakage.values())))
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {cell.area:g};",
         f"    cell_leakage_power : {mean_leakage:.6g};",
     ]
+    lines += leakage_states(cell)
+    for pin in cell.logic.inputs:
+        lines += input_pin(pin, cell.capacitance[pin], slews[-1], scales)
+    lines += output_pin(cell, kit_library.cell(cell.name).functions[cell.logic.output], slews, loads, scales)
+    lines.append("  }")
+    return lines
+
+
+def leakage_states(cell: CellResult) -> list[str]:
+    lines = []
     for state, power in sorted(cell.leakage.items()):
         lines += [
             "    leakage_power () {",
@@ -113,51 +127,79 @@ def _cell(cell: CellResult, kit_library: KitLibrary, time_scale, cap_scale, ener
             f'      when : "{when_expression(dict(state))}";',
             "    }",
         ]
-    for pin in logic.inputs:
-        charge = cell.capacitance[pin]
-        rise, fall = charge["rise"], charge["fall"]
-        lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            f"      capacitance : {(rise + fall) / 2 * cap_scale:.6g};",
-            f"      rise_capacitance : {rise * cap_scale:.6g};",
-            f"      fall_capacitance : {fall * cap_scale:.6g};",
-            f"      max_transition : {slews[-1] * time_scale:g};",
-            "    }",
-        ]
-    lines += [
-        f"    pin ({logic.output}) {{",
+    return lines
+
+
+def input_pin(pin: str, charge: dict[str, float], max_transition: float, scales: Scales) -> list[str]:
+    rise, fall = charge["rise"], charge["fall"]
+    return [
+        f"    pin ({pin}) {{",
+        "      direction : input;",
+        f"      capacitance : {(rise + fall) / 2 * scales.cap:.6g};",
+        f"      rise_capacitance : {rise * scales.cap:.6g};",
+        f"      fall_capacitance : {fall * scales.cap:.6g};",
+        f"      max_transition : {max_transition * scales.time:g};",
+        "    }",
+    ]
+
+
+def output_pin(cell: CellResult, function: str, slews, loads, scales: Scales) -> list[str]:
+    lines = [
+        f"    pin ({cell.logic.output}) {{",
         "      direction : output;",
-        f'      function : "{kit_library.cell(cell.name).functions[logic.output]}";',
-        f"      max_capacitance : {loads[-1] * cap_scale:g};",
+        f'      function : "{function}";',
+        f"      max_capacitance : {loads[-1] * scales.cap:g};",
     ]
     for group in cell.groups:
-        lines += [
-            "      timing () {",
-            f'        related_pin : "{group.pin}";',
-            f"        timing_sense : {group.sense};",
-            "        timing_type : combinational;",
-        ]
-        if group.when:
-            lines += [f'        when : "{group.when}";', f'        sdf_cond : "{group.sdf_cond}";']
-        for edge in ("rise", "fall"):
-            table_slews, table_loads, delay, slew = group_tables(cell, group, edge)
-            lines += _table(f"cell_{edge}", DELAY_TEMPLATE, table_slews, table_loads, delay,
-                            time_scale, cap_scale, time_scale, "        ")
-            lines += _table(f"{edge}_transition", DELAY_TEMPLATE, table_slews, table_loads, slew,
-                            time_scale, cap_scale, time_scale, "        ")
-        lines.append("      }")
+        lines += timing_group(cell, group, scales)
     for group in cell.groups:
-        lines += [
-            "      internal_power () {",
-            f'        related_pin : "{group.pin}";',
-        ]
-        if group.when:
-            lines.append(f'        when : "{group.when}";')
-        for edge in ("rise", "fall"):
-            energy = np.mean([cell.energy[(arc, edge)] for arc in group.arcs], axis=0)
-            lines += _table(f"{edge}_power", ENERGY_TEMPLATE, slews, loads, energy,
-                            time_scale, cap_scale, energy_scale, "        ")
-        lines.append("      }")
-    lines += ["    }", "  }"]
+        lines += internal_power(cell, group, slews, loads, scales)
+    lines.append("    }")
     return lines
+
+
+def timing_group(cell: CellResult, group: TimingGroup, scales: Scales) -> list[str]:
+    lines = [
+        "      timing () {",
+        f'        related_pin : "{group.pin}";',
+        f"        timing_sense : {group.sense};",
+        "        timing_type : combinational;",
+    ]
+    if group.when:
+        lines += [f'        when : "{group.when}";', f'        sdf_cond : "{group.sdf_cond}";']
+    for edge in ("rise", "fall"):
+        slews, loads, delay, slew = group_tables(cell, group, edge)
+        lines += table(f"cell_{edge}", DELAY_TEMPLATE, slews, loads, delay, scales.time, scales)
+        lines += table(f"{edge}_transition", DELAY_TEMPLATE, slews, loads, slew, scales.time, scales)
+    lines.append("      }")
+    return lines
+
+
+def internal_power(cell: CellResult, group: TimingGroup, slews, loads, scales: Scales) -> list[str]:
+    """Energy per transition on the template index, the mean over the arcs of the group."""
+    lines = [
+        "      internal_power () {",
+        f'        related_pin : "{group.pin}";',
+    ]
+    if group.when:
+        lines.append(f'        when : "{group.when}";')
+    for edge in ("rise", "fall"):
+        energy = np.mean([cell.energy[(arc, edge)] for arc in group.arcs], axis=0)
+        lines += table(f"{edge}_power", ENERGY_TEMPLATE, slews, loads, energy, scales.energy, scales)
+    lines.append("      }")
+    return lines
+
+
+def table(kind: str, template: str, slews, loads, values, value_scale: float, scales: Scales) -> list[str]:
+    # tables sit inside a timing or internal_power group
+    indent = " " * 8
+    rows = [f'{indent}    "{_numbers(row, value_scale)}"' for row in np.asarray(values)]
+    return [
+        f"{indent}{kind} ({template}) {{",
+        f'{indent}  index_1 ("{_numbers(slews, scales.time)}");',
+        f'{indent}  index_2 ("{_numbers(loads, scales.cap)}");',
+        f"{indent}  values ( \\",
+        ", \\\n".join(rows) + " \\",
+        f"{indent}  );",
+        f"{indent}}}",
+    ]
