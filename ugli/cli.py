@@ -12,6 +12,7 @@ from pathlib import Path
 import click
 
 from . import config as configuration
+from .files import replacing
 from .kit import KitError, open_kit
 from .liberty_read import KitLibrary, LibertyError, inside
 from .pool import Pool
@@ -145,9 +146,8 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
             for result in results for table in result.tables.values()
         ],
     }
-    summary_path = BUILD / "sis" / f"{job.corner.name}.json"
-    summary_path.parent.mkdir(parents=True, exist_ok=True)
-    summary_path.write_text(json.dumps(summary, indent=1))
+    with replacing(BUILD / "sis" / f"{job.corner.name}.json") as temporary:
+        temporary.write_text(json.dumps(summary, indent=1))
     unconverged = [t for t in summary["tables"] if not t["converged"]]
     click.echo(f"wrote {path}: {len(summary['tables'])} tables, {job.pool.simulated} fixtures simulated, "
                f"{job.pool.hits} from cache, {summary['seconds']} s")
@@ -210,11 +210,9 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
                                       commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source)
-        (folder / "report.md").write_text("\n".join(lines) + "\n")
+        reporting.write_markdown(folder / "report.md", lines)
         if report:
-            target = Path("reports") / job.corner.name / f"{cell}.md"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text("\n".join(lines) + "\n")
+            reporting.write_markdown(Path("reports") / job.corner.name / f"{cell}.md", lines)
         click.echo(f"{cell}: {len(sweeps)} sweeps, {sum(len(s.points) for s in sweeps)} points, "
                    f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
                    f"{len(plots)} plots in {folder}")

@@ -8,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .config import Corner
+from .files import replacing
 from .liberty_read import THRESHOLD_ATTRIBUTES, KitLibrary
 from .logic import TimingGroup, when_expression
 from .sis import CellResult, group_tables
@@ -43,8 +44,8 @@ def write(path: Path, corner: Corner, kit_library: KitLibrary, cells: list[CellR
     for cell in cells:
         lines += cell_group(cell, kit_library, slews, loads, scales)
     lines.append("}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    with replacing(path) as temporary:
+        temporary.write_text("\n".join(lines) + "\n")
     return path
 
 

@@ -6,6 +6,7 @@ import csv
 import subprocess
 from pathlib import Path
 
+from .files import replacing
 from .table import SOURCES, Sweep
 from .verdicts import Action, ArcVerdict, Extreme, sweep_label
 
@@ -47,8 +48,7 @@ def git_commit() -> str:
 
 
 def write_points(path: Path, sweeps: list[Sweep]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
+    with replacing(path) as temporary, temporary.open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["cell", "event", "slew_ps", "load_ff", "skew1_ps", "skew2_ps", "t_out_ps", "out_slew_ps"])
         for sweep in sweeps:
@@ -59,7 +59,7 @@ def write_points(path: Path, sweeps: list[Sweep]) -> None:
 
 
 def write_events(path: Path, sweeps: list[Sweep]) -> None:
-    with path.open("w", newline="") as stream:
+    with replacing(path) as temporary, temporary.open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["event", "slew_ps", "load_ff", "source", "worst_slow_ps", "slow_skews", "worst_fast_ps",
                          "fast_skews", "range_ps", "settled", "settle_change_ps", "end_offsets_ps", "points",
@@ -96,7 +96,7 @@ def action_text(item: Action) -> str:
 
 def write_actions(path: Path, verdicts: list[ArcVerdict]) -> None:
     """The action and factors of every arc, edge and baseline at each condition, then over the judged ones."""
-    with path.open("w", newline="") as stream:
+    with replacing(path) as temporary, temporary.open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["pin", "edge", "source", "slew_ps", "load_ff", "action", "late_factor", "early_factor",
                          "reason"])
@@ -210,10 +210,16 @@ def plot_arcs(folder: Path, sweeps: list[Sweep], verdicts: list[ArcVerdict]) -> 
         axes[1].legend(fontsize=5, ncol=1, loc="best")
         figure.tight_layout()
         path = folder / f"{verdict.cell}_{verdict.pin}_{verdict.edge}.png"
-        figure.savefig(path, dpi=110)
+        with replacing(path) as temporary:
+            figure.savefig(temporary, dpi=110, format="png")
         plt.close(figure)
         written.append(path)
     return written
+
+
+def write_markdown(path: Path, lines: list[str]) -> None:
+    with replacing(path) as temporary:
+        temporary.write_text("\n".join(lines) + "\n")
 
 
 def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcVerdict], command: str,
