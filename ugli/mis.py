@@ -68,6 +68,7 @@ class Sweeper(Stage):
         return [first + arrival for arrival in arrivals]
 
     def estimate(self, logic: CellLogic, baselines: list[Baseline], condition: Condition, edge: str):
+        """Largest kit delay and output slew of the switching pins, which size the range, stop time and step."""
         delays, transitions = [], []
         for baseline in baselines:
             arc, _ = self.kit_arc(logic, baseline)
@@ -87,8 +88,8 @@ class Sweeper(Stage):
                 baselines = self.baselines(logic, event)
                 for baseline in baselines:
                     arc, baseline.fallback = self.kit_arc(logic, baseline)
-                    baseline.kit_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
-                                                                                         condition.load)
+                    delays = arc.tables[f"cell_{event.output_edge}"]
+                    baseline.kit_delay = delays.lookup(condition.slew, condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
         self.measure(view, sweeps)
         return sweeps

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+from collections.abc import Sequence
 from dataclasses import dataclass
 
 from .config import Corner
@@ -27,7 +28,7 @@ def time_step(edge_ps: float) -> float:
     return max([step for step in steps if step <= edge_ps / 40.0] or [1.0])
 
 
-def connections(ports: list[str], output: str, roles: dict[str, str]) -> list[str]:
+def connections(ports: Sequence[str], output: str, roles: dict[str, str]) -> list[str]:
     wired = []
     for port in ports:
         if port == output:
