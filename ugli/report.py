@@ -10,6 +10,7 @@ from .files import replacing
 from .table import SOURCES, Sweep
 from .verdicts import Action, ArcVerdict, Extreme, sweep_label
 
+
 def describe(extreme: Extreme | None, largest: bool) -> str:
     if extreme is None:
         return "not measured"
