@@ -5,8 +5,8 @@ import pytest
 from click.testing import CliRunner
 
 from ugli.cli import check_conditions, committed_report, main, selection_name
-from ugli.table import Condition
 from ugli.pool import Pool
+from ugli.table import Condition
 
 CELL_FOLDER = ("build", "mis", "typ_1p20V_25C", "sg13g2_nand3_1")
 COMMITTED = "committed copy\n"
