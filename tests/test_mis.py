@@ -1,8 +1,8 @@
 import pytest
 
 from ugli.logic import Event
-from ugli.mis import (Baseline, Condition, Sweep, action, composition, judged_slews, largest_change, settled,
-                      worst)
+from ugli.table import Baseline, Condition, Sweep, composition, largest_change, settled
+from ugli.verdicts import action, judged_slews, worst
 
 VERDICT = dict(none_ps=2.0, none_pct=5.0, derate_min=0.85, derate_max=1.15)
 
@@ -11,10 +11,10 @@ def pair_event(edges=("rise", "rise")):
     return Event("sg13g2_nand3_1", "Y", ("A", "B"), edges, (("C", 1),), "merge", 1, 0, False)
 
 
-def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, table=None):
-    table = table or (delays[0] + 1, delays[1] - 1)
-    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], table_delay=table[0]),
-                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], table_delay=table[1])]
+def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, kit=None):
+    kit = kit or (delays[0] + 1, delays[1] - 1)
+    baselines = [Baseline("A", {"B": 1, "C": 1}, "rise", own_delay=delays[0], kit_delay=kit[0]),
+                 Baseline("B", {"A": 1, "C": 1}, "rise", own_delay=delays[1], kit_delay=kit[1])]
     sweep = Sweep(pair_event(), Condition(18.6, 1.0), baselines, range_ps=range_ps)
     sweep.points = {(skew,): (t_out, 30.0) for skew, t_out in points.items()}
     return sweep
@@ -64,11 +64,11 @@ def test_kink_is_evaluated():
     assert rows[(-10.0,)]["fast"] == pytest.approx(34.0 - 40.0)
 
 
-def test_table_baseline_differs():
+def test_kit_baseline_differs():
     sweep = pair_sweep({-200.0: 0.0, 25.0: 80.0, 200.0: 250.0})
     own = next(row for row in sweep.errors("own") if row["skews"] == (25.0,))
-    table = next(row for row in sweep.errors("table") if row["skews"] == (25.0,))
-    assert table["slow"] == pytest.approx(own["slow"] + 1.0)
+    kit = next(row for row in sweep.errors("kit") if row["skews"] == (25.0,))
+    assert kit["slow"] == pytest.approx(own["slow"] + 1.0)
 
 
 def test_pair_interpolation_last_interval():
@@ -239,18 +239,16 @@ def test_o21ai_fallback():
 
 def test_triple_settling_points_keep_the_controlling_input_apart():
     from ugli.logic import CellLogic, events
-    from ugli.mis import Sweeper
+    from ugli.mis import end_points
 
     logic = CellLogic.from_liberty("sg13g2_nand3_1", "Y", "!(A*B*C)", ["Y", "A", "B", "C", "VDD", "VSS"])
-    sweeper = Sweeper.__new__(Sweeper)
-    sweeper.logic = logic
     rising = next(e for e in events(logic) if e.name == "Ar_Br_Cr")
-    points = sweeper.end_points(Sweep(rising, Condition(18.6, 1.0), []), 100.0)
+    points = end_points(logic, Sweep(rising, Condition(18.6, 1.0), []), 100.0)
     # the last arrival controls: A last by 100 ps, or B or C last by at least 100 ps
     assert (-100.0, -100.0) in points and (100.0, 0.0) in points and (0.0, 100.0) in points
     assert (100.0, 100.0) not in points and (100.0, 50.0) not in points
     falling = next(e for e in events(logic) if e.name == "Af_Bf_Cf")
-    points = sweeper.end_points(Sweep(falling, Condition(18.6, 1.0), []), 100.0)
+    points = end_points(logic, Sweep(falling, Condition(18.6, 1.0), []), 100.0)
     # the first arrival controls: A first with B and C tied 100 ps later is settled
     assert (100.0, 100.0) in points and (-100.0, 0.0) in points
     assert (-100.0, -100.0) not in points and (-100.0, -50.0) not in points

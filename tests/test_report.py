@@ -1,11 +1,13 @@
 import csv
+import dataclasses
 import os
 
 import pytest
 
 from ugli import report
-from ugli.mis import Action, Condition
-from ugli.report import Extreme, action_text, arc_verdicts, cell_report, describe, write_events
+from ugli.report import action_text, cell_report, describe, write_events
+from ugli.table import Condition
+from ugli.verdicts import Action, Extreme, arc_verdicts
 
 from test_mis import VERDICT, pair_sweep
 
@@ -53,13 +55,13 @@ def test_tie_at_the_kink_counts_for_both_pins_early():
 
 def test_both_baselines_get_an_action():
     # own S = 1.9 ps against 31 ps delays: none; kit S = 2.9 ps on the kit's 30 ps arcs: derate 1.097
-    sweep = pair_sweep({-200.0: 31.0, 0.0: 32.9, 200.0: 231.0}, delays=(31.0, 31.0), table=(30.0, 30.0))
+    sweep = pair_sweep({-200.0: 31.0, 0.0: 32.9, 200.0: 231.0}, delays=(31.0, 31.0), kit=(30.0, 30.0))
     verdict = verdicts_by_pin([sweep])["B"]
     assert verdict.slow["own"].value == pytest.approx(1.9)
-    assert verdict.slow["table"].value == pytest.approx(2.9)
+    assert verdict.slow["kit"].value == pytest.approx(2.9)
     assert verdict.actions["own"].name == "none"
-    assert verdict.actions["table"].name == "derate"
-    assert verdict.actions["table"].late == pytest.approx(32.9 / 30.0)
+    assert verdict.actions["kit"].name == "derate"
+    assert verdict.actions["kit"].late == pytest.approx(32.9 / 30.0)
 
 
 # Worst over sweeps, in both orders
@@ -128,6 +130,18 @@ def test_failed_sweep_reads_not_measured_in_report():
     row = next(line for line in lines if line.startswith("| A→Y"))
     assert "not measured: Ar_Br_C1 at 18.6 ps, 1 fF: 1 fixtures failed, first: delay missing" in row
     assert "none" not in row and "avoid" not in row
+
+
+def test_rows_name_the_output_pin():
+    sweep = pair_sweep({-200.0: 40.0, 25.0: 76.0, 200.0: 250.0})
+    sweep.event = dataclasses.replace(sweep.event, output="X")
+    verdicts = arc_verdicts([sweep], VERDICT, LIMIT_PS)
+    assert [verdict.arc("->") for verdict in verdicts] == ["A->X", "B->X"]
+    lines = cell_report("sg13g2_nand3_1", "typ_1p20V_25C", [sweep], verdicts, "ugli sweep", "abc", 1, 1.0,
+                        LIMIT_PS, "the kit Liberty's default_max_transition")
+    assert any(line.startswith("| A→X | fall |") for line in lines)
+    assert any(line.startswith("B→X fall, overall") for line in lines)
+    assert not any("→Y" in line for line in lines)
 
 
 # Actions by condition and the input slew limit

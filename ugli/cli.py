@@ -12,6 +12,7 @@ from pathlib import Path
 import click
 
 from . import config as configuration
+from .files import replacing
 from .kit import KitError, open_kit
 from .liberty_read import KitLibrary, LibertyError, inside
 from .pool import Pool
@@ -145,9 +146,8 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
             for result in results for table in result.tables.values()
         ],
     }
-    summary_path = BUILD / "sis" / f"{job.corner.name}.json"
-    summary_path.parent.mkdir(parents=True, exist_ok=True)
-    summary_path.write_text(json.dumps(summary, indent=1))
+    with replacing(BUILD / "sis" / f"{job.corner.name}.json") as temporary:
+        temporary.write_text(json.dumps(summary, indent=1))
     unconverged = [t for t in summary["tables"] if not t["converged"]]
     click.echo(f"wrote {path}: {len(summary['tables'])} tables, {job.pool.simulated} fixtures simulated, "
                f"{job.pool.hits} from cache, {summary['seconds']} s")
@@ -167,7 +167,9 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     """Skew sweeps of the merge events, arc verdicts and reports."""
     from . import report as reporting
     from .logic import events
-    from .mis import Condition, Sweeper
+    from .mis import Sweeper
+    from .table import Condition
+    from .verdicts import arc_verdicts
 
     narrowed = bool(event_names or condition_values)
     report = committed_report(report, narrowed)
@@ -186,16 +188,16 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     for cell in job.cells(cells):
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
-        logic, _, _ = sweeper.cell_view(cell)
-        chosen = [event for event in events(logic) if event.kind == "merge" and not event.reconvergent]
+        view = sweeper.cell_view(cell)
+        chosen = [event for event in events(view.logic) if event.kind == "merge" and not event.reconvergent]
         if event_names:
             chosen = [event for event in chosen if event.name in event_names]
             missing = set(event_names) - {event.name for event in chosen}
             if missing:
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
-        sweeps = sweeper.sweep_cell(cell, chosen, conditions)
-        verdicts = reporting.arc_verdicts(sweeps, job.config["verdict"], limit_ps)
+        sweeps = sweeper.sweep_cell(view, chosen, conditions)
+        verdicts = arc_verdicts(sweeps, job.config["verdict"], limit_ps)
         seconds = time.time() - started
 
         folder = BUILD / "mis" / job.corner.name / cell
@@ -208,21 +210,19 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
                                       commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source)
-        (folder / "report.md").write_text("\n".join(lines) + "\n")
+        reporting.write_markdown(folder / "report.md", lines)
         if report:
-            target = Path("reports") / job.corner.name / f"{cell}.md"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text("\n".join(lines) + "\n")
+            reporting.write_markdown(Path("reports") / job.corner.name / f"{cell}.md", lines)
         click.echo(f"{cell}: {len(sweeps)} sweeps, {sum(len(s.points) for s in sweeps)} points, "
                    f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
                    f"{len(plots)} plots in {folder}")
         for verdict in verdicts:
             if verdict.not_measured:
-                click.echo(f"  {verdict.pin}->Y {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
-                not_measured.append(f"{cell} {verdict.pin}->Y {verdict.edge}")
+                click.echo(f"  {verdict.arc('->')} {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
+                not_measured.append(f"{cell} {verdict.arc('->')} {verdict.edge}")
                 continue
-            click.echo(f"  {verdict.pin}->Y {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
-                       f"{verdict.actions['table'].name} with the kit Liberty")
+            click.echo(f"  {verdict.arc('->')} {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
+                       f"{verdict.actions['kit'].name} with the kit Liberty")
     if not_measured:
         raise click.ClickException(f"not measured: {', '.join(not_measured)}")
 

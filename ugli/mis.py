@@ -1,230 +1,20 @@
-"""Skew sweeps of merge events: output-time tables, slow-down and speed-up
-against the static-timing compositions, and the timing action per arc and edge.
-
-A sweep stores t_out, the output crossing measured from the first pin's input
-crossing, because it is smooth in skew. S and F are derived from it with the
-analytic t_late and t_early, whose kinks are known exactly.
-"""
+"""Skew sweeps of merge events."""
 
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
-from typing import NamedTuple
+from functools import partial
 
 import numpy as np
-from scipy.spatial import Delaunay
 
 from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
-from .pool import Deck, Fixture
-from .sis import T0_PS, Stage, connections, side_roles, time_step
+from .pool import Deck
+from .refine import Request, refine
+from .stage import T0_PS, CellView, Stage
+from .table import Baseline, Condition, Sweep, largest_change, settled
 
-
-@dataclass(frozen=True)
-class Condition:
-    slew: float
-    load: float
-
-    @property
-    def label(self) -> str:
-        return f"{self.slew:g}ps_{self.load:g}fF"
-
-
-@dataclass
-class Baseline:
-    """SIS delay of one switching pin at the side state it sees in the event."""
-
-    pin: str
-    side: dict
-    in_edge: str
-    own_delay: float = float("nan")
-    own_slew: float = float("nan")
-    table_delay: float = float("nan")
-    fallback: bool = False
-
-
-TIE_PS = 1e-6
-
-
-def composition(skews: tuple[float, ...], delays: list[float]) -> tuple[float, float, int, int]:
-    """t_late, t_early and the index of the pin each one takes. The first pin arrives at 0."""
-    arrivals = [0.0, *skews]
-    totals = [arrival + delay for arrival, delay in zip(arrivals, delays)]
-    late = int(np.argmax(totals))
-    early = int(np.argmin(totals))
-    return totals[late], totals[early], late, early
-
-
-def tied(skews: tuple[float, ...], delays: list[float], value: float) -> list[int]:
-    """Every pin whose arrival plus delay equals value: at a kink STA may take any of them."""
-    arrivals = [0.0, *skews]
-    return [k for k, (arrival, delay) in enumerate(zip(arrivals, delays)) if abs(arrival + delay - value) <= TIE_PS]
-
-
-def settled(change_ps: float, limit_ps: float) -> bool:
-    return abs(change_ps) < limit_ps
-
-
-def largest_change(changes: list[float]) -> float:
-    """The end-error change of largest size, with its sign; ties keep the first."""
-    if not changes:
-        raise ValueError("no end points to judge settling on")
-    return max(changes, key=abs)
-
-
-def worst(values: list[tuple[float, object]], largest: bool) -> tuple[float, object]:
-    """The largest (or least) value with its tag; ties keep the first."""
-    if not values:
-        raise ValueError("no values to pick from")
-    best = values[0]
-    for value in values[1:]:
-        if (value[0] > best[0]) if largest else (value[0] < best[0]):
-            best = value
-    return best
-
-
-class Action(NamedTuple):
-    """A timing action with its late and early derate factors.
-
-    A factor is None where it is no factor, because the SIS delay or the MIS
-    delay is not positive; reasons then says which.
-    """
-
-    name: str
-    late: float | None
-    early: float | None
-    reasons: tuple[str, ...] = ()
-
-
-def action(slow: list[tuple[float, float]], fast: list[tuple[float, float]], none_ps: float, none_pct: float,
-           derate_min: float, derate_max: float) -> Action:
-    """Timing action of one arc and edge, with its late and early derate factors.
-
-    slow holds (S, SIS delay) where STA late takes this arc, fast holds
-    (F, SIS delay) where STA early takes it, over the skews and conditions judged.
-    """
-    if not slow and not fast:
-        raise ValueError("no slow-down or speed-up to judge")
-
-    def bound(delay: float) -> float:
-        return max(none_ps, none_pct / 100.0 * abs(delay))
-
-    reasons = []
-    late_delays = [delay for _, delay in slow]
-    early_delays = [delay for _, delay in fast]
-    if late_delays and min(late_delays) <= 0.0:
-        reasons.append(f"late: SIS delay {min(late_delays):.2f} ps is not positive")
-    if early_delays and min(early_delays) <= 0.0:
-        reasons.append(f"early: SIS delay {min(early_delays):.2f} ps is not positive")
-    mis_delays = [delay + error for error, delay in fast]
-    if mis_delays and min(mis_delays) <= 0.0:
-        reasons.append(f"early: MIS delay d + F = {min(mis_delays):.2f} ps is not positive")
-    late_invalid = any(reason.startswith("late") for reason in reasons)
-    early_invalid = any(reason.startswith("early") for reason in reasons)
-    late = None if late_invalid else max([1.0] + [(delay + error) / delay for error, delay in slow])
-    early = None if early_invalid else min([1.0] + [(delay + error) / delay for error, delay in fast])
-    if reasons:
-        return Action("avoid", late, early, tuple(reasons))
-    if all(error <= bound(delay) for error, delay in slow) and all(error >= -bound(delay) for error, delay in fast):
-        return Action("none", late, early)
-    if derate_min <= early and late <= derate_max:
-        return Action("derate", late, early)
-    return Action("avoid", late, early)
-
-
-def judged_slews(swept: list[float], limit_ps: float) -> tuple[list[float], bool]:
-    """Swept slews up to and including the first at or above the limit.
-
-    The flag is False where every swept slew lies below the limit, so the
-    slews returned do not reach the largest input slew of the design.
-    """
-    slews = sorted(set(swept))
-    if not slews:
-        raise ValueError("no swept slews to judge")
-    for index, slew in enumerate(slews):
-        if slew >= limit_ps:
-            return slews[:index + 1], True
-    return slews, False
-
-
-@dataclass
-class Sweep:
-    event: Event
-    condition: Condition
-    baselines: list[Baseline]
-    range_ps: float = 0.0
-    settle_change_ps: float = 0.0
-    settled: bool = False
-    end_offsets: dict = field(default_factory=dict)
-    points: dict = field(default_factory=dict)  # skews tuple -> (t_out ps, output slew ps)
-    rounds: int = 0
-    converged: bool = False
-    capped: bool = False
-    last_miss_ps: float = 0.0
-    extra_crossings: int = 0
-    failed: dict = field(default_factory=dict)
-    vertices: set = field(default_factory=set)
-    _triangulation: tuple | None = field(default=None, repr=False, compare=False)
-
-    @property
-    def dimension(self) -> int:
-        return len(self.event.pins) - 1
-
-    def delays(self, source: str) -> list[float]:
-        return [getattr(baseline, f"{source}_delay") for baseline in self.baselines]
-
-    def kinks(self, source: str) -> list[tuple[float, ...]]:
-        """Skews where two compositions cross, inside the range."""
-        delays = self.delays(source)
-        found = []
-        if self.dimension == 1:
-            found.append((delays[0] - delays[1],))
-        else:
-            d0, d1, d2 = delays
-            found += [(d0 - d1, s2) for s2 in self.axis()]
-            found += [(s1, d0 - d2) for s1 in self.axis()]
-            found += [(s1, s1 + d1 - d2) for s1 in self.axis()]
-            found.append((d0 - d1, d0 - d2))
-        limit = self.range_ps
-        return [point for point in found if all(abs(value) <= limit for value in point)]
-
-    def axis(self) -> list[float]:
-        return sorted({point[0] for point in self.points})
-
-    def interpolate(self, skews: tuple[float, ...]) -> float:
-        keys = sorted(self.points)
-        if self.dimension == 1:
-            xs = [key[0] for key in keys]
-            return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
-        if self._triangulation is None or self._triangulation[0] != keys:
-            self._triangulation = (keys, Delaunay(np.array(keys)))
-        triangulation = self._triangulation[1]
-        simplex = int(triangulation.find_simplex(np.array(skews)))
-        if simplex < 0:
-            raise ValueError(f"skews {skews} outside the triangulated range")
-        vertices = triangulation.simplices[simplex]
-        transform = triangulation.transform[simplex]
-        bary = transform[:2].dot(np.array(skews) - transform[2])
-        weights = np.append(bary, 1 - bary.sum())
-        return float(sum(weight * self.points[keys[v]][0] for weight, v in zip(weights, vertices)))
-
-    def errors(self, source: str) -> list[dict]:
-        """S and F at every table point and every kink of the compositions."""
-        delays = self.delays(source)
-        rows = []
-        evaluation = list(self.points) + self.kinks(source)
-        for skews in dict.fromkeys(evaluation):
-            t_out = self.points[skews][0] if skews in self.points else self.interpolate(skews)
-            t_late, t_early, late, early = composition(skews, delays)
-            arrivals = [0.0, *skews]
-            rows.append(dict(skews=skews, t_out=t_out, slow=t_out - t_late, fast=t_out - t_early,
-                             late_pin=self.baselines[late].pin, early_pin=self.baselines[early].pin,
-                             late_delay=delays[late], early_delay=delays[early],
-                             late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early],
-                             late_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_late)],
-                             early_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_early)]))
-        return rows
+FIXTURES_PER_DECK = 24
 
 
 class Sweeper(Stage):
@@ -268,15 +58,7 @@ class Sweeper(Stage):
                 states += 1
         return default, states > 1
 
-    # fixtures
-
-    def _source(self, role: str, edge: str, crossing_ps: float, slew: float) -> dict:
-        vdd, th = self.corner.vdd, self.thresholds
-        ramp = th.ramp_ps(slew, edge)
-        share = th.input_rise if edge == "rise" else 1.0 - th.input_fall
-        return dict(role=role, edge=edge, ramp_ps=ramp, start_ps=crossing_ps - share * ramp,
-                    v_start=0 if edge == "rise" else vdd, v_end=vdd if edge == "rise" else 0,
-                    v_mid=vdd * (th.input_rise if edge == "rise" else th.input_fall))
+    # estimates and stimulus
 
     def stimulus(self, skews: tuple[float, ...], slew: float) -> list[float]:
         """Each pin's 50 % crossing, with every ramp starting after T0."""
@@ -286,6 +68,7 @@ class Sweeper(Stage):
         return [first + arrival for arrival in arrivals]
 
     def estimate(self, logic: CellLogic, baselines: list[Baseline], condition: Condition, edge: str):
+        """Largest kit delay and output slew of the switching pins, which size the range, stop time and step."""
         delays, transitions = [], []
         for baseline in baselines:
             arc, _ = self.kit_arc(logic, baseline)
@@ -293,37 +76,10 @@ class Sweeper(Stage):
             transitions.append(arc.tables[f"{edge}_transition"].lookup(condition.slew, condition.load))
         return max(delays), max(transitions)
 
-    def _fixture(self, label: str, roles: dict, sources: list[dict], condition: Condition, edge: str,
-                 estimate, tag) -> Fixture:
-        delay, transition = estimate
-        stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
-        params = dict(label=label, cell=self.logic.name, connections=connections(self.ports, self.logic.output, roles),
-                      sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(self.thresholds.ramp_ps(transition, edge)), **self.output_levels(edge))
-        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
-                       stop_ps=stop, tag=tag)
-
-    def mis_fixture(self, event: Event, condition: Condition, skews, estimate, tag) -> Fixture:
-        crossings = self.stimulus(skews, condition.slew)
-        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
-                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
-        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
-        return self._fixture(f"{event.name} {condition.label} skews {skews}", roles, sources, condition,
-                             event.output_edge, estimate, tag)
-
-    def sis_fixture(self, event: Event, baseline: Baseline, condition: Condition, estimate, tag) -> Fixture:
-        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, "rise")
-        sources = [self._source("in0", baseline.in_edge, crossing, condition.slew)]
-        roles = {**side_roles(baseline.side), baseline.pin: "in0"}
-        return self._fixture(f"SIS {baseline.pin} {condition.label}", roles, sources, condition,
-                             event.output_edge, estimate, tag)
-
     # sweeping
 
-    def sweep_cell(self, cell: str, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
-        logic, ports, netlist = self.cell_view(cell)
-        self.cells = {cell: netlist}
-        self.ports, self.logic = ports, logic
+    def sweep_cell(self, view: CellView, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
+        logic = view.logic
         sweeps = []
         for event in events:
             if event.kind != "merge" or event.reconvergent:
@@ -332,41 +88,41 @@ class Sweeper(Stage):
                 baselines = self.baselines(logic, event)
                 for baseline in baselines:
                     arc, baseline.fallback = self.kit_arc(logic, baseline)
-                    baseline.table_delay = arc.tables[f"cell_{event.output_edge}"].lookup(condition.slew,
-                                                                                         condition.load)
+                    delays = arc.tables[f"cell_{event.output_edge}"]
+                    baseline.kit_delay = delays.lookup(condition.slew, condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
-        self.measure(sweeps)
+        self.measure(view, sweeps)
         return sweeps
 
-    def measure(self, sweeps: list[Sweep]) -> None:
+    def measure(self, view: CellView, sweeps: list[Sweep]) -> None:
         """Start grid with the own SIS delays, settling, then refinement."""
-        self._start(sweeps)
-        self._settle(sweeps)
-        self._refine(sweeps)
+        self.start(view, sweeps)
+        self.settle(view, sweeps)
+        refine(sweeps, self.settings, partial(self.simulate, view))
 
-    def _run(self, requests: list[tuple[Sweep, str, object]], title: str) -> None:
-        """Simulate (sweep, kind, what) requests: kind 'sis' with a baseline index, or 'mis' with skews."""
-        by_sweep: dict[int, list] = {}
+    def simulate(self, view: CellView, requests: list[Request], title: str) -> None:
+        """Each sweep's requests in its own decks, with the results stored on the sweep."""
+        by_sweep: dict[Sweep, list[Request]] = {}
         for request in requests:
-            by_sweep.setdefault(id(request[0]), []).append(request)
+            by_sweep.setdefault(request.sweep, []).append(request)
         decks = []
-        for group in by_sweep.values():
-            sweep = group[0][0]
-            estimate = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+        for sweep, group in by_sweep.items():
+            estimate = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             fixtures = []
-            for _, kind, what in group:
-                if kind == "sis":
-                    fixtures.append(self.sis_fixture(sweep.event, sweep.baselines[what], sweep.condition, estimate,
-                                                     (sweep, kind, what)))
+            for request in group:
+                if request.kind == "sis":
+                    baseline = sweep.baselines[request.what]
+                    fixtures.append(self.baseline_fixture(view, sweep.event, baseline, sweep.condition, estimate,
+                                                          request))
                 else:
-                    fixtures.append(self.mis_fixture(sweep.event, sweep.condition, what, estimate,
-                                                     (sweep, kind, what)))
-            size = 24
-            for start in range(0, len(fixtures), size):
-                chunk = fixtures[start:start + size]
+                    crossings = self.stimulus(request.what, sweep.condition.slew)
+                    fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, request.what, crossings,
+                                                     estimate, request))
+            for start in range(0, len(fixtures), FIXTURES_PER_DECK):
+                chunk = fixtures[start:start + FIXTURES_PER_DECK]
                 step = min(fixture.params["step_ps"] for fixture in chunk)
                 decks.append(Deck(f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} {title}",
-                                  self.corner, self.cells, chunk, step))
+                                  self.corner, view.cells, chunk, step))
         for result in self.pool.run(decks):
             for fixture, values, error in zip(result.deck.fixtures, result.values, result.errors):
                 sweep, kind, what = fixture.tag
@@ -381,7 +137,9 @@ class Sweeper(Stage):
                     if "extra" in values:
                         sweep.extra_crossings += 1
 
-    def _grid(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+    # start and settling
+
+    def grid(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
         if sweep.dimension == 1:
             count = int(self.settings["pair_start_points"])
             return [(float(s),) for s in np.linspace(-limit, limit, count)]
@@ -389,215 +147,92 @@ class Sweeper(Stage):
         axis = np.linspace(-limit, limit, count)
         return [(float(a), float(b)) for a in axis for b in axis]
 
-    def _start(self, sweeps: list[Sweep]) -> None:
+    def start(self, view: CellView, sweeps: list[Sweep]) -> None:
         requests = []
         for sweep in sweeps:
-            delay, _ = self.estimate(self.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+            delay, _ = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
             ramp = self.thresholds.ramp_ps(sweep.condition.slew, "rise")
             sweep.range_ps = round(delay + 2 * ramp, 3)
-            requests += [(sweep, "sis", index) for index in range(len(sweep.baselines))]
-            requests += [(sweep, "mis", skews) for skews in self._grid(sweep, sweep.range_ps)]
-        self._run(requests, "start")
+            requests += [Request(sweep, "sis", index) for index in range(len(sweep.baselines))]
+            requests += [Request(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
+        self.simulate(view, requests, "start")
 
-    def controlling(self, sweep: Sweep, skews: tuple[float, ...]) -> int:
-        """Index of the input that moves the output in this arrival order."""
-        event = sweep.event
-        arrivals = [0.0, *skews]
-        values = event.start_values()
-        level = self.logic(values)
-        for index in sorted(range(len(arrivals)), key=lambda k: arrivals[k]):
-            values[event.pins[index]] = 1 - values[event.pins[index]]
-            if self.logic(values) != level:
-                return index
-        raise ValueError(f"{event.name}: output never moves")
-
-    def end_points(self, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
-        """Points on the edge of the range where the controlling input is settled.
-
-        A pair takes both ends. A triple takes every point of a half-range raster
-        on the edge of its square where the controlling input lies at least the
-        range away from both other inputs; those two may be close or tied.
-        """
-        if sweep.dimension == 1:
-            return [(-limit,), (limit,)]
-        raster = [k * limit / 2 for k in range(-2, 3)]
-        found = []
-        for point in itertools.product(raster, repeat=2):
-            if max(abs(value) for value in point) < limit:
-                continue
-            arrivals = [0.0, *point]
-            index = self.controlling(sweep, point)
-            gap = min(abs(arrivals[index] - other) for k, other in enumerate(arrivals) if k != index)
-            if gap >= limit - 1e-9:
-                found.append(point)
-        return found
-
-    def end_error(self, sweep: Sweep, skews: tuple[float, ...]) -> float:
-        index = self.controlling(sweep, skews)
-        arrivals = [0.0, *skews]
-        return sweep.points[skews][0] - (arrivals[index] + sweep.baselines[index].own_delay)
-
-    def _settle(self, sweeps: list[Sweep]) -> None:
+    def settle(self, view: CellView, sweeps: list[Sweep]) -> None:
+        """End offsets of every sweep, doubling the range while the end error still moves."""
+        logic = view.logic
         limit_ps = float(self.settings["settle_ps"])
+        doublings = int(self.settings["range_doublings"])
         active = [sweep for sweep in sweeps if not sweep.failed]
-        for doubling in range(int(self.settings["range_doublings"]) + 1):
+        for doubling in range(doublings + 1):
             requests = []
             for sweep in active:
-                wider = [tuple(2 * value for value in point) for point in self.end_points(sweep, sweep.range_ps)]
-                requests += [(sweep, "mis", point) for point in wider + self.end_points(sweep, sweep.range_ps)
-                             if point not in sweep.points]
-            self._run(requests, f"settle {doubling}")
+                ends = end_points(logic, sweep, sweep.range_ps)
+                wider = [tuple(2 * value for value in point) for point in ends]
+                requests += [Request(sweep, "mis", point) for point in wider + ends if point not in sweep.points]
+            self.simulate(view, requests, f"settle {doubling}")
+
             still = []
             for sweep in active:
                 if sweep.failed:
                     continue
-                changes = []
-                for point in self.end_points(sweep, sweep.range_ps):
-                    wide = tuple(2 * value for value in point)
-                    changes.append(self.end_error(sweep, wide) - self.end_error(sweep, point))
+                ends = end_points(logic, sweep, sweep.range_ps)
+                changes = [end_error(logic, sweep, tuple(2 * value for value in point)) - end_error(logic, sweep, point)
+                           for point in ends]
                 sweep.settle_change_ps = largest_change(changes)
-                sweep.end_offsets = {point: round(self.end_error(sweep, point), 3)
-                                     for point in self.end_points(sweep, sweep.range_ps)}
+                sweep.end_offsets = {point: round(end_error(logic, sweep, point), 3) for point in ends}
                 sweep.settled = all(settled(change, limit_ps) for change in changes)
-                if not sweep.settled and doubling < int(self.settings["range_doublings"]):
+                if not sweep.settled and doubling < doublings:
                     sweep.range_ps *= 2
                     still.append(sweep)
             if not still:
                 break
+
             # a doubled range needs its own start grid
-            self._run([(sweep, "mis", skews) for sweep in still for skews in self._grid(sweep, sweep.range_ps)
-                       if skews not in sweep.points], f"regrid {doubling}")
+            regrid = [Request(sweep, "mis", skews) for sweep in still for skews in self.grid(sweep, sweep.range_ps)
+                      if skews not in sweep.points]
+            self.simulate(view, regrid, f"regrid {doubling}")
             active = still
         for sweep in sweeps:
             limit = sweep.range_ps
             sweep.points = {key: value for key, value in sweep.points.items()
                             if all(abs(v) <= limit + 1e-9 for v in key)}
 
-    def _refine(self, sweeps: list[Sweep]) -> None:
-        pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
-        triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
-        open_intervals = {id(sweep): None for sweep in pairs}
-        checked: dict[int, set] = {id(sweep): set() for sweep in triples}
-        rounds = int(self.settings["pair_rounds"])
-        miss_ps = float(self.settings["pair_miss_ps"])
-        triple_miss = float(self.settings["triple_miss_ps"])
-        round_number = 0
-        while True:
-            requests = []
-            plans = {}
-            for sweep in pairs:
-                if sweep.converged or sweep.capped or sweep.rounds >= rounds:
-                    continue
-                keys = sorted(sweep.points)
-                intervals = open_intervals[id(sweep)]
-                if intervals is None:
-                    intervals = list(zip(keys, keys[1:]))
-                kinks = [k for k in sweep.kinks("own") if k not in sweep.points] if sweep.rounds == 0 else []
-                room = int(self.settings["pair_cap"]) - len(sweep.points) - len(kinks)
-                mids = [((a[0] + b[0]) / 2,) for a, b in intervals]
-                if len(mids) > room:
-                    sweep.capped = True
-                    mids = mids[:max(room, 0)]
-                if not mids and not kinks:
-                    continue
-                plans[id(sweep)] = (intervals[:len(mids)], mids)
-                requests += [(sweep, "mis", point) for point in mids + kinks]
-            for sweep in triples:
-                if sweep.converged or sweep.capped:
-                    continue
-                if not sweep.vertices:
-                    sweep.vertices = set(sweep.points)
-                    # t_out creases along the tie lines of the compositions, so seed them as vertices
-                    seeds = []
-                    for point in self.tie_points(sweep):
-                        if point not in sweep.points and len(sweep.vertices) < int(self.settings["triple_cap"]):
-                            seeds.append((sweep, "mis", point))
-                            sweep.vertices.add(point)
-                    # tie lines on the start grid need no seeding round, and the centre checks start at once
-                    if seeds:
-                        requests += seeds
-                        plans[id(sweep)] = []
-                        continue
-                centres = self._triangle_centres(sweep, checked[id(sweep)])
-                room = int(self.settings["triple_cap"]) - len(sweep.points)
-                if len(centres) > room:
-                    sweep.capped = True
-                    centres = centres[:max(room, 0)]
-                plans[id(sweep)] = centres
-                requests += [(sweep, "mis", centre) for centre, _ in centres]
-            if not requests:
-                break
-            self._run(requests, f"refine {round_number}")
-            for sweep in pairs:
-                if id(sweep) not in plans:
-                    continue
-                intervals, mids = plans[id(sweep)]
-                following, worst_miss = [], 0.0
-                for (a, b), mid in zip(intervals, mids):
-                    if mid not in sweep.points:
-                        continue
-                    line = (sweep.points[a][0] + sweep.points[b][0]) / 2
-                    miss = abs(sweep.points[mid][0] - line)
-                    if miss > miss_ps:
-                        following += [(a, mid), (mid, b)]
-                        worst_miss = max(worst_miss, miss)
-                sweep.rounds += 1
-                # a capped round checks only part of the open intervals, so an earlier miss still stands
-                if mids and (worst_miss > 0 or not sweep.capped):
-                    sweep.last_miss_ps = worst_miss
-                open_intervals[id(sweep)] = following
-                sweep.converged = not following and not sweep.capped
-            for sweep in triples:
-                if id(sweep) not in plans:
-                    continue
-                worst_miss, missed = 0.0, False
-                for centre, vertices in plans[id(sweep)]:
-                    checked[id(sweep)].add(vertices)
-                    if centre not in sweep.points or any(v not in sweep.points for v in vertices):
-                        continue
-                    line = sum(sweep.points[v][0] for v in vertices) / 3
-                    miss = abs(sweep.points[centre][0] - line)
-                    if miss > triple_miss:
-                        missed = True
-                        worst_miss = max(worst_miss, miss)
-                        sweep.vertices.add(centre)
-                sweep.rounds += 1
-                if plans[id(sweep)] and (worst_miss > 0 or not sweep.capped):
-                    sweep.last_miss_ps = worst_miss
-                if not missed and not self._triangle_centres(sweep, checked[id(sweep)]):
-                    sweep.converged = not sweep.capped
-            round_number += 1
 
-    def tie_points(self, sweep: Sweep) -> list[tuple[float, float]]:
-        """The point where all three compositions tie, then points along each tie line
-        at the start grid's spacing."""
-        d0, d1, d2 = sweep.delays("own")
-        limit = sweep.range_ps
-        axis = np.linspace(-limit, limit, int(self.settings["triple_start_points"]))
-        points = [(d0 - d1, d0 - d2)]
-        points += [(d0 - d1, float(value)) for value in axis]
-        points += [(float(value), d0 - d2) for value in axis]
-        points += [(float(value), float(value) + d1 - d2) for value in axis]
-        inside = [point for point in points if all(abs(value) < limit for value in point)]
-        return list(dict.fromkeys(inside))
+def controlling(logic: CellLogic, event: Event, skews: tuple[float, ...]) -> int:
+    """Index of the input that moves the output in this arrival order."""
+    arrivals = [0.0, *skews]
+    values = event.start_values()
+    level = logic(values)
+    for index in sorted(range(len(arrivals)), key=lambda k: arrivals[k]):
+        values[event.pins[index]] = 1 - values[event.pins[index]]
+        if logic(values) != level:
+            return index
+    raise ValueError(f"{event.name}: output never moves")
 
-    def _triangle_centres(self, sweep: Sweep, checked: set) -> list:
-        """Centres of triangles not yet checked. A passing centre stays out of the
-        triangulation, so that it does not split a triangle that needs no split."""
-        keys = sorted(sweep.vertices)
-        triangulation = Delaunay(np.array(keys))
-        d0, d1, d2 = sweep.delays("own")
-        ties = (lambda s1, s2: s1 - (d0 - d1), lambda s1, s2: s2 - (d0 - d2), lambda s1, s2: s2 - s1 - (d1 - d2))
-        ranked = []
-        for simplex in triangulation.simplices:
-            vertices = tuple(sorted(keys[v] for v in simplex))
-            if vertices in checked:
-                continue
-            centre = tuple(float(np.mean([v[axis] for v in vertices])) for axis in range(2))
-            (a1, a2), (b1, b2), (c1, c2) = vertices
-            area = abs((b1 - a1) * (c2 - a2) - (c1 - a1) * (b2 - a2)) / 2
-            crosses = any(min(tie(*v) for v in vertices) <= 0 <= max(tie(*v) for v in vertices) for tie in ties)
-            ranked.append((not crosses, -area, centre, vertices))
-        # when the cap cuts a round short, the triangles on the creases are checked first
-        ranked.sort()
-        return [(centre, vertices) for _, _, centre, vertices in ranked]
+
+def end_points(logic: CellLogic, sweep: Sweep, limit: float) -> list[tuple[float, ...]]:
+    """Points on the edge of the range where the controlling input is settled.
+
+    A pair takes both ends. A triple takes every point of a half-range raster
+    on the edge of its square where the controlling input lies at least the
+    range away from both other inputs; those two may be close or tied.
+    """
+    if sweep.dimension == 1:
+        return [(-limit,), (limit,)]
+    raster = [k * limit / 2 for k in range(-2, 3)]
+    found = []
+    for point in itertools.product(raster, repeat=2):
+        if max(abs(value) for value in point) < limit:
+            continue
+        arrivals = [0.0, *point]
+        index = controlling(logic, sweep.event, point)
+        gap = min(abs(arrivals[index] - other) for k, other in enumerate(arrivals) if k != index)
+        if gap >= limit - 1e-9:
+            found.append(point)
+    return found
+
+
+def end_error(logic: CellLogic, sweep: Sweep, skews: tuple[float, ...]) -> float:
+    index = controlling(logic, sweep.event, skews)
+    arrivals = [0.0, *skews]
+    return sweep.points[skews][0] - (arrivals[index] + sweep.baselines[index].own_delay)
