@@ -98,7 +98,7 @@ def test_selection_name_ignores_order():
 
 @pytest.fixture
 def refused(tmp_path, monkeypatch):
-    def simulate(self, decks):
+    def simulate(self, fixtures, setting):
         raise AssertionError("ngspice was started")
 
     monkeypatch.chdir(tmp_path)

@@ -4,6 +4,7 @@ These decks share no template or stimulus code with UGLI, so a factor of 2,
 a swapped edge or a reversed skew in the product shows as a miss.
 """
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -16,7 +17,8 @@ from ugli.kit import open_kit
 from ugli.liberty_read import KitLibrary
 from ugli.logic import events
 from ugli.mis import Sweeper, end_error
-from ugli.pool import Deck, Pool
+from ugli import measure
+from ugli.pool import Pool, Setting, batched_deck
 from ugli.refine import Request
 from ugli.table import Condition, Sweep
 
@@ -214,7 +216,7 @@ def nand3_sweeper(kit, run_folder, jobs, event_name):
 def own_sweep(sweeper, view, event, condition, requests):
     """A Sweep of the event with the (kind, what) requests simulated and filled in by Sweeper.simulate."""
     sweep = Sweep(event, condition, sweeper.baselines(view.logic, event))
-    sweeper.simulate(view, [Request(sweep, kind, what) for kind, what in requests], "hand check")
+    sweeper.simulate(view, [Request(sweep, kind, what) for kind, what in requests])
     assert not sweep.failed
     return sweep
 
@@ -231,8 +233,7 @@ def test_sweep_output_time_against_hand_deck(kit, tmp_path):
     condition = Condition(18.6, 1.0)
     estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
     fixture = point_fixture(sweeper, view, event, condition, (30.0,), estimate)
-    deck = Deck("sweep point", sweeper.corner, view.cells, [fixture], fixture.params["step_ps"])
-    ours = sweeper.pool.run([deck])[0].require()[0]["tout"] * 1e12
+    ours = sweeper.pool.run([fixture], Setting.of(sweeper.corner, view.cells))[0].require()["tout"] * 1e12
 
     body = """
 vdd vdd 0 1.2
@@ -248,21 +249,39 @@ cl y 0 1f
     assert ours == pytest.approx(hand, abs=0.3)
 
 
-def test_sweep_point_does_not_depend_on_step_or_deck(kit, tmp_path):
-    # 18.6 ps into 300 fF runs at a 20 ps step; alone, beside 38 other skews and at a 1 ps step, t_out must agree
+def test_sweep_point_does_not_depend_on_step(kit, tmp_path):
+    # 18.6 ps into 300 fF runs at a 20 ps step; at a 1 ps step t_out must agree, because ramp corners are breakpoints
     sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
-    corner, pool = sweeper.corner, sweeper.pool
     condition = Condition(18.6, 300.0)
     estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
     target = point_fixture(sweeper, view, event, condition, (0.0,), estimate)
-    others = [point_fixture(sweeper, view, event, condition, (float(skew),), estimate) for skew in range(-900, 900, 47)]
-    assert target.params["step_ps"] == 20.0
-    results = pool.run([Deck("alone", corner, view.cells, [target], 20.0),
-                        Deck("crowded", corner, view.cells, [target] + others, 20.0),
-                        Deck("fine", corner, view.cells, [target], 1.0)])
-    alone, crowded, fine = (result.require()[0]["tout"] * 1e12 for result in results)
-    assert alone == pytest.approx(fine, abs=0.2)
-    assert crowded == pytest.approx(fine, abs=0.2)
+    assert target.step_ps == 20.0
+    fine = dataclasses.replace(target, step_ps=1.0)
+    results = sweeper.pool.run([target, fine], Setting.of(sweeper.corner, view.cells))
+    coarse_ps, fine_ps = (result.require()["tout"] * 1e12 for result in results)
+    assert coarse_ps == pytest.approx(fine_ps, abs=0.2)
+
+
+def test_batched_deck_and_long_lived_worker_agree(kit, tmp_path):
+    # 24 skew points of Ar_Br_Cr at 18.6 ps and 300 fF: side by side in one deck, and one analysis each
+    sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_Cr")
+    condition = Condition(18.6, 300.0)
+    estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
+    skews = [(s1, s2) for s1 in (-300.0, -100.0, 0.0, 100.0, 300.0) for s2 in (-300.0, -100.0, 0.0, 100.0, 300.0)]
+    fixtures = [point_fixture(sweeper, view, event, condition, point, estimate) for point in skews if point != (0, 0)]
+    assert len(fixtures) == 24
+    setting = Setting.of(sweeper.corner, view.cells)
+    step = min(fixture.step_ps for fixture in fixtures)
+    folder = tmp_path / "batched"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "batched.sp").write_text(batched_deck(setting, "24 side by side", fixtures, step))
+    log = subprocess.run(["ngspice", "-b", "batched.sp"], cwd=folder, env=kit.environment(), capture_output=True,
+                         text=True, timeout=600)
+    batched = measure.parse(log.stdout + log.stderr).values
+    worker = [result.require()["tout"] for result in sweeper.pool.run(fixtures, setting)]
+    for index, value in enumerate(worker):
+        assert value * 1e12 == pytest.approx(batched[f"f{index}_tout"] * 1e12, abs=0.05)
 
 
 def test_sweep_fast_error_against_hand_decks(kit, tmp_path):

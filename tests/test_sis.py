@@ -105,7 +105,7 @@ class AlwaysMisses(Characteriser):
         super().__init__(None, library, corner, None, SETTINGS)
         self.calls = 0
 
-    def simulate(self, view, wanted, leakage, title):
+    def simulate(self, view, wanted, leakage):
         self.calls += 1
         for table, (slew, load) in wanted:
             delay = 200.0 + 60.0 * math.sin(slew) + 60.0 * math.sin(3.0 * load)
@@ -166,8 +166,8 @@ def test_fixture_steps_follow_the_slew_thresholds():
         thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, low, low, high, high, 1.0)
         stage = Stage(None, SimpleNamespace(thresholds=thresholds), corner, None, {})
         stage.estimate_ps = lambda arc, edge, slew, load: (100.0, 500.0)
-        assert stage.edge_fixture(VIEW, ARC, "fall", 18.6, 1.0).params["step_ps"] == step
+        assert stage.edge_fixture(VIEW, ARC, "fall", 18.6, 1.0).step_ps == step
         fixture = stage.baseline_fixture(VIEW, event, baseline, condition, (100.0, 500.0), None)
-        assert fixture.params["step_ps"] == step
+        assert fixture.step_ps == step
         fixture = stage.mis_fixture(VIEW, event, condition, (10.0,), [100.0, 110.0], (100.0, 500.0), None)
-        assert fixture.params["step_ps"] == step
+        assert fixture.step_ps == step

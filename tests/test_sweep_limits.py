@@ -36,7 +36,7 @@ class StandIn(Sweeper):
     def estimate(self, logic, baselines, condition, edge):
         return 60.0, 20.0
 
-    def simulate(self, view, requests, title):
+    def simulate(self, view, requests):
         for sweep, kind, what in requests:
             self.simulated.append((kind, what))
             if kind == "sis":

@@ -37,6 +37,14 @@ class Job:
             raise SetupError(str(error)) from error
         cache_folder = None if cache == "off" else Path(cache)
         self.pool = Pool(self.kit, jobs, cache_folder, BUILD / "run")
+        # the workers' ngspice end with the command, also after an error or a Ctrl-C
+        click.get_current_context().call_on_close(self.pool.close)
+
+    def report_pool(self) -> None:
+        for message in self.pool.damaged:
+            click.echo(message, err=True)
+        if self.pool.restarts:
+            click.echo(f"{self.pool.restarts} ngspice workers died and were restarted", err=True)
 
     def cells(self, cells: tuple[str, ...]) -> list[str]:
         chosen = list(cells) or list(self.config["cells"])
@@ -153,6 +161,7 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
                f"{job.pool.hits} from cache, {summary['seconds']} s")
     for table in unconverged:
         click.echo(f"not converged: {table['cell']} {table['arc']} {table['edge']}, last miss {table['last_miss_ps']} ps")
+    job.report_pool()
 
 
 @main.command()
@@ -223,6 +232,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                 continue
             click.echo(f"  {verdict.arc('->')} {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
                        f"{verdict.actions['kit'].name} with the kit Liberty")
+    job.report_pool()
     if not_measured:
         raise click.ClickException(f"not measured: {', '.join(not_measured)}")
 
@@ -249,6 +259,39 @@ def run(context, config_path, jobs, cache, corner_name):
     shared = dict(config_path=config_path, jobs=jobs, cache=cache, corner_name=corner_name, cells=())
     context.invoke(sis, out=None, **shared)
     context.invoke(sweep, event_names=(), condition_values=(), report=True, **shared)
+
+
+@main.command()
+@click.argument("key")
+@click.option("--cache", default=str(BUILD / "cache"), show_default=True, help="result cache folder")
+@click.option("--out", type=click.Path(), help="deck file (default: KEY.sp in this folder)")
+def deck(key, cache, out):
+    """Write one fixture's own deck, to run it alone with ngspice -b.
+
+    KEY is the cache key, or its first 16 or more characters, from a cache entry
+    or from a failed fixture's message.
+    """
+    from .cache import Cache
+
+    if len(key) < 16 or not all(character in "0123456789abcdef" for character in key):
+        raise click.BadParameter(f"{key!r} is not 16 or more hexadecimal characters of a cache key", param_hint="KEY")
+    found = sorted((Path(cache) / key[:2]).glob(f"{key}*.json"))
+    failed = BUILD / "run" / "failed" / f"{key[:16]}.sp"
+    if len(found) > 1:
+        raise click.BadParameter(f"{key} starts {len(found)} cache entries; give more of it", param_hint="KEY")
+    if found:
+        reader = Cache(Path(cache))
+        entry = reader.get(found[0].stem)
+        if entry is None:
+            raise click.ClickException(reader.damaged[0])
+        text = entry.deck
+    elif failed.is_file():
+        text = failed.read_text()
+    else:
+        raise click.BadParameter(f"no cache entry and no failed deck starts with {key}", param_hint="KEY")
+    target = Path(out) if out else Path(f"{key[:16]}.sp")
+    target.write_text(text)
+    click.echo(f"wrote {target}; run it with ngspice -b {target}, beside the kit's .spiceinit and PDK=ihp-sg13g2")
 
 
 @main.command()

@@ -9,12 +9,11 @@ import numpy as np
 
 from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
-from .pool import Deck
+from .pool import Setting
 from .refine import Request, refine
 from .stage import T0_PS, CellView, Stage
 from .table import Baseline, Condition, Sweep, largest_change, settled
 
-FIXTURES_PER_DECK = 24
 
 
 class Sweeper(Stage):
@@ -100,42 +99,37 @@ class Sweeper(Stage):
         self.settle(view, sweeps)
         refine(sweeps, self.settings, partial(self.simulate, view))
 
-    def simulate(self, view: CellView, requests: list[Request], title: str) -> None:
-        """Each sweep's requests in its own decks, with the results stored on the sweep."""
-        by_sweep: dict[Sweep, list[Request]] = {}
+    def simulate(self, view: CellView, requests: list[Request]) -> None:
+        """Measure the requests, each as its own fixture, and store the results on their sweeps."""
+        fixtures = []
+        estimates = {}
         for request in requests:
-            by_sweep.setdefault(request.sweep, []).append(request)
-        decks = []
-        for sweep, group in by_sweep.items():
-            estimate = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
-            fixtures = []
-            for request in group:
-                if request.kind == "sis":
-                    baseline = sweep.baselines[request.what]
-                    fixtures.append(self.baseline_fixture(view, sweep.event, baseline, sweep.condition, estimate,
-                                                          request))
-                else:
-                    crossings = self.stimulus(request.what, sweep.condition.slew)
-                    fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, request.what, crossings,
-                                                     estimate, request))
-            for start in range(0, len(fixtures), FIXTURES_PER_DECK):
-                chunk = fixtures[start:start + FIXTURES_PER_DECK]
-                step = min(fixture.params["step_ps"] for fixture in chunk)
-                decks.append(Deck(f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} {title}",
-                                  self.corner, view.cells, chunk, step))
-        for result in self.pool.run(decks):
-            for fixture, values, error in zip(result.deck.fixtures, result.values, result.errors):
-                sweep, kind, what = fixture.tag
-                if error:
-                    sweep.failed[(kind, what)] = error
-                    continue
-                if kind == "sis":
-                    sweep.baselines[what].own_delay = values["tout"] * 1e12
-                    sweep.baselines[what].own_slew = values["slew"] * 1e12
-                else:
-                    sweep.points[what] = (values["tout"] * 1e12, values["slew"] * 1e12)
-                    if "extra" in values:
-                        sweep.extra_crossings += 1
+            sweep = request.sweep
+            if id(sweep) not in estimates:
+                estimates[id(sweep)] = self.estimate(view.logic, sweep.baselines, sweep.condition,
+                                                     sweep.event.output_edge)
+            estimate = estimates[id(sweep)]
+            if request.kind == "sis":
+                baseline = sweep.baselines[request.what]
+                fixtures.append(self.baseline_fixture(view, sweep.event, baseline, sweep.condition, estimate,
+                                                      request))
+            else:
+                crossings = self.stimulus(request.what, sweep.condition.slew)
+                fixtures.append(self.mis_fixture(view, sweep.event, sweep.condition, request.what, crossings,
+                                                 estimate, request))
+        for result in self.pool.run(fixtures, Setting.of(self.corner, view.cells)):
+            sweep, kind, what = result.fixture.tag
+            if result.error:
+                sweep.failed[(kind, what)] = result.error
+                continue
+            values = result.values
+            if kind == "sis":
+                sweep.baselines[what].own_delay = values["tout"] * 1e12
+                sweep.baselines[what].own_slew = values["slew"] * 1e12
+            else:
+                sweep.points[what] = (values["tout"] * 1e12, values["slew"] * 1e12)
+                if "extra" in values:
+                    sweep.extra_crossings += 1
 
     # start and settling
 
@@ -155,7 +149,7 @@ class Sweeper(Stage):
             sweep.range_ps = round(delay + 2 * ramp, 3)
             requests += [Request(sweep, "sis", index) for index in range(len(sweep.baselines))]
             requests += [Request(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
-        self.simulate(view, requests, "start")
+        self.simulate(view, requests)
 
     def settle(self, view: CellView, sweeps: list[Sweep]) -> None:
         """End offsets of every sweep, doubling the range while the end error still moves."""
@@ -169,7 +163,7 @@ class Sweeper(Stage):
                 ends = end_points(logic, sweep, sweep.range_ps)
                 wider = [tuple(2 * value for value in point) for point in ends]
                 requests += [Request(sweep, "mis", point) for point in wider + ends if point not in sweep.points]
-            self.simulate(view, requests, f"settle {doubling}")
+            self.simulate(view, requests)
 
             still = []
             for sweep in active:
@@ -190,7 +184,7 @@ class Sweeper(Stage):
             # a doubled range needs its own start grid
             regrid = [Request(sweep, "mis", skews) for sweep in still for skews in self.grid(sweep, sweep.range_ps)
                       if skews not in sweep.points]
-            self.simulate(view, regrid, f"regrid {doubling}")
+            self.simulate(view, regrid)
             active = still
         for sweep in sweeps:
             limit = sweep.range_ps

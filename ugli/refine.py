@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import itertools
 from typing import Callable, NamedTuple
 
 import numpy as np
@@ -27,22 +26,18 @@ class Round(NamedTuple):
     requests: list[Request]
 
 
-def refine(sweeps: list[Sweep], settings: dict, simulate: Callable[[list[Request], str], None]) -> None:
-    """Pair and triple rounds until no sweep asks for more points.
-
-    Round k of every sweep runs in one batch titled "refine k", which is part
-    of each deck's text and so of its cache key.
-    """
+def refine(sweeps: list[Sweep], settings: dict, simulate: Callable[[list[Request]], None]) -> None:
+    """Pair and triple rounds until no sweep asks for more points; each round's requests run together."""
     pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
     triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
-    for round_number in itertools.count():
+    while True:
         planned = [(pair_round(sweep, settings), judge_pair) for sweep in pairs]
         planned += [(triple_round(sweep, settings), judge_triple) for sweep in triples]
         planned = [(part, judge) for part, judge in planned if part is not None]
         requests = [request for part, _ in planned for request in part.requests]
         if not requests:
             return
-        simulate(requests, f"refine {round_number}")
+        simulate(requests)
         for part, judge in planned:
             judge(part, settings)
 

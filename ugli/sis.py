@@ -11,10 +11,9 @@ from .config import Corner
 from .kit import Kit
 from .liberty_read import KitLibrary, bilinear
 from .logic import Arc, CellLogic, TimingGroup, timing_groups
-from .pool import Deck, Fixture, Pool
+from .pool import Fixture, Pool, Setting
 from .stage import CellView, Stage
 
-FIXTURES_PER_DECK = 16
 
 
 @dataclass
@@ -81,25 +80,11 @@ class Characteriser(Stage):
 
     def point(self, fixture: Fixture, values: dict[str, float], leakage_pw: float) -> Point:
         vdd = self.corner.vdd
-        params = fixture.params
-        window_s = (params["stop_ps"] - params["t0_ps"]) * 1e-12
+        window_s = (fixture.values["window"] - fixture.values["t0"]) * 1e-12
         supplied_fj = -values["supply"] * vdd * 1e15
-        load_fj = params["load_ff"] * vdd * vdd if params["out_edge"] == "rise" else 0.0
+        load_fj = fixture.values["load"] * vdd * vdd if fixture.params["out_edge"] == "rise" else 0.0
         energy = supplied_fj - load_fj - leakage_pw * 1e-12 * window_s * 1e15
         return Point(values["delay"] * 1e12, values["slew"] * 1e12, energy, values["input"] * 1e15)
-
-    def decks(self, view: CellView, fixtures: list[Fixture], title: str) -> list[Deck]:
-        by_step: dict[float, list[Fixture]] = {}
-        for fixture in fixtures:
-            by_step.setdefault(fixture.params["step_ps"], []).append(fixture)
-        decks = []
-        for step, group in sorted(by_step.items()):
-            group.sort(key=lambda fixture: fixture.stop_ps)
-            for start in range(0, len(group), FIXTURES_PER_DECK):
-                chunk = group[start:start + FIXTURES_PER_DECK]
-                decks.append(Deck(f"{title} step {step:g} ps part {start // FIXTURES_PER_DECK}",
-                                  self.corner, view.cells, chunk, step))
-        return decks
 
     # characterisation
 
@@ -117,19 +102,13 @@ class Characteriser(Stage):
         return CellResult(cell, view.logic, list(view.ports), self.kit.area(cell), groups, tables, energy,
                           capacitance, leakage)
 
-    def simulate(self, view: CellView, wanted: list[tuple[EdgeTable, tuple[float, float]]], leakage, title: str):
-        fixtures = []
-        for table, (slew, load) in wanted:
-            fixtures.append(self.edge_fixture(view, table.arc, table.edge, slew, load, tag=(table, (slew, load))))
-        if not fixtures:
-            return
-        results = self.pool.run(self.decks(view, fixtures, title))
-        for result in results:
-            values = result.require()
-            for fixture, measured in zip(result.deck.fixtures, values):
-                table, point = fixture.tag
-                start_state = state_key(table.arc, table.edge, start=True)
-                table.points[point] = self.point(fixture, measured, leakage[start_state])
+    def simulate(self, view: CellView, wanted: list[tuple[EdgeTable, tuple[float, float]]], leakage):
+        fixtures = [self.edge_fixture(view, table.arc, table.edge, slew, load, tag=(table, (slew, load)))
+                    for table, (slew, load) in wanted]
+        for result in self.pool.run(fixtures, Setting.of(self.corner, view.cells)):
+            table, point = result.fixture.tag
+            start_state = state_key(table.arc, table.edge, start=True)
+            table.points[point] = self.point(result.fixture, result.require(), leakage[start_state])
 
     def refine(self, view: CellView, tables: dict, leakage) -> None:
         """Grid, then midpoint and centre checks; a miss adds its slew or load to that table's index."""
@@ -139,7 +118,7 @@ class Characteriser(Stage):
             for table in pending:
                 need = table.grid() + [point for _, point in table.checks()]
                 wanted += [(table, point) for point in dict.fromkeys(need) if point not in table.points]
-            self.simulate(view, wanted, leakage, f"{view.name} SIS round {round_number}")
+            self.simulate(view, wanted, leakage)
             still = []
             for table in pending:
                 table.rounds = round_number
@@ -182,21 +161,20 @@ class Characteriser(Stage):
         return [(kind, point, error) for kind, point, error, share in self.check_errors(table) if share > self.share]
 
     def leakage(self, view: CellView) -> dict:
-        deck = Deck(f"{view.name} leakage", self.corner, view.cells, self.leakage_fixtures(view), 10.0)
-        result = self.pool.run([deck])[0]
-        # held-high inputs draw gate leakage from their own source, which counts as the cell's
-        return {fixture.tag: -(measured["supply"] + measured["high"]) * self.corner.vdd * 1e12
-                for fixture, measured in zip(deck.fixtures, result.require())}
+        leakage = {}
+        for result in self.pool.run(self.leakage_fixtures(view), Setting.of(self.corner, view.cells)):
+            measured = result.require()
+            # held-high inputs draw gate leakage from their own source, which counts as the cell's
+            leakage[result.fixture.tag] = -(measured["supply"] + measured["high"]) * self.corner.vdd * 1e12
+        return leakage
 
     def capacitance(self, view: CellView, arcs: list[Arc]) -> dict[str, dict[str, float]]:
         """Charge over swing of each pin, rising and falling."""
         fixtures = self.capacitance_fixtures(view, arcs)
-        result = self.pool.run(self.decks(view, fixtures, f"{view.name} capacitance"))
         found: dict[str, dict[str, float]] = {}
-        for deck_result in result:
-            for fixture, measured in zip(deck_result.deck.fixtures, deck_result.require()):
-                pin, in_edge = fixture.tag
-                found.setdefault(pin, {})[in_edge] = abs(measured["input"]) / self.corner.vdd * 1e15
+        for result in self.pool.run(fixtures, Setting.of(self.corner, view.cells)):
+            pin, in_edge = result.fixture.tag
+            found.setdefault(pin, {})[in_edge] = abs(result.require()["input"]) / self.corner.vdd * 1e15
         return found
 
 

@@ -111,11 +111,12 @@ class Stage:
         delay, transition = self.estimate_ps(arc, edge, slew, load)
         stop = T0_PS + ramp + 2.0 * (delay + transition) + 100.0
         roles = {**side_roles(arc.side_dict), arc.pin: "in"}
-        params = dict(label=f"{arc.label} {edge} slew {slew:g} ps load {load:g} fF", cell=arc.cell,
-                      connections=connections(view.ports, arc.output, roles), t0_ps=T0_PS, ramp_ps=ramp,
-                      load_ff=load, stop_ps=stop, step_ps=time_step(self.thresholds.ramp_ps(transition, edge)),
+        params = dict(cell=arc.cell, connections=connections(view.ports, arc.output, roles),
                       **self.edge_levels(arc, edge))
-        return Fixture("sis_edge.sp.j2", params, ["delay", "slew", "supply", "input"], stop_ps=stop, tag=tag)
+        values = dict(t0=T0_PS, ramp=ramp, load=load, window=stop)
+        return Fixture("sis_edge.sp.j2", params, values, ["delay", "slew", "supply", "input"],
+                       time_step(self.thresholds.ramp_ps(transition, edge)), stop,
+                       f"{arc.label} {edge} slew {slew:g} ps load {load:g} fF", tag=tag)
 
     def leakage_fixtures(self, view: CellView) -> list[Fixture]:
         """Every input state at DC, tagged with the state."""
@@ -123,11 +124,10 @@ class Stage:
         fixtures = []
         for values in itertools.product((0, 1), repeat=len(logic.inputs)):
             state = dict(zip(logic.inputs, values))
-            params = dict(label=f"leakage {when_expression(state)}", cell=view.name,
-                          connections=connections(view.ports, logic.output, side_roles(state)),
+            params = dict(cell=view.name, connections=connections(view.ports, logic.output, side_roles(state)),
                           from_ps=500.0, stop_ps=1000.0)
-            fixtures.append(Fixture("leakage.sp.j2", params, ["supply", "high"], stop_ps=1000.0,
-                                    tag=tuple(state.items())))
+            fixtures.append(Fixture("leakage.sp.j2", params, {}, ["supply", "high"], 10.0, 1000.0,
+                                    f"{view.name} leakage {when_expression(state)}", tag=tuple(state.items())))
         return fixtures
 
     def capacitance_fixtures(self, view: CellView, arcs: list[Arc]) -> list[Fixture]:
@@ -155,12 +155,17 @@ class Stage:
                        edge: str, estimate, tag) -> Fixture:
         delay, transition = estimate
         stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
-        params = dict(label=label, cell=view.logic.name,
-                      connections=connections(view.ports, view.logic.output, roles),
-                      sources=sources, reference=sources[0], load_ff=condition.load, stop_ps=stop,
-                      step_ps=time_step(self.thresholds.ramp_ps(transition, edge)), **self.output_levels(edge))
-        return Fixture("mis.sp.j2", params, ["tout", "slew", "extra"], optional=frozenset({"extra"}),
-                       stop_ps=stop, tag=tag)
+        shape = [{key: source[key] for key in ("role", "edge", "v_start", "v_end", "v_mid")} for source in sources]
+        params = dict(cell=view.logic.name, connections=connections(view.ports, view.logic.output, roles),
+                      sources=shape, reference=shape[0], **self.output_levels(edge))
+        values = {}
+        for source in sources:
+            values[f"start_{source['role']}"] = source["start_ps"]
+            values[f"ramp_{source['role']}"] = source["ramp_ps"]
+        values["load"] = condition.load
+        return Fixture("mis.sp.j2", params, values, ["tout", "slew", "extra"],
+                       time_step(self.thresholds.ramp_ps(transition, edge)), stop,
+                       f"{view.name} {label}", optional=frozenset({"extra"}), tag=tag)
 
     def mis_fixture(self, view: CellView, event: Event, condition: Condition, skews: tuple[float, ...],
                     crossings: list[float], estimate, tag) -> Fixture:
@@ -174,7 +179,7 @@ class Stage:
     def baseline_fixture(self, view: CellView, event: Event, baseline: Baseline, condition: Condition, estimate,
                          tag) -> Fixture:
         """The own SIS delay of one switching pin of the event, in the same circuit as its skew points."""
-        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, "rise")
+        crossing = T0_PS + self.thresholds.ramp_ps(condition.slew, baseline.in_edge)
         sources = [self._source("in0", baseline.in_edge, crossing, condition.slew)]
         roles = {**side_roles(baseline.side), baseline.pin: "in0"}
         return self._sweep_fixture(view, f"SIS {baseline.pin} {condition.label}", roles, sources, condition,

@@ -157,7 +157,8 @@ def judge(lines: list[str], stop_ps: float) -> Outcome:
     ends = [float(match.group(1)) for match in map(_END_TIME.match, lines) if match]
     if len(ends) != 1:
         return Outcome(None, sorted(parsed.failed), "the transient left no time vector")
-    if ends[0] * 1e12 < stop_ps * (1 - 1e-9):
+    # print gives about 7 digits, and an aborted transient stops far from its end
+    if ends[0] * 1e12 < stop_ps * (1 - 1e-5):
         return Outcome(None, sorted(parsed.failed),
                        f"the transient stopped at {ends[0] * 1e12:.6g} ps of {stop_ps:.6g} ps")
     return Outcome(parsed.values, sorted(parsed.failed), None)
