@@ -36,7 +36,7 @@ An arc is a related pin at one sensitising side state. A pin with one such state
 
 The input is a straight ramp whose 0 to 100 % time is the table slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds (0.6 for 20 to 80 %), and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
 
-The time step (``sis.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew turned into a 0 to 100 % time the same way as the input ramp), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck`` holds. SIS fixtures with the same step share a deck, 16 to a deck, and sweep fixtures of one sweep share decks of 24.
+The time step (``stage.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew turned into a 0 to 100 % time the same way as the input ramp), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step`` holds for the step. Each fixture now runs as its own analysis at its own step (see Simulation and job pool).
 
 Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
 
@@ -73,18 +73,18 @@ With ``t_i`` the arrival of input ``i`` (the first pin arrives at 0) and ``d_i``
 
 The worst slow-down is the largest ``S`` and the worst speed-up the least ``F`` over skew. Each is given with its skew, slew and load, in picoseconds and as a share of the SIS delay of the arc that STA takes at that skew. A worst slow-down that is not positive, or a worst speed-up that is not negative, is reported as none.
 
-The input that controls the output in an arrival order is the first one whose change moves the output (``Sweeper.controlling``). That is the last arrival where every switching input is needed and the first where any one suffices. At each end of the skew range the sweep takes the error of ``t_out`` against that input's ``t_i + d_i``, with our SIS delay as ``d_i``. A sweep is settled when this error changes by less than 1 ps between the range end ``R`` and ``2R``, and the remaining error at each end is its end offset.
+The input that controls the output in an arrival order is the first one whose change moves the output (``mis.controlling``). That is the last arrival where every switching input is needed and the first where any one suffices. At each end of the skew range the sweep takes the error of ``t_out`` against that input's ``t_i + d_i``, with our SIS delay as ``d_i``. A sweep is settled when this error changes by less than 1 ps between the range end ``R`` and ``2R``, and the remaining error at each end is its end offset.
 
-``d_i`` has two sources, and both are reported. The own baseline is our SIS delay of pin ``i`` at exactly the side state it sees in the event, at the sweep's slew and load, simulated in the sweep's first deck beside its start grid. The side state is one in which the pin's transition moves the output to its final value, with the other switching pins at their end values where that works (``Sweeper.baselines``). The kit-table baseline takes the kit arc whose ``when`` holds in that side state. Where none holds it falls back to the pin's plain arc, and where the pin has more than one sensitising state the report marks that fallback (``Sweeper.kit_arc``). For example, sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit, so A1 = A2 = 1 falls back.
+``d_i`` has two sources, and both are reported. The own baseline is our SIS delay of pin ``i`` at exactly the side state it sees in the event, at the sweep's slew and load, simulated in the sweep's first round beside its start grid, in the same circuit as the skew points. The side state is one in which the pin's transition moves the output to its final value, with the other switching pins at their end values where that works (``Sweeper.baselines``). The kit-table baseline takes the kit arc whose ``when`` holds in that side state. Where none holds it falls back to the pin's plain arc, and where the pin has more than one sensitising state the report marks that fallback (``Sweeper.kit_arc``). For example, sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit, so A1 = A2 = 1 falls back.
 
 Skew sweeps
 -----------
 
 Each event is swept at nine conditions that span the Liberty index, slews 18.6, 329.4 and 2507.4 ps by loads 1, 64.8 and 300 fF (the first, middle and last index points of each axis). Every pin gets a straight ramp placed so that its 50 % crossing falls at the intended arrival, and the analysis uses the same arrivals.
 
-The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid is batched with the own SIS fixtures, 24 fixtures to a deck. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``Sweeper.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
+The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid runs in one round with the own SIS fixtures. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``mis.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``Sweeper.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6`` at commit e95343f, on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``mis._triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``refine.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6`` at commit e95343f, on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``refine.triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
@@ -104,16 +104,49 @@ derate    the late factor is at most 1.15 and the early factor at least 0.85
 avoid     anything else (avoid on critical paths)
 ========  ==================================================================
 
-Slow input slews dominate the verdict, and a designer's critical paths rarely see them, so every arc and edge gets its action and both factors at each of the nine conditions (``actions.csv`` and the tables of the cell report, slews as rows and loads as columns). The overall action covers every condition up to and including the first swept slew at or above the largest input slew of the design. A job sets that slew as ``[verdict] max_input_slew_ps``, and without it the kit Liberty's ``default_max_transition`` (2507.4 ps) serves. Because the factor grows with slew between the swept ones, a limit of 174 ps is judged on 18.6 and 329.4 ps, a limit of 329.4 ps on the same two, and a limit of 329.5 ps on all three (``mis.judged_slews``). A limit beyond the largest swept slew is refused. A sweep narrowed to fewer slews says in its report when its slews stop short of the limit.
+Slow input slews dominate the verdict, and a designer's critical paths rarely see them, so every arc and edge gets its action and both factors at each of the nine conditions (``actions.csv`` and the tables of the cell report, slews as rows and loads as columns). The overall action covers every condition up to and including the first swept slew at or above the largest input slew of the design. A job sets that slew as ``[verdict] max_input_slew_ps``, and without it the kit Liberty's ``default_max_transition`` (2507.4 ps) serves. Because the factor grows with slew between the swept ones, a limit of 174 ps is judged on 18.6 and 329.4 ps, a limit of 329.4 ps on the same two, and a limit of 329.5 ps on all three (``verdicts.judged_slews``). A limit beyond the largest swept slew is refused. A sweep narrowed to fewer slews says in its report when its slews stop short of the limit.
 
 A sweep with a failed fixture gives no verdict. Every arc of its event reads not measured, with the sweep and the first failure named, and ``ugli sweep`` and ``ugli run`` exit non-zero after writing their outputs.
 
 Simulation and job pool
 -----------------------
 
-Decks are Jinja2 templates under ``ugli/decks/``. A rendered deck is the title line, ``.lib cornerMOSlv.lib mos_tt``, any sample parameters (after the ``.lib``, because the last definition wins), the cell subcircuit, ``.temp``, the fixtures and ``.tran``. No deck writes waveforms. Each fixture has its own node prefix, supply source and high source. The deck runs 1 % and ten steps past its longest window, because ngspice can fail on its final step.
+Decks are Jinja2 templates under ``ugli/decks/``. A fixture is one circuit and its analysis: the cell with its own supply and high source, its stimulus, its load and its ``.meas`` lines, labelled ``* stimulus``, ``* load`` and ``* measures`` in the template. The numbers that vary between the fixtures of one kind (ramp starts, ramp times and the load) are parameters, written as ``.param`` lines and referred to in braces, and everything else shapes the circuit. Every input ramp is 16 PWL segments whose corner times ngspice computes from those parameters. A fixture's own deck is the title line, ``.lib cornerMOSlv.lib mos_tt``, any sample parameters (after the ``.lib``, because the last definition wins), the cell subcircuit, ``.temp``, the fixture's ``.param`` lines, the fixture and its ``.tran``, which runs 1 % and ten steps past the fixture's window, because ngspice can fail on its final step. That deck runs the fixture alone with ``ngspice -b`` and gives the same numbers as the pool, and ``ugli deck KEY`` writes it out. No deck writes waveforms.
 
-The pool runs decks on N workers (default the core count), one single-threaded ngspice each, in its own run folder with a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``. The copy ends with ``set num_threads=1``, because ngspice otherwise evaluates devices on several threads whatever ``OMP_NUM_THREADS`` says (one 24-fixture sweep deck of the commit 849d290 run below, rerun alone under ``/usr/bin/time``, took 164 % of a core without it and 99 % with it), and eight such workers on eight cores ran the nand3_1 sweeps slower than two (893 s in ``ugli run --jobs 8`` at commit a5a7133 against 495 s in ``ugli sweep --jobs 2`` at commit 849d290, both on an empty cache). Results are cached under ``build/cache`` by the SHA-256 of the deck text, the worker's ``.spiceinit``, every file the deck reads through its includes, the OSDI binaries that ``.spiceinit`` loads, and the ngspice version. An entry holds the parsed measurements and is written to a temporary name and renamed. A fixture whose measure failed, unless the measure was declared optional, is reported as not measured with the reason, while the other fixtures of its deck keep their values. A deck with any failed fixture is not cached. A guard kills an ngspice that runs longer than 30 minutes, and a killed run is a failure.
+The pool keeps one long-lived ngspice per worker (``ugli/worker.py``), N workers by default the core count, each started with ``ngspice -p`` on a pipe in a run folder of its own under ``build/run/PID-XXXX/``, with a copy of the kit's ``.spiceinit`` that ends with ``set num_threads=1`` and ``PDK=ihp-sg13g2``. Reading the model section costs about 0.35 s and a nand3_1 fixture's analysis about 0.1 to 0.2 s, so a worker reads the models once per circuit shape and runs each further fixture of that shape as ``alterparam``, ``reset`` and ``tran``. Fixtures of one shape go to the workers in chunks of 16, and a worker takes the next chunk of the shape it has loaded while any is left. After every fixture the worker prints the end time of the transient and a marker line, and then destroys the plot, because each kept plot grew ngspice by 0.21 MB. stderr is merged into stdout and both are unbuffered (``stdbuf -o0 -e0``), so each line of output belongs to one fixture. A fixture is measured only when its transient reached the stop time, its required measures printed once each and no run error appeared (``Timestep too small``, an aborted analysis, a PWL warning and the others in ``ugli/measure.py``). Control-mode measures would still print after an aborted ``tran``, so the measures stay ``.meas`` lines of the netlist, which ngspice does not evaluate then. Ramp starts and ramp times are checked before each run, because an ``alterparam`` that makes PWL times run backwards only warns.
+
+A fixture that fails is reported as not measured with ngspice's lines and its deck is kept under ``build/run/failed/``, while the worker goes on with the next one. A worker whose ngspice dies is restarted and the fixture tried once more; if it dies again, the fixture fails. Each fixture has a deadline of 20 times its expected analysis time (0.5 ms per largest step) and at least 60 s. At the deadline the worker's ngspice is killed, that fixture fails and the worker restarts for the rest. ngspice runs in a session of its own, so a Ctrl-C at the terminal reaches ``ugli`` alone, which kills every worker at once and stops.
+
+Results are cached under ``build/cache``, one entry a fixture. The key is the SHA-256 of the fixture's own deck, the worker's ``.spiceinit``, every file the deck reads through its includes (models resolved through ``sourcepath``), the OSDI binaries that ``.spiceinit`` loads, and the ngspice version, so a rerun with one changed fixture simulates that fixture only. An entry holds the key, the fixture's measures, the deck and a checksum of key and measures, and is written to a temporary name and renamed. An entry that is not whole, holds another key or fails its checksum is reported with its file name and simulated again, never read as a result. A fixture that failed is never cached. Within one run, fixtures with the same key are simulated once. The counts that limit the work (points, rounds, fixtures) stay counts, and the deadline only catches a hung ngspice.
+
+Modules
+-------
+
+Each module has one job.
+
+=========================  ==================================================================================
+module                     what it holds
+=========================  ==================================================================================
+``ugli/config.py``         the job: the embedded default, a user file laid over it, and the schema both must meet
+``ugli/kit.py``            paths and views of the kit: netlists, LEF sizes, the ngspice set-up
+``ugli/liberty_read.py``   the kit Liberty: header thresholds and units, templates, tables and their lookup
+``ugli/logic.py``          cell functions, single-input arcs and timing groups, multiple-input events
+``ugli/stage.py``          a flow stage with its kit, corner and pool, the frozen cell view, and every fixture builder
+``ugli/pool.py``           fixtures, their decks and shapes, and the pool of workers with its queue
+``ugli/worker.py``         one long-lived ngspice on a pipe, and the judgement of one fixture's output
+``ugli/cache.py``          cache keys, entries with key and checksum, and writing a file by renaming
+``ugli/measure.py``        reading ngspice's ``.meas`` results, failed measures and run errors
+``ugli/sis.py``            the single-input characterisation and its index refinement
+``ugli/liberty_write.py``  our Liberty, one function per Liberty group
+``ugli/table.py``          a sweep's table: conditions, baselines, compositions, kinks, interpolation, errors
+``ugli/refine.py``         pair and triple refinement rounds, tie points and triangle centres
+``ugli/mis.py``            the sweeper: baselines, estimates, stimulus, start grid, settling
+``ugli/verdicts.py``       actions, derate factors, worst values and the arc verdicts
+``ugli/report.py``         the CSV, Markdown and plot writers, and the commit that names a report
+``ugli/files.py``          replacing a written file by renaming, so no reader sees half of it
+``ugli/pending.py``        the pending list and its rules
+``ugli/cli.py``            the ``ugli`` command and its checks of command-line values
+=========================  ==================================================================================
 
 Job configuration
 -----------------
@@ -145,7 +178,6 @@ MIS-bounded early and late Liberty pair        ``spec:mis_liberty``
 derate Tcl                                     ``spec:derate_tcl``
 timed paths and the bracket                    ``spec:paths``
 Verilog models and Yosys mapping               ``spec:yosys``
-one analysis per fixture, long-lived workers   ``spec:pool:analysis_per_fixture``
 Dask executor for the pool                     ``spec:executor:dask``
 sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
 =============================================  ==============================
@@ -188,6 +220,6 @@ hazards           74 pairs and 62 triples, budget set when built
 unseen points     6 skews per pair and 12 per triple at each condition, 4 (slew, load) points per merge event
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores
-rates             0.34 worker-seconds per sweep fixture (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
+rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour
 ================  ==========================================================================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - sg13g2_nand3_1 with A rising, B falling and C = 1 reaches only 1.145 V at skew 0 (18.6 ps, 1 fF), so a crossing measure fails while ngspice exits 0. Judged per deck, 13 of 16 sweep points and every fixture batched beside them would be lost, and with them all 136 hazard events.
      - serious
      - Failures are judged per fixture, with optional measures declared per fixture. Hazard fixtures measure the output extreme, which always exists, and give typed results (no crossing, runt, full pulse).
-     - ``tests/test_pool.py::test_optional_measure_may_fail`` and ``test_failed_measure_is_not_cached``. Hazard fixtures are not built: ``spec:hazards``.
+     - ``tests/test_pool.py::test_optional_measure_may_fail``, ``test_required_measure_that_failed_is_not_cached`` and ``test_failed_measure_leaves_its_neighbours_measured``. Hazard fixtures are not built: ``spec:hazards``.
    * - R4
      - The pulse depth moves continuously from none to full with skew, so every hazard event has a runt window. A rule that sends every runt window to avoid would mark every arc of all six cells.
      - serious
@@ -36,12 +36,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A rule that the error must settle within 1 ps at both ends can never be met. For sg13g2_nand3_1 A, B falling, S(+20 ps) = −23.2 ps and S(+40 ps) = −44.2 ps, because the composition that does not control the output keeps moving 1 ps per ps, so all 152 merges would end not settled.
      - serious
      - Settle on the error against the controlling input and judge its change between R and 2R (0.63 ps in this case), not its size. The remaining offset is reported.
-     - ``ugli/mis.py`` ``Sweeper._settle``, ``Sweeper.end_error`` and ``Sweeper.controlling``, run on a closed-form output time in ``tests/test_sweep_limits.py`` (``test_controlling_input_follows_the_arrival_order``, ``test_end_error_against_the_controlling_input``, ``test_settled_sweep_keeps_its_range``, ``test_range_doubles_just_past_the_settle_limit``, ``test_range_doubles_twice_at_most``); ``tests/test_mis.py::test_settling_just_past_limit``. The run's report gives the settled count.
+     - ``ugli/mis.py`` ``Sweeper.settle``, ``end_error`` and ``controlling``, run on a closed-form output time in ``tests/test_sweep_limits.py`` (``test_controlling_input_follows_the_arrival_order``, ``test_end_error_against_the_controlling_input``, ``test_settled_sweep_keeps_its_range``, ``test_range_doubles_just_past_the_settle_limit``, ``test_range_doubles_twice_at_most``); ``tests/test_mis.py::test_settling_just_past_limit``. The run's report gives the settled count.
    * - R6
      - A sweep grid that stops at 640.8 ps and 108 fF falls short of the index that the MIS models cover (2507.4 ps, 300 fF). At 2507 ps and 1 fF, sg13g2_nand3_1 A, B falling crosses 101 ps before its input, and extrapolation in slew missed the simulated shift at 108 fF by 167 ps.
      - serious
      - Nine conditions at the first, middle and last index points of each axis, unseen (slew, load) points, and avoid where the MIS delay is not positive.
-     - ``ugli/default.toml`` ``[sweep]``; ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid``. The unseen (slew, load) points: ``spec:heldout``.
+     - ``ugli/default.toml`` ``[sweep]``; ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid_with_no_factor``. The unseen (slew, load) points: ``spec:heldout``.
    * - R7
      - On the NAND3 chain with tied inputs, a fall and rise stage pair took 173.3 ps in ngspice against 196.2 ps in SIS timing (+13 %), at least 205.9 ps MIS-late (+19 %) and 146.9 ps MIS-early (−15 %). A 10 % agreement gate would fail on the chain built to show MIS.
      - serious
@@ -56,7 +56,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - On a rectilinear grid a triple's 9 × 9 start takes 81 of 100 budgeted points, each refinement adds a whole row, and along the three tie lines the spacing never reaches the 4 ps needed, so a triple can take 3,500 points per condition.
      - serious
      - Store ``t_out`` and derive S and F from the analytic compositions. Triples use a triangulated grid with a 250-point cap and are reported not converged when capped.
-     - ``ugli/mis.py`` (``Sweep.interpolate``, ``Sweeper._refine``, ``Sweeper._triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid`` (a surface that is not planar, values from the hand calculation in the test); ``tests/test_sweep_limits.py::test_triple_cap_of_250_points``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
+     - ``ugli/table.py`` ``Sweep.interpolate`` and ``ugli/refine.py`` (``refine``, ``triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid`` (a surface that is not planar, values from the hand calculation in the test); ``tests/test_sweep_limits.py::test_triple_cap_of_250_points``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
    * - R10
      - On 2 cores the sg13g2_nand3_1 sweeps with their unseen points took 28 minutes, the sign-reversal fault repeats that in its copy, and the unseen-point bench over the six-cell tables would take 5.4 hours.
      - serious
@@ -125,8 +125,8 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R23
      - 24 fixtures side by side in one deck took 22.0 s against 6.1 s of summed analysis, because every fixture steps at every other fixture's breakpoints, while one ngspice per fixture pays 0.35 s for the model section each time.
      - serious
-     - One analysis per fixture in a long-lived ngspice per worker, which reads the models once, with a cache entry per fixture. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - One analysis per fixture in a long-lived ngspice per worker, which reads the models once per circuit shape and runs the other fixtures of that shape with ``alterparam``, ``reset`` and ``tran``, with a cache entry per fixture. On 24 scattered skew points of Ar_Br_Cr at 18.6 ps and 300 fF the wall time came to 5.70 times the fixtures' own analysis time side by side, 2.88 times with one ngspice each and 1.27 times in one long-lived worker (``benches/pool_overhead.py`` at commit 4e83629).
+     - ``tests/test_second_simulation.py::test_batched_deck_and_long_lived_worker_agree`` (24 fixtures both ways within 0.05 ps); ``benches/pool_overhead.py``.
    * - R24
      - Every sg13g2_nand3_1 arc was avoid, decided by the 2507.4 ps conditions alone, and early factors of −2.105, −1.211 and −0.785 were printed where the SIS or MIS delay is not positive.
      - serious
@@ -140,18 +140,18 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R26
      - A fixture whose ``tran`` aborts at 500 ps printed values in a long-lived worker with control-mode ``meas`` and ngspice exited 0, with the error on stderr and out of order.
      - serious
-     - ``.meas`` lines stay in the netlist, each fixture must reach its stop time, fixture markers on both streams, and a cut-short result is never cached. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - ``.meas`` lines stay in the netlist, each fixture must reach its stop time, stderr is merged into an unbuffered stdout with a marker after each fixture, and a cut-short result is never cached.
+     - ``tests/test_pool.py::test_aborted_transient_is_not_measured``, ``test_fixture_must_reach_its_stop_time``, ``test_failed_measure_leaves_its_neighbours_measured``.
    * - R27
      - Each ``tran`` keeps its plot, so 200 runs of one fixture grew ngspice from 17 to 59 MB.
      - serious
-     - ``destroy all`` after each fixture, and a test that memory stays flat over 1,000 runs. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - ``destroy all`` after each fixture.
+     - ``tests/test_pool.py::test_memory_stays_flat`` (1,000 runs).
    * - R28
      - A 30-minute guard per ngspice process kills a healthy long-lived worker and leaves a hung fixture unnoticed for 30 minutes.
      - serious
-     - A deadline per fixture. On expiry only that fixture fails, the worker restarts and the rest are requeued. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - A deadline per fixture, 20 times its expected analysis time and at least 60 s. On expiry only that fixture fails and the worker restarts for the rest.
+     - ``tests/test_pool.py::test_stopped_ngspice_fails_at_its_deadline``.
    * - R29
      - A job limit of 174 ps judged on the 18.6 ps conditions alone would read derate 1.12 for Ar_Br_C1 at 1 fF, where 174 ps itself needs 1.26 (avoid).
      - serious
@@ -165,13 +165,13 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R31
      - The last fixture's netlist ``.meas`` results are printed a second time after a ``.control`` block ends in batch mode.
      - minor
-     - Tie each result line to its fixture. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - Results are read only up to each fixture's marker, and a measure printed twice fails its fixture. Pipe mode has no ``.control`` block whose end prints again.
+     - ``tests/test_pool.py::test_result_printed_twice_fails_the_fixture``.
    * - R32
      - An ``alterparam`` that makes PWL times run backwards only warns, and ngspice returns a number (−278 ps).
      - minor
-     - Check stimulus times before each run and fail on the warning. Not built yet.
-     - ``spec:pool:analysis_per_fixture``.
+     - Ramp starts and ramp times are checked before each run, and the PWL warning is a run error.
+     - ``tests/test_pool.py::test_backwards_stimulus_is_refused_before_the_run``, ``test_backwards_pwl_warning_fails_the_fixture``.
    * - C1
      - sg13g2_o21ai_1 with B1 rising at 0, A2 falling at 1 ns and A1 rising at 2 ns crosses 0.6 V three times, at 29.5, 1060.1 and 2045.0 ps (18.6 ps, 1 fF), and at 410.7, 1592.4 and 2289.9 ps (329.4 ps, 64.8 fF, where the middle pulse is a runt peaking at 0.931 V). A2 falling can only raise this output, yet t_late and t_early as first defined include it, and 48 of the 152 merges can cross three times.
      - serious
@@ -206,22 +206,22 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The first triple settling rule (one point per arrival order, arrivals at least R/2 apart) put a second falling input R/2 after the first, before the output crossed. sg13g2_nand3_1 all falling at 18.6 ps and 300 fF changed by 190.2 ps between R and 2R, so a settled triple was doubled.
      - serious
      - Check every point of an R/2 raster on the edge of the square where the controlling input lies at least R from both others.
-     - ``ugli/mis.py`` ``Sweeper.end_points``; ``tests/test_mis.py::test_triple_settling_points_keep_the_controlling_input_apart``.
+     - ``ugli/mis.py`` ``end_points``; ``tests/test_mis.py::test_triple_settling_points_keep_the_controlling_input_apart``.
    * - N2
      - With a single-segment ramp the result depended on the step and on the other fixtures of the deck. sg13g2_nand3_1 A and B rising at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps, which is more than the 1 ps split and settling thresholds.
      - serious
      - Every input ramp is written as 16 PWL segments, whose corners are breakpoints.
-     - ``ugli/decks/ramp.sp.j2``; ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step_or_deck``.
+     - ``ugli/decks/ramp.sp.j2``; ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step``, and since each fixture runs as its own analysis no fixture shares a deck.
    * - N3
      - The action came from our own baseline only, so it did not hold for a design timed with the kit Liberty. At 2507.4 ps and 1 fF our SIS delays are 6 to 10 % longer than the kit's, and against the kit every falling-output event there shows S of about +24 to +26 ps.
      - serious
      - Each arc gets an action and derate factors against each baseline, and the report says which Liberty each one holds for.
-     - ``ugli/report.py`` ``arc_verdicts``; ``tests/test_report.py::test_both_baselines_get_an_action``; ``reports/typ_1p20V_25C/sg13g2_nand3_1.md``.
+     - ``ugli/verdicts.py`` ``arc_verdicts``; ``tests/test_report.py::test_both_baselines_get_an_action``; ``reports/typ_1p20V_25C/sg13g2_nand3_1.md``.
    * - N4
      - The 9 by 9 start, the tie-line points and the tie point come to 105 to 108 points with 171 to 177 triangles, so the 250-point cap stops the first centre round part way, and the unchecked triangles were those late in Delaunay's order.
      - serious
      - Centres are checked in order, those crossing a tie line first and then the largest. The cap still stops every triple.
-     - ``ugli/mis.py`` ``Sweeper._triangle_centres``; ``spec:sweep:triples_capped``.
+     - ``ugli/refine.py`` ``triangle_centres``; ``spec:sweep:triples_capped``.
    * - N5
      - Delaunay does not keep the tie lines as edges: the B = C line was an edge in none of its 7 segments at three conditions. Points are also seeded on halves of tie lines where the output has no crease.
      - minor
@@ -231,12 +231,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The pair's start grid cannot hold the kink of the own compositions, because the own delays run in the same first deck (18.6 ps, 1 fF, A and B rising: kit kink −9.4 ps, own kink −10.97 ps).
      - minor
      - The own kink is added in the first refinement round, as the code already did, and the design says so.
-     - ``ugli/mis.py`` ``Sweeper._refine``; ``doc/design.rst``.
+     - ``ugli/refine.py`` ``pair_round``; ``doc/design.rst``.
    * - N7
      - At a kink both compositions are equal, and the factor depended on which pin took the tie (1.121 against A, 1.096 against B, for S of about 5.2 ps at s = −10.97 ps, 18.6 ps, 1 fF).
      - minor
      - A tie counts for every tied pin. The factor is (d + S) / d, as the design states.
-     - ``ugli/mis.py`` ``tied``; ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins`` and ``test_tie_at_the_kink_counts_for_both_pins_early``, where only the tie gives the pin that argmax and argmin do not pick its worst value.
+     - ``ugli/table.py`` ``tied``; ``tests/test_report.py::test_tie_at_the_kink_counts_for_both_pins`` and ``test_tie_at_the_kink_counts_for_both_pins_early``, where only the tie gives the pin that argmax and argmin do not pick its worst value.
    * - N8
      - The budget table counted 144 triples at 250 points as up to 320,000 (it is 324,000) and counted hazard triples among the swept ones. Only 70 pairs and 34 triples are non-reconvergent merges.
      - minor
@@ -295,7 +295,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - P10
      - The settle change ``max(changes, key=abs)`` and the worst S and F per source (``write_events``) and per arc (``arc_verdicts``) had no test with unequal values in both orders.
      - minor
-     - ``mis.largest_change`` with [+0.4, −1.2] and [−1.2, +0.4], and both orders of points and of sweeps.
+     - ``table.largest_change`` with [+0.4, −1.2] and [−1.2, +0.4], and both orders of points and of sweeps.
      - ``tests/test_mis.py::test_settle_change_is_the_largest_in_both_orders``; ``tests/test_report.py::test_events_csv_worst_both_orders``, ``test_worst_slow_down_over_sweeps_both_orders``, ``test_worst_speed_up_over_sweeps_both_orders``.
    * - P11
      - A sweep with ``failed`` set was skipped by ``arc_verdicts``, so with two sweeps of which the one holding S = 50 ps failed the arc still got an action from the other, and ``ugli sweep`` exited 0. ``action([], [])`` returned none.
@@ -372,3 +372,33 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - Six hand-written decks. Af_Bf_C1 at s = −30 ps gave t_out 1.019 ps and F 2.052 ps in the product against 1.018 and 2.052 ps. Ar_Br_Cr gave 95.26 ps at (20, 40) and 91.62 ps at (40, 20), 3.65 ps apart, both within 0.003 ps of the decks. The own SIS delay of A at 329.4 ps and 64.8 fF was 536.34 ps against 536.37 ps written. The end offsets at ±120 ps agreed within 0.002 ps, and the falling capacitance within 0.01 %. The falling-output energy of pin A at 18.6 ps and 1 fF is only about −0.064 fJ, which ngspice resolves to about 0.0025 fJ (the deck moved by that much between steps of 0.1 and 1 ps), so that test holds 0.005 fJ and not 3 %.
      - ``tests/test_second_simulation.py``: ``test_sweep_fast_error_against_hand_decks``, ``test_triple_skew_order_against_hand_decks``, ``test_sweep_baseline_against_written_liberty``, ``test_end_offsets_against_hand_decks``, ``test_fall_capacitance_of_written_liberty``, ``test_fall_energy_of_written_liberty``.
+   * - Q1
+     - Every ugli process used the same ``build/run/worker0..N``. Two sweeps of different events on one cache, with ngspice's start delayed by 1 s, wrote each other's numbers into the cache with exit 0 (Ar_Br_C1 then read a speed-up of −88.0 ps where it has none).
+     - serious
+     - Each pool makes its own run root ``build/run/PID-XXXX/`` with a folder per worker and removes it when it closes, and a cache entry carries the key of what it holds, checked on every read.
+     - ``tests/test_pool.py::test_run_folders_belong_to_one_pool``, ``test_damaged_entry_is_reported_and_missed`` (an entry holding another key).
+   * - Q2
+     - A cache entry with one number changed in valid JSON was used silently, a truncated one made every rerun fail until it was deleted, and one with a key removed gave not measured with nothing simulated again.
+     - serious
+     - An entry holds its key, measures, deck and a checksum of key and measures. One that does not check out is reported with its file name and simulated again.
+     - ``tests/test_pool.py::test_damaged_entry_is_reported_and_missed`` (a changed number, half an entry, no values, another key, an empty file), ``test_damaged_entry_is_simulated_again``, ``test_racing_puts_leave_one_whole_entry``.
+   * - Q3
+     - A stopped ngspice (SIGSTOP) stalled the run until the 30-minute guard, SIGINT to ugli did not end it, and a killed ngspice ended the whole job.
+     - serious
+     - The deadline per fixture of R28. ngspice runs in a session of its own and ugli kills every worker at a Ctrl-C. A worker whose ngspice dies is restarted and the fixture tried once more, and a second death fails that fixture alone.
+     - ``tests/test_pool.py::test_stopped_ngspice_fails_at_its_deadline``, ``test_interrupt_ends_every_ngspice_and_leaves_whole_entries``, ``test_killed_ngspice_is_restarted``, ``test_ngspice_that_dies_twice_fails_the_fixture``.
+   * - Q4
+     - The Liberty, ``points.csv`` and the reports were written in place, so an interrupted run left half a file.
+     - minor
+     - Every output file and cache entry is written to a temporary name of its own in the target's folder and renamed (``files.replacing``).
+     - ``tests/test_files.py``.
+   * - Q5
+     - ``mis.py`` (544 lines) held verdict arithmetic, the sweep table, fixtures, deck batching and both refinement algorithms, refinement kept its state in dicts keyed by ``id(sweep)``, and tests built stages with ``__new__``.
+     - minor
+     - One module per job (the Modules table in ``doc/design.rst``), refinement rounds with their state on the sweep and a request type, a frozen cell view passed to every fixture builder, and a Liberty writer with one function per group. A warm run after the split simulated nothing, and its Liberty and report equalled the committed ones but for their headers.
+     - ``tests/test_sis.py``, ``tests/test_sweep_limits.py`` and ``tests/test_mis.py`` build every stage through its constructor.
+   * - Q6
+     - The cache key was the text of a whole deck of up to 24 fixtures, so one changed fixture made its whole deck run again, and the title of a refinement round was part of every key.
+     - minor
+     - The key is the fixture's own deck, which ``ugli deck KEY`` writes out to run alone. Fixtures with one key are simulated once per run.
+     - ``tests/test_pool.py::test_key_follows_one_byte_of_the_fixture``, ``test_key_follows_spiceinit``, ``test_key_follows_included_model``, ``test_key_follows_osdi``, ``test_key_follows_ngspice_version``, ``test_same_key_twice_is_simulated_once``, ``test_deck_runs_alone``.

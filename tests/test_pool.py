@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from ugli.cache import Cache, cache_key, write_atomic
+from ugli.cache import Cache, cache_key
 from ugli.config import Corner
 from ugli.kit import Kit
 from ugli.pool import (Fixture, Pool, Setting, SimulationError, batched_deck, check_stimulus, deck_text,
@@ -434,18 +434,6 @@ def test_cache_without_folder():
     cache = Cache(None)
     cache.put(KEY, {"f0_delay": 1.0e-11}, [], "deck")
     assert cache.get(KEY) is None
-
-
-def test_write_atomic_keeps_the_old_file_on_failure(tmp_path):
-    target = tmp_path / "report.md"
-    target.write_text("old\n")
-
-    with pytest.raises(TypeError):
-        write_atomic(target, 3)
-    assert target.read_text() == "old\n"
-    assert [path.name for path in tmp_path.iterdir()] == ["report.md"]
-    write_atomic(target, "new\n")
-    assert target.read_text() == "new\n"
 
 
 # Interrupts

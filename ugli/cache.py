@@ -4,14 +4,13 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import re
 import subprocess
-import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from .files import replacing
 from .kit import Kit
 
 
@@ -107,19 +106,6 @@ def _checksum(key: str, values: dict, failed: list) -> str:
     return hashlib.sha256(body.encode()).hexdigest()
 
 
-def write_atomic(path: Path, text: str) -> None:
-    """Write to a temporary name in the same folder and rename, so a reader sees the old file or the new one."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".tmp-", suffix=path.suffix)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 @dataclass
 class Entry:
     values: dict[str, float]
@@ -174,4 +160,5 @@ class Cache:
         failed = sorted(failed)
         entry = {"key": key, "values": values, "failed": failed, "deck": deck,
                  "checksum": _checksum(key, values, failed)}
-        write_atomic(self.path(key), json.dumps(entry))
+        with replacing(self.path(key)) as temporary:
+            temporary.write_text(json.dumps(entry))

@@ -15,18 +15,15 @@ from pathlib import Path
 import jinja2
 from tqdm import tqdm
 
-from .cache import Cache, CacheError, cache_key, run_spiceinit, write_atomic
+from .cache import Cache, CacheError, cache_key, run_spiceinit
+from .files import replacing
 from .config import Corner
 from .kit import Kit
-from .worker import DeadlinePassed, Outcome, Worker, WorkerDied
+from .worker import DeadlinePassed, Outcome, Worker, WorkerDied, number
 
 PREFIX = "f0"
 # fixtures of one shape handed to a worker at a time; small enough to spread a sweep over the workers
 CHUNK = 16
-
-
-def _number(value: float) -> str:
-    return "%.6g" % value
 
 
 def _parameter(name: str, scale: str) -> str:
@@ -41,7 +38,7 @@ DECKS = jinja2.Environment(
     trim_blocks=True,
     lstrip_blocks=True,
 )
-DECKS.filters["number"] = _number
+DECKS.filters["number"] = number
 DECKS.globals["parameter"] = _parameter
 
 
@@ -368,4 +365,5 @@ class Pool:
         return outcome
 
     def _keep_failed(self, job: _Job) -> None:
-        write_atomic(self.run_folder / "failed" / f"{job.key[:16]}.sp", job.deck)
+        with replacing(self.run_folder / "failed" / f"{job.key[:16]}.sp") as temporary:
+            temporary.write_text(job.deck)

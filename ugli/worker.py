@@ -23,6 +23,11 @@ MARKER = "@@ugli-end"
 _END_TIME = re.compile(r"^time\[length\(time\)-1\]\s*=\s*(\S+)")
 
 
+def number(value: float) -> str:
+    """Numbers in decks and commands, so a fixture's deck and its worker run see the same digits."""
+    return "%.6g" % value
+
+
 class WorkerDied(Exception):
     """ngspice ended, or was killed, before the fixture's marker came."""
 
@@ -109,7 +114,7 @@ class Worker:
         else:
             commands += [f"alterparam {name}={value!r}" for name, value in values.items()]
             commands += ["reset"]
-        commands += [f"tran {step_ps:.4g}p {stop_ps:.6g}p", "print time[length(time)-1]", f"echo {token}",
+        commands += [f"tran {number(step_ps)}p {number(stop_ps)}p", "print time[length(time)-1]", f"echo {token}",
                      "destroy all"]
         try:
             self.process.stdin.write(("\n".join(commands) + "\n").encode())

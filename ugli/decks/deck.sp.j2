@@ -15,6 +15,6 @@
 {{ body }}
 {% endfor %}
 {% if tran %}
-.tran {{ '%.4g' % tran[0] }}p {{ '%.6g' % tran[1] }}p
+.tran {{ tran[0] | number }}p {{ tran[1] | number }}p
 {% endif %}
 .end
