@@ -84,7 +84,7 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid runs in one round with the own SIS fixtures. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``mis.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``refine.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6`` at commit e95343f, on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``refine.triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``refine.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6 --cache /work/ugli_cache`` at commit e95343f on an empty cache, and again in ``tools/run --jobs 8`` at commit 4e83629 on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``refine.triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 

@@ -268,6 +268,15 @@ def test_backwards_stimulus_is_refused_before_the_run(values):
         check_stimulus(fixture)
 
 
+def test_backwards_stimulus_fails_its_fixture_alone(pool, kit, corner):
+    bad = edge_fixture(load=23.4)
+    bad.values["ramp"] = -31.0
+    results = pool.run([edge_fixture(), bad], setting(kit, corner))
+    assert results[0].error is None
+    assert "a ramp must take some time" in results[1].error
+    assert pool.simulated == 1
+
+
 # Decks
 
 def test_deck_runs_alone(kit, corner, tmp_path):
@@ -455,8 +464,10 @@ def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
         from ugli.pool import Pool
         kit = open_kit("ihp-sg13g2")
         corner = config.corner(config.load())
-        fixtures = [edge_fixture(load=1.0 + index) for index in range(400)]
-        with Pool(kit, jobs=2, cache_folder={str(tmp_path / "cache")!r}, run_folder={str(tmp_path / "run")!r}) as pool:
+        # four short fixtures, then long ones that a Ctrl-C must cut short: 200 ns at a 1 ps step
+        fixtures = [edge_fixture(load=1.0 + index) for index in range(4)]
+        fixtures += [edge_fixture(load=1.0 + index, stop=200000.0) for index in range(4)]
+        with Pool(kit, jobs=1, cache_folder={str(tmp_path / "cache")!r}, run_folder={str(tmp_path / "run")!r}) as pool:
             pool.run(fixtures, setting(kit, corner))
     """)
     process = subprocess.Popen([sys.executable, "-c", script], env=kit.environment(), stdout=subprocess.PIPE,
@@ -464,6 +475,7 @@ def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
     deadline = time.monotonic() + 60
     while len(entries(tmp_path / "cache")) < 4 and time.monotonic() < deadline:
         time.sleep(0.1)
+    time.sleep(1.0)
     children = [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path / "run")]
     assert children
     process.send_signal(signal.SIGINT)

@@ -270,7 +270,11 @@ class Pool:
         results: list[Result | None] = [None] * len(fixtures)
         pending: dict[str, list[_Job]] = {}
         for index, fixture in enumerate(fixtures):
-            check_stimulus(fixture)
+            try:
+                check_stimulus(fixture)
+            except SimulationError as error:
+                results[index] = Result(fixture, "", None, str(error))
+                continue
             deck = deck_text(setting, fixture)
             try:
                 key = cache_key(self.kit, deck, self.executable)
@@ -284,7 +288,7 @@ class Pool:
             shape = shape_text(setting, fixture)
             pending.setdefault(key, []).append(_Job(index, fixture, key, deck, shape, shape_key(shape)))
         with self._lock:
-            self.hits += sum(result is not None for result in results)
+            self.hits += sum(result is not None and result.cached for result in results)
 
         # one simulation a key, however often it is asked for
         unique = [jobs[0] for jobs in pending.values()]
