@@ -147,6 +147,27 @@ def test_required_measure_that_failed_is_not_cached(pool, kit, corner, tmp_path)
     assert entries(tmp_path / "cache") == []
 
 
+def test_failed_source_after_a_good_shape_gives_no_numbers(pool, kit, corner):
+    # a failed source leaves the old circuit loaded unless it was removed first, and then runs it
+    pool.run([edge_fixture()], setting(kit, corner))
+    broken = setting(kit, corner, "Xbroken f0y 0 no_such_cell\n")
+    results = pool.run([edge_fixture(load=23.4), edge_fixture(load=39.0), edge_fixture(load=64.8)], broken)
+    assert all(result.values is None and result.error for result in results)
+
+
+def test_numparam_error_fails_at_once(pool, kit, corner):
+    # ngspice would otherwise ask "Run Spice anyway? y/n" and wait for the deadline
+    started = time.monotonic()
+    result = pool.run([edge_fixture()], setting(kit, corner, "Rundefined f0y 0 {f0_undefined*1k}\n"))[0]
+    assert time.monotonic() - started < 20
+    assert result.values is None and result.error
+
+
+def test_option_lines_are_refused(kit, corner):
+    with pytest.raises(SimulationError, match="option interp"):
+        shape_text(setting(kit, corner, ".option interp\n"), edge_fixture())
+
+
 def test_broken_netlist_names_the_fixture(pool, kit, corner):
     result = pool.run([edge_fixture()], setting(kit, corner, "Xbroken f0y 0 no_such_cell\n"))[0]
     with pytest.raises(SimulationError, match="A fall into 1 fF"):
@@ -236,9 +257,41 @@ def test_memory_stays_flat(kit, corner, tmp_path):
     assert rss[1] - rss[0] < 2048
 
 
+def test_memory_stays_flat_across_shape_switches(kit, corner, tmp_path):
+    # a source without remcirc first kept the old circuit: 1.76 MB a switch
+    netlist = ".subckt rc Y A VDD VSS\nR1 A Y 1k\nC1 Y VSS 1f\n.ends\n"
+    shapes = [dict(cell="rc", connections=["out", "in", "vdd", "vss"], in_edge="fall", out_edge="fall", v_start=1.2,
+                   v_end=0.0, v_in=0.6, v_out=0.6, v_first=first, v_second=0.24) for first in (0.96, 0.9)]
+    with Pool(kit, jobs=1, run_folder=tmp_path / "run") as pool:
+        rss = []
+        for index in range(40):
+            fixture = Fixture("sis_edge.sp.j2", shapes[index % 2], dict(t0=20.0, ramp=31.0, load=1.0, window=60.0),
+                              ["delay"], 1.0, 60.0, f"rc switch {index}")
+            assert pool.run([fixture], Setting.of(corner, {"rc": netlist}))[0].error is None
+            if index in (9, 39):
+                status = Path(f"/proc/{pool._workers[0].process.pid}/status").read_text()
+                rss.append(int(next(line for line in status.splitlines() if line.startswith("VmRSS")).split()[1]))
+        assert pool._workers[0].starts == 1
+    assert rss[1] - rss[0] < 4096
+
+
 # Output of one fixture
 
 PRINT = "ngspice 9 -> print time[length(time)-1]"
+
+
+def test_skipped_alterparam_fails_the_fixture():
+    lines = ["Error: parameter 'f0_Load' not found, command 'alterparam' skipped", "  Measurements for Transient Analysis",
+             "f0_tout = 1.0e-11", PRINT, "time[length(time)-1] = 4.0e-10"]
+    assert "not found" in judge(lines, 400.0).error
+
+
+def test_failed_measure_line_is_no_run_error():
+    lines = ["  Measurements for Transient Analysis", "Error: measure  f0_extra  when(WHEN) : out of interval",
+             " .meas tran f0_extra when v(f0y)=0.6 rise=1 failed!", "f0_tout = 1.0e-11", PRINT,
+             "time[length(time)-1] = 4.0e-10"]
+    outcome = judge(lines, 400.0)
+    assert outcome.error is None and outcome.failed == ["f0_extra"]
 
 
 def test_result_printed_twice_fails_the_fixture():
@@ -260,11 +313,12 @@ def test_backwards_pwl_warning_fails_the_fixture():
     assert "non-increasing PWL" in judge(lines, 400.0).error
 
 
-@pytest.mark.parametrize("values", [dict(t0=0.0), dict(t0=-5.0), dict(ramp=0.0), dict(ramp=-31.0)])
+@pytest.mark.parametrize("values", [dict(t0=0.0), dict(t0=-5.0), dict(ramp=0.0), dict(ramp=-31.0),
+                                    dict(load=float("nan")), dict(ramp=float("inf"))])
 def test_backwards_stimulus_is_refused_before_the_run(values):
     fixture = edge_fixture()
     fixture.values.update(values)
-    with pytest.raises(SimulationError, match="ramp"):
+    with pytest.raises(SimulationError, match="ramp|no number"):
         check_stimulus(fixture)
 
 
@@ -296,12 +350,13 @@ def test_deck_runs_alone(kit, corner, tmp_path):
 
 def test_shape_ignores_values_and_title(kit, corner):
     first, second = edge_fixture(load=1.0), edge_fixture(load=300.0)
-    texts = [shape_text(setting(kit, corner), fixture) for fixture in (first, second)]
-    assert texts[0] != texts[1]
-    assert shape_key(texts[0]) == shape_key(texts[1])
+    (first_text, first_key), (second_text, second_key) = (shape_text(setting(kit, corner), fixture)
+                                                          for fixture in (first, second))
+    assert first_text != second_text and first_key == second_key
+    assert first_text.splitlines()[0] == f"ugli shape {first_key[:16]}"
     third = edge_fixture()
     third.params = dict(third.params, out_edge="fall")
-    assert shape_key(shape_text(setting(kit, corner), third)) != shape_key(texts[0])
+    assert shape_text(setting(kit, corner), third)[1] != first_key
 
 
 def test_parameters_follow_the_corner_section(corner):
@@ -489,3 +544,34 @@ def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
     for path in entries(tmp_path / "cache"):
         assert cache.get(path.stem) is not None
     assert cache.damaged == []
+
+
+def test_killed_ugli_leaves_no_ngspice(kit, tmp_path):
+    # nothing can catch a SIGKILL, so the kernel ends each ngspice with the thread that started it
+    script = textwrap.dedent(f"""
+        import sys
+        sys.path.insert(0, {str(Path(__file__).parent)!r})
+        from test_pool import edge_fixture, setting
+        from ugli import config
+        from ugli.kit import open_kit
+        from ugli.pool import Pool
+        kit = open_kit("ihp-sg13g2")
+        corner = config.corner(config.load())
+        fixtures = [edge_fixture(load=1.0 + index, stop=200000.0) for index in range(4)]
+        Pool(kit, jobs=2, run_folder={str(tmp_path / "run")!r}).run(fixtures, setting(kit, corner))
+    """)
+    process = subprocess.Popen([sys.executable, "-c", script], env=kit.environment(), stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL)
+    deadline = time.monotonic() + 60
+    children = []
+    while len(children) < 2 and time.monotonic() < deadline:
+        time.sleep(0.2)
+        children = [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path / "run")]
+    assert len(children) == 2
+    time.sleep(1.0)
+    process.kill()
+    process.wait()
+    time.sleep(1.0)
+    alive = [pid for pid in children if Path(f"/proc/{pid}").exists()
+             and "zombie" not in Path(f"/proc/{pid}/status").read_text()]
+    assert alive == []

@@ -5,6 +5,7 @@ from __future__ import annotations
 import hashlib
 import json
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from functools import lru_cache
@@ -21,6 +22,9 @@ class CacheError(Exception):
 # ngspice evaluates devices on several threads unless told otherwise, and
 # OMP_NUM_THREADS does not reach it; one thread a run keeps N workers on N cores.
 SINGLE_THREAD = "\n* one thread for this ngspice run\nset num_threads=1\n"
+
+# the layout of an entry and the reading of ngspice's output; a change to either makes every key new
+FORMAT = "ugli cache 2"
 
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?(\s+\S+)?", re.I)
 
@@ -91,6 +95,7 @@ def ngspice_version(executable: str = "ngspice") -> str:
 def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
     """SHA-256 of a deck, the worker's .spiceinit, every file the deck reads, the OSDI files and ngspice."""
     digest = hashlib.sha256()
+    digest.update(FORMAT.encode())
     digest.update(text.encode())
     digest.update(run_spiceinit(kit))
     includes = tuple(line for line in text.splitlines() if _INCLUDE.match(line))
@@ -98,11 +103,16 @@ def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
         digest.update(str(path.name).encode())
         digest.update(file_digest(path).encode())
     digest.update(ngspice_version(executable).encode())
+    # every build calls itself ngspice-45, so the binary itself is hashed too
+    binary = shutil.which(executable)
+    if binary is None:
+        raise CacheError(f"{executable} is not on PATH")
+    digest.update(file_digest(Path(binary).resolve()).encode())
     return digest.hexdigest()
 
 
-def _checksum(key: str, values: dict, failed: list) -> str:
-    body = json.dumps({"key": key, "values": values, "failed": failed}, sort_keys=True)
+def _checksum(key: str, values: dict, failed: list, deck: str) -> str:
+    body = json.dumps({"key": key, "values": values, "failed": failed, "deck": deck}, sort_keys=True)
     return hashlib.sha256(body.encode()).hexdigest()
 
 
@@ -145,7 +155,7 @@ class Cache:
             return self._damaged(path, f"not a whole entry ({error})")
         if stored_key != key:
             return self._damaged(path, f"holds key {str(stored_key)[:12]}")
-        if checksum != _checksum(key, values, failed) or not all(
+        if checksum != _checksum(key, values, failed, deck) or not all(
                 isinstance(value, (int, float)) for value in values.values()):
             return self._damaged(path, "its checksum does not match its values")
         return Entry(values, failed, deck)
@@ -159,6 +169,6 @@ class Cache:
             return
         failed = sorted(failed)
         entry = {"key": key, "values": values, "failed": failed, "deck": deck,
-                 "checksum": _checksum(key, values, failed)}
+                 "checksum": _checksum(key, values, failed, deck)}
         with replacing(self.path(key)) as temporary:
             temporary.write_text(json.dumps(entry))

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import math
 import shlex
+import signal
 import sys
 import time
 from pathlib import Path
@@ -121,9 +122,15 @@ def with_common(function):
     return function
 
 
+def _terminate(signal_number, frame):
+    # a kill ends the workers' ngspice the way a Ctrl-C does
+    raise KeyboardInterrupt(f"signal {signal_number}")
+
+
 @click.group()
 def main():
     """UGLI: which timing arcs of sg13g2_stdcell single-input switching gets wrong, and by how much."""
+    signal.signal(signal.SIGTERM, _terminate)
 
 
 @main.command()
@@ -264,14 +271,15 @@ def run(context, config_path, jobs, cache, corner_name):
 @main.command()
 @click.argument("key")
 @click.option("--cache", default=str(BUILD / "cache"), show_default=True, help="result cache folder")
-@click.option("--out", type=click.Path(), help="deck file (default: KEY.sp in this folder)")
+@click.option("--out", type=click.Path(), help="folder for the deck (default: deck-KEY in this folder)")
 def deck(key, cache, out):
     """Write one fixture's own deck, to run it alone with ngspice -b.
 
     KEY is the cache key, or its first 16 or more characters, from a cache entry
-    or from a failed fixture's message.
+    or from a failed fixture's message. The folder also gets the worker's
+    .spiceinit, which the deck needs to find the models.
     """
-    from .cache import Cache
+    from .cache import Cache, run_spiceinit
 
     if len(key) < 16 or not all(character in "0123456789abcdef" for character in key):
         raise click.BadParameter(f"{key!r} is not 16 or more hexadecimal characters of a cache key", param_hint="KEY")
@@ -289,9 +297,15 @@ def deck(key, cache, out):
         text = failed.read_text()
     else:
         raise click.BadParameter(f"no cache entry and no failed deck starts with {key}", param_hint="KEY")
-    target = Path(out) if out else Path(f"{key[:16]}.sp")
-    target.write_text(text)
-    click.echo(f"wrote {target}; run it with ngspice -b {target}, beside the kit's .spiceinit and PDK=ihp-sg13g2")
+    try:
+        kit = open_kit(configuration.load()["kit"])
+    except (configuration.ConfigError, KitError) as error:
+        raise SetupError(str(error)) from error
+    folder = Path(out) if out else Path(f"deck-{key[:16]}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_bytes(run_spiceinit(kit))
+    click.echo(f"wrote {folder}/deck.sp and its .spiceinit; run it there with PDK={kit.name} ngspice -b deck.sp")
 
 
 @main.command()

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import hashlib
+import math
 import os
 import shutil
 import sys
@@ -19,7 +20,7 @@ from .cache import Cache, CacheError, cache_key, run_spiceinit
 from .files import replacing
 from .config import Corner
 from .kit import Kit
-from .worker import DeadlinePassed, Outcome, Worker, WorkerDied, number
+from .worker import DeadlinePassed, Outcome, Worker, WorkerDied, number, shape_title
 
 PREFIX = "f0"
 # fixtures of one shape handed to a worker at a time; small enough to spread a sweep over the workers
@@ -106,10 +107,20 @@ def deck_text(setting: Setting, fixture: Fixture) -> str:
                   parameter_lines(fixture, PREFIX), (fixture.step_ps, fixture.run_stop_ps))
 
 
-def shape_text(setting: Setting, fixture: Fixture) -> str:
-    """The circuit a worker loads: the deck without its analysis."""
-    return render(setting, fixture.label, [body(fixture, PREFIX, setting.corner.vdd)],
+def shape_text(setting: Setting, fixture: Fixture) -> tuple[str, str]:
+    """The circuit a worker loads, the deck without its analysis, and its shape key.
+
+    Its title names the shape, and ngspice repeats the title on every source and
+    reset, which tells the worker which circuit ran.
+    """
+    text = render(setting, fixture.label, [body(fixture, PREFIX, setting.corner.vdd)],
                   parameter_lines(fixture, PREFIX), None)
+    options = [line for line in text.splitlines() if line.lstrip().lower().startswith(".option")]
+    if options:
+        # some options outlive the circuit in a long-lived ngspice (.option interp did), so none may be set
+        raise SimulationError(f"{fixture.label}: the deck sets {options[0]!r}, which a worker would carry on")
+    key = shape_key(text)
+    return shape_title(key) + "\n" + text.split("\n", 1)[1], key
 
 
 def shape_key(text: str) -> str:
@@ -134,8 +145,10 @@ def batched_deck(setting: Setting, title: str, fixtures: list[Fixture], step_ps:
 
 
 def check_stimulus(fixture: Fixture) -> None:
-    """Ramp starts and ramp times that would make PWL times run backwards are refused before the run."""
+    """Values that are no numbers, and ramps that would make PWL times run backwards, are refused before the run."""
     for name, value in fixture.values.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{fixture.label}: {name} = {value}, which is no number for ngspice")
         if name.startswith(("start", "t0")) and not value > 0:
             raise SimulationError(f"{fixture.label}: {name} = {value:g} ps, but a ramp must start after 0")
         if name.startswith("ramp") and not value > 0:
@@ -285,8 +298,8 @@ class Pool:
                 values, error = _split(fixture, entry.values, entry.failed)
                 results[index] = Result(fixture, key, values, error, cached=True)
                 continue
-            shape = shape_text(setting, fixture)
-            pending.setdefault(key, []).append(_Job(index, fixture, key, deck, shape, shape_key(shape)))
+            shape, shape_id = shape_text(setting, fixture)
+            pending.setdefault(key, []).append(_Job(index, fixture, key, deck, shape, shape_id))
         with self._lock:
             self.hits += sum(result is not None and result.cached for result in results)
 
@@ -308,8 +321,12 @@ class Pool:
         queue = _Queue()
         queue.add(jobs)
         bar = tqdm(total=len(jobs), unit="fixture", leave=False, disable=not _interactive())
-        threads = [threading.Thread(target=self._serve, args=(self._worker(index), queue, bar), daemon=True)
-                   for index in range(min(self.jobs, len(jobs)))]
+        workers = [self._worker(index) for index in range(min(self.jobs, len(jobs)))]
+        # started from this thread, which lives as long as ugli, because the kernel ends each ngspice with its thread
+        for worker in workers:
+            if not worker.alive():
+                worker.start()
+        threads = [threading.Thread(target=self._serve, args=(worker, queue, bar), daemon=True) for worker in workers]
         for thread in threads:
             thread.start()
         try:

@@ -8,6 +8,7 @@ unbuffered stdout, so each output line belongs to exactly one fixture.
 
 from __future__ import annotations
 
+import ctypes
 import os
 import re
 import select
@@ -20,12 +21,19 @@ from pathlib import Path
 from . import measure
 
 MARKER = "@@ugli-end"
+PR_SET_PDEATHSIG = 1
 _END_TIME = re.compile(r"^time\[length\(time\)-1\]\s*=\s*(\S+)")
+_ERROR = re.compile(r"^\s*error\b(?!: measure\s)", re.I)
 
 
 def number(value: float) -> str:
     """Numbers in decks and commands, so a fixture's deck and its worker run see the same digits."""
     return "%.6g" % value
+
+
+def _die_with_parent() -> None:
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
 
 
 class WorkerDied(Exception):
@@ -61,13 +69,20 @@ class Worker:
     # process
 
     def start(self) -> None:
-        # its own session, so a Ctrl-C at the terminal reaches ugli, which then kills this process itself
+        # Its own session, so a Ctrl-C at the terminal reaches ugli alone, which then kills this process.
+        # The kernel kills it too when the thread that started it ends, so no ngspice outlives ugli.
         self.process = subprocess.Popen(
             ["stdbuf", "-o0", "-e0", self.executable, "-p"], cwd=self.folder, env=self.environment,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
+            preexec_fn=_die_with_parent)
         self.shape = None
         self._buffer = b""
         self.starts += 1
+        # without this, a numparam error stops ngspice at a y/n question that eats the next commands
+        self._send(["unset interactive"])
+
+    def alive(self) -> bool:
+        return self.process is not None and self.process.poll() is None
 
     def kill(self) -> None:
         if self.process is None:
@@ -101,29 +116,43 @@ class Worker:
     def run(self, shape_key: str, shape_text: str, values: dict[str, float], step_ps: float, stop_ps: float,
             deadline_s: float) -> Outcome:
         """Run one fixture; raise WorkerDied or DeadlinePassed when ngspice does not answer it."""
-        if self.process is None or self.process.poll() is not None:
+        if not self.alive():
             self.start()
         self.count += 1
         token = f"{MARKER} {self.count}"
         commands = []
         if self.shape != shape_key:
             (self.folder / "shape.sp").write_text(shape_text)
+            # the old circuit goes first, because a failed source would leave it loaded and running
             commands += ["remcirc"] if self.shape is not None else []
             commands += ["source shape.sp"]
-            self.shape = shape_key
+            loaded = f"Circuit: {shape_title(shape_key)}"
         else:
-            commands += [f"alterparam {name}={value!r}" for name, value in values.items()]
+            # ngspice keeps .param names in lower case, and alterparam matches them exactly
+            commands += [f"alterparam {name.lower()}={value!r}" for name, value in values.items()]
             commands += ["reset"]
+            loaded = f"Reset re-loads circuit {shape_title(shape_key)}"
+        self.shape = shape_key
         commands += [f"tran {number(step_ps)}p {number(stop_ps)}p", "print time[length(time)-1]", f"echo {token}",
                      "destroy all"]
+        self._send(commands)
+        lines = self._read_until(token, time.monotonic() + deadline_s, deadline_s)
+        outcome = judge(lines, stop_ps)
+        if not any(line.strip() == loaded for line in lines):
+            # whatever ran, it was not this fixture's circuit
+            self.shape = None
+            return Outcome(None, outcome.failed, f"the circuit was not loaded: {tail(lines)}")
+        if outcome.error:
+            self.shape = None
+        return outcome
+
+    def _send(self, commands: list[str]) -> None:
         try:
             self.process.stdin.write(("\n".join(commands) + "\n").encode())
             self.process.stdin.flush()
         except OSError as error:
             self.kill()
             raise WorkerDied(f"ngspice took no input: {error}") from error
-        lines = self._read_until(token, time.monotonic() + deadline_s, deadline_s)
-        return judge(lines, stop_ps)
 
     def _read_until(self, token: str, deadline: float, deadline_s: float) -> list[str]:
         lines = []
@@ -144,11 +173,19 @@ class Worker:
                 continue
             chunk = os.read(stream.fileno(), 65536)
             if not chunk:
-                tail = " | ".join(line for line in lines[-6:] if line.strip())
                 code = self.process.wait()
                 self.kill()
-                raise WorkerDied(f"ngspice ended with exit {code}: {tail}")
+                raise WorkerDied(f"ngspice ended with exit {code}: {tail(lines)}")
             self._buffer += chunk
+
+
+def shape_title(shape_key: str) -> str:
+    """The title line of a loaded circuit, which ngspice repeats on every source and reset."""
+    return f"ugli shape {shape_key[:16]}"
+
+
+def tail(lines: list[str]) -> str:
+    return " | ".join(line.strip() for line in lines[-6:] if line.strip())
 
 
 def judge(lines: list[str], stop_ps: float) -> Outcome:
@@ -157,8 +194,10 @@ def judge(lines: list[str], stop_ps: float) -> Outcome:
         parsed = measure.parse("\n".join(lines))
     except measure.MeasureError as error:
         return Outcome(None, [], str(error))
-    if parsed.run_errors:
-        return Outcome(None, sorted(parsed.failed), "run error: " + " | ".join(parsed.run_errors[:4]))
+    # any error but a failed measure, such as an alterparam that found no parameter and was skipped
+    errors = parsed.run_errors + [line.strip() for line in lines if _ERROR.match(line)]
+    if errors:
+        return Outcome(None, sorted(parsed.failed), "run error: " + " | ".join(dict.fromkeys(errors[:4])))
     ends = [float(match.group(1)) for match in map(_END_TIME.match, lines) if match]
     if len(ends) != 1:
         return Outcome(None, sorted(parsed.failed), "the transient left no time vector")
