@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +402,63 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - The key is the fixture's own deck, which ``ugli deck KEY`` writes out to run alone. Fixtures with one key are simulated once per run.
      - ``tests/test_pool.py::test_key_follows_one_byte_of_the_fixture``, ``test_key_follows_spiceinit``, ``test_key_follows_included_model``, ``test_key_follows_osdi``, ``test_key_follows_ngspice_version``, ``test_same_key_twice_is_simulated_once``, ``test_deck_runs_alone``.
+   * - V1
+     - A ``source`` that fails on a shape switch leaves the previous circuit loaded. In a pipe-mode run the next ``tran`` printed the old circuit's 1977.88 ps in the new fixture's output, and two more fixtures of the broken shape ran ``alterparam``, ``reset`` and ``tran`` on the old circuit and came back with its numbers, with no error line and the stop time reached.
+     - serious
+     - ``remcirc`` before every ``source``, and the shape's key in its title line, which ngspice repeats on every ``source`` and ``reset``. A fixture whose output does not name its own circuit fails, and the worker loads the shape afresh.
+     - ``tests/test_pool.py::test_failed_source_after_a_good_shape_gives_no_numbers``, ``test_worker_that_runs_another_circuit_gets_no_numbers``.
+   * - V2
+     - ngspice keeps ``.param`` names in lower case and ``alterparam`` matches them exactly: ``alterparam start_B=150p`` printed ``Error: parameter 'start_B' not found, command 'alterparam' skipped``, and the run gave 1977.88 ps where the fixture alone gives 2001.46 ps. A worker that altered only changed parameters would carry old values, since ``alterparam`` edits survive ``reset``.
+     - serious
+     - Names are sent in lower case, every parameter is altered for every fixture, and any error line other than a failed measure fails the fixture.
+     - ``tests/test_pool.py::test_skipped_alterparam_fails_the_fixture``, ``test_failed_measure_line_is_no_run_error``.
+   * - V3
+     - With ngspice in a session of its own, nothing but an explicit kill reaches it: a worker stand-in that ended on SIGINT left its ngspice at 100 % CPU 20 s later, a stopped ngspice stayed stopped after its parent was killed, and after a failed ``source`` a closed stdin left ngspice spinning on read().
+     - serious
+     - ``ugli`` kills every worker on Ctrl-C and on SIGTERM, and each ngspice gets a parent-death SIGKILL tied to the thread that started it, which for a worker is the main thread.
+     - ``tests/test_pool.py::test_interrupt_ends_every_ngspice_and_leaves_whole_entries``, ``test_killed_ugli_leaves_no_ngspice``.
+   * - V4
+     - A numparam error (an undefined name, or a NaN from Python) makes ngspice ask ``Run Spice anyway? y/n`` on the pipe, which then reads the next commands, the marker among them, so the fixture waits out its 60 s deadline and is reported as a time-out.
+     - minor
+     - ``unset interactive`` at start-up, after which ngspice exits at once with its message, and every value is checked to be finite before the run.
+     - ``tests/test_pool.py::test_numparam_error_fails_at_once``, ``test_backwards_stimulus_is_refused_before_the_run``.
+   * - V5
+     - ``.option interp`` carries over to the next circuit: a fixture after a shape that set it gave 827.482 ps on 151 points against 827.463 ps on 319 alone.
+     - minor
+     - A deck that sets any ``.option`` is refused. The templates set none.
+     - ``tests/test_pool.py::test_option_lines_are_refused``.
+   * - V6
+     - A ``source`` without ``remcirc`` grew ngspice by 1.76 MB a shape switch, which a test of 1,000 runs of one shape cannot see.
+     - minor
+     - ``remcirc`` before every ``source`` (V1).
+     - ``tests/test_pool.py::test_memory_stays_flat_across_shape_switches``.
+   * - V7
+     - After a ``reset``, ``run`` uses the literal ``.tran`` of the first fixture of the circuit, so a fixture whose own deck ran to 5 ns stopped at 3 ns.
+     - minor
+     - The worker sends ``tran`` with the fixture's own step and stop, in the digits of its own deck, and checks the end time.
+     - ``tests/test_pool.py::test_deck_runs_alone``, ``test_fixture_must_reach_its_stop_time``.
+   * - V8
+     - In pipe mode each command is echoed on its prompt line, so a marker matched as a substring ends a fixture's output at the echo, and the real marker falls into the next fixture's output.
+     - minor
+     - The marker is matched only as a whole line.
+     - ``tests/test_pool.py::test_failed_measure_leaves_its_neighbours_measured`` and every other test that runs several fixtures in one worker.
+   * - V9
+     - Each ``reset`` expands and parses the whole deck again, models included, 18 to 40 ms a fixture against a 0.12 s analysis, which the plan's cost model left out, so the 1.3 goal for the wall time against the analysis time is marginal (1.06, 1.45 and 1.72 in three runs on a shared machine).
+     - minor
+     - The reset cost is stated in the design. ``benches/pool_overhead.py`` gave 1.27 at commit 4e83629, also on a shared machine.
+     - ``benches/pool_overhead.py``.
+   * - V10
+     - The key held no version of the entry layout or of the parsing, the ngspice version string is ngspice-45 for every build, and the checksum did not cover the stored deck that ``ugli deck`` writes out.
+     - minor
+     - The key covers an entry-format string and the ngspice binary, and the checksum covers the deck. The system ``spinit`` and the code models are still not hashed.
+     - ``tests/test_pool.py::test_key_follows_ngspice_version``, ``test_key_follows_the_ngspice_binary``, ``test_damaged_entry_is_reported_and_missed`` (a changed deck among its cases).
+   * - V11
+     - ``ugli deck KEY`` wrote the deck alone, which then fails without the worker's ``.spiceinit`` or reads the user's own.
+     - minor
+     - It writes a folder with the deck and the worker's ``.spiceinit``.
+     - ``tests/test_cli.py::test_deck_command_writes_a_deck_that_runs_alone``.
+   * - V12
+     - The architecture allows a Dask executor, which the chunks by shape, the kill at Ctrl-C and the run folders named by process cannot serve across hosts.
+     - minor
+     - Not built. The pending row says what is missing.
+     - ``spec:executor:dask``.

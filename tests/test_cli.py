@@ -1,4 +1,5 @@
 import csv
+import subprocess
 
 import click
 import pytest
@@ -172,3 +173,27 @@ def test_unknown_corner_option(refused):
 
 def test_report_with_narrowing(refused):
     refused(["sweep", "--report", "--event", "Ar_Br_C1", "--cache", "off"], "--report")
+
+
+# One fixture's own deck
+
+def test_deck_command_writes_a_deck_that_runs_alone(kit, corner, tmp_path, monkeypatch):
+    from test_pool import edge_fixture, setting
+
+    monkeypatch.chdir(tmp_path)
+    with Pool(kit, jobs=1, cache_folder=tmp_path / "cache", run_folder=tmp_path / "run") as pool:
+        result = pool.run([edge_fixture(load=23.4)], setting(kit, corner))[0]
+    outcome = CliRunner().invoke(main, ["deck", result.key[:20], "--cache", "cache", "--out", "alone"])
+    assert outcome.exit_code == 0, outcome.output
+    assert (tmp_path / "alone" / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path / "alone", env=kit.environment(),
+                         capture_output=True, text=True, timeout=120).stdout
+    delay = float(next(line for line in log.splitlines() if line.startswith("f0_delay")).split()[2])
+    assert delay == result.require()["delay"]
+
+
+@pytest.mark.parametrize("key", ["abc", "0123456789abcdeg", "ffffffffffffffffff"])
+def test_deck_command_refuses_a_bad_or_unknown_key(tmp_path, monkeypatch, key):
+    monkeypatch.chdir(tmp_path)
+    outcome = CliRunner().invoke(main, ["deck", key, "--cache", "cache"])
+    assert outcome.exit_code == 2 and key in outcome.output

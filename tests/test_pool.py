@@ -155,6 +155,16 @@ def test_failed_source_after_a_good_shape_gives_no_numbers(pool, kit, corner):
     assert all(result.values is None and result.error for result in results)
 
 
+def test_worker_that_runs_another_circuit_gets_no_numbers(pool, kit, corner):
+    # the worker believes the 23.4 fF shape is loaded while the plain one is: the title that reset repeats differs
+    pool.run([edge_fixture()], setting(kit, corner))
+    other = edge_fixture(load=23.4)
+    other.params = dict(other.params, v_first=0.3)
+    pool._workers[0].shape = shape_text(setting(kit, corner), other)[1]
+    result = pool.run([other], setting(kit, corner))[0]
+    assert result.values is None and "circuit was not loaded" in result.error
+
+
 def test_numparam_error_fails_at_once(pool, kit, corner):
     # ngspice would otherwise ask "Run Spice anyway? y/n" and wait for the deadline
     started = time.monotonic()
@@ -433,6 +443,18 @@ def test_key_follows_ngspice_version(kit, deck, tmp_path):
     assert cache_key(kit, deck, str(fake)) != cache_key(kit, deck)
 
 
+def test_key_follows_the_ngspice_binary(kit, deck, tmp_path):
+    # two builds that both call themselves ngspice-45
+    keys = []
+    for build in ("first", "second"):
+        fake = tmp_path / build / "ngspice"
+        fake.parent.mkdir()
+        fake.write_text(f"#!/bin/sh\n# {build} build\necho '** ngspice-45 : Circuit level simulation program'\n")
+        fake.chmod(0o755)
+        keys.append(cache_key(kit, deck, str(fake)))
+    assert keys[0] != keys[1]
+
+
 # Cache entries
 
 KEY = "ab" + "0" * 62
@@ -452,6 +474,7 @@ def test_entry_round_trip(tmp_path):
     lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "values"}),
     lambda text: json.dumps({**json.loads(text), "key": "cd" + "0" * 62}),
     lambda text: "",
+    lambda text: text.replace("deck text", "deck texT"),
 ])
 def test_damaged_entry_is_reported_and_missed(tmp_path, damage):
     cache = Cache(tmp_path)
@@ -569,6 +592,9 @@ def test_killed_ugli_leaves_no_ngspice(kit, tmp_path):
         children = [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path / "run")]
     assert len(children) == 2
     time.sleep(1.0)
+    # stopped, they can neither read an end of input nor die of a broken pipe; only a kill reaches them
+    for child in children:
+        os.kill(int(child), signal.SIGSTOP)
     process.kill()
     process.wait()
     time.sleep(1.0)
