@@ -13,7 +13,7 @@ Both commands do all the set-up themselves on a fresh machine (a Python environm
 | `tools/run` | the main job on its embedded default: the own Liberty `build/lib/ugli_typ_1p20V_25C.lib`, the skew sweeps of every merge event under `build/mis/`, and the report `reports/typ_1p20V_25C/sg13g2_nand3_1.md` |
 | `tools/test` | the tests: pytest, a fresh Liberty of the signed-off cells, and `signoff run signoff/ugli.toml` |
 
-`tools/run --jobs N` sets the number of ngspice workers (default: the core count). Results are cached under `build/cache`, keyed by the deck text and every model and OSDI file it reads, so a second run only simulates what changed. Each stage also has its own subcommand (`ugli sis`, `ugli sweep`, `ugli pending`); `ugli --help` lists them. A sweep narrowed with `--event` or `--condition` writes under `build/mis/CORNER/CELL/narrowed/` and never replaces the committed report. A job file given with `--config` overlays `ugli/default.toml` and is checked key by key when it is read. Its `[verdict] max_input_slew_ps` sets the largest input slew of your design, over which the overall action of each arc is judged (default: the kit Liberty's `default_max_transition`). The report also gives the action at every swept condition.
+`tools/run --jobs N` sets the number of ngspice workers (default: the core count). Each worker keeps one ngspice running and simulates each fixture as its own analysis. Results are cached under `build/cache`, one entry a fixture, keyed by the fixture's own deck and every model, OSDI file and ngspice binary that it uses, so a second run only simulates what changed. `ugli deck KEY` writes a fixture's own deck, with the `.spiceinit` it needs, to run it alone with `ngspice -b`. Each stage also has its own subcommand (`ugli sis`, `ugli sweep`, `ugli pending`, `ugli deck`); `ugli --help` lists them. A sweep narrowed with `--event` or `--condition` writes under `build/mis/CORNER/CELL/narrowed/` and never replaces the committed report. A job file given with `--config` overlays `ugli/default.toml` and is checked key by key when it is read. Its `[verdict] max_input_slew_ps` sets the largest input slew of your design, over which the overall action of each arc is judged (default: the kit Liberty's `default_max_transition`). The report also gives the action at every swept condition.
 
 ## Tools
 
