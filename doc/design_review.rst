@@ -371,7 +371,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - Hand-written decks were missing for an output-rise event, the skew order of a triple, the sweep's own SIS baseline against the written Liberty, an end offset, the pin capacitance on the falling edge and ``fall_power``.
      - minor
      - Six hand-written decks. Af_Bf_C1 at s = −30 ps gave t_out 1.019 ps and F 2.052 ps in the product against 1.018 and 2.052 ps. Ar_Br_Cr gave 95.26 ps at (20, 40) and 91.62 ps at (40, 20), 3.65 ps apart, both within 0.003 ps of the decks. The own SIS delay of A at 329.4 ps and 64.8 fF was 536.34 ps against 536.37 ps written. The end offsets at ±120 ps agreed within 0.002 ps, and the falling capacitance within 0.01 %. The falling-output energy of pin A at 18.6 ps and 1 fF is only about −0.064 fJ, which ngspice resolves to about 0.0025 fJ (the deck moved by that much between steps of 0.1 and 1 ps), so that test holds 0.005 fJ and not 3 %.
-     - ``tests/test_second_simulation.py``: ``test_sweep_fast_error_against_hand_decks``, ``test_triple_skew_order_against_hand_decks``, ``test_sweep_baseline_against_written_liberty``, ``test_end_offsets_against_hand_decks``, ``test_fall_capacitance_of_written_liberty``, ``test_fall_energy_of_written_liberty``.
+     - ``tests/test_second_simulation.py``: ``test_sweep_fast_error_against_hand_decks``, ``test_triple_skew_order_against_hand_decks``, ``test_sweep_baseline_against_written_liberty``, ``test_end_offsets_against_hand_decks``, ``test_pin_capacitance_of_written_liberty`` (both edges), ``test_fall_energy_of_written_liberty``.
    * - Q1
      - Every ugli process used the same ``build/run/worker0..N``. Two sweeps of different events on one cache, with ngspice's start delayed by 1 s, wrote each other's numbers into the cache with exit 0 (Ar_Br_C1 then read a speed-up of −88.0 ps where it has none).
      - serious

@@ -80,13 +80,14 @@ cl y 0 23.4f
     assert lib_value(text, "A", "fall_transition", 96.6, 23.4) == pytest.approx(hand["sfall"] * 1e12, rel=0.01)
 
 
-def test_pin_capacitance_of_written_liberty(kit, ours, tmp_path):
-    # charge drawn by pin A over a rising ramp at 329.4 ps, 64.8 fF, B = C = 1
-    body = """
+@pytest.mark.parametrize("edge, start, end", [("rise", 0, 1.2), ("fall", 1.2, 0)])
+def test_pin_capacitance_of_written_liberty(kit, tmp_path, edge, start, end):
+    # charge drawn by pin A over its ramp at 329.4 ps, 64.8 fF, B = C = 1
+    body = f"""
 vdd vdd 0 1.2
 vb b 0 1.2
 vc c 0 1.2
-va a 0 pwl(0 0 20p 0 569p 1.2)
+va a 0 pwl(0 {start} 20p {start} 569p {end})
 x1 y a b c vdd 0 sg13g2_nand3_1
 cl y 0 64.8f
 .tran 5p 3000p
@@ -95,7 +96,7 @@ cl y 0 64.8f
     hand = run_deck(kit, tmp_path, body)
     expected_ff = abs(hand["qa"]) / 1.2 * 1e15
     text = LIBERTY.read_text()
-    written = float(re.search(r"pin \(A\) \{.*?rise_capacitance : ([\d.e+-]+);", text, re.S).group(1)) * 1000.0
+    written = float(re.search(rf"pin \(A\) \{{.*?{edge}_capacitance : ([\d.e+-]+);", text, re.S).group(1)) * 1000.0
     assert written == pytest.approx(expected_ff, rel=0.02)
 
 
@@ -138,25 +139,6 @@ cl y 0 1f
                       text, re.S).group(1)
     written = float(power.split(",")[0]) * 1000.0
     assert written == pytest.approx(expected_fj, rel=0.03)
-
-
-def test_fall_capacitance_of_written_liberty(kit, tmp_path):
-    # charge drawn by pin A over a falling ramp at 329.4 ps, 64.8 fF, B = C = 1: the output rises
-    body = """
-vdd vdd 0 1.2
-vb b 0 1.2
-vc c 0 1.2
-va a 0 pwl(0 1.2 20p 1.2 569p 0)
-x1 y a b c vdd 0 sg13g2_nand3_1
-cl y 0 64.8f
-.tran 5p 3000p
-.meas tran qa integ i(va) from=20p to=2900p
-"""
-    hand = run_deck(kit, tmp_path, body)
-    expected_ff = abs(hand["qa"]) / 1.2 * 1e15
-    text = LIBERTY.read_text()
-    written = float(re.search(r"pin \(A\) \{.*?fall_capacitance : ([\d.e+-]+);", text, re.S).group(1)) * 1000.0
-    assert written == pytest.approx(expected_ff, rel=0.02)
 
 
 def test_fall_energy_of_written_liberty(kit, tmp_path):
