@@ -8,7 +8,6 @@ unbuffered stdout, so each output line belongs to exactly one fixture.
 
 from __future__ import annotations
 
-import ctypes
 import os
 import re
 import select
@@ -21,7 +20,6 @@ from pathlib import Path
 from . import measure
 
 MARKER = "@@ugli-end"
-PR_SET_PDEATHSIG = 1
 _END_TIME = re.compile(r"^time\[length\(time\)-1\]\s*=\s*(\S+)")
 _ERROR = re.compile(r"^\s*error\b(?!: measure\s)", re.I)
 
@@ -29,11 +27,6 @@ _ERROR = re.compile(r"^\s*error\b(?!: measure\s)", re.I)
 def number(value: float) -> str:
     """Numbers in decks and commands, so a fixture's deck and its worker run see the same digits."""
     return "%.6g" % value
-
-
-def _die_with_parent() -> None:
-    libc = ctypes.CDLL(None, use_errno=True)
-    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
 
 
 class WorkerDied(Exception):
@@ -70,11 +63,12 @@ class Worker:
 
     def start(self) -> None:
         # Its own session, so a Ctrl-C at the terminal reaches ugli alone, which then kills this process.
-        # The kernel kills it too when the thread that started it ends, so no ngspice outlives ugli.
+        # The kernel kills it too when the thread that started it ends (setpriv's parent-death signal, which
+        # survives the exec), so no ngspice outlives ugli; a preexec_fn would not be safe beside other threads.
         self.process = subprocess.Popen(
-            ["stdbuf", "-o0", "-e0", self.executable, "-p"], cwd=self.folder, env=self.environment,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
-            preexec_fn=_die_with_parent)
+            ["setpriv", "--pdeathsig", "KILL", "stdbuf", "-o0", "-e0", self.executable, "-p"], cwd=self.folder,
+            env=self.environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            start_new_session=True)
         self.shape = None
         self._buffer = b""
         self.starts += 1
