@@ -117,9 +117,9 @@ class Worker:
         commands = []
         if self.shape != shape_key:
             (self.folder / "shape.sp").write_text(shape_text)
-            # the old circuit goes first, because a failed source would leave it loaded and running
-            commands += ["remcirc"] if self.shape is not None else []
-            commands += ["source shape.sp"]
+            # any old circuit goes first, because a failed source would leave it loaded and running;
+            # with none loaded, remcirc only warns
+            commands += ["remcirc", "source shape.sp"]
             loaded = f"Circuit: {shape_title(shape_key)}"
         else:
             # ngspice keeps .param names in lower case, and alterparam matches them exactly
