@@ -600,4 +600,6 @@ def test_killed_ugli_leaves_no_ngspice(kit, tmp_path):
     time.sleep(1.0)
     alive = [pid for pid in children if Path(f"/proc/{pid}").exists()
              and "zombie" not in Path(f"/proc/{pid}/status").read_text()]
+    for pid in alive:
+        os.kill(int(pid), signal.SIGKILL)
     assert alive == []
