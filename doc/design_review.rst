@@ -125,7 +125,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R23
      - 24 fixtures side by side in one deck took 22.0 s against 6.1 s of summed analysis, because every fixture steps at every other fixture's breakpoints, while one ngspice per fixture pays 0.35 s for the model section each time.
      - serious
-     - One analysis per fixture in a long-lived ngspice per worker, which reads the models once per circuit shape and runs the other fixtures of that shape with ``alterparam``, ``reset`` and ``tran``, with a cache entry per fixture. On 24 scattered skew points of Ar_Br_Cr at 18.6 ps and 300 fF the wall time came to 5.70 times the fixtures' own analysis time side by side, 2.88 times with one ngspice each and 1.27 times in one long-lived worker (``benches/pool_overhead.py`` at commit 4e83629).
+     - One analysis per fixture in a long-lived ngspice per worker, which reads the models once per circuit shape and runs the other fixtures of that shape with ``alterparam``, ``reset`` and ``tran``, with a cache entry per fixture. On 24 scattered skew points of Ar_Br_Cr at 18.6 ps and 300 fF, three runs of ``benches/pool_overhead.py`` at commit fec343a in a row put the wall time at 5.8 to 7.0 times the fixtures' own analysis time side by side, 2.91 to 2.93 times with one ngspice each, and 1.03, 1.30 and 1.52 times in one long-lived worker, so the goal of 1.3 was met in two of the three runs.
      - ``tests/test_second_simulation.py::test_batched_deck_and_long_lived_worker_agree`` (24 fixtures both ways within 0.05 ps); ``benches/pool_overhead.py``.
    * - R24
      - Every sg13g2_nand3_1 arc was avoid, decided by the 2507.4 ps conditions alone, and early factors of −2.105, −1.211 and −0.785 were printed where the SIS or MIS delay is not positive.
@@ -445,7 +445,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - V9
      - Each ``reset`` expands and parses the whole deck again, models included, 18 to 40 ms a fixture against a 0.12 s analysis, which the plan's cost model left out, so the 1.3 goal for the wall time against the analysis time is marginal (1.06, 1.45 and 1.72 in three runs on a shared machine).
      - minor
-     - The reset cost is stated in the design. ``benches/pool_overhead.py`` gave 1.27 at commit 4e83629, also on a shared machine.
+     - The reset cost is stated in the design. Not otherwise fixed: ``benches/pool_overhead.py`` gave 1.03, 1.30 and 1.52 in three runs at commit fec343a (R23), so the goal stays marginal at this size, where the first model load alone is about a tenth of the analysis time.
      - ``benches/pool_overhead.py``.
    * - V10
      - The key held no version of the entry layout or of the parsing, the ngspice version string is ngspice-45 for every build, and the checksum did not cover the stored deck that ``ugli deck`` writes out.
