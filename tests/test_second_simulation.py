@@ -120,6 +120,13 @@ x1 y a b c vdd 0 sg13g2_nand3_1
     assert written == pytest.approx(expected_pw, rel=0.02)
 
 
+def first_power_entry(text: str, edge: str) -> float:
+    """The entry of pin A's rise_power or fall_power at the first index point, in fJ."""
+    power = re.search(rf'internal_power \(\) \{{\s*related_pin : "A";.*?{edge}_power .*?values \(\s*\\\s*"([^"]*)"',
+                      text, re.S).group(1)
+    return float(power.split(",")[0]) * 1000.0
+
+
 def test_rise_energy_of_written_liberty(kit, tmp_path):
     # A falling at 18.6 ps, 1 fF: the supply charges the load, whose C V^2 is taken off
     body = """
@@ -135,9 +142,7 @@ cl y 0 1f
     hand = run_deck(kit, tmp_path, body)
     expected_fj = -hand["q"] * 1.2 * 1e15 - 1.0 * 1.2 * 1.2
     text = LIBERTY.read_text()
-    power = re.search(r'internal_power \(\) \{\s*related_pin : "A";.*?rise_power .*?values \(\s*\\\s*"([^"]*)"',
-                      text, re.S).group(1)
-    written = float(power.split(",")[0]) * 1000.0
+    written = first_power_entry(text, "rise")
     assert written == pytest.approx(expected_fj, rel=0.03)
 
 
@@ -161,9 +166,7 @@ cl y 0 1f
     leakage_w = -1.2 * (hand["idd"] + hand["ib"] + hand["ic"])
     expected_fj = -hand["q"] * 1.2 * 1e15 - leakage_w * 280e-12 * 1e15
     text = LIBERTY.read_text()
-    power = re.search(r'internal_power \(\) \{\s*related_pin : "A";.*?fall_power .*?values \(\s*\\\s*"([^"]*)"',
-                      text, re.S).group(1)
-    written = float(power.split(",")[0]) * 1000.0
+    written = first_power_entry(text, "fall")
     # About -0.064 fJ: the net of some 1 fC of charge pushed back into the supply and drawn from it (supply
     # current +68 and -35 uA at its peaks). ngspice resolves it to about 0.0025 fJ only: this deck gave
     # -0.0660 fJ at a 1 ps step, -0.0651 at 0.5 ps, -0.0638 at 0.2 ps, -0.0646 at 0.1 ps, and the product's
