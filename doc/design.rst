@@ -84,9 +84,48 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid runs in one round with the own SIS fixtures. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``mis.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition. A triple starts on a 9 by 9 grid. Once its own SIS delays are known, the point where all three compositions tie and points along each of the three tie lines, at the grid's spacing, are added as vertices (``refine.tie_points``), because ``t_out`` creases along those lines and the worst values sit on them. Where every tie line lies on the start grid (equal delays), there is nothing to seed and the centre checks start in the same round. Seeding alone does not make the triples converge: in the run that made the committed report, Ar_Br_Cr at 18.6 ps and 300 fF still ends at the cap with a last centre miss of 152.5 ps (``ugli run --jobs 6 --cache /work/ugli_cache`` at commit e95343f on an empty cache, and again in ``tools/run --jobs 8`` at commit 4e83629 on an empty cache). The points are triangulated (Delaunay), and each round simulates the centre of every triangle not yet checked, those that cross a tie line first and then the largest, so that a round cut short by the cap checks the creases. Delaunay does not keep the tie lines as edges, so a triangle can still straddle the diagonal crease (B and C tied). A centre that misses the mean of its three corners by more than 1 ps becomes a vertex. A centre that passes stays a table point but is kept out of the triangulation (``refine.triangle_centres``), so that it does not split a triangle that needs no split. A triple stops at 250 points per condition. A sweep that runs out of rounds or points is reported as not converged, with its last miss. Triples that hit the cap stand on ``signoff/pending`` as ``spec:sweep:triples_capped`` until the unseen-point check can decide them.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 5 rounds and 80 points per pair and condition.
 
-The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on triangles for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled at the table's skews, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
+A triple is refined in the six sectors that its three tie lines cut from the skew square, one for each order of the totals ``t_i + d_i`` of its pins (own SIS delays). ``t_out`` creases along the tie lines, so no triangle may cross one (``ugli/sectors.py``). Within the sector where pin ``p`` comes first, ``q`` second and ``r`` last we work in gap coordinates, ``x`` from the total of ``p`` to that of ``q`` and ``y`` from ``q`` to ``r``, which map to the skews with a determinant of one. Near the ray ``x = 0`` (``p`` and ``q`` tied) ``t_out`` follows ``x`` and hardly ``y``, and near ``y = 0`` the other way round, because a far third input no longer moves the output. The sector is therefore cut into rectangular cells in ``(x, y)``, which start as squares of the 9 by 9 grid's spacing, ``2R/8``, clipped to the square. Each cell is triangulated on its own over its corners and every point that a finer neighbour put on its sides, so neighbouring cells, also across a tie ray, meet along whole edges and the interpolant is continuous. The 9 by 9 grid still runs for settling, but its points are no vertices.
+
+Each round simulates the cell corners not yet simulated and the centre of every triangle not yet checked, those along a tie line first. A centre that misses the mean of its three corners by more than 1 ps splits its cell. The split goes across the bend of ``t_out``: along each side of the cell we take the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut into the least power of two ``p`` of equal parts with ``p² × 1 ps`` at least the miss, because the miss falls with the square of the size, but into at most 4, because a bend that fills only part of a large cell would otherwise fill the whole cell with points (with 16 parts, the 56 start cells of Af_Bf_Cf at 2507.4 ps and 300 fF whose centres missed in the first round would have become 14,336 cells). No part is cut below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. Centres that pass stay table points but not vertices, so a check never splits a triangle that needs no split. A round whose new corners would pass the triple cap is taken back, so every vertex has its value, and the sweep is capped. For a triple, the miss reported is the largest centre miss over the triangles that stand, with the number of them never checked.
+
+For Af_Bf_Cf at 2507.4 ps and 300 fF (range 10429 ps), Delaunay over the whole plane ended at the 250-point cap with a last centre miss of 536 ps, and Delaunay within each sector (without cells) still missed by 59 ps at 1000 points. The sector cells converged to 0.65 ps in 9 rounds with 12,456 points, 3,353 of them vertices and the rest centre checks (``/work/scratch`` probe of ``Sweeper.measure`` at the working tree of commit f0e6481, 5 workers). The triple cap and its cost are in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
+
+The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on the triangles of the cells for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled where the cells put vertices on the own tie lines, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
+
+Unseen skews
+------------
+
+The tables are judged at skews they never saw, by a bench that shares no code with the sweep. Before the first deck runs, each sweep draws its points from numpy ``PCG64``, seeded with ``[unseen] seed`` of the job and the CRC-32 of the cell, event and condition, so a narrowed sweep of one event draws what the whole sweep draws (``unseen.draw``). A pair gets 6 points and a triple 12. Half are uniform over the range, kept in units of it because settling may still double it. The other half lie within one input ramp of a tie line of the kit delays, where ``t_out`` creases, and inside the start range, because uniform points seldom land near a crease. The sweep never asks for these points, and with another seed it simulates exactly the same points (``tests/test_unseen.py``).
+
+After refinement, ``ugli sweep`` writes ``predictions.json`` beside its other outputs. Each sweep lists its event, pins, edges, side values, slew, load, range and status, and three kinds of point, each with its skews, the intended arrival of every pin and the controlling pin for that arrival order:
+
+==========  ====================================================  ====================================
+kind        points                                                t_out given
+==========  ====================================================  ====================================
+unseen      the drawn points                                      read from the table, as the report reads it
+control     two simulated table points, near the own tie point    as the sweep measured it
+            and near the first unseen point
+extreme     every worst slow-down and speed-up that an action     as the report read it
+            rests on, per baseline and pin at this condition
+==========  ====================================================  ====================================
+
+The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
+
+=================================  =====================================================  ========
+figure                             what it is                                             limit
+=================================  =====================================================  ========
+``unseen_worst_ratio``             worst error over bound at the unseen points             at most 1
+``unseen_extreme_worst_ratio``     worst error over bound at the extremes                 at most 1
+``unseen_control_worst_ps``        worst difference of the two deck paths at the controls  at most 1 ps
+=================================  =====================================================  ========
+
+Each is a ``[[spec]]`` row of ``signoff/ugli.toml`` and an accuracy gate, so it fails CI when missed and never stands on ``signoff/pending`` (``ugli pending`` refuses such a row). The bench fails outright when a prediction file is missing or garbled, a sweep was not measured or lacks points, its own controlling pin differs from the file's, an input crossing lands more than 0.1 ps from its intended arrival, or any simulation fails. An event whose table misses is listed in ``[unseen] left_out`` as ``CELL:EVENT``. It is still swept and simulated, and its ratio printed, but it is left out of the actions, the worst values and the gated figures, and it stands on ``signoff/pending`` as ``spec:event:CELL:EVENT`` with its measured ratio. The bench fails when a left-out event passes again, so that it is taken back.
+
+The deliberate bug ``tests/faults/sign_reversal.patch`` negates the skews in the sweep's stimulus writer while the tables keep the intended skews. Its ``[[fault]]`` sweeps Ar_Br_C1 again at 18.6 ps and 1 fF in signoff's copy and must fail ``unseen_worst_ratio``. The later pin then arrives at ``−s``, so for the last arrival controlling the stored ``t_out`` at skew ``s`` is about ``max(d_A, d_B − s)`` instead of ``max(d_A, s + d_B)``, which is off by about ``|s|``. Settling sees the same error at both ends, doubles the range twice, and the unseen points spread over about ±300 ps. ``tests/test_unseen_fault.py`` applies the patch to a copy and checks that the bench reads a ratio far above 1 there, not a failure, and that the same sweep without the patch passes.
+
+CI sweeps its sample afresh (the six pairs at the three diagonal conditions and Af_Bf_Cf at 329.4 ps and 64.8 fF), and the bench judges exactly that sample. ``tools/run`` runs the bench on the whole sweep through ``signoff sim`` and then sweeps again from the cache, which simulates nothing and puts the bench's worst ratio per sweep into the report (``--require-judged``, which fails where a sweep was not judged or an event that is not left out misses).
 
 Timing actions
 --------------

@@ -1,4 +1,5 @@
 import csv
+import json
 import subprocess
 
 import click
@@ -51,6 +52,30 @@ def test_sweep_one_pair_end_to_end(pair_sweep):
     assert "A->Y fall" in result.output
 
 
+def test_sweep_writes_its_predictions(pair_sweep):
+    _, folder, _, _ = pair_sweep
+    document = json.loads((folder / "predictions.json").read_text())
+    [entry] = document["sweeps"]
+    assert (entry["event"], entry["slew_ps"], entry["load_ff"]) == ("Ar_Br_C1", 18.6, 1.0)
+    assert len(entry["points"]) == 6
+    assert all(abs(row["skews_ps"][0]) <= entry["range_ps"] for row in entry["points"])
+    assert "not judged" in (folder / "report.md").read_text()
+
+
+def test_left_out_event_is_swept_but_not_claimed(tmp_path, monkeypatch):
+    job = tmp_path / "job.toml"
+    job.write_text('[unseen]\nleft_out = ["sg13g2_nand3_1:Ar_Br_C1"]\n')
+    monkeypatch.chdir(tmp_path)
+    result = CliRunner().invoke(main, ["sweep", "--config", str(job), "--event", "Ar_Br_C1", "--condition", "18.6,1",
+                                       "--cache", "off", "--jobs", "2"])
+    assert result.exit_code == 0, result.output
+    folder = tmp_path.joinpath(*CELL_FOLDER, "narrowed", "Ar_Br_C1+18.6ps_1fF")
+    [entry] = json.loads((folder / "predictions.json").read_text())["sweeps"]
+    assert "spec:event:sg13g2_nand3_1:Ar_Br_C1" in entry["left_out"] and len(entry["points"]) == 6
+    assert "A->Y fall" not in result.output
+    assert "Ar_Br_C1: left out" in (folder / "report.md").read_text()
+
+
 def test_narrowed_sweep_leaves_committed_outputs(pair_sweep):
     _, folder, _, committed = pair_sweep
     for path in committed:
@@ -66,8 +91,8 @@ def test_unknown_event_fails(tmp_path, monkeypatch):
 
 def test_sweep_one_triple_end_to_end(tmp_path, monkeypatch):
     own, _, _ = sweep_one(tmp_path, monkeypatch, "Ar_Br_Cr")
-    assert own["settled"] == "True"
-    assert 81 < int(own["points"]) <= 250
+    assert own["settled"] == "True" and own["converged"] == "True"
+    assert 81 < int(own["points"]) <= 15000 and float(own["last_miss_ps"]) <= 1.0
     # all three rising: the stack pulls down later than any single input
     assert float(own["worst_slow_ps"]) > 2.0
 

@@ -136,9 +136,9 @@ def test_pair_cap_below_start_points(tmp_path):
 
 def test_triple_cap_below_start_grid(tmp_path):
     refused(tmp_path, "[sweep]\ntriple_cap = 80\n", "triple_start_points squared (81)")
-    refused(tmp_path, "[sweep]\ntriple_start_points = 16\n", "[sweep] triple_cap = 250 is not")
-    job, _ = load_text(tmp_path, "[sweep]\ntriple_start_points = 15\n")
-    assert job["sweep"]["triple_start_points"] == 15
+    refused(tmp_path, "[sweep]\ntriple_start_points = 123\n", "[sweep] triple_cap = 15000 is not")
+    job, _ = load_text(tmp_path, "[sweep]\ntriple_start_points = 122\n")
+    assert job["sweep"]["triple_start_points"] == 122
 
 
 # Missing keys and corners

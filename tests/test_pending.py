@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
+from ugli import config
 from ugli.cli import main
 from ugli.pending import PendingError, accuracy_rows, read
 
@@ -45,15 +46,15 @@ def test_signoff_gate_never_stands(tmp_path, key, reason):
     assert result.exit_code != 0 and "accuracy" in result.output and key in result.output
 
 
-@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:heldout", "spec:paths_tied", "ugli:spec:paths"])
+@pytest.mark.parametrize("key", ["spec:paths_tied", "ugli:spec:paths"])
 def test_unbuilt_gate_stands(tmp_path, key):
-    reason = "not built yet: the unseen-point bench and its spec row"
+    reason = "not built yet: the timed chains and their bracket"
     assert accuracy_rows([(key, reason)]) == []
     result = pending(tmp_path, f"{key}  {reason}\n")
     assert result.exit_code == 0 and "1 pending rows" in result.output
 
 
-@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:heldout", "spec:paths_tied", "ugli:spec:paths"])
+@pytest.mark.parametrize("key", ["spec:paths_tied", "ugli:spec:paths"])
 @pytest.mark.parametrize("reason", ["worst ratio 1.8 of the bound at 2507.4 ps, 300 fF",
                                     "not built yet: the last run missed by 6.1 %",
                                     "not built yet: bracket off by 12 ps"])
@@ -73,10 +74,24 @@ def test_left_out_part_stands_with_its_measured_error(tmp_path, key):
 
 def test_gate_just_past_not_built(tmp_path):
     # the reason must open with the words, not merely hold them
-    assert accuracy_rows([("spec:heldout", "bench not built yet")]) != []
-    assert accuracy_rows([("spec:heldout", "Not built yet: bench")]) == []
+    assert accuracy_rows([("spec:paths", "bracket not built yet")]) != []
+    assert accuracy_rows([("spec:paths", "Not built yet: bracket")]) == []
+
+
+@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:unseen_worst_ratio", "spec:unseen"])
+@pytest.mark.parametrize("reason", ["not built yet: the bench", "worst ratio 1.3"])
+def test_built_gate_never_stands(tmp_path, key, reason):
+    assert len(accuracy_rows([(key, reason)])) == 1
+    result = pending(tmp_path, f"{key}  {reason}\n")
+    assert result.exit_code != 0 and "accuracy gate" in result.output
 
 
 def test_committed_list_holds_no_gate():
     rows = read(Path(__file__).resolve().parent.parent / "signoff" / "pending")
     assert rows and accuracy_rows(rows) == []
+
+
+def test_left_out_events_and_their_rows_match():
+    rows = read(Path(__file__).resolve().parent.parent / "signoff" / "pending")
+    listed = {key.split(":", 2)[2] for key, _ in rows if key.startswith("spec:event:")}
+    assert listed == set(config.load()["unseen"]["left_out"])

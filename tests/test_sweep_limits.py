@@ -10,6 +10,8 @@ from ugli.liberty_read import Thresholds
 from ugli.logic import CellLogic, events
 from ugli.mis import Sweeper, controlling, end_error
 from ugli.stage import CellView
+from ugli.refine import bend_estimates, parts_for
+from ugli.sectors import Cell, totals
 from ugli.table import Condition, Sweep
 
 PORTS = ("Y", "A", "B", "C", "VDD", "VSS")
@@ -158,12 +160,77 @@ def test_pair_cap_of_eighty_points():
 
 # Triple refinement
 
-def test_triple_cap_of_250_points():
-    # all rising: the last arrival moves the output, plus a curved bowl that never converges
+TRIPLE_DELAYS = (DELAY, DELAY + 3.0, DELAY - 4.0)
+
+
+def latest(s1, s2):
+    """All rising, the last arrival moves the output: linear in every sector, so every centre passes."""
+    return max(totals((s1, s2), list(TRIPLE_DELAYS)))
+
+
+def test_triple_cap_just_past():
+    # the creased surface needs the start grid, the start cells' corners and one check per triangle
+    needed = len(StandIn(latest, delays=TRIPLE_DELAYS, triple_cap=10000).sweep("Ar_Br_Cr").points)
+    enough = StandIn(latest, delays=TRIPLE_DELAYS, triple_cap=needed).sweep("Ar_Br_Cr")
+    short = StandIn(latest, delays=TRIPLE_DELAYS, triple_cap=needed - 1).sweep("Ar_Br_Cr")
+    assert enough.converged and not enough.capped and enough.last_miss_ps == pytest.approx(0.0, abs=1e-9)
+    assert short.capped and not short.converged and len(short.points) == needed - 1
+
+
+def bump(s1, s2):
+    """A bump of 30 ps across the B = C tie line, 10 ps wide, on top of the latest arrival."""
+    total = totals((s1, s2), list(TRIPLE_DELAYS))
+    return max(total) + 30.0 * math.exp(-(((total[1] - total[2]) / 10.0) ** 2))
+
+
+def test_band_along_a_tie_ray_splits_across_it_only():
+    sweep = StandIn(bump, delays=TRIPLE_DELAYS, triple_cap=10000).sweep("Ar_Br_Cr")
+    # the miss left is the largest over the triangles that stand, every one of them checked
+    assert sweep.converged and 0.0 < sweep.last_miss_ps <= 1.0 and sweep.unchecked == 0
+    # in sector A, B, C the ray y = 0 is the B = C tie, so its cells split in y and keep their 20 ps in x
+    ray_cells = [cell for cell in sweep.cells if cell.order == (0, 1, 2) and cell.y0 < 10.0]
+    assert ray_cells and min(cell.y1 - cell.y0 for cell in ray_cells) < 20.0
+    assert all(cell.x1 - cell.x0 == pytest.approx(20.0) for cell in ray_cells if cell.x0 >= 20.0)
+
+
+def test_triple_bowl_stops_at_its_cap():
+    # a curved bowl whose kinks at |s| = 40 lie off the tie lines, under a cap of 400
     def t_out(s1, s2):
         return max(DELAY, s1 + DELAY, s2 + DELAY) + 5.0 * min(abs(s1), 40.0) ** 1.5 + 5.0 * min(abs(s2), 40.0) ** 1.5
 
-    sweep = StandIn(t_out).sweep("Ar_Br_Cr")
+    sweep = StandIn(t_out, triple_cap=400).sweep("Ar_Br_Cr")
     assert sweep.settled and sweep.range_ps == START_RANGE
     assert sweep.capped and not sweep.converged
-    assert len(sweep.points) == 250
+    assert len(sweep.points) <= 400 and sweep.last_miss_ps > 1.0
+    # every vertex of the cells that stand has its value
+    assert all(point in sweep.points for point in sweep.mesh().points)
+
+
+@pytest.mark.parametrize("miss, width, parts", [
+    (4.0, 100.0, 2), (4.01, 100.0, 4), (1000.0, 100.0, 4),
+    (4.01, 4.0, 4), (4.01, 3.99, 2), (4.01, 1.99, 1),
+])
+def test_parts_just_past_each_limit(miss, width, parts):
+    # p parts mend a miss of up to p^2 ps, at most 4, and no part is narrower than 1 ps
+    assert parts_for(miss, 1.0, width) == parts
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_bend_estimate_takes_the_larger_change_in_both_orders(first, second):
+    # three cells along x in sector A, B, C; slope changes at x = 10 and x = 20; the middle cell
+    # is 10 ps wide and its neighbours span 20 ps, so the estimate is 10^2 / (2 * 20) of the change
+    order = (0, 1, 2)
+    cells = [Cell(order, 0.0, 10.0, 0.0, 10.0), Cell(order, 10.0, 20.0, 0.0, 10.0), Cell(order, 20.0, 30.0, 0.0, 10.0)]
+
+    def profile(point):
+        x = point[0]
+        return first * max(x - 10.0, 0.0) + second * max(x - 20.0, 0.0)
+
+    sweep = Sweep(EVENTS["Ar_Br_Cr"], CONDITION, [], range_ps=100.0)
+    sweep.baselines = [SimpleNamespace(own_delay=0.0) for _ in range(3)]
+    sweep.cells = cells
+    sweep.cell_spacing = 10.0
+    sweep.points = {point: (profile(point), 20.0) for point in sweep.mesh().points}
+    along_x, along_y = bend_estimates(sweep, sweep.mesh(), cells[1])
+    assert along_x == pytest.approx(2.5 * max(first, second))
+    assert along_y is None or along_y == pytest.approx(0.0)

@@ -8,6 +8,7 @@ import shlex
 import signal
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 import click
@@ -179,13 +180,17 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
               help="only SLEW_PS,LOAD_FF inside the kit's delay index (repeatable)")
 @click.option("--report/--no-report", default=None,
               help="write the committed report under reports/ (default: unless narrowed by --event or --condition)")
-def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report):
+@click.option("--require-judged", is_flag=True,
+              help="fail unless benches/unseen.py has judged every measured sweep as predicted now, "
+                   "and where an event that is not left out misses at an unseen skew")
+def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report, require_judged):
     """Skew sweeps of the merge events, arc verdicts and reports."""
     from . import report as reporting
+    from . import unseen
     from .logic import events
     from .mis import Sweeper
     from .table import Condition
-    from .verdicts import arc_verdicts
+    from .verdicts import arc_verdicts, sweep_label
 
     narrowed = bool(event_names or condition_values)
     report = committed_report(report, narrowed)
@@ -200,7 +205,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         commit = reporting.git_commit()
     except reporting.ReportError as error:
         raise click.ClickException(str(error))
-    not_measured = []
+    not_measured, problems = [], []
     for cell in job.cells(cells):
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
@@ -212,26 +217,47 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
             if missing:
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
-        sweeps = sweeper.sweep_cell(view, chosen, conditions)
-        verdicts = arc_verdicts(sweeps, job.config["verdict"], limit_ps)
+        sweeps = sweeper.plan(view, chosen, conditions)
+        unseen.assign(sweeps, job.config["unseen"], partial(sweeper.start_range, view.logic), sweeper.ramp)
+        sweeper.measure(view, sweeps)
+        unseen.predict(view.logic, sweeps)
+        left_out = {name.split(":")[1]: f"left out: its table misses at unseen skews (spec:event:{name})"
+                    for name in job.config["unseen"]["left_out"] if name.split(":")[0] == cell}
+        claimed = [sweep for sweep in sweeps if sweep.event.name not in left_out]
+        verdicts = arc_verdicts(claimed, job.config["verdict"], limit_ps)
         seconds = time.time() - started
 
         folder = BUILD / "mis" / job.corner.name / cell
         if narrowed:
             folder = folder / "narrowed" / selection_name(event_names, conditions if condition_values else ())
         folder.mkdir(parents=True, exist_ok=True)
+        unseen.write(folder / "predictions.json", view.logic, job.library.cell(cell).functions[view.logic.output],
+                     job.library.path, job.corner, int(job.config["unseen"]["seed"]), sweeps, left_out,
+                     f"{command_line()} at commit {commit}")
+        try:
+            ratios = unseen.judged(folder, sweeps)
+        except unseen.JudgedError as error:
+            raise click.ClickException(str(error))
         reporting.write_points(folder / "points.csv", sweeps)
         reporting.write_events(folder / "events.csv", sweeps)
         reporting.write_actions(folder / "actions.csv", verdicts)
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
-                                      commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source)
+                                      commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source,
+                                      ratios, left_out)
         reporting.write_markdown(folder / "report.md", lines)
         if report:
             reporting.write_markdown(Path("reports") / job.corner.name / f"{cell}.md", lines)
         click.echo(f"{cell}: {len(sweeps)} sweeps, {sum(len(s.points) for s in sweeps)} points, "
                    f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
                    f"{len(plots)} plots in {folder}")
+        if require_judged:
+            unjudged = [sweep_label(s) for s in sweeps if not s.failed and s not in ratios]
+            missed = [f"{sweep_label(s)} (ratio {ratios[s]:.2f})" for s in claimed if ratios.get(s, 0.0) > 1.0]
+            if unjudged:
+                problems.append(f"{cell}: not judged by the bench: {', '.join(unjudged)}")
+            if missed:
+                problems.append(f"{cell}: missed at unseen skews: {', '.join(missed)}")
         for verdict in verdicts:
             if verdict.not_measured:
                 click.echo(f"  {verdict.arc('->')} {verdict.edge}: not measured ({'; '.join(verdict.not_measured)})")
@@ -241,7 +267,9 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                        f"{verdict.actions['kit'].name} with the kit Liberty")
     job.report_pool()
     if not_measured:
-        raise click.ClickException(f"not measured: {', '.join(not_measured)}")
+        problems.insert(0, f"not measured: {', '.join(not_measured)}")
+    if problems:
+        raise click.ClickException("; ".join(problems))
 
 
 def input_slew_limit(job: Job) -> tuple[float, str]:
@@ -265,7 +293,7 @@ def run(context, config_path, jobs, cache, corner_name):
     """The default job: own SIS Liberty, then the skew sweeps, of the job's cells."""
     shared = dict(config_path=config_path, jobs=jobs, cache=cache, corner_name=corner_name, cells=())
     context.invoke(sis, out=None, **shared)
-    context.invoke(sweep, event_names=(), condition_values=(), report=True, **shared)
+    context.invoke(sweep, event_names=(), condition_values=(), report=True, require_judged=False, **shared)
 
 
 @main.command()

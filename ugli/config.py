@@ -39,6 +39,7 @@ class Rule:
             "numbers": "a non-empty list of positive numbers",
             "text": "a non-empty string",
             "texts": "a non-empty list of non-empty strings",
+            "names": "a list of CELL:EVENT strings",
         }[self.kind]
         if self.above == 0 and self.minimum is None and self.maximum is None:
             return f"a positive {kind[2:]}"
@@ -63,6 +64,9 @@ class Rule:
         if self.kind == "texts":
             return (isinstance(value, list) and bool(value)
                     and all(isinstance(item, str) and bool(item.strip()) for item in value))
+        if self.kind == "names":
+            return isinstance(value, list) and all(
+                isinstance(item, str) and len(item.split(":")) == 2 and all(item.split(":")) for item in value)
         raise ValueError(f"unknown rule kind {self.kind}")
 
     def _inside(self, value) -> bool:
@@ -116,6 +120,12 @@ SECTIONS = {
         "triple_start_points": START_POINTS,
         "triple_miss_ps": POSITIVE,
         "triple_cap": CAP,
+    },
+    "unseen": {
+        "seed": Rule("int", minimum=0),
+        "pair_points": Rule("int", minimum=1),
+        "triple_points": Rule("int", minimum=1),
+        "left_out": Rule("names"),
     },
 }
 CORNER = {

@@ -78,6 +78,12 @@ class Sweeper(Stage):
     # sweeping
 
     def sweep_cell(self, view: CellView, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
+        sweeps = self.plan(view, events, conditions)
+        self.measure(view, sweeps)
+        return sweeps
+
+    def plan(self, view: CellView, events: list[Event], conditions: list[Condition]) -> list[Sweep]:
+        """One sweep per event and condition, with the kit delays of its pins; nothing simulated yet."""
         logic = view.logic
         sweeps = []
         for event in events:
@@ -90,7 +96,6 @@ class Sweeper(Stage):
                     delays = arc.tables[f"cell_{event.output_edge}"]
                     baseline.kit_delay = delays.lookup(condition.slew, condition.load)
                 sweeps.append(Sweep(event, condition, baselines))
-        self.measure(view, sweeps)
         return sweeps
 
     def measure(self, view: CellView, sweeps: list[Sweep]) -> None:
@@ -144,12 +149,18 @@ class Sweeper(Stage):
     def start(self, view: CellView, sweeps: list[Sweep]) -> None:
         requests = []
         for sweep in sweeps:
-            delay, _ = self.estimate(view.logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
-            ramp = self.thresholds.ramp_ps(sweep.condition.slew, "rise")
-            sweep.range_ps = round(delay + 2 * ramp, 3)
+            sweep.range_ps = self.start_range(view.logic, sweep)
             requests += [Request(sweep, "sis", index) for index in range(len(sweep.baselines))]
             requests += [Request(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
         self.simulate(view, requests)
+
+    def start_range(self, logic: CellLogic, sweep: Sweep) -> float:
+        """The largest kit delay of the switching pins plus two input ramps."""
+        delay, _ = self.estimate(logic, sweep.baselines, sweep.condition, sweep.event.output_edge)
+        return round(delay + 2 * self.ramp(sweep), 3)
+
+    def ramp(self, sweep: Sweep) -> float:
+        return self.thresholds.ramp_ps(sweep.condition.slew, "rise")
 
     def settle(self, view: CellView, sweeps: list[Sweep]) -> None:
         """End offsets of every sweep, doubling the range while the end error still moves."""

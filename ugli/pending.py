@@ -5,11 +5,13 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-# Accuracy gates. signoff's own (arcs, reference) never stand on the list, because a
-# missed delay, slew or kit median fails CI. The project's (unseen points, timed
-# paths) may stand only while they are not built, and then give no figure.
+# Accuracy gates. signoff's own (arcs, reference) and the project's built ones (the
+# unseen skews) never stand on the list, because a miss fails CI. The project's
+# unbuilt ones (timed paths) may stand only while they are not built, and then give
+# no figure.
 SIGNOFF_GATES = ("arcs", "reference")
-PROJECT_GATES = ("heldout", "unseen", "paths", "reference")
+BUILT_GATES = ("heldout", "unseen")
+PROJECT_GATES = ("paths", "reference")
 NOT_BUILT = "not built yet"
 # a number with a unit or a share: what a measured figure looks like in a reason
 FIGURE = re.compile(r"\d[\d.]*\s*(?:%|(?:ps|ns|fs|ff|pf|mv|v|s|times)\b)", re.I)
@@ -50,6 +52,8 @@ def gate_problem(key: str, reason: str) -> str | None:
     parts = key.split(":")
     if parts[0] == "spec" or (len(parts) > 2 and parts[1] == "spec"):
         check = parts[1] if parts[0] == "spec" else parts[2]
+        if _named(check, BUILT_GATES):
+            return f"{key}: the accuracy gate {check} is built, and a miss of it fails CI"
         if not _named(check, PROJECT_GATES):
             return None
         if not reason.lower().startswith(NOT_BUILT):

@@ -2,11 +2,10 @@
 
 from __future__ import annotations
 
+import itertools
 from typing import Callable, NamedTuple
 
-import numpy as np
-from scipy.spatial import Delaunay
-
+from .sectors import ON_TIE_PS, Cell, CellMesh, area, meets_square, split, start_cells, totals
 from .table import Sweep
 
 
@@ -36,6 +35,9 @@ def refine(sweeps: list[Sweep], settings: dict, simulate: Callable[[list[Request
         planned = [(part, judge) for part, judge in planned if part is not None]
         requests = [request for part, _ in planned for request in part.requests]
         if not requests:
+            for sweep in triples:
+                if not sweep.failed:
+                    settle_triple_miss(sweep)
             return
         simulate(requests)
         for part, judge in planned:
@@ -50,7 +52,7 @@ def midpoint(a: tuple[float], b: tuple[float]) -> tuple[float]:
 
 def pair_round(sweep: Sweep, settings: dict) -> Round | None:
     """Midpoints of the open intervals, and in the first round the kink of the own compositions."""
-    if sweep.converged or sweep.capped or sweep.rounds >= int(settings["pair_rounds"]):
+    if sweep.converged or sweep.capped or sweep.failed or sweep.rounds >= int(settings["pair_rounds"]):
         return None
     intervals = sweep.open_intervals
     if intervals is None:
@@ -91,81 +93,174 @@ def judge_pair(part: Round, settings: dict) -> None:
 # triples
 
 def triple_round(sweep: Sweep, settings: dict) -> Round | None:
-    """Tie-line seeds in the first round, then the centres of the triangles not yet checked."""
-    if sweep.converged or sweep.capped:
+    """The cell corners not yet simulated, and the centres of the triangles not yet checked."""
+    if sweep.converged or sweep.failed or sweep.capped:
         return None
     cap = int(settings["triple_cap"])
-    if not sweep.vertices:
-        sweep.vertices = set(sweep.points)
-        # t_out creases along the tie lines of the compositions, so seed them as vertices
-        seeds = []
-        for point in tie_points(sweep, int(settings["triple_start_points"])):
-            if point not in sweep.points and len(sweep.vertices) < cap:
-                seeds.append(point)
-                sweep.vertices.add(point)
-        # tie lines on the start grid need no seeding round, and the centre checks start at once
-        if seeds:
-            return Round(sweep, [], [Request(sweep, "mis", point) for point in seeds])
-    centres = triangle_centres(sweep)
-    room = cap - len(sweep.points)
-    if len(centres) > room:
+    if sweep.cells is None:
+        spacing = 2 * sweep.range_ps / (int(settings["triple_start_points"]) - 1)
+        sweep.cells = start_cells(sweep.delays("own"), sweep.range_ps, spacing)
+        sweep.cell_spacing = spacing
+        sweep.kept_cells = list(sweep.cells)
+    mesh = sweep.mesh()
+    unsimulated = [point for point in mesh.points if point not in sweep.points]
+    room = cap - len(sweep.points) - len(unsimulated)
+    if room < 0 and sweep.rounds:
+        # splits that do not fit under the cap are taken back, so every vertex has its value
+        sweep.capped = True
+        sweep.cells = list(sweep.kept_cells)
+        return None
+    centres = triangle_centres(sweep, mesh)
+    if len(centres) > max(room, 0):
         sweep.capped = True
         centres = centres[:max(room, 0)]
-    return Round(sweep, centres, [Request(sweep, "mis", centre) for centre, _ in centres])
+    if not centres and not unsimulated:
+        sweep.converged = not sweep.capped and sweep.unresolved_ps == 0
+        return None
+    return Round(sweep, centres, [Request(sweep, "mis", point) for point in unsimulated + [c[0] for c in centres]])
+
+
+def settle_triple_miss(sweep: Sweep) -> None:
+    """The largest centre miss over the triangles that stand, and how many of them were never checked."""
+    triangles = [corners for _, corners in sweep.mesh().triangles()]
+    sweep.last_miss_ps = max([sweep.misses.get(corners, 0.0) for corners in triangles], default=0.0)
+    sweep.unchecked = sum(1 for corners in triangles if corners not in sweep.checked)
 
 
 def judge_triple(part: Round, settings: dict) -> None:
-    """A centre that misses the mean of its corners becomes a vertex."""
+    """A triangle whose centre misses the mean of its corners has its cell split across the
+    bend of t_out: in x, in y, or in both where the bend is not along one of them."""
     sweep = part.sweep
-    worst_miss, missed = 0.0, False
-    for centre, vertices in part.checks:
-        sweep.checked.add(vertices)
-        if centre not in sweep.points or any(v not in sweep.points for v in vertices):
+    limit = float(settings["triple_miss_ps"])
+    worst_miss = 0.0
+    sweep.kept_cells = list(sweep.cells)
+    missed = []
+    for centre, corners, cell in part.checks:
+        sweep.checked.add(corners)
+        if centre not in sweep.points or any(v not in sweep.points for v in corners):
             continue
-        line = sum(sweep.points[v][0] for v in vertices) / 3
+        line = sum(sweep.points[v][0] for v in corners) / 3
         miss = abs(sweep.points[centre][0] - line)
-        if miss > float(settings["triple_miss_ps"]):
-            missed = True
+        sweep.misses[corners] = miss
+        if miss > limit:
             worst_miss = max(worst_miss, miss)
-            sweep.vertices.add(centre)
+            missed.append((miss, cell))
+    if not sweep.capped:
+        split_cells(sweep, missed, limit, False)
+        # a split need not cut every missed triangle (a thin one beside a side can lie wholly in one
+        # part), and a checked triangle is never checked again, so those still standing split again
+        for _ in range(LEFT_STANDING_SPLITS):
+            standing = [(sweep.misses[corners], cell) for cell, corners in sweep.mesh().triangles()
+                        if sweep.misses.get(corners, 0.0) > limit]
+            if not standing:
+                break
+            split_cells(sweep, standing, limit, True)
+        else:
+            standing = [sweep.misses[corners] for _, corners in sweep.mesh().triangles()
+                        if sweep.misses.get(corners, 0.0) > limit]
+            if standing:
+                sweep.unresolved_ps = max(sweep.unresolved_ps, max(standing))
     sweep.rounds += 1
     if part.checks and (worst_miss > 0 or not sweep.capped):
-        sweep.last_miss_ps = worst_miss
-    if not missed and not triangle_centres(sweep):
-        sweep.converged = not sweep.capped
+        sweep.last_miss_ps = max(worst_miss, sweep.unresolved_ps)
 
 
-def tie_points(sweep: Sweep, count: int) -> list[tuple[float, float]]:
-    """The point where all three compositions tie, then points along each tie line
-    at the spacing of a start grid of count points a side."""
-    d0, d1, d2 = sweep.delays("own")
-    limit = sweep.range_ps
-    axis = np.linspace(-limit, limit, count)
-    points = [(d0 - d1, d0 - d2)]
-    points += [(d0 - d1, float(value)) for value in axis]
-    points += [(float(value), d0 - d2) for value in axis]
-    points += [(float(value), float(value) + d1 - d2) for value in axis]
-    inside = [point for point in points if all(abs(value) < limit for value in point)]
-    return list(dict.fromkeys(inside))
+LEFT_STANDING_SPLITS = 4
 
 
-def triangle_centres(sweep: Sweep) -> list:
-    """Centres of triangles not yet checked, with their corners. A passing centre stays
-    out of the triangulation, so that it does not split a triangle that needs no split."""
-    keys = sorted(sweep.vertices)
-    triangulation = Delaunay(np.array(keys))
-    d0, d1, d2 = sweep.delays("own")
-    ties = (lambda s1, s2: s1 - (d0 - d1), lambda s1, s2: s2 - (d0 - d2), lambda s1, s2: s2 - s1 - (d1 - d2))
-    ranked = []
-    for simplex in triangulation.simplices:
-        vertices = tuple(sorted(keys[v] for v in simplex))
-        if vertices in sweep.checked:
+def split_cells(sweep: Sweep, missed: list[tuple[float, Cell]], limit: float, both: bool) -> None:
+    """Split the cell of every missed triangle, in both directions where both is set."""
+    mesh = sweep.mesh()
+    splits = {}
+    for miss, cell in missed:
+        if both:
+            wanted = [True, True]
+        else:
+            # split where the bend is; with no neighbour to tell, split the unknown direction, else both
+            estimates = bend_estimates(sweep, mesh, cell)
+            wanted = [estimate is not None and estimate >= miss / 4 for estimate in estimates]
+            if not any(wanted):
+                wanted = [estimate is None for estimate in estimates]
+            if not any(wanted):
+                wanted = [True, True]
+        parts = [parts_for(miss, limit, width) if want else 1
+                 for want, width in zip(wanted, (cell.x1 - cell.x0, cell.y1 - cell.y0))]
+        if parts == [1, 1]:
+            sweep.unresolved_ps = max(sweep.unresolved_ps, miss)
             continue
-        centre = tuple(float(np.mean([v[axis] for v in vertices])) for axis in range(2))
-        (a1, a2), (b1, b2), (c1, c2) = vertices
-        area = abs((b1 - a1) * (c2 - a2) - (c1 - a1) * (b2 - a2)) / 2
-        crosses = any(min(tie(*v) for v in vertices) <= 0 <= max(tie(*v) for v in vertices) for tie in ties)
-        ranked.append((not crosses, -area, centre, vertices))
-    # when the cap cuts a round short, the triangles on the creases are checked first
+        before = splits.get(cell, (1, 1))
+        splits[cell] = (max(before[0], parts[0]), max(before[1], parts[1]))
+    if splits:
+        delays = sweep.delays("own")
+        sweep.cells = [child for cell in sweep.cells
+                       for child in (split(cell, *splits[cell]) if cell in splits else [cell])
+                       if cell not in splits or meets_square(child, delays, sweep.range_ps)]
+
+
+# a cell narrower than twice this is not split: ngspice's own scatter is near the miss it could mend
+SPLIT_FLOOR_PS = 1.0
+MOST_PARTS = 4
+
+
+def parts_for(miss: float, limit: float, width: float) -> int:
+    """Equal parts a cell side is cut into: a miss that grows with the square of the size
+    needs sqrt(miss / limit) of them, rounded up to a power of two so that neighbours line up."""
+    wanted = 2
+    while wanted < MOST_PARTS and wanted * wanted * limit < miss:
+        wanted *= 2
+    while wanted > 1 and width / wanted < SPLIT_FLOOR_PS:
+        wanted //= 2
+    return wanted
+
+
+def bend_estimates(sweep: Sweep, mesh: CellMesh, cell: Cell) -> list[float | None]:
+    """The miss that the bend of t_out along x, and along y, would give across the cell.
+
+    Along each side of the cell, the change of slope at the cell's edges against
+    the points just outside it, scaled to the cell: for a steady curvature c
+    over equal steps h it is c h^2 / 4, twice the exact miss at the middle of
+    the interval and so on the safe side. None where no point lies outside.
+    """
+    found = []
+    for along_x, low, high, sides in ((True, cell.x0, cell.x1, (cell.y0, cell.y1)),
+                                      (False, cell.y0, cell.y1, (cell.x0, cell.x1))):
+        changes = []
+        for fixed in sides:
+            neighbours = mesh.line_neighbours(cell.order, along_x, fixed, low, high)
+            if neighbours is None:
+                continue
+            before, first, last, after = neighbours
+            width = last[0] - first[0]
+            for run in ((before, first, last), (first, last, after)):
+                if run[0] is None or run[2] is None or any(point not in sweep.points for _, point in run):
+                    continue
+                (g0, p0), (g1, p1), (g2, p2) = run
+                if g1 - g0 <= 0 or g2 - g1 <= 0:
+                    continue
+                v0, v1, v2 = (sweep.points[p][0] for p in (p0, p1, p2))
+                change = abs((v2 - v1) / (g2 - g1) - (v1 - v0) / (g1 - g0))
+                changes.append(change * width ** 2 / (2 * (g2 - g0)))
+        found.append(max(changes) if changes else None)
+    return found
+
+
+def triangle_centres(sweep: Sweep, mesh: CellMesh) -> list:
+    """Centres of the triangles not yet checked, with their corners and cell."""
+    delays = sweep.delays("own")
+    ranked = []
+    for cell, corners in mesh.triangles():
+        if corners in sweep.checked:
+            continue
+        centre = (sum(v[0] for v in corners) / 3, sum(v[1] for v in corners) / 3)
+        creased = any(on_tie(a, b, delays) for a, b in itertools.combinations(corners, 2))
+        ranked.append((not creased, -area(list(corners)), centre, corners, cell))
+    # when the cap cuts a round short, the triangles along the creases are checked first
     ranked.sort()
-    return [(centre, vertices) for _, _, centre, vertices in ranked]
+    return [(centre, corners, cell) for _, _, centre, corners, cell in ranked]
+
+
+def on_tie(a: tuple[float, float], b: tuple[float, float], delays: list[float]) -> bool:
+    """Whether the segment a b runs along a tie line."""
+    ta, tb = totals(a, delays), totals(b, delays)
+    return any(abs(ta[i] - ta[j]) <= ON_TIE_PS and abs(tb[i] - tb[j]) <= ON_TIE_PS
+               for i, j in ((0, 1), (0, 2), (1, 2)))

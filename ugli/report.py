@@ -167,9 +167,12 @@ def sweep_notes(sweeps: list[Sweep]) -> list[str]:
         if not sweep.settled:
             notes.append(f"- {where}: not settled, last change {sweep.settle_change_ps:.2f} ps at range "
                          f"{sweep.range_ps:.0f} ps.")
-        if not sweep.converged:
+        if not sweep.converged and sweep.dimension == 1:
             notes.append(f"- {where}: not converged ({len(sweep.points)} points, last midpoint miss "
                          f"{sweep.last_miss_ps:.2f} ps).")
+        elif not sweep.converged:
+            notes.append(f"- {where}: not converged ({len(sweep.points)} points, largest centre miss of the "
+                         f"triangles that stand {sweep.last_miss_ps:.2f} ps, {sweep.unchecked} of them unchecked).")
         if sweep.extra_crossings:
             notes.append(f"- {where}: {sweep.extra_crossings} fixtures crossed the output threshold twice.")
         fallback = [b.pin for b in sweep.baselines if b.fallback]
@@ -223,8 +226,38 @@ def write_markdown(path: Path, lines: list[str]) -> None:
         temporary.write_text("\n".join(lines) + "\n")
 
 
+def sweeps_table(sweeps: list[Sweep], ratios: dict) -> list[str]:
+    """Per sweep: its points, convergence and the bench's worst ratio at its unseen skews."""
+    lines = ["| event | slew | load | points | converged (last miss) | unseen points | unseen worst ratio |",
+             "|---|---|---|---|---|---|---|"]
+    for sweep in sweeps:
+        if sweep.failed:
+            state, judged = "not measured", "not measured"
+        else:
+            state = "yes" if sweep.converged else f"no ({sweep.last_miss_ps:.2f} ps)"
+            judged = f"{ratios[sweep]:.2f}" if sweep in ratios else "not judged"
+        lines.append(f"| {sweep.event.name} | {sweep.condition.slew:g} ps | {sweep.condition.load:g} fF | "
+                     f"{len(sweep.points)} | {state} | {len(sweep.predicted)} | {judged} |")
+    return lines
+
+
+def unseen_text(sweeps: list[Sweep], ratios: dict) -> str:
+    measured = [sweep for sweep in sweeps if not sweep.failed]
+    text = ("Each sweep predicts t_out at unseen skews, drawn from the job's seed before any deck ran and never "
+            "simulated by the sweep (build/mis/.../predictions.json). The signoff bench benches/unseen.py simulates "
+            "them in decks of its own and gives the error over its bound, 5 % of the shift against the controlling "
+            "input or 2 ps, whichever is larger. ")
+    if len(ratios) == len(measured):
+        return text + f"The bench judged all {len(measured)} measured sweeps of this run."
+    return text + (f"The bench judged {len(ratios)} of the {len(measured)} measured sweeps of this run; the others "
+                   "read not judged, because its last results (unseen.json) are not of these predictions.")
+
+
 def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcVerdict], command: str,
-                commit: str, simulated: int, seconds: float, limit_ps: float, limit_source: str) -> list[str]:
+                commit: str, simulated: int, seconds: float, limit_ps: float, limit_source: str,
+                ratios: dict | None = None, left_out: dict | None = None) -> list[str]:
+    ratios = ratios or {}
+    left_out = left_out or {}
     pairs = sum(1 for s in sweeps if s.dimension == 1)
     triples = len(sweeps) - pairs
     events = len({s.event.name for s in sweeps})
@@ -266,10 +299,15 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
         "",
         *condition_tables(verdicts, "kit"),
     ]
+    lines += ["## Sweeps and unseen skews", "", unseen_text(sweeps, ratios), ""]
+    if left_out:
+        lines += ["These events are left out of the actions and worst values above:", "",
+                  *[f"- {name}: {reason}." for name, reason in sorted(left_out.items())], ""]
+    lines += [*sweeps_table(sweeps, ratios), ""]
     notes = sweep_notes(sweeps)
     if notes:
         lines += ["## Sweeps that need a note", "", *notes, ""]
-    hazard_note = ("Hazard events, reconvergent merges, the unseen-point check and Monte Carlo are not built yet, "
+    hazard_note = ("Hazard events, reconvergent merges and Monte Carlo are not built yet, "
                    "so this report has none of them; signoff/pending lists them.")
     lines += [hazard_note]
     return lines

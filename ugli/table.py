@@ -5,9 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.spatial import Delaunay
 
 from .logic import Event
+from .sectors import CellMesh
 
 SOURCES = ("own", "kit")
 TIE_PS = 1e-6
@@ -87,10 +87,20 @@ class Sweep:
     extra_crossings: int = 0
     failed: dict = field(default_factory=dict)
     # refinement state: a pair's intervals still open (None before its first round),
-    # a triple's triangulation vertices and the triangles already checked
+    # a triple's cells and the triangles already checked
     open_intervals: list | None = None
-    vertices: set = field(default_factory=set)
     checked: set = field(default_factory=set)
+    cells: list | None = field(default=None, repr=False)
+    cell_spacing: float = 0.0
+    kept_cells: list | None = field(default=None, repr=False)
+    unresolved_ps: float = 0.0
+    misses: dict = field(default_factory=dict)
+    unchecked: int = 0
+    # unseen points, drawn before any deck runs, and what the bench is given to judge
+    unseen_draw: list = field(default_factory=list)
+    predicted: list = field(default_factory=list)
+    controls: list = field(default_factory=list)
+    extremes: list = field(default_factory=list)
     _triangulation: tuple | None = field(default=None, repr=False, compare=False)
 
     @property
@@ -107,33 +117,45 @@ class Sweep:
         if self.dimension == 1:
             found.append((delays[0] - delays[1],))
         else:
+            # each tie line at the places along it where the refined cells put vertices on the own one
             d0, d1, d2 = delays
-            found += [(d0 - d1, s2) for s2 in self.axis()]
-            found += [(s1, d0 - d2) for s1 in self.axis()]
-            found += [(s1, s1 + d1 - d2) for s1 in self.axis()]
+            along = self.tie_vertices()
+            found += [(d0 - d1, s2) for s2 in along[0]]
+            found += [(s1, d0 - d2) for s1 in along[1]]
+            found += [(s1, s1 + d1 - d2) for s1 in along[2]]
             found.append((d0 - d1, d0 - d2))
         limit = self.range_ps
         return [point for point in found if all(abs(value) <= limit for value in point)]
 
-    def axis(self) -> list[float]:
-        return sorted({point[0] for point in self.points})
+    def tie_vertices(self) -> tuple[list[float], list[float], list[float]]:
+        """Mesh vertices on the own tie lines A = B (their s2), A = C and B = C (their s1)."""
+        d0, d1, d2 = self.delays("own")
+        along = ([], [], [])
+        for s1, s2 in self.mesh().points:
+            if abs(s1 + d1 - d0) <= 1e-6:
+                along[0].append(s2)
+            if abs(s2 + d2 - d0) <= 1e-6:
+                along[1].append(s1)
+            if abs(s2 + d2 - s1 - d1) <= 1e-6:
+                along[2].append(s1)
+        return tuple(sorted(values) for values in along)
 
     def interpolate(self, skews: tuple[float, ...]) -> float:
         keys = sorted(self.points)
         if self.dimension == 1:
             xs = [key[0] for key in keys]
             return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
-        if self._triangulation is None or self._triangulation[0] != keys:
-            self._triangulation = (keys, Delaunay(np.array(keys)))
-        triangulation = self._triangulation[1]
-        simplex = int(triangulation.find_simplex(np.array(skews)))
-        if simplex < 0:
-            raise ValueError(f"skews {skews} outside the triangulated range")
-        vertices = triangulation.simplices[simplex]
-        transform = triangulation.transform[simplex]
-        bary = transform[:2].dot(np.array(skews) - transform[2])
-        weights = np.append(bary, 1 - bary.sum())
-        return float(sum(weight * self.points[keys[v]][0] for weight, v in zip(weights, vertices)))
+        corners = self.mesh().locate(tuple(skews))
+        return float(sum(weight * self.points[corner][0] for corner, weight in corners))
+
+    def mesh(self) -> CellMesh:
+        """The triangles of a triple's cells, as refinement left them."""
+        if self.cells is None:
+            raise ValueError(f"{self.event.name} {self.condition.label}: the triple has no cells yet")
+        key = tuple(self.cells)
+        if self._triangulation is None or self._triangulation[0] != key:
+            self._triangulation = (key, CellMesh(self.cells, self.delays("own"), self.range_ps, self.cell_spacing))
+        return self._triangulation[1]
 
     def errors(self, source: str) -> list[dict]:
         """S and F at every table point and every kink of the compositions."""

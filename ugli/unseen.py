@@ -1,0 +1,171 @@
+"""Unseen skews: drawn before any deck runs, predicted from the tables, judged by benches/unseen.py."""
+
+from __future__ import annotations
+
+import json
+import math
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from .files import replacing
+from .logic import CellLogic
+from .mis import controlling
+from .table import SOURCES, Sweep
+
+FORMAT = 1
+
+
+def draw(seed: int, sweep: Sweep, count: int, start_range: float, ramp: float) -> list[tuple[bool, tuple]]:
+    """count points from a stream of the sweep's own, as (scaled, skews).
+
+    Half are uniform over the range, kept in units of it (scaled) because the
+    range may still double while settling. The other half lie within one input
+    ramp of a tie line of the kit delays, where t_out creases, and inside the
+    start range, in picoseconds. The stream is seeded with the cell, event and
+    condition, so a narrowed sweep of one event draws what the whole sweep draws.
+    """
+    label = f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label}"
+    generator = np.random.Generator(np.random.PCG64([seed, zlib.crc32(label.encode())]))
+    uniform = count - count // 2
+    found = [(True, tuple(float(v) for v in row)) for row in generator.uniform(-1.0, 1.0, (uniform, sweep.dimension))]
+    delays = [baseline.kit_delay for baseline in sweep.baselines]
+    while len(found) < count:
+        offset = float(generator.uniform(-ramp, ramp))
+        along = float(generator.uniform(-start_range, start_range))
+        if sweep.dimension == 1:
+            point = (delays[0] - delays[1] + offset,)
+        else:
+            line = int(generator.integers(3))
+            point = [(delays[0] - delays[1] + offset, along), (along, delays[0] - delays[2] + offset),
+                     (along, along + delays[1] - delays[2] + offset)][line]
+        if all(abs(value) <= start_range for value in point):
+            found.append((False, tuple(point)))
+    return found
+
+
+def assign(sweeps: list[Sweep], settings: dict, start_range, ramp) -> None:
+    """Give every sweep its unseen points before the first deck runs.
+
+    start_range(sweep) and ramp(sweep) give the sweep's start range and input ramp in ps.
+    """
+    seed = int(settings["seed"])
+    for sweep in sweeps:
+        count = int(settings["pair_points" if sweep.dimension == 1 else "triple_points"])
+        sweep.unseen_draw = draw(seed, sweep, count, start_range(sweep), ramp(sweep))
+
+
+def skews(sweep: Sweep) -> list[tuple[float, ...]]:
+    """The unseen points at the sweep's final range."""
+    return [tuple(value * sweep.range_ps if scaled else value for value in point) for scaled, point in sweep.unseen_draw]
+
+
+def _row(logic: CellLogic, sweep: Sweep, name: str, point: tuple[float, ...], t_out: float) -> dict:
+    index = controlling(logic, sweep.event, point)
+    return {"id": f"{sweep.event.name}/{sweep.condition.label}/{name}",
+            "skews_ps": [round(value, 6) for value in point],
+            "arrivals_ps": [0.0] + [round(value, 6) for value in point],
+            "t_out_ps": round(t_out, 6), "controlling": sweep.event.pins[index]}
+
+
+def predictions(logic: CellLogic, sweep: Sweep) -> list[dict]:
+    """The table read at the unseen points by the interpolation the report uses."""
+    return [_row(logic, sweep, f"u{k}", point, sweep.interpolate(point)) for k, point in enumerate(skews(sweep))]
+
+
+def controls(logic: CellLogic, sweep: Sweep) -> list[dict]:
+    """Two table points the sweep simulated, near its own tie point and near its first unseen point,
+    whose t_out the bench must reproduce: a check of the two deck paths against each other."""
+    delays = sweep.delays("own")
+    tie = (delays[0] - delays[1],) if sweep.dimension == 1 else (delays[0] - delays[1], delays[0] - delays[2])
+    simulated = sorted(sweep.mesh().points) if sweep.dimension == 2 else sorted(sweep.points)
+    chosen = []
+    for target in (tie, skews(sweep)[0]):
+        nearest = min(simulated, key=lambda point: (max(abs(a - b) for a, b in zip(point, target)), point))
+        if nearest not in chosen:
+            chosen.append(nearest)
+    return [_row(logic, sweep, f"c{k}", point, sweep.points[point][0]) for k, point in enumerate(chosen)]
+
+
+def extremes(logic: CellLogic, sweep: Sweep) -> list[dict]:
+    """The skews of every worst value that the report's actions rest on at this sweep's condition:
+    per baseline and pin, the largest slow-down where STA late takes the pin and the least speed-up
+    where STA early takes it, with t_out as the report read it."""
+    found = []
+    for source in SOURCES:
+        rows = sweep.errors(source)
+        for pin in sweep.event.pins:
+            late = [row for row in rows if pin in [name for name, _ in row["late_tied"]]]
+            early = [row for row in rows if pin in [name for name, _ in row["early_tied"]]]
+            if late:
+                found.append(max(late, key=lambda row: row["slow"]))
+            if early:
+                found.append(min(early, key=lambda row: row["fast"]))
+    points = list(dict.fromkeys(tuple(row["skews"]) for row in found))
+    rows = {tuple(row["skews"]): row for row in found}
+    return [_row(logic, sweep, f"x{k}", point, rows[point]["t_out"]) for k, point in enumerate(points)]
+
+
+def predict(logic: CellLogic, sweeps: list[Sweep]) -> None:
+    """Each measured sweep's predictions, controls and extremes."""
+    for sweep in sweeps:
+        if sweep.failed:
+            sweep.predicted, sweep.controls, sweep.extremes = [], [], []
+            continue
+        sweep.predicted = predictions(logic, sweep)
+        sweep.controls = controls(logic, sweep)
+        sweep.extremes = extremes(logic, sweep)
+
+
+def write(path: Path, logic: CellLogic, function: str, liberty: Path, corner, seed: int, sweeps: list[Sweep],
+          left_out: dict, generator: str) -> None:
+    """The prediction file that benches/unseen.py reads. Every sweep of the run is listed; one that
+    failed carries its reason and nothing to predict, and the bench fails on it."""
+    entries = []
+    for sweep in sweeps:
+        entry = {"event": sweep.event.name, "pins": list(sweep.event.pins), "edges": list(sweep.event.edges),
+                 "side": sweep.event.side_dict, "output_edge": sweep.event.output_edge,
+                 "slew_ps": sweep.condition.slew, "load_ff": sweep.condition.load, "range_ps": sweep.range_ps,
+                 "status": "measured", "left_out": left_out.get(sweep.event.name),
+                 "expected_points": len(sweep.unseen_draw), "points": sweep.predicted,
+                 "controls": sweep.controls, "extremes": sweep.extremes}
+        if sweep.failed:
+            first = next(iter(sweep.failed.values()))
+            entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
+        entries.append(entry)
+    document = {"format": FORMAT, "generator": generator, "cell": logic.name, "output": logic.output,
+                "function": function, "liberty": str(liberty), "corner": corner.name, "vdd": corner.vdd,
+                "seed": seed, "sweeps": entries}
+    with replacing(path) as temporary:
+        temporary.write_text(json.dumps(document, indent=1) + "\n")
+
+
+class JudgedError(Exception):
+    pass
+
+
+def judged(folder: Path, sweeps: list[Sweep]) -> dict:
+    """The bench's worst ratio per sweep, from unseen.json beside the predictions, for every sweep
+    whose points it judged as they are predicted now; a sweep missing from the result is not judged."""
+    path = folder / "unseen.json"
+    if not path.is_file():
+        return {}
+    try:
+        found = {}
+        for record in json.loads(path.read_text())["points"]:
+            found[record["id"]] = (float(record["t_out_predicted_ps"]), float(record["ratio"]))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise JudgedError(f"{path}: {error}") from error
+    worst = {}
+    for sweep in sweeps:
+        ratios = []
+        for row in sweep.predicted:
+            seen = found.get(row["id"])
+            if seen is None or not math.isclose(seen[0], row["t_out_ps"], abs_tol=1e-6):
+                break
+            ratios.append(seen[1])
+        else:
+            if ratios:
+                worst[sweep] = max(ratios)
+    return worst
