@@ -118,7 +118,7 @@ def test_liberty_operators():
 @pytest.mark.parametrize("ratios", [[0.31, 0.87], [0.87, 0.31]])
 def test_worst_ratio_in_either_order(ratios, signoff_files, tmp_path, monkeypatch, capsys):
     predictions = tmp_path / "predictions.json"
-    predictions.write_text(json.dumps(one_event([([20.0, 40.0], "C", 95.0), ([40.0, 20.0], "B", 92.0)])))
+    predictions.write_text(json.dumps(one_event([([20.0, 40.0], "C", 95.0), ([40.0, 20.0], "B", 92.0)])) + "\n")
 
     def simulated(runner, setup, points, jobs):
         return [{"t_sim_ps": 95.0, "t_c_ps": 40.0, "d_c_ps": 58.9, "shift_ps": -3.9, "error_ps": 0.0,
@@ -135,6 +135,22 @@ def test_worst_ratio_in_either_order(ratios, signoff_files, tmp_path, monkeypatc
     record = json.loads((tmp_path / "unseen.json").read_text())
     assert record["sha256"] == hashlib.sha256(predictions.read_bytes()).hexdigest()
     assert [point["ratio"] for point in record["points"]] == ratios
+
+
+def test_crossing_off_its_placement_fails(signoff_files):
+    class Runner:
+        def run(self, name, label, deck, wanted):
+            # B 30 ps after A where the point puts it 20 ps after
+            return {"t_a": 100e-12, "t_b": 130e-12, "t_c": 140e-12, "t_out": 200e-12, "v_start": 1.2}
+
+    data = one_event([([20.0, 40.0], "C", 95.0)])
+    data["tree"] = bench.parse_function(data["function"])
+    data["thresholds"] = bench.read_thresholds(data["liberty"])
+    point = bench.collect_points([data])[0]
+    setup = bench.Setup(signoff_files["SIGNOFF_HEADER"], signoff_files["SIGNOFF_NETLIST"], 1.2, "sg13g2_nand3_1",
+                        ("Y", "A", "B", "C", "VDD", "VSS"))
+    with pytest.raises(bench.BenchError, match="B crosses at 30.000 ps, placed at 20.000 ps"):
+        bench.simulate_point(Runner(), setup, point, "point0")
 
 
 # refused inputs
@@ -292,11 +308,13 @@ def real_point(tmp_path_factory):
 
     own = tmp_path / "own"
     mis = own_deck(own, files, "mis", "\n".join([ramp("a", 100), ramp("b", 120), ramp("c", 140)]), "abc")
+    swapped = own_deck(own, files, "swapped", "\n".join([ramp("a", 100), ramp("b", 140), ramp("c", 120)]), "abc")
     alone_c = own_deck(own, files, "alone_c", "\n".join(["va a 0 1.2", "vb b 0 1.2", ramp("c", 100)]), "c")
     alone_b = own_deck(own, files, "alone_b", "\n".join(["va a 0 1.2", ramp("b", 100), "vc c 0 1.2"]), "b")
     return {"rows": rows, "figures": figures, "record": json.loads((tmp_path / "unseen.json").read_text()),
             "sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
-            "t_out": mis["ty"] - mis["ta"], "d_c": alone_c["ty"] - alone_c["tc"],
+            "t_out": mis["ty"] - mis["ta"], "t_out_swapped": swapped["ty"] - swapped["ta"],
+            "d_c": alone_c["ty"] - alone_c["tc"],
             "d_b": alone_b["ty"] - alone_b["tb"]}
 
 
@@ -307,8 +325,14 @@ def test_real_point_controlling_pin_and_delay(real_point):
     # C's own delay differs from B's by several ps, so a swapped pin misses this
     assert abs(real_point["d_c"] - real_point["d_b"]) > 2.0
     assert row["d_c"] == pytest.approx(real_point["d_c"], abs=0.2)
-    assert real_point["rows"]["40.000,20.000"]["d_c"] == pytest.approx(real_point["d_b"], abs=0.2)
     assert row["simulated"] == pytest.approx(real_point["t_out"], abs=0.2)
+    assert row["shift"] == pytest.approx(real_point["t_out"] - (40.0 + real_point["d_c"]), abs=0.3)
+
+    swapped = real_point["rows"]["40.000,20.000"]
+    assert swapped["pin"] == "B"
+    assert swapped["t_c"] == pytest.approx(40.0, abs=0.05)
+    assert swapped["d_c"] == pytest.approx(real_point["d_b"], abs=0.2)
+    assert swapped["simulated"] == pytest.approx(real_point["t_out_swapped"], abs=0.2)
 
 
 def test_real_point_figures_from_the_printed_numbers(real_point):
