@@ -346,7 +346,7 @@ def step_and_stop(ramp_ps: float, load_ff: float, last_ramp_end_ps: float) -> tu
 
     The step resolves the faster of the input ramp and the output edge, which we take
     as the slower of an RC edge into the load and a fifth of the input ramp. The stop
-    leaves about three times the slowest output crossing that we have seen after the
+    leaves at least three times the slowest output crossing that we have seen after the
     last ramp ends, so a crossing beyond it fails the point.
     """
     output_edge = max(10.0 + 12.0 * load_ff, 0.2 * ramp_ps)

@@ -1,4 +1,4 @@
-"""benches/unseen.py: bound, controlling pin, worst ratio, refused inputs and one point against our own decks."""
+"""Tests of benches/unseen.py, the unseen-point bench."""
 
 import copy
 import hashlib
