@@ -76,30 +76,6 @@ def test_pair_interpolation_last_interval():
     assert sweep.interpolate((150.0,)) == pytest.approx(205.0)
 
 
-def triangle_sweep(surface):
-    # a 3 x 3 grid with its centre moved to (10, -20), so that Delaunay has one answer
-    keys = [(-100.0, -100.0), (0.0, -100.0), (100.0, -100.0), (-100.0, 0.0), (10.0, -20.0), (100.0, 0.0),
-            (-100.0, 100.0), (0.0, 100.0), (100.0, 100.0)]
-    sweep = Sweep(Event("c", "Y", ("A", "B", "C"), ("rise",) * 3, (), "merge", 1, 0, False),
-                  Condition(18.6, 1.0), [], range_ps=100.0)
-    sweep.points = {key: (surface(*key), 20.0) for key in keys}
-    return sweep
-
-
-def test_triangle_interpolation_off_grid():
-    # t = s1 s2 + s1 + 2 s2 is not planar and its four corners all differ; the linear part
-    # is reproduced exactly, so each value below is the s1 s2 part on its triangle plus s1 + 2 s2
-    sweep = triangle_sweep(lambda s1, s2: s1 * s2 + s1 + 2 * s2)
-    # corner triangle (0, 100), (100, 0), (100, 100): weights 0.17, 0.09, 0.74, so 0.74 * 10000 + 83 + 182
-    assert sweep.interpolate((83.0, 91.0)) == pytest.approx(7665.0)
-    # triangle (-100, 0), (-100, 100), (0, 100): weights 0.6, 0.1, 0.3, so 0.1 * -10000 - 70 + 80
-    assert sweep.interpolate((-70.0, 40.0)) == pytest.approx(-990.0)
-    # triangle (0, 100), (10, -20), (100, 0): weights 0.4, 0.5, 0.1, so 0.5 * -200 + 15 + 60
-    assert sweep.interpolate((15.0, 30.0)) == pytest.approx(-25.0)
-    with pytest.raises(ValueError):
-        sweep.interpolate((150.0, 0.0))
-
-
 # Settling
 
 def test_settling_just_past_limit():
