@@ -151,3 +151,36 @@ def test_failed_sweep_is_listed_with_its_reason(tmp_path):
     [entry] = json.loads(path.read_text())["sweeps"]
     assert entry["status"].startswith("not measured") and "no convergence" in entry["status"]
     assert entry["points"] == [] and entry["expected_points"] == 6
+
+
+# The bench's results read back
+
+def bench_records(sweep, ratios, shift=0.0):
+    return [{"id": row["id"], "kind": "unseen", "t_out_ps": row["t_out_ps"] + shift, "ratio": ratio}
+            for row, ratio in zip(sweep.predicted, ratios)]
+
+
+@pytest.mark.parametrize("ratios", [[0.2, 0.9, 0.4, 0.1, 0.3, 0.5], [0.5, 0.3, 0.1, 0.4, 0.9, 0.2]])
+def test_judged_worst_ratio_in_both_orders(tmp_path, ratios):
+    sweep = measured("Ar_Br_C1")
+    records = bench_records(sweep, ratios)
+    records.append({"id": "Ar_Br_C1/6ps_1fF/x0", "kind": "extreme", "t_out_ps": 0.0, "ratio": 7.0})
+    (tmp_path / "unseen.json").write_text(json.dumps({"points": records}))
+    assert unseen.judged(tmp_path, [sweep]) == {sweep: 0.9}
+
+
+def test_judged_needs_every_point_as_predicted_now(tmp_path):
+    sweep = measured("Ar_Br_C1")
+    (tmp_path / "unseen.json").write_text(json.dumps({"points": bench_records(sweep, [0.1] * 5)}))
+    assert unseen.judged(tmp_path, [sweep]) == {}
+    (tmp_path / "unseen.json").write_text(json.dumps({"points": bench_records(sweep, [0.1] * 6, shift=0.01)}))
+    assert unseen.judged(tmp_path, [sweep]) == {}
+    assert unseen.judged(tmp_path / "none", [sweep]) == {}
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"points": [{"id": "x"}]}', '{"points": 3}'])
+def test_judged_refuses_a_garbled_result(tmp_path, text):
+    sweep = measured("Ar_Br_C1")
+    (tmp_path / "unseen.json").write_text(text)
+    with pytest.raises(unseen.JudgedError):
+        unseen.judged(tmp_path, [sweep])

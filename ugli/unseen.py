@@ -154,9 +154,10 @@ def judged(folder: Path, sweeps: list[Sweep]) -> dict:
     try:
         found = {}
         for record in json.loads(path.read_text())["points"]:
-            found[record["id"]] = (float(record["t_out_predicted_ps"]), float(record["ratio"]))
+            if record["kind"] == "unseen":
+                found[record["id"]] = (float(record["t_out_ps"]), float(record["ratio"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise JudgedError(f"{path}: {error}") from error
+        raise JudgedError(f"{path}: {error!r}") from error
     worst = {}
     for sweep in sweeps:
         ratios = []
