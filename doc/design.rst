@@ -178,9 +178,12 @@ module                     what it holds
 ``ugli/sis.py``            the single-input characterisation and its index refinement
 ``ugli/liberty_write.py``  our Liberty, one function per Liberty group
 ``ugli/table.py``          a sweep's table: conditions, baselines, compositions, kinks, interpolation, errors
-``ugli/refine.py``         pair and triple refinement rounds, tie points and triangle centres
+``ugli/sectors.py``        a triple's sectors, their gap coordinates, cells and the triangles of the cells
+``ugli/refine.py``         pair and triple refinement rounds, triangle centres and the splits of cells
 ``ugli/mis.py``            the sweeper: baselines, estimates, stimulus, start grid, settling
 ``ugli/verdicts.py``       actions, derate factors, worst values and the arc verdicts
+``ugli/unseen.py``         the draw of unseen skews, the prediction file and the bench's results read back
+``benches/unseen.py``      the signoff bench that judges the predictions, sharing no code with ``ugli``
 ``ugli/report.py``         the CSV, Markdown and plot writers, and the commit that names a report
 ``ugli/files.py``          replacing a written file by renaming, so no reader sees half of it
 ``ugli/pending.py``        the pending list and its rules
@@ -195,9 +198,9 @@ A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``
 Sign-off and CI
 ---------------
 
-``tools/test`` runs pytest (which includes one nand3_1 pair swept end to end at 18.6 ps and 1 fF), ``ugli pending``, a fresh SIS Liberty of the signed-off cells and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib`` and a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions and Af_Bf_Cf at 329.4 ps and 64.8 fF) and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, and the sign reversal that the unseen ratio must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
-``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) never stand there, because a missed delay, slew or kit median must fail CI. The project's accuracy gates (``spec:heldout``, ``spec:paths`` and the same keys after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
+``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 
 Parts not built yet
 -------------------
@@ -210,8 +213,6 @@ part                                           pending row
 the other five cells of the first release      ``spec:cell:NAME``
 hazard fixtures and the glitch verdict         ``spec:hazards``
 reconvergent merges                            ``spec:reconvergent``
-unseen-point check                             ``spec:heldout``
-sign-reversal fault                            ``spec:fault:sign_reversal``
 Monte Carlo                                    ``spec:montecarlo``
 MIS-bounded early and late Liberty pair        ``spec:mis_liberty``
 derate Tcl                                     ``spec:derate_tcl``
@@ -223,8 +224,6 @@ sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corne
 
 Hazard fixtures will measure the output extreme, which always exists, and the pulse edges only where the extreme passes the output threshold. Each gives one of three typed results: no crossing, runt (past the output threshold but not the far slew threshold), or full pulse. Hazards get a separate glitch verdict and no timing action, because a glitch on a net whose final value is unchanged is no setup or hold error.
 
-The unseen-point check will take skews, and (slew, load) points away from the nine conditions, chosen with a fixed seed before the fit is final and kept out of the fit. They are simulated by a deck path that shares no code with the sweep, through a signoff ``[[bench]]`` that reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and a ``[[spec]]`` row holds the worst ratio of error to bound to at most 1. The sign-reversal fault will be a patch in ``tests/faults/`` that reverses the skew in the stimulus writer. Its ``build`` re-sweeps one nand3_1 event at one condition, and its ``fails`` names that event's unseen-point item. Because the analysis keeps the intended arrivals, the stored ``t_out`` is then off by about twice the skew.
-
 Monte Carlo will follow "De-convolving Variability in Technology/Circuit Co-Design", section II.A: one run with all parameters varied, then one run per parameter, with samples drawn from one fixed seed (numpy ``PCG64``) and one deck per sample, at the typical corner only, because the kit's statistical file is centred there. Supply has 3σ = 50 mV and temperature 3σ = 10 °C. Each kit parameter found in the ``mos_tt_stat`` section of ``cornerMOSlv.lib`` is normal with mean ``norm`` and σ = \|norm\| × rvar / num_sigmas, because ngspice's ``gauss`` takes a relative variation. UGLI draws every value itself and writes it as a ``.param`` after the ``.lib`` line. The measured quantity is the shift of the worst slow-down and worst speed-up arc of each cell, against the SIS delays of the same sample, with a 20 ps maximum step checked against 5 ps at one point per cell. The report gives σ/μ with a 95 % bootstrap interval, compares the total with the linear and the root-sum-square sum of the single-parameter results, and regresses the full run on all parameters as in "Design for Manufacturability with Regular Fabrics in Digital Integrated Circuits", section 6.1. A deck at nominal must reproduce ``mos_tt``, and UGLI's σ of one arc's shift must agree with the σ that ngspice draws itself from ``mos_tt_stat`` over 200 seeds.
 
 The MIS-bounded Liberty pair will carry, at every point of the SIS index, our SIS value plus the worst shift, in an early and a late file with distinct library names for ``read_liberty -min`` and ``-max``. The derate Tcl will apply one factor per lib cell and edge, the extreme over that cell's arcs, because ``set_timing_derate`` takes cells, and the report will give the per-cell factor beside the per-arc one. The timed paths start with the canonical circuit of "De-convolving Variability in Technology/Circuit Co-Design", section II.B.1: six NAND3 stages with the other inputs tied to the supply, loaded by 10 fF, then by a fan-out of three. OpenSTA with our Liberty and SPEF must agree with ngspice within 10 % on these.
@@ -235,8 +234,6 @@ Rules for parts not built yet
 Reconvergent merges are a separate event kind. Their sweep stores the first and the last crossing to the final value, the first is compared with STA early and the last with STA late, and the compositions take only the arcs that exist for that output edge. In sg13g2_o21ai_1 with A1 rising, A2 falling and B1 rising, A2 can only raise the falling output, so it takes no part. Until then the sweep refuses these events (``spec:reconvergent``).
 
 The early Liberty takes the fastest SIS or MIS output slew at each point and the late Liberty the slowest, and both slews are checked at the unseen (slew, load) points. The sweeps already store the output slew of every point and the own SIS slew of every pin. The timed-path bracket includes a path in which a stage with tied inputs drives single-input stages (``spec:mis_liberty``).
-
-The shift that the unseen-point check bounds is ``t_out`` less the SIS output time of the controlling input in that arrival order, and the bound is 5 % of that shift or 2 ps, whichever is larger. ``S`` and ``F`` grow with skew at large skews, so they cannot serve as the shift (``spec:heldout``).
 
 The glitch verdict reports, per condition, the skew at which runts begin and the skew at which full pulses begin. A window that reaches the end of the sweep range is marked open. The glitch limit (20 ps at the fastest condition) applies to the onset skew, not to the width of the window (``spec:hazards``).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names.
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +462,138 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - Not built. The pending row says what is missing.
      - ``spec:executor:dask``.
+   * - U1
+     - Delaunay over the whole skew plane let triangles straddle the tie lines, where ``t_out`` creases, so every triple sweep of ``tools/run --jobs 8`` at commit 4e83629 hit its 250-point cap with a last centre miss of 4.45 to 535.92 ps.
+     - serious
+     - Each of the six arrival-order sectors is triangulated on its own, with the tie-line points shared by both sides (``ugli/sectors.py``).
+     - ``tests/test_sectors.py::test_sector_cells_follow_the_creases`` (a surface linear in each sector is reproduced at 300 random points and on every tie line) and ``test_delaunay_over_the_whole_square_misses_the_creases`` (the same points as one Delaunay set miss by more than 1 ps).
+   * - U2
+     - Delaunay within each sector, split by inserting missed centres, refines as evenly along a tie ray as across it. For Af_Bf_Cf at 2507.4 ps and 300 fF its last centre miss was still 59 ps at 1000 points in a probe of ``Sweeper.measure`` on the working tree (not kept), because the bend beside a ray runs the whole length of the ray.
+     - serious
+     - Sectors are cut into rectangular cells in gap coordinates, which split across the bend (``refine.bend_estimates``), so cells stay long along a ray.
+     - ``tests/test_sweep_limits.py::test_band_along_a_tie_ray_splits_across_it_only`` and the convergence figures of U27.
+   * - U3
+     - The triangles of a cell were stored with their corners sorted but their coordinates in Delaunay's order, so interpolation paired weights with the wrong corners (1200 ps where the triangle gives 990 ps).
+     - serious
+     - Corners and coordinates are stored in the same order.
+     - ``tests/test_sectors.py::test_interpolation_in_the_last_triangle_of_a_sector``, worked out on the triangle's own weights; a copy with the coordinates in Delaunay's order fails it.
+   * - U4
+     - Cutting a missed cell into ``p`` parts with ``p²`` at least the miss, up to 16, would have turned the 56 start cells of Af_Bf_Cf at 2507.4 ps and 300 fF that missed in the first round into 14,336 cells, because a bend fills only part of a large cell.
+     - moderate
+     - At most 4 parts a side, and none narrower than 1 ps.
+     - ``tests/test_sweep_limits.py::test_parts_just_past_each_limit``.
+   * - U5
+     - A split need not cut every missed triangle: a thin fan triangle beside a side with finer neighbours can lie wholly in one part, and a checked triangle is never checked again. Af_Bf_Cf at 18.6 ps and 300 fF read converged with such a triangle standing at 1.978 ps, and Ar_Br_Cr at 2507.4 ps and 300 fF at 1.515 ps (narrowed ``ugli sweep`` of both triples on the working tree, not kept).
+     - moderate
+     - Missed triangles still standing after a round split their cells again in both directions, up to 4 times, and a sweep converges only when none stands. The miss reported for a triple is the largest over the triangles that stand, with the number never checked.
+     - ``tests/test_sweep_limits.py::test_a_missed_triangle_that_its_split_leaves_whole_is_split_again``; Af_Bf_Cf at 18.6 ps and 300 fF then converged at 0.999 ps with 134 more points.
+   * - U6
+     - The triple cap was to be set from the full run, so that converging within it could not fail.
+     - serious
+     - The cap is 15,000 points, set from the narrowed run of both triples at all nine conditions (largest 12,356 points) before the main run, and a sweep over it reads not converged.
+     - ``ugli/default.toml``; the figures of the main run in U27.
+   * - U7
+     - A centre check never becomes a vertex, so about three quarters of a triple's points are checks.
+     - moderate
+     - Not changed. A check at the cell centre, which a split would reuse, lies on the cell's diagonal and is blind to a bend across it: for ``(x − y)²`` on a unit cell it misses by 0 while the triangle centres miss by 0.22. The cost is in the budget table.
+     - The budget table of ``doc/design.rst``.
+   * - U8
+     - A bend estimate taken across a tie line would read the crease itself as a bend and split towards it.
+     - moderate
+     - The lines of a sector hold only points of that sector, so at a tie ray only the run inside the sector counts.
+     - ``tests/test_sweep_limits.py::test_band_along_a_tie_ray_splits_across_it_only``.
+   * - U9
+     - A coarse cell beside a cell split four ways gets points on its side, and its fan triangles may miss and split in turn, with no 2:1 balance between neighbours.
+     - moderate
+     - Not changed. The cost of it is in the measured point counts of U27.
+     - U27.
+   * - U10
+     - When the cap cuts a round short, the last miss may come from a partial round and understate the mesh that stands.
+     - minor
+     - The reported miss of a triple is the largest centre miss over the triangles that stand, with the count of those never checked.
+     - ``tests/test_sweep_limits.py::test_band_along_a_tie_ray_splits_across_it_only`` and ``test_triple_bowl_stops_at_its_cap``.
+   * - U11
+     - The bench failed only when no prediction file existed, so a sweep that failed or was left out of the file would pass unjudged.
+     - serious
+     - Every sweep of a run is in its file with its status and expected count, and the bench refuses a sweep that was not measured or lacks points. ``tools/test`` runs the CI sweeps with ``set -e``.
+     - ``tests/test_unseen.py::test_failed_sweep_is_listed_with_its_reason`` and the bench's refusal tests in ``tests/test_unseen_bench.py``.
+   * - U12
+     - An event whose table misses had no way to be left out, and leaving it out of the file would hide it from the gate.
+     - serious
+     - ``[unseen] left_out`` takes CELL:EVENT. The event is still swept and judged, its ratio printed, and it is left out of the actions, worst values and gated figures. Each entry needs its ``spec:event`` row and the other way round, and the bench fails when a left-out event passes.
+     - ``tests/test_cli.py::test_left_out_event_is_swept_but_not_claimed``, ``tests/test_pending.py::test_left_out_events_and_their_rows_match`` and the bench's left-out tests.
+   * - U13
+     - The sign-reversal fault could be caught for the wrong reason, by a sweep or bench that fails, and its error was not sized.
+     - serious
+     - With the later pin at ``−s`` the stored ``t_out`` is off by about ``|s|``. The fault is run on a copy in pytest, where the sweep must be measured and the bench must exit normally with a ratio above 10, and the same sweep without the patch must pass.
+     - ``tests/test_unseen_fault.py`` (worst ratio 101.8 on the faulted copy, the unpatched sweep at most 1).
+   * - U14
+     - A cache keyed on event, condition and skew would hand the patched sweep the unpatched results.
+     - moderate
+     - The key is the fixture's whole deck (with models, ``.spiceinit`` and ngspice), and the fault test runs with the cache off.
+     - ``tests/test_pool.py`` key tests and ``tests/test_unseen_fault.py``.
+   * - U15
+     - The bench took the Liberty and the operating point from the file it judges, so a wrong unit or corner would be repeated by both sides.
+     - moderate
+     - The bench finds the kit Liberty of signoff's corner itself, checks vdd and corner against signoff's, and holds its own ``d_c`` to the kit's tables within a quarter and 5 ps.
+     - The bench's tests in ``tests/test_unseen_bench.py``.
+   * - U16
+     - The file gave skews but not the arrival of each pin, so the bench had to rebuild the sweep's time origin.
+     - moderate
+     - Each point carries the intended arrival of every pin, and the bench checks its measured crossings against them within 0.1 ps.
+     - ``tests/test_unseen_bench.py`` placement tests.
+   * - U17
+     - Nothing separated a disagreement of the two deck paths from an interpolation error, which at a 2 ps bound could eat half of it.
+     - moderate
+     - Two simulated table points per sweep are re-simulated as controls, and ``unseen_control_worst_ps`` is held to at most 1 ps.
+     - The ``unseen_control_worst_ps`` row of ``signoff/ugli.toml``.
+   * - U18
+     - A test that no simulated point lies on an unseen one would pass if refinement steered towards the unseen points.
+     - moderate
+     - Two seeds must give the same simulated points and tables.
+     - ``tests/test_unseen.py::test_the_draw_never_steers_the_sweep``.
+   * - U19
+     - Uniform draws seldom land near a crease, where the old tables failed.
+     - moderate
+     - Half the points lie within one input ramp of a tie line of the kit delays, drawn before any deck runs.
+     - ``tests/test_unseen.py::test_half_uniform_half_near_the_tie_lines``.
+   * - U20
+     - Random points almost never land on the reported extremes, which the issue named as interpolations inside misses.
+     - moderate
+     - The skews of every worst value that an action rests on are re-simulated, and ``unseen_extreme_worst_ratio`` is held to at most 1.
+     - The ``unseen_extreme_worst_ratio`` row of ``signoff/ugli.toml``.
+   * - U21
+     - The hardest triple, Af_Bf_Cf at 2507.4 ps and 300 fF, is never swept in CI.
+     - moderate
+     - Not in CI, because its 12,356 points would take about 20 minutes of two workers alone. ``tools/run`` judges it and fails through ``--require-judged`` where a table misses.
+     - ``tools/run``.
+   * - U22
+     - The report's ratios were matched to the bench's results by skew and value, so a mismatch would read not judged without an error.
+     - minor
+     - Points carry an id, a result counts only where the id and the prediction agree, and ``--require-judged`` fails where a sweep was not judged.
+     - ``tests/test_unseen.py::test_judged_needs_every_point_as_predicted_now``, ``tests/test_cli.py::test_require_judged_refuses_a_sweep_not_judged``.
+   * - U23
+     - The report said how many sweeps the bench judged, not which.
+     - minor
+     - The sweeps table lists every sweep with its worst ratio or not judged.
+     - ``tests/test_cli.py::test_require_judged_refuses_a_sweep_not_judged``.
+   * - U24
+     - The draw is seeded from the formatted condition, so a narrowed sweep could format it otherwise and draw other points.
+     - minor
+     - Both paths build the same ``Condition`` from floats, and a test compares them.
+     - ``tests/test_unseen.py::test_condition_from_the_command_line_draws_as_from_the_job``.
+   * - U25
+     - A triple's kinks were sampled at every distinct first skew of all its points, thousands once the cells refine, each interpolated for every report writer.
+     - minor
+     - The tie lines are sampled where the cells put vertices on the own tie lines.
+     - ``tests/test_sectors.py::test_sector_cells_follow_the_creases`` (every kink on the creased surface).
+   * - U26
+     - The 4 (slew, load) points per merge event of the architecture's held-out check are not built.
+     - minor
+     - They check the MIS-bounded Liberty, which is not built, and come with it.
+     - ``spec:mis_liberty``.
+   * - U27
+     - RUN_FIGURES
+     - moderate
+     - RUN_FIX
+     - RUN_COVER

@@ -76,6 +76,45 @@ def test_left_out_event_is_swept_but_not_claimed(tmp_path, monkeypatch):
     assert "Ar_Br_C1: left out" in (folder / "report.md").read_text()
 
 
+@pytest.fixture(scope="module")
+def cached_pair(tmp_path_factory):
+    """One pair swept with a cache of its own, so that sweeping it again simulates nothing."""
+    root = tmp_path_factory.mktemp("cached")
+    arguments = ["sweep", "--event", "Ar_Br_C1", "--condition", "18.6,1", "--cache", str(root / "cache"),
+                 "--jobs", "2"]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(root)
+        assert CliRunner().invoke(main, arguments).exit_code == 0
+    return root, arguments, root.joinpath(*CELL_FOLDER, "narrowed", "Ar_Br_C1+18.6ps_1fF")
+
+
+def judge_with(folder, ratios):
+    entry = json.loads((folder / "predictions.json").read_text())["sweeps"][0]
+    records = [{"id": row["id"], "kind": "unseen", "t_out_ps": row["t_out_ps"], "ratio": ratio}
+               for row, ratio in zip(entry["points"], ratios)]
+    (folder / "unseen.json").write_text(json.dumps({"points": records}))
+
+
+@pytest.mark.parametrize("worst, passes", [(1.0, True), (1.01, False)])
+def test_require_judged_just_past_the_bound(cached_pair, monkeypatch, worst, passes):
+    root, arguments, folder = cached_pair
+    monkeypatch.chdir(root)
+    judge_with(folder, [0.2, worst, 0.3, 0.1, 0.4, 0.5])
+    result = CliRunner().invoke(main, [*arguments, "--require-judged"])
+    assert (result.exit_code == 0) == passes, result.output
+    assert passes or "missed at unseen skews: Ar_Br_C1 at 18.6 ps, 1 fF (ratio 1.01)" in result.output
+    assert f"| {worst:.2f} |" in (folder / "report.md").read_text()
+
+
+def test_require_judged_refuses_a_sweep_not_judged(cached_pair, monkeypatch):
+    root, arguments, folder = cached_pair
+    monkeypatch.chdir(root)
+    judge_with(folder, [0.2] * 5)
+    result = CliRunner().invoke(main, [*arguments, "--require-judged"])
+    assert result.exit_code == 1 and "not judged by the bench: Ar_Br_C1 at 18.6 ps, 1 fF" in result.output
+    assert "not judged" in (folder / "report.md").read_text()
+
+
 def test_narrowed_sweep_leaves_committed_outputs(pair_sweep):
     _, folder, _, committed = pair_sweep
     for path in committed:

@@ -79,6 +79,11 @@ def test_sector_cells_follow_the_creases():
     for point in generator.uniform(-LIMIT, LIMIT, (300, 2)):
         point = tuple(float(value) for value in point)
         assert sweep.interpolate(point) == pytest.approx(creased(point), abs=1e-9)
+    # on the tie lines themselves, where the worst values are read
+    kinks = sweep.kinks("own")
+    assert len(kinks) > 20
+    for point in kinks:
+        assert sweep.interpolate(point) == pytest.approx(creased(point), abs=1e-9)
 
 
 def test_delaunay_over_the_whole_square_misses_the_creases():

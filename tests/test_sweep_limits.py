@@ -10,7 +10,7 @@ from ugli.liberty_read import Thresholds
 from ugli.logic import CellLogic, events
 from ugli.mis import Sweeper, controlling, end_error
 from ugli.stage import CellView
-from ugli.refine import bend_estimates, parts_for
+from ugli.refine import Round, bend_estimates, judge_triple, parts_for, triangle_centres
 from ugli.sectors import Cell, totals
 from ugli.table import Condition, Sweep
 
@@ -234,3 +234,31 @@ def test_bend_estimate_takes_the_larger_change_in_both_orders(first, second):
     along_x, along_y = bend_estimates(sweep, sweep.mesh(), cells[1])
     assert along_x == pytest.approx(2.5 * max(first, second))
     assert along_y is None or along_y == pytest.approx(0.0)
+
+
+def test_a_missed_triangle_that_its_split_leaves_whole_is_split_again():
+    # a cell whose left side carries three points of finer neighbours: its thin fan triangle
+    # (10, 0), (10, 10), (50, 0) misses, the bend runs along y only, and a split at y = 20 leaves
+    # that triangle whole in the lower part, where it would stand unchecked for good
+    order = (0, 1, 2)
+    cells = ([Cell(order, 10.0, 50.0, 0.0, 40.0), Cell(order, 0.0, 50.0, 40.0, 80.0)]
+             + [Cell(order, 0.0, 10.0, 10.0 * k, 10.0 * (k + 1)) for k in range(4)])
+
+    def bend(point):
+        return ((point[1] - point[0]) - 20.0) ** 2 / 10.0
+
+    sweep = Sweep(EVENTS["Ar_Br_Cr"], CONDITION, [], range_ps=200.0)
+    sweep.baselines = [SimpleNamespace(own_delay=0.0) for _ in range(3)]
+    sweep.cells = cells
+    sweep.cell_spacing = 80.0
+    sweep.points = {point: (bend(point), 20.0) for point in sweep.mesh().points}
+    checks = [check for check in triangle_centres(sweep, sweep.mesh()) if check[2] == cells[0]]
+    sweep.points.update({centre: (bend(centre), 20.0) for centre, _, _ in checks})
+    fan = ((10.0, 10.0), (10.0, 20.0), (50.0, 50.0))
+    assert fan in [corners for _, corners, _ in checks]
+
+    judge_triple(Round(sweep, checks, []), {"triple_miss_ps": 1.0})
+    assert sweep.misses[fan] > 1.0
+    standing = [corners for _, corners in sweep.mesh().triangles()]
+    assert fan not in standing
+    assert all(sweep.misses.get(corners, 0.0) <= 1.0 for corners in standing)
