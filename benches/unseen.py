@@ -2,6 +2,7 @@
 """Sweep predictions at unseen skews, judged against our own ngspice decks."""
 
 import argparse
+import bisect
 import concurrent.futures
 import hashlib
 import itertools
@@ -19,11 +20,15 @@ from pathlib import Path
 
 FORMAT = 1
 EDGES = ("rise", "fall")
+KINDS = {"points": "unseen", "controls": "control", "extremes": "extreme"}
+ARRIVAL_TOLERANCE_PS = 1e-6
 TIE_PS = 1e-6
 BOUND_SHARE = 0.05
 BOUND_FLOOR_PS = 2.0
 PLACEMENT_TOLERANCE_PS = 0.1
 LEAD_PS = 50.0
+ANCHOR_SHARE = 0.25
+ANCHOR_FLOOR_PS = 5.0
 NGSPICE_TIMEOUT_S = 900
 SUPPLY_PORTS = {"VDD": "vdd", "VPWR": "vdd", "VSS": "0", "VGND": "0"}
 THRESHOLDS = (
@@ -223,9 +228,18 @@ def read_predictions(path: Path) -> dict:
     if not sweeps:
         raise BenchError(f"{path}: no sweeps")
 
+    ids = set()
     for number, sweep in enumerate(sweeps):
         at = f"{path}: sweeps[{number}]"
-        _get(sweep, "event", str, at)
+        event = _get(sweep, "event", str, at)
+        if _number(sweep, "slew_ps", at) <= 0 or _number(sweep, "load_ff", at) < 0:
+            raise BenchError(f"{at}: slew_ps must be positive and load_ff not negative")
+        at = f"{at} ({event} {sweep['slew_ps']:g}ps {sweep['load_ff']:g}fF)"
+        status = _get(sweep, "status", str, at)
+        if status != "measured":
+            raise BenchError(f"{at}: status is {status!r}, not 'measured'")
+        if "left_out" not in sweep or not (sweep["left_out"] is None or isinstance(sweep["left_out"], str)):
+            raise BenchError(f"{at}: left_out must be null or a reason")
         pins = _get(sweep, "pins", list, at)
         edges = _get(sweep, "edges", list, at)
         side = _get(sweep, "side", dict, at)
@@ -240,8 +254,6 @@ def read_predictions(path: Path) -> dict:
         output_edge = _get(sweep, "output_edge", str, at)
         if output_edge not in EDGES:
             raise BenchError(f"{at}: output_edge must be rise or fall")
-        if _number(sweep, "slew_ps", at) <= 0 or _number(sweep, "load_ff", at) < 0:
-            raise BenchError(f"{at}: slew_ps must be positive and load_ff not negative")
         _number(sweep, "range_ps", at)
 
         start = {**side, **{pin: start_value(edge) for pin, edge in zip(pins, edges)}}
@@ -249,25 +261,41 @@ def read_predictions(path: Path) -> dict:
         if evaluate(tree, start) != start_value(output_edge) or evaluate(tree, end) == start_value(output_edge):
             raise BenchError(f"{at}: the function does not take {content['output']} {output_edge} in this event")
 
-        points = _get(sweep, "points", list, at)
-        if not points:
+        expected = _get(sweep, "expected_points", int, at)
+        if len(_get(sweep, "points", list, at)) != expected:
+            raise BenchError(f"{at}: {len(sweep['points'])} points, expected_points is {expected}")
+        if not sweep["points"]:
             raise BenchError(f"{at}: no points")
-        for index, point in enumerate(points):
-            here = f"{at}.points[{index}]"
-            skews = _get(point, "skews_ps", list, here)
-            if len(skews) != len(pins) - 1 or not all(
-                    isinstance(skew, (int, float)) and not isinstance(skew, bool) and math.isfinite(skew)
-                    for skew in skews):
-                raise BenchError(f"{here}: skews_ps must hold {len(pins) - 1} numbers")
-            _number(point, "t_out_ps", here)
-            controlling = _get(point, "controlling", str, here)
-            if controlling not in pins:
-                raise BenchError(f"{here}: controlling {controlling!r} is not a switching pin")
-            times = arrivals(skews)
-            ours = controlling_pin(tree, pins, edges, side, arrival_order(times))
-            allowed = {controlling_pin(tree, pins, edges, side, order) for order in tied_orders(times)}
-            if controlling not in allowed:
-                raise BenchError(f"{here}: controlling is {controlling}, but {ours} moves the output in that order")
+        if not _get(sweep, "controls", list, at):
+            raise BenchError(f"{at}: no controls, so nothing ties this sweep to its own simulations")
+        _get(sweep, "extremes", list, at)
+
+        for key in KINDS:
+            for index, point in enumerate(sweep[key]):
+                here = f"{at}.{key}[{index}]"
+                identifier = _get(point, "id", str, here)
+                if identifier in ids:
+                    raise BenchError(f"{here}: id {identifier!r} is used twice")
+                ids.add(identifier)
+                skews = _get(point, "skews_ps", list, here)
+                if len(skews) != len(pins) - 1 or not all(
+                        isinstance(skew, (int, float)) and not isinstance(skew, bool) and math.isfinite(skew)
+                        for skew in skews):
+                    raise BenchError(f"{here}: skews_ps must hold {len(pins) - 1} numbers")
+                times = arrivals(skews)
+                given = _get(point, "arrivals_ps", list, here)
+                if len(given) != len(times) or not all(
+                        isinstance(time, (int, float)) and not isinstance(time, bool)
+                        and abs(time - wanted) <= ARRIVAL_TOLERANCE_PS for time, wanted in zip(given, times)):
+                    raise BenchError(f"{here}: arrivals_ps {given} are not [0, *skews_ps] {times}")
+                _number(point, "t_out_ps", here)
+                controlling = _get(point, "controlling", str, here)
+                if controlling not in pins:
+                    raise BenchError(f"{here}: controlling {controlling!r} is not a switching pin")
+                ours = controlling_pin(tree, pins, edges, side, arrival_order(times))
+                allowed = {controlling_pin(tree, pins, edges, side, order) for order in tied_orders(times)}
+                if controlling not in allowed:
+                    raise BenchError(f"{here}: controlling is {controlling}, but {ours} moves the output in that order")
     content["tree"] = tree
     content["sha256"] = hashlib.sha256(data).hexdigest()
     return content
@@ -301,6 +329,180 @@ def read_thresholds(path: str) -> dict[str, float]:
         if values[f"slew_upper_threshold_pct_{edge}"] <= values[f"slew_lower_threshold_pct_{edge}"]:
             raise BenchError(f"{path}: slew thresholds of {edge} are not in order")
     return values
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def kit_liberty(corner: str) -> Path:
+    path = pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    if not path.is_file():
+        raise BenchError(f"{path}: no kit Liberty for corner {corner}")
+    return path
+
+
+# Kit tables
+
+_LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"((?:[^"\\]|\\.)*)"|([(){}:;,])|([^\s(){}:;,"\\]+)|\\|\s+', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    attributes: dict
+    groups: list
+
+    def attribute(self, name):
+        values = self.attributes.get(name)
+        return values[-1] if values else None
+
+    def children(self, kind: str, name: str | None = None) -> list:
+        return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
+
+
+def read_liberty(path: Path) -> Group:
+    """Every group and attribute of a Liberty file, as written."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the Liberty ({error.strerror or error})") from error
+    tokens = [match.group(1) if match.group(1) is not None else match.group(2) or match.group(3)
+              for match in _LIBERTY_TOKEN.finditer(text)
+              if match.group(1) is not None or match.group(2) or match.group(3)]
+
+    root = Group("", [], {}, [])
+    stack = [root]
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise BenchError(f"{path}: the Liberty ends inside a group")
+        position += 1
+        return tokens[position - 1]
+
+    while position < len(tokens):
+        name = take()
+        if name == "}":
+            if len(stack) == 1:
+                raise BenchError(f"{path}: unbalanced braces")
+            stack.pop()
+            continue
+        if name == ";":
+            continue
+        mark = take()
+        if mark == ":":
+            value = []
+            while (token := take()) != ";":
+                value.append(token)
+            stack[-1].attributes.setdefault(name, []).append(" ".join(value))
+        elif mark == "(":
+            values = []
+            while (token := take()) != ")":
+                if token != ",":
+                    values.append(token)
+            if position < len(tokens) and tokens[position] == "{":
+                position += 1
+                group = Group(name, values, {}, [])
+                stack[-1].groups.append(group)
+                stack.append(group)
+            else:
+                stack[-1].attributes.setdefault(name, []).append(values)
+        else:
+            raise BenchError(f"{path}: cannot read the Liberty at {name} {mark}")
+    if len(stack) != 1:
+        raise BenchError(f"{path}: unbalanced braces")
+    libraries = root.children("library")
+    if len(libraries) != 1:
+        raise BenchError(f"{path}: {len(libraries)} library groups")
+    return libraries[0]
+
+
+def library_units(library: Group, path: Path) -> tuple[float, float]:
+    """Picoseconds per time unit and femtofarads per capacitance unit."""
+    time = re.fullmatch(r"\s*([0-9.]+)\s*(fs|ps|ns|us)\s*", library.attribute("time_unit") or "")
+    load = library.attribute("capacitive_load_unit")
+    if not time or not isinstance(load, list) or len(load) != 2 or load[1].lower() not in ("ff", "pf", "nf"):
+        raise BenchError(f"{path}: time_unit or capacitive_load_unit is missing or not understood")
+    picoseconds = float(time.group(1)) * {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}[time.group(2)]
+    femtofarads = float(load[0]) * {"ff": 1.0, "pf": 1e3, "nf": 1e6}[load[1].lower()]
+    return picoseconds, femtofarads
+
+
+def numbers(text: str) -> list[float]:
+    return [float(value) for value in text.replace(",", " ").split()]
+
+
+@dataclass(frozen=True)
+class Table:
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+
+def delay_table(library: Group, group: Group, where: str) -> Table:
+    templates = library.children("lu_table_template", group.names[0]) if group.names else []
+    template = templates[0] if templates else None
+    if template is not None and (template.attribute("variable_1") != "input_net_transition"
+                                 or template.attribute("variable_2") != "total_output_net_capacitance"):
+        raise BenchError(f"{where}: template {group.names[0]} is not input slew by output load")
+    indices = []
+    for name in ("index_1", "index_2"):
+        index = group.attribute(name) or (template.attribute(name) if template else None)
+        if not index:
+            raise BenchError(f"{where}: no {name}")
+        indices.append(tuple(numbers(" ".join(index))))
+    rows = group.attribute("values")
+    values = tuple(tuple(numbers(row)) for row in rows or [])
+    if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
+        raise BenchError(f"{where}: values are not {len(indices[0])} by {len(indices[1])}")
+    return Table(indices[0], indices[1], values)
+
+
+def kit_tables(library: Group, path: Path, cell: str, output: str) -> dict:
+    """The kit's cell_rise and cell_fall tables of the output, by related pin and edge, in ps, ps and fF."""
+    picoseconds, femtofarads = library_units(library, path)
+    cells = library.children("cell", cell)
+    if len(cells) != 1:
+        raise BenchError(f"{path}: no cell {cell}")
+    pins = cells[0].children("pin", output)
+    if len(pins) != 1:
+        raise BenchError(f"{path}: {cell} has no pin {output}")
+    tables = {}
+    for timing in pins[0].children("timing"):
+        related = timing.attribute("related_pin")
+        for edge in EDGES:
+            for group in timing.children(f"cell_{edge}"):
+                table = delay_table(library, group, f"{path}: {cell} {output} from {related} cell_{edge}")
+                tables.setdefault((related, edge), []).append(Table(
+                    tuple(slew * picoseconds for slew in table.slews),
+                    tuple(load * femtofarads for load in table.loads),
+                    tuple(tuple(value * picoseconds for value in row) for row in table.values)))
+    return tables
+
+
+def segment(axis: tuple, value: float) -> tuple[int, int, float]:
+    # past either end we extrapolate from the last segment, as STA does
+    if len(axis) == 1:
+        return 0, 0, 0.0
+    upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+    lower = upper - 1
+    return lower, upper, (value - axis[lower]) / (axis[upper] - axis[lower])
+
+
+def bilinear(table: Table, slew_ps: float, load_ff: float) -> float:
+    row, next_row, across = segment(table.slews, slew_ps)
+    column, next_column, down = segment(table.loads, load_ff)
+    values = table.values
+    return ((1 - across) * ((1 - down) * values[row][column] + down * values[row][next_column])
+            + across * ((1 - down) * values[next_row][column] + down * values[next_row][next_column]))
+
+
+def anchor_band(delays: list[float]) -> tuple[float, float]:
+    low, high = min(delays), max(delays)
+    return (low - ANCHOR_SHARE * abs(low) - ANCHOR_FLOOR_PS, high + ANCHOR_SHARE * abs(high) + ANCHOR_FLOOR_PS)
 
 
 def ramp_time(thresholds, edge: str, slew_ps: float) -> float:
@@ -395,13 +597,12 @@ class Runner:
     """One run folder per worker, each with the kit's .spiceinit and one ngspice thread."""
 
     def __init__(self, work: Path, jobs: int):
-        pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-        spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        spiceinit = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         try:
             init = spiceinit.read_text()
         except OSError as error:
             raise BenchError(f"{spiceinit}: cannot read it ({error.strerror or error})") from error
-        self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
+        self.environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
         self.folders = queue.Queue()
         for worker in range(jobs):
             folder = work / f"run{worker}"
@@ -443,6 +644,9 @@ class Runner:
 @dataclass
 class Point:
     source: int
+    id: str
+    kind: str
+    left_out: str | None
     name: str
     cell: str
     event: str
@@ -464,25 +668,24 @@ class Point:
 def collect_points(files: list[dict]) -> list[Point]:
     points = []
     for source, content in enumerate(files):
-        thresholds = content["thresholds"]
         for sweep in content["sweeps"]:
-            for index, record in enumerate(sweep["points"]):
-                point = Point(source, f"{content['cell']} {sweep['event']} {sweep['slew_ps']:g}ps "
-                              f"{sweep['load_ff']:g}fF #{index}", content["cell"], sweep["event"],
-                              sweep["pins"], sweep["edges"], sweep["side"], content["output"],
-                              sweep["output_edge"], float(sweep["slew_ps"]), float(sweep["load_ff"]),
-                              [float(skew) for skew in record["skews_ps"]], float(record["t_out_ps"]),
-                              record["controlling"], thresholds)
-                order = arrival_order(arrivals(point.skews_ps))
-                point.ours = controlling_pin(content["tree"], point.pins, point.edges, point.side, order)
-                position = order.index(point.pins.index(point.ours))
-                state = dict(point.side)
-                for rank, index in enumerate(order):
-                    if index != point.pins.index(point.ours):
-                        edge_start = start_value(point.edges[index])
-                        state[point.pins[index]] = 1 - edge_start if rank < position else edge_start
-                point.state = tuple(sorted(state.items()))
-                points.append(point)
+            for key, kind in KINDS.items():
+                for record in sweep[key]:
+                    point = Point(source, record["id"], kind, sweep["left_out"], f"{content['cell']} {record['id']}",
+                                  content["cell"], sweep["event"], sweep["pins"], sweep["edges"], sweep["side"],
+                                  content["output"], sweep["output_edge"], float(sweep["slew_ps"]),
+                                  float(sweep["load_ff"]), [float(skew) for skew in record["skews_ps"]],
+                                  float(record["t_out_ps"]), record["controlling"], content["thresholds"])
+                    order = arrival_order(arrivals(point.skews_ps))
+                    point.ours = controlling_pin(content["tree"], point.pins, point.edges, point.side, order)
+                    position = order.index(point.pins.index(point.ours))
+                    state = dict(point.side)
+                    for rank, index in enumerate(order):
+                        if index != point.pins.index(point.ours):
+                            edge_start = start_value(point.edges[index])
+                            state[point.pins[index]] = 1 - edge_start if rank < position else edge_start
+                    point.state = tuple(sorted(state.items()))
+                    points.append(point)
     return points
 
 
@@ -536,10 +739,17 @@ def single_key(point: Point) -> tuple:
     return (point.cell, point.event, point.slew_ps, point.load_ff, point.ours, point.state)
 
 
+def point_key(point: Point) -> tuple:
+    return (point.cell, tuple(point.pins), tuple(point.edges), tuple(sorted(point.side.items())),
+            point.slew_ps, point.load_ff, tuple(point.skews_ps))
+
+
 def simulate_all(runner: Runner, setup: Setup, points: list[Point], jobs: int) -> list[dict]:
-    singles = {}
+    # an extreme often sits on a control's skews, so each deck runs once
+    singles, decks = {}, {}
     for point in points:
         singles.setdefault(single_key(point), point)
+        decks.setdefault(point_key(point), point)
     single_names = {key: f"single{number}" for number, key in enumerate(singles)}
 
     failed = threading.Event()
@@ -556,21 +766,59 @@ def simulate_all(runner: Runner, setup: Setup, points: list[Point], jobs: int) -
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as executor:
         single_futures = {key: executor.submit(guarded, simulate_single, runner, setup, point, single_names[key])
                           for key, point in singles.items()}
-        point_futures = [executor.submit(guarded, simulate_point, runner, setup, point, f"point{number}")
-                         for number, point in enumerate(points)]
-        for future in [*single_futures.values(), *point_futures]:
+        deck_futures = {key: executor.submit(guarded, simulate_point, runner, setup, point, f"point{number}")
+                        for number, (key, point) in enumerate(decks.items())}
+        for future in [*single_futures.values(), *deck_futures.values()]:
             error = future.exception()
             if error is not None:
                 executor.shutdown(wait=True, cancel_futures=True)
                 raise error
 
     results = []
-    for point, future in zip(points, point_futures):
-        measured = future.result()
+    for point in points:
+        measured = deck_futures[point_key(point)].result()
         d_c = single_futures[single_key(point)].result()
         results.append({**measured, "d_c_ps": d_c,
                         **figures(point.predicted_ps, measured["t_sim_ps"], measured["t_c_ps"], d_c)})
     return results
+
+
+# Kit anchor
+
+def anchor(points: list[Point], results: list[dict], tables: dict) -> list[str]:
+    """Holds every controlling pin's own delay to the kit tables of its arc; returns the lines to print.
+
+    A d_c outside the band means our deck does not drive the cell as the kit's
+    characterisation did (a load in the wrong unit, a ramp twice as long), and
+    then no ratio of this run can be trusted.
+    """
+    lines, misses, seen = [], [], set()
+    for point, result in zip(points, results):
+        delays = [bilinear(table, point.slew_ps, point.load_ff)
+                  for table in tables[point.output].get((point.ours, point.output_edge), [])]
+        if not delays:
+            raise BenchError(f"{point.name}: the kit has no cell_{point.output_edge} of {point.output} "
+                             f"from {point.ours}")
+        low, high = anchor_band(delays)
+        d_c = result["d_c_ps"]
+        result["kit_min_ps"], result["kit_max_ps"] = min(delays), max(delays)
+        key = single_key(point)
+        if key in seen:
+            continue
+        seen.add(key)
+        nearest = min(max(d_c, min(delays)), max(delays))
+        kit = " to ".join(dict.fromkeys(f"{delay:.3f}" for delay in (min(delays), max(delays))))
+        state = ",".join(f"{pin}={value}" for pin, value in point.state)
+        line = (f"kit anchor {point.cell} {point.event} {point.slew_ps:g}ps {point.load_ff:g}fF {point.ours} "
+                f"alone ({state}): d_c {d_c:.3f} ps, kit cell_{point.output_edge} {kit} ps, "
+                f"off by {d_c - nearest:+.3f} ps ({(d_c - nearest) / nearest:+.1%}), band {low:.3f} to {high:.3f} ps")
+        lines.append(line)
+        if not low <= d_c <= high:
+            misses.append(line)
+    if misses:
+        raise BenchError("d_c outside the kit band, so the decks do not match the kit's units or ramps:\n  "
+                         + "\n  ".join(misses))
+    return lines
 
 
 # Output
@@ -580,13 +828,14 @@ def figure_name(*parts: str) -> str:
 
 
 def print_table(points: list[Point], results: list[dict]) -> None:
-    print(f"{'point':<44} {'skews_ps':>17} {'pin':>4} {'pred_ps':>9} {'sim_ps':>9} {'t_c_ps':>9} "
+    print(f"{'point':<44} {'kind':<8} {'skews_ps':>21} {'pin':>3} {'pred_ps':>10} {'sim_ps':>10} {'t_c_ps':>10} "
           f"{'d_c_ps':>9} {'shift_ps':>9} {'error_ps':>8} {'bound_ps':>8} {'ratio':>7}")
     for point, result in zip(points, results):
         skews = ",".join(f"{skew:.3f}" for skew in point.skews_ps)
-        print(f"{point.name:<44} {skews:>17} {point.ours:>4} {point.predicted_ps:9.3f} {result['t_sim_ps']:9.3f} "
-              f"{result['t_c_ps']:9.3f} {result['d_c_ps']:9.3f} {result['shift_ps']:9.3f} "
-              f"{result['error_ps']:8.3f} {result['bound_ps']:8.3f} {result['ratio']:7.4f}")
+        print(f"{point.name:<44} {point.kind:<8} {skews:>21} {point.ours:>3} {point.predicted_ps:10.3f} "
+              f"{result['t_sim_ps']:10.3f} {result['t_c_ps']:10.3f} {result['d_c_ps']:9.3f} "
+              f"{result['shift_ps']:9.3f} {result['error_ps']:8.3f} {result['bound_ps']:8.3f} "
+              f"{result['ratio']:7.4f}")
 
 
 def write_record(path: Path, content: dict, points: list[Point], results: list[dict]) -> None:
@@ -594,6 +843,7 @@ def write_record(path: Path, content: dict, points: list[Point], results: list[d
               "corner": content["corner"], "cell": content["cell"], "points": []}
     for point, result in zip(points, results):
         record["points"].append({
+            "id": point.id, "kind": point.kind, "left_out": point.left_out,
             "event": point.event, "slew_ps": point.slew_ps, "load_ff": point.load_ff,
             "skews_ps": point.skews_ps, "controlling": point.ours, "t_out_ps": point.predicted_ps,
             **{name: round(value, 6) for name, value in result.items()}})
@@ -607,6 +857,41 @@ def write_record(path: Path, content: dict, points: list[Point], results: list[d
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+def figure_lines(points: list[Point], results: list[dict]) -> tuple[list[str], list[str]]:
+    """The figures over the sweeps that are not left out, and the left-out events that pass now."""
+    kept = {kind: [] for kind in KINDS.values()}
+    events, left_out, reasons = {}, {}, {}
+    for point, result in zip(points, results):
+        key = (point.cell, point.event)
+        if point.left_out is None:
+            kept[point.kind].append(result)
+            if point.kind == "unseen":
+                events.setdefault(key, []).append(result["ratio"])
+        elif point.kind == "unseen":
+            left_out.setdefault(key, []).append(result["ratio"])
+            reasons.setdefault(key, set()).add(point.left_out)
+
+    lines = [f"unseen_points = {len(kept['unseen'])}",
+             f"unseen_worst_ratio = {worst(result['ratio'] for result in kept['unseen']):.4f}",
+             f"unseen_control_worst_ps = {worst(result['error_ps'] for result in kept['control']):.4f}"]
+    # with no extremes at all the figure stays unprinted, and its spec row fails as missing
+    if kept["extreme"]:
+        lines.append(f"unseen_extreme_worst_ratio = {worst(result['ratio'] for result in kept['extreme']):.4f}")
+    for (cell, event), ratios in events.items():
+        lines.append(f"{figure_name('unseen_worst_ratio', cell, event)} = {worst(ratios):.4f}")
+
+    passing = []
+    for (cell, event), ratios in left_out.items():
+        ratio = worst(ratios)
+        lines.append(f"{figure_name('unseen_left_out_ratio', cell, event)} = {ratio:.4f}")
+        if ratio <= 1:
+            because = "; ".join(sorted(reasons[(cell, event)]))
+            passing.append(f"{cell} {event} is left out ({because}) but its worst unseen ratio "
+                           f"is {ratio:.4f}: the event passes now and must be taken back, with its pending row "
+                           f"removed")
+    return lines, passing
 
 
 # Main
@@ -648,12 +933,17 @@ def main(argv=None) -> int:
 
         paths = find_predictions(arguments.files)
         files = [read_predictions(path) for path in paths]
+        liberty = kit_liberty(corner)
         for path, content in zip(paths, files):
             if not math.isclose(content["vdd"], vdd, rel_tol=0, abs_tol=1e-9):
                 raise BenchError(f"{path}: vdd {content['vdd']} V, the corner has {vdd} V")
             if content["corner"] != corner:
                 raise BenchError(f"{path}: corner {content['corner']}, signoff runs {corner}")
-            content["thresholds"] = read_thresholds(content["liberty"])
+            if Path(content["liberty"]).resolve() != liberty.resolve():
+                raise BenchError(f"{path}: liberty {content['liberty']} is not the kit's {liberty}")
+        thresholds = read_thresholds(str(liberty))
+        for content in files:
+            content["thresholds"] = thresholds
         cells = {content["cell"] for content in files}
         if len(cells) != 1:
             raise BenchError(f"predictions of more than one cell: {', '.join(sorted(cells))}")
@@ -666,15 +956,19 @@ def main(argv=None) -> int:
                     raise BenchError(f"{path}: port {port} of {cell} is neither an input nor the output")
             if content["output"] not in setup.ports or not inputs <= set(setup.ports):
                 raise BenchError(f"{path}: the function's pins are not all ports of {cell}")
+        library = read_liberty(liberty)
+        tables = {content["output"]: kit_tables(library, liberty, cell, content["output"]) for content in files}
         points = collect_points(files)
 
         runner = Runner(work, jobs)
         results = simulate_all(runner, setup, points, jobs)
+        anchors = anchor(points, results, tables)
     except BenchError as error:
         print(f"unseen: {error}", file=sys.stderr)
         return 1
 
     print_table(points, results)
+    print("\n".join(anchors))
     for source, (path, content) in enumerate(zip(paths, files)):
         mine = [(point, result) for point, result in zip(points, results) if point.source == source]
         try:
@@ -683,15 +977,15 @@ def main(argv=None) -> int:
             print(f"unseen: {path.parent / 'unseen.json'}: cannot write it ({error})", file=sys.stderr)
             return 1
 
-    print(f"unseen_points = {len(points)}")
-    print(f"unseen_worst_ratio = {worst(result['ratio'] for result in results):.4f}")
-    events = {}
-    for point, result in zip(points, results):
-        events.setdefault((point.cell, point.event), []).append(result["ratio"])
-    for (cell_name, event), ratios in events.items():
-        print(f"{figure_name('unseen_worst_ratio', cell_name, event)} = {worst(ratios):.4f}")
-    return 0
-
+    try:
+        lines, passing = figure_lines(points, results)
+    except BenchError as error:
+        print(f"unseen: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for message in passing:
+        print(f"unseen: {message}", file=sys.stderr)
+    return 1 if passing else 0
 
 if __name__ == "__main__":
     sys.exit(main())
