@@ -6,8 +6,10 @@ import importlib.util
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,6 +17,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "unseen.py"
 CASE = ROOT / "tests" / "cases" / "unseen" / "predictions.json"
+KIT_CASE = ROOT / "tests" / "cases" / "unseen" / "kit_anchor.lib"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 KIT = PDK_ROOT / "ihp-sg13g2"
 NAND3 = "!((A&B)&C)"
@@ -34,12 +37,27 @@ def case() -> dict:
     return json.loads(CASE.read_text())
 
 
-def one_event(points: list[tuple[list[float], str, float]], slew=18.6, load=1.0) -> dict:
+# Ar_Br_Cr/18.6ps_1fF/c0 of a real sweep (ugli sweep at f0e6481), with the sweep's own t_out
+CONTROL = ([-10.96541, -15.7839], "A", 50.79342)
+
+
+def sweep(points, controls=(CONTROL,), extremes=(), event="Ar_Br_Cr", edges=("rise",) * 3, output_edge="fall",
+          slew=18.6, load=1.0, left_out=None) -> dict:
+    prefix = f"{event}/{slew:g}ps_{load:g}fF"
+
+    def records(tag, rows):
+        return [{"id": f"{prefix}/{tag}{index}", "skews_ps": skews, "arrivals_ps": [0.0, *skews],
+                 "t_out_ps": t_out, "controlling": pin} for index, (skews, pin, t_out) in enumerate(rows)]
+
+    return {"event": event, "pins": ["A", "B", "C"], "edges": list(edges), "side": {}, "output_edge": output_edge,
+            "slew_ps": slew, "load_ff": load, "range_ps": 200.0, "status": "measured", "left_out": left_out,
+            "expected_points": len(points), "points": records("u", points), "controls": records("c", controls),
+            "extremes": records("x", extremes)}
+
+
+def one_event(points: list[tuple[list[float], str, float]], **arguments) -> dict:
     data = case()
-    data["sweeps"] = [{"event": "Ar_Br_Cr", "pins": ["A", "B", "C"], "edges": ["rise"] * 3, "side": {},
-                       "output_edge": "fall", "slew_ps": slew, "load_ff": load, "range_ps": 200.0,
-                       "points": [{"skews_ps": skews, "t_out_ps": t_out, "controlling": pin}
-                                  for skews, pin, t_out in points]}]
+    data["sweeps"] = [sweep(points, **arguments)]
     return data
 
 
@@ -113,28 +131,162 @@ def test_liberty_operators():
     assert bench.evaluate(bench.parse_function("!(A|B)&C"), {"A": 0, "B": 0, "C": 1}) == 1
 
 
-# worst ratio
+# figures
+
+# near the kit's own cell_fall and cell_rise at 18.6 ps and 1 fF, so the kit anchor passes
+D_C = {"Ar_Br_Cr": 57.0, "Af_Bf_Cf": 30.0}
+
+
+def fake_simulation(monkeypatch, errors=None, d_c=None):
+    """simulate_all in the bench's place: each point's t_out is its prediction plus its error in errors.
+
+    t_c is placed so that the shift equals that error, so the bound stays at 2 ps and
+    the ratio is half the error.
+    """
+    def simulate_all(runner, setup, points, jobs):
+        results = []
+        for point in points:
+            delay = d_c if d_c is not None else D_C[point.event]
+            simulated = point.predicted_ps + (errors or {}).get(point.id, 0.0)
+            t_c = point.predicted_ps - delay
+            results.append({"t_sim_ps": simulated, "t_c_ps": t_c, "d_c_ps": delay,
+                            **bench.figures(point.predicted_ps, simulated, t_c, delay)})
+        return results
+
+    monkeypatch.setattr(bench, "simulate_all", simulate_all)
+
+
+def run_main(data, signoff_files, tmp_path, monkeypatch, capsys) -> tuple[int, dict, str]:
+    path = write(tmp_path, data)
+    for name, value in signoff_files.items():
+        monkeypatch.setenv(name, value)
+    code = bench.main(["--jobs", "1", str(path)])
+    captured = capsys.readouterr()
+    return code, dict(re.findall(r"^(\w+) = (\S+)$", captured.out, re.M)), captured.err
+
+
+def spec_max(figure: str) -> float:
+    rows = tomllib.loads((ROOT / "signoff" / "ugli.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == f"unseen.{figure}")
+
 
 @pytest.mark.parametrize("ratios", [[0.31, 0.87], [0.87, 0.31]])
 def test_worst_ratio_in_either_order(ratios, signoff_files, tmp_path, monkeypatch, capsys):
-    predictions = tmp_path / "predictions.json"
-    predictions.write_text(json.dumps(one_event([([20.0, 40.0], "C", 95.0), ([40.0, 20.0], "B", 92.0)])) + "\n")
-
-    def simulated(runner, setup, points, jobs):
-        return [{"t_sim_ps": 95.0, "t_c_ps": 40.0, "d_c_ps": 58.9, "shift_ps": -3.9, "error_ps": 0.0,
-                 "bound_ps": 2.0, "ratio": ratio} for ratio in ratios]
-
-    for name, value in signoff_files.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(bench, "simulate_all", simulated)
-    assert bench.main(["--jobs", "1", str(predictions)]) == 0
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    data = one_event([([20.0, 40.0], "C", 95.0), ([40.0, 20.0], "B", 92.0)])
+    fake_simulation(monkeypatch, {f"Ar_Br_Cr/18.6ps_1fF/u{index}": 2 * ratio for index, ratio in enumerate(ratios)})
+    code, printed, _ = run_main(data, signoff_files, tmp_path, monkeypatch, capsys)
+    assert code == 0
     assert float(printed["unseen_worst_ratio"]) == 0.87
     assert float(printed["unseen_worst_ratio_sg13g2_nand3_1_Ar_Br_Cr"]) == 0.87
     assert printed["unseen_points"] == "2"
     record = json.loads((tmp_path / "unseen.json").read_text())
-    assert record["sha256"] == hashlib.sha256(predictions.read_bytes()).hexdigest()
-    assert [point["ratio"] for point in record["points"]] == ratios
+    assert record["sha256"] == hashlib.sha256((tmp_path / "predictions.json").read_bytes()).hexdigest()
+    assert [point["ratio"] for point in record["points"][:2]] == pytest.approx(ratios)
+    assert [(point["id"], point["kind"]) for point in record["points"]] == [
+        ("Ar_Br_Cr/18.6ps_1fF/u0", "unseen"), ("Ar_Br_Cr/18.6ps_1fF/u1", "unseen"),
+        ("Ar_Br_Cr/18.6ps_1fF/c0", "control")]
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.9), (0.9, 0.4)])
+def test_worst_over_controls_and_extremes_in_either_order(first, second, signoff_files, tmp_path, monkeypatch,
+                                                          capsys):
+    data = one_event([([20.0, 40.0], "C", 95.0)], controls=[CONTROL, ([-9.3852, -13.2215], "A", 52.8)],
+                     extremes=[([-12.0, -16.0], "A", 50.0), ([-8.0, -10.0], "A", 53.0)])
+    fake_simulation(monkeypatch, {"Ar_Br_Cr/18.6ps_1fF/c0": first, "Ar_Br_Cr/18.6ps_1fF/c1": -second,
+                                  "Ar_Br_Cr/18.6ps_1fF/x0": -2 * first, "Ar_Br_Cr/18.6ps_1fF/x1": 2 * second})
+    code, printed, _ = run_main(data, signoff_files, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(printed["unseen_control_worst_ps"]) == 0.9
+    assert float(printed["unseen_extreme_worst_ratio"]) == 0.9
+    assert float(printed["unseen_worst_ratio"]) == 0.0
+    kinds = [point["kind"] for point in json.loads((tmp_path / "unseen.json").read_text())["points"]]
+    assert kinds == ["unseen", "control", "control", "extreme", "extreme"]
+
+
+@pytest.mark.parametrize("difference, fails", [(1.01, True), (0.99, False), (-1.01, True), (-0.99, False)])
+def test_control_difference_just_past_its_limit(difference, fails, signoff_files, tmp_path, monkeypatch, capsys):
+    data = one_event([([20.0, 40.0], "C", 95.0)])
+    fake_simulation(monkeypatch, {"Ar_Br_Cr/18.6ps_1fF/c0": difference})
+    code, printed, _ = run_main(data, signoff_files, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(printed["unseen_control_worst_ps"]) == pytest.approx(abs(difference), abs=1e-3)
+    assert (float(printed["unseen_control_worst_ps"]) > spec_max("unseen_control_worst_ps")) == fails
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.01, True), (0.99, False)])
+def test_extreme_ratio_just_past_its_limit(ratio, fails, signoff_files, tmp_path, monkeypatch, capsys):
+    data = one_event([([20.0, 40.0], "C", 95.0)], extremes=[([-12.0, -16.0], "A", 50.0)])
+    fake_simulation(monkeypatch, {"Ar_Br_Cr/18.6ps_1fF/x0": 2 * ratio})
+    code, printed, _ = run_main(data, signoff_files, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert (float(printed["unseen_extreme_worst_ratio"]) > spec_max("unseen_extreme_worst_ratio")) == fails
+
+
+def left_out_pair(ratio: float) -> dict:
+    """A kept Ar_Br_Cr sweep and a left-out Af_Bf_Cf sweep whose errors would lead every figure."""
+    data = case()
+    data["sweeps"] = [
+        sweep([([20.0, 40.0], "C", 95.0)], extremes=[([-12.0, -16.0], "A", 50.0)]),
+        sweep([([20.0, 40.0], "A", 10.0), ([-20.0, 10.0], "B", -5.0)], event="Af_Bf_Cf", edges=("fall",) * 3,
+              output_edge="rise", controls=[([-4.21411, -6.24494], "C", 13.1)],
+              extremes=[([-4.0, -6.0], "C", 13.0)], left_out="crease straddles triangles")]
+    return data
+
+
+@pytest.mark.parametrize("ratio, passes_now", [(1.01, False), (1.0, True), (0.99, True)])
+def test_left_out_event(ratio, passes_now, signoff_files, tmp_path, monkeypatch, capsys):
+    fake_simulation(monkeypatch, {"Ar_Br_Cr/18.6ps_1fF/u0": 0.4, "Ar_Br_Cr/18.6ps_1fF/c0": 0.3,
+                                  "Ar_Br_Cr/18.6ps_1fF/x0": 0.5, "Af_Bf_Cf/18.6ps_1fF/u0": 0.5,
+                                  "Af_Bf_Cf/18.6ps_1fF/u1": -2 * ratio, "Af_Bf_Cf/18.6ps_1fF/c0": 6.0,
+                                  "Af_Bf_Cf/18.6ps_1fF/x0": 7.0})
+    code, printed, error = run_main(left_out_pair(ratio), signoff_files, tmp_path, monkeypatch, capsys)
+    assert float(printed["unseen_left_out_ratio_sg13g2_nand3_1_Af_Bf_Cf"]) == pytest.approx(ratio)
+    assert "unseen_worst_ratio_sg13g2_nand3_1_Af_Bf_Cf" not in printed
+    assert printed["unseen_points"] == "1"
+    assert float(printed["unseen_worst_ratio"]) == pytest.approx(0.2)
+    assert float(printed["unseen_control_worst_ps"]) == pytest.approx(0.3)
+    assert float(printed["unseen_extreme_worst_ratio"]) == pytest.approx(0.25)
+    assert (code != 0) == passes_now
+    assert ("Af_Bf_Cf is left out (crease straddles triangles)" in error) == passes_now
+    assert ("passes now" in error) == passes_now
+    records = json.loads((tmp_path / "unseen.json").read_text())["points"]
+    assert {point["left_out"] for point in records if point["event"] == "Af_Bf_Cf"} == {"crease straddles triangles"}
+
+
+# kit anchor
+
+def case_kit(tmp_path) -> Path:
+    """A PDK_ROOT laid out like the kit, holding the made-up Liberty of the anchor case."""
+    root = tmp_path / "pdk"
+    folder = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    folder.mkdir(parents=True)
+    shutil.copy(KIT_CASE, folder / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    spice = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    spice.mkdir(parents=True)
+    (spice / ".spiceinit").write_text("set num_threads=1\n")
+    return root
+
+
+@pytest.mark.parametrize("d_c, passes", [(28.7, False), (28.8, True), (86.2, True), (86.3, False)])
+def test_kit_anchor_band(d_c, passes, signoff_files, tmp_path, monkeypatch, capsys):
+    root = case_kit(tmp_path)
+    data = one_event([([20.0, 40.0], "C", 95.0)], controls=[([-5.0, 10.0], "C", 90.0)], slew=20.0, load=7.0)
+    data["liberty"] = str(root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    fake_simulation(monkeypatch, d_c=d_c)
+    code, printed, error = run_main(data, dict(signoff_files, PDK_ROOT=str(root)), tmp_path, monkeypatch, capsys)
+    assert (code == 0) == passes
+    assert ("d_c outside the kit band" in error) == (not passes)
+    assert ("unseen_worst_ratio" in printed) == passes
+
+
+def test_kit_tables_of_the_case_library():
+    library = bench.read_liberty(KIT_CASE)
+    tables = bench.kit_tables(library, KIT_CASE, "sg13g2_nand3_1", "Y")
+    delays = sorted(bench.bilinear(table, 20.0, 7.0) for table in tables[("C", "fall")])
+    assert delays == pytest.approx([45.0, 65.0])
+    assert bench.anchor_band(delays) == pytest.approx((28.75, 86.25))
+    assert [bench.bilinear(table, 20.0, 7.0) for table in tables[("C", "rise")]] == pytest.approx([6.5])
+    assert [bench.bilinear(table, 20.0, 7.0) for table in tables[("A", "fall")]] == pytest.approx([650.0])
 
 
 def test_crossing_off_its_placement_fails(signoff_files):
@@ -196,6 +348,15 @@ def wrong_type() -> dict:
     return data
 
 
+def changed(path: tuple, value) -> dict:
+    data = case()
+    record = data
+    for key in path[:-1]:
+        record = record[key]
+    record[path[-1]] = value
+    return data
+
+
 @pytest.mark.parametrize("content, message", [
     ("", "not JSON"),
     ("{\"format\": 1, \"sweeps\": [", "not JSON"),
@@ -203,6 +364,17 @@ def wrong_type() -> dict:
     (without(case(), "liberty"), "'liberty' is missing"),
     (wrong_type(), "skews_ps must hold 2 numbers"),
     (garbled_controlling(), "controlling is B, but C moves the output"),
+    (changed(("sweeps", 1, "status"), "not measured: 250-point cap"),
+     "sweeps[1] (Af_Bf_Cf 96.6ps 23.4fF): status is 'not measured: 250-point cap'"),
+    (changed(("sweeps", 0, "expected_points"), 5), "4 points, expected_points is 5"),
+    (changed(("sweeps", 0, "points", 2, "arrivals_ps"), [0.0, -15.0, 10.000002]), "arrivals_ps"),
+    (changed(("sweeps", 0, "extremes", 1, "arrivals_ps"), [0.0, -12.0, -8.0]), "arrivals_ps"),
+    (without(case(), "sweeps", 2, "controls"), "'controls' is missing"),
+    (changed(("sweeps", 2, "controls"), []), "no controls"),
+    (without(case(), "sweeps", 3, "extremes"), "'extremes' is missing"),
+    (changed(("sweeps", 3, "extremes", 0, "id"), "Bf_Cf_A1/2507.4ps_300fF/c0"), "is used twice"),
+    (changed(("liberty",), "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"),
+     "is not the kit's"),
 ])
 def test_refused_before_any_simulation(content, message, signoff_files, tmp_path):
     path = write(tmp_path, content)
@@ -225,6 +397,13 @@ def test_nothing_under_build_mis_refused(signoff_files, tmp_path):
     assert completed.returncode != 0
     assert "no predictions.json under build/mis" in completed.stderr
     assert not simulated
+
+
+def test_arrivals_within_their_tolerance_pass(signoff_files, tmp_path):
+    path = write(tmp_path, changed(("sweeps", 0, "points", 2, "arrivals_ps"), [0.0, -15.0, 10.0000009]))
+    completed, simulated = run_bench([str(path)], signoff_files, tmp_path)
+    assert simulated
+    assert "arrivals_ps" not in completed.stderr
 
 
 def test_tie_allows_either_controlling_pin(signoff_files, tmp_path):
@@ -256,7 +435,7 @@ def test_failed_run_names_its_point(script, message, signoff_files, tmp_path):
     completed, _ = run_bench([str(path)], signoff_files, tmp_path, ngspice_script=script)
     assert completed.returncode != 0
     assert message in completed.stderr
-    assert "sg13g2_nand3_1 Ar_Br_Cr 18.6ps 1fF #0" in completed.stderr
+    assert "sg13g2_nand3_1 Ar_Br_Cr/18.6ps_1fF/u0" in completed.stderr
     assert "unseen_worst_ratio" not in completed.stdout
     assert not (tmp_path / "unseen.json").exists()
 
@@ -301,9 +480,9 @@ def real_point(tmp_path_factory):
     for line in completed.stdout.splitlines():
         if line.startswith("sg13g2_nand3_1 Ar_Br_Cr"):
             fields = line.split()
-            rows[fields[5]] = dict(zip(
-                ("pin", "predicted", "simulated", "t_c", "d_c", "shift", "error", "bound", "ratio"),
-                [fields[6], *map(float, fields[7:])]))
+            rows[fields[1]] = dict(zip(
+                ("kind", "skews", "pin", "predicted", "simulated", "t_c", "d_c", "shift", "error", "bound", "ratio"),
+                [*fields[2:5], *map(float, fields[5:])]))
     figures = dict(re.findall(r"^(\w+) = (\S+)$", completed.stdout, re.M))
 
     own = tmp_path / "own"
@@ -311,7 +490,11 @@ def real_point(tmp_path_factory):
     swapped = own_deck(own, files, "swapped", "\n".join([ramp("a", 100), ramp("b", 140), ramp("c", 120)]), "abc")
     alone_c = own_deck(own, files, "alone_c", "\n".join(["va a 0 1.2", "vb b 0 1.2", ramp("c", 100)]), "c")
     alone_b = own_deck(own, files, "alone_b", "\n".join(["va a 0 1.2", ramp("b", 100), "vc c 0 1.2"]), "b")
+    skew_b, skew_c = CONTROL[0]
+    control = own_deck(own, files, "control",
+                       "\n".join([ramp("a", 100), ramp("b", 100 + skew_b), ramp("c", 100 + skew_c)]), "abc")
     return {"rows": rows, "figures": figures, "record": json.loads((tmp_path / "unseen.json").read_text()),
+            "stdout": completed.stdout, "t_out_control": control["ty"] - control["ta"],
             "sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
             "t_out": mis["ty"] - mis["ta"], "t_out_swapped": swapped["ty"] - swapped["ta"],
             "d_c": alone_c["ty"] - alone_c["tc"],
@@ -319,7 +502,7 @@ def real_point(tmp_path_factory):
 
 
 def test_real_point_controlling_pin_and_delay(real_point):
-    row = real_point["rows"]["20.000,40.000"]
+    row = real_point["rows"]["Ar_Br_Cr/18.6ps_1fF/u0"]
     assert row["pin"] == "C"
     assert row["t_c"] == pytest.approx(40.0, abs=0.05)
     # C's own delay differs from B's by several ps, so a swapped pin misses this
@@ -328,11 +511,30 @@ def test_real_point_controlling_pin_and_delay(real_point):
     assert row["simulated"] == pytest.approx(real_point["t_out"], abs=0.2)
     assert row["shift"] == pytest.approx(real_point["t_out"] - (40.0 + real_point["d_c"]), abs=0.3)
 
-    swapped = real_point["rows"]["40.000,20.000"]
+    swapped = real_point["rows"]["Ar_Br_Cr/18.6ps_1fF/u1"]
     assert swapped["pin"] == "B"
     assert swapped["t_c"] == pytest.approx(40.0, abs=0.05)
     assert swapped["d_c"] == pytest.approx(real_point["d_b"], abs=0.2)
     assert swapped["simulated"] == pytest.approx(real_point["t_out_swapped"], abs=0.2)
+
+
+def test_real_control_reproduced(real_point):
+    row = real_point["rows"]["Ar_Br_Cr/18.6ps_1fF/c0"]
+    assert (row["kind"], row["pin"]) == ("control", "A")
+    # the sweep's own t_out at this table point, from its own deck path
+    assert row["simulated"] == pytest.approx(CONTROL[2], abs=0.2)
+    assert row["simulated"] == pytest.approx(real_point["t_out_control"], abs=0.2)
+    assert float(real_point["figures"]["unseen_control_worst_ps"]) == pytest.approx(row["error"], abs=1e-3)
+
+
+def test_real_kit_anchor(real_point):
+    # the kit's sg13g2_nand3_1 cell_fall from C at 18.6 ps and 1 fF is 0.0571511 ns
+    anchors = re.findall(r"^kit anchor sg13g2_nand3_1 Ar_Br_Cr 18.6ps 1fF (\w) alone .*: d_c (\S+) ps, "
+                         r"kit cell_fall (\S+) ps", real_point["stdout"], re.M)
+    assert sorted(pin for pin, _, _ in anchors) == ["A", "B", "C"]
+    kit = {pin: float(value) for pin, _, value in anchors}
+    assert kit["C"] == pytest.approx(57.151, abs=1e-3)
+    assert float(dict((pin, d_c) for pin, d_c, _ in anchors)["C"]) == pytest.approx(real_point["d_c"], abs=0.2)
 
 
 def test_real_point_figures_from_the_printed_numbers(real_point):
@@ -341,7 +543,7 @@ def test_real_point_figures_from_the_printed_numbers(real_point):
         assert row["error"] == pytest.approx(abs(row["predicted"] - row["simulated"]), abs=0.002)
         assert row["bound"] == pytest.approx(max(0.05 * abs(row["shift"]), 2.0), abs=0.002)
         assert row["ratio"] == pytest.approx(row["error"] / row["bound"], abs=0.002)
-    worst = max(row["ratio"] for row in real_point["rows"].values())
+    worst = max(row["ratio"] for row in real_point["rows"].values() if row["kind"] == "unseen")
     assert float(real_point["figures"]["unseen_worst_ratio"]) == pytest.approx(worst, abs=1e-4)
     assert real_point["figures"]["unseen_points"] == "2"
 
@@ -349,8 +551,9 @@ def test_real_point_figures_from_the_printed_numbers(real_point):
 def test_real_point_record(real_point):
     record = real_point["record"]
     assert record["sha256"] == real_point["sha256"]
-    assert [point["controlling"] for point in record["points"]] == ["C", "B"]
+    assert [point["controlling"] for point in record["points"]] == ["C", "B", "A"]
+    assert [point["kind"] for point in record["points"]] == ["unseen", "unseen", "control"]
     rows = real_point["rows"]
-    for point, row in zip(record["points"], (rows["20.000,40.000"], rows["40.000,20.000"])):
+    for point, row in zip(record["points"], (rows["Ar_Br_Cr/18.6ps_1fF/u0"], rows["Ar_Br_Cr/18.6ps_1fF/u1"])):
         assert point["ratio"] == pytest.approx(row["ratio"], abs=1e-4)
         assert point["d_c_ps"] == pytest.approx(row["d_c"], abs=1e-3)
