@@ -289,6 +289,14 @@ def test_kit_tables_of_the_case_library():
     assert [bench.bilinear(table, 20.0, 7.0) for table in tables[("A", "fall")]] == pytest.approx([650.0])
 
 
+def test_kit_table_extrapolates_from_its_end_segments():
+    table = bench.Table((10.0, 50.0, 90.0), (1.0, 9.0), ((40.0, 60.0), (80.0, 100.0), (100.0, 140.0)))
+    # at 7 fF the rows read 55, 95 and 130 ps
+    assert bench.bilinear(table, 5.0, 7.0) == pytest.approx(50.0)
+    assert bench.bilinear(table, 100.0, 7.0) == pytest.approx(138.75)
+    assert bench.bilinear(table, 50.0, 13.0) == pytest.approx(110.0)
+
+
 def test_crossing_off_its_placement_fails(signoff_files):
     class Runner:
         def run(self, name, label, deck, wanted):
