@@ -876,7 +876,7 @@ def figure_lines(points: list[Point], results: list[dict]) -> tuple[list[str], l
     lines = [f"unseen_points = {len(kept['unseen'])}",
              f"unseen_worst_ratio = {worst(result['ratio'] for result in kept['unseen']):.4f}",
              f"unseen_control_worst_ps = {worst(result['error_ps'] for result in kept['control']):.4f}"]
-    # with no extremes at all the figure stays unprinted, and its spec row fails as missing
+    # with no extremes at all the figure stays unprinted, so signoff finds its row not measured
     if kept["extreme"]:
         lines.append(f"unseen_extreme_worst_ratio = {worst(result['ratio'] for result in kept['extreme']):.4f}")
     for (cell, event), ratios in events.items():
