@@ -1,6 +1,7 @@
 import csv
 import dataclasses
 import os
+import subprocess
 
 import pytest
 
@@ -226,3 +227,21 @@ def test_failed_git_status_fails(tmp_path, monkeypatch):
 def test_commit_of_this_checkout():
     assert len(report.git_commit().split()[0]) == 12
 
+
+
+def test_commit_is_marked_by_code_changes_only(tmp_path, monkeypatch):
+    # a repository with a package and a report beside it: a changed report leaves the commit clean
+    for command in (["init", "-q"],):
+        subprocess.run(["git", *command], cwd=tmp_path, check=True)
+    (tmp_path / "ugli").mkdir()
+    (tmp_path / "ugli" / "code.py").write_text("x = 1\n")
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "cell.md").write_text("old\n")
+    subprocess.run(["git", "add", "-A"], cwd=tmp_path, check=True)
+    subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@localhost", "commit", "-qm", "c"], cwd=tmp_path,
+                   check=True)
+    monkeypatch.setattr(report, "SOURCE_FOLDER", tmp_path / "ugli")
+    (tmp_path / "reports" / "cell.md").write_text("new\n")
+    assert "uncommitted" not in report.git_commit()
+    (tmp_path / "ugli" / "code.py").write_text("x = 2\n")
+    assert report.git_commit().endswith("with uncommitted changes")

@@ -39,12 +39,16 @@ def _git(*arguments: str) -> str:
     return completed.stdout
 
 
+# the code that makes a report, relative to the package; the reports it writes are not among them
+CODE = (".", "../benches")
+
+
 def git_commit() -> str:
-    """The commit of the code that makes a report, marked where tracked files differ from it."""
+    """The commit of the code that makes a report, marked where that code differs from it."""
     head = _git("rev-parse", "--short=12", "HEAD").strip()
     if not head:
         raise ReportError(f"git rev-parse gave no commit in {SOURCE_FOLDER}")
-    dirty = _git("status", "--porcelain", "--untracked-files=no").strip()
+    dirty = _git("status", "--porcelain", "--untracked-files=no", "--", *CODE).strip()
     return head + (" with uncommitted changes" if dirty else "")
 
 
