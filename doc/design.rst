@@ -90,7 +90,7 @@ A triple is refined in the six sectors that its three tie lines cut from the ske
 
 Each round simulates the cell corners not yet simulated and the centre of every triangle not yet checked, those along a tie line first. A centre that misses the mean of its three corners by more than 1 ps splits its cell. The split goes across the bend of ``t_out``: along each side of the cell we take the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut into the least power of two ``p`` of equal parts with ``p² × 1 ps`` at least the miss, because the miss falls with the square of the size, but into at most 4, because a bend that fills only part of a large cell would otherwise fill the whole cell with points (with 16 parts, the 56 start cells of Af_Bf_Cf at 2507.4 ps and 300 fF whose centres missed in the first round would have become 14,336 cells). No part is cut below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. Centres that pass stay table points but not vertices, so a check never splits a triangle that needs no split. A round whose new corners would pass the triple cap is taken back, so every vertex has its value, and the sweep is capped. For a triple, the miss reported is the largest centre miss over the triangles that stand, with the number of them never checked.
 
-For Af_Bf_Cf at 2507.4 ps and 300 fF (range 10429 ps), Delaunay over the whole plane ended at the 250-point cap with a last centre miss of 536 ps, and Delaunay within each sector (without cells) still missed by 59 ps at 1000 points. The sector cells converged to 0.65 ps in 9 rounds with 12,456 points, 3,353 of them vertices and the rest centre checks (``/work/scratch`` probe of ``Sweeper.measure`` at the working tree of commit f0e6481, 5 workers). The triple cap and its cost are in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
+Delaunay over the whole plane had left every triple at its 250-point cap, with last centre misses of 4.45 to 535.92 ps (``tools/run --jobs 8`` at commit 4e83629). With the sector cells all 18 triple sweeps of sg13g2_nand3_1 converged, their largest standing centre miss 0.943 to 0.999 ps, with 641 to 12,356 points each and 90,184 in all (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77 on an empty cache). The most points went to Af_Bf_Cf at 2507.4 ps and 300 fF, whose range is 10,429 ps. The cap is 15,000 points, and the cost is in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on the triangles of the cells for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled where the cells put vertices on the own tie lines, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
@@ -111,7 +111,7 @@ extreme     every worst slow-down and speed-up that an action     as the report 
             rests on, per baseline and pin at this condition
 ==========  ====================================================  ====================================
 
-The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
+The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. It finds the kit Liberty of signoff's corner itself, reads the thresholds there, and holds its own ``d_c`` within a quarter and 5 ps of the kit's tables for that pin, which catches a load or a ramp in the wrong unit. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
 
 =================================  =====================================================  ========
 figure                             what it is                                             limit
@@ -123,7 +123,7 @@ figure                             what it is                                   
 
 Each is a ``[[spec]]`` row of ``signoff/ugli.toml`` and an accuracy gate, so it fails CI when missed and never stands on ``signoff/pending`` (``ugli pending`` refuses such a row). The bench fails outright when a prediction file is missing or garbled, a sweep was not measured or lacks points, its own controlling pin differs from the file's, an input crossing lands more than 0.1 ps from its intended arrival, or any simulation fails. An event whose table misses is listed in ``[unseen] left_out`` as ``CELL:EVENT``. It is still swept and simulated, and its ratio printed, but it is left out of the actions, the worst values and the gated figures, and it stands on ``signoff/pending`` as ``spec:event:CELL:EVENT`` with its measured ratio. The bench fails when a left-out event passes again, so that it is taken back.
 
-The deliberate bug ``tests/faults/sign_reversal.patch`` negates the skews in the sweep's stimulus writer while the tables keep the intended skews. Its ``[[fault]]`` sweeps Ar_Br_C1 again at 18.6 ps and 1 fF in signoff's copy and must fail ``unseen_worst_ratio``. The later pin then arrives at ``−s``, so for the last arrival controlling the stored ``t_out`` at skew ``s`` is about ``max(d_A, d_B − s)`` instead of ``max(d_A, s + d_B)``, which is off by about ``|s|``. Settling sees the same error at both ends, doubles the range twice, and the unseen points spread over about ±300 ps. ``tests/test_unseen_fault.py`` applies the patch to a copy and checks that the bench reads a ratio far above 1 there, not a failure, and that the same sweep without the patch passes.
+The deliberate bug ``tests/faults/sign_reversal.patch`` negates the skews in the sweep's stimulus writer while the tables keep the intended skews. Its ``[[fault]]`` sweeps Ar_Br_C1 again at 18.6 ps and 1 fF in signoff's copy and must fail ``unseen_worst_ratio``. The later pin then arrives at ``−s``, so for the last arrival controlling the stored ``t_out`` at skew ``s`` is about ``max(d_A, d_B − s)`` instead of ``max(d_A, s + d_B)``, which is off by about ``|s|``. Settling sees the error at both ends, doubles the range twice to 461 ps and reports the sweep not settled, and the unseen points spread over that range. In the run of ``tests/test_unseen_fault.py`` at commit e0541c8 the faulted copy read a worst ratio of 101.8, at a skew of 195 ps. ``tests/test_unseen_fault.py`` applies the patch to a copy and checks that the bench reads a ratio far above 1 there, not a failure, and that the same sweep without the patch passes.
 
 CI sweeps its sample afresh (the six pairs at the three diagonal conditions and Af_Bf_Cf at 329.4 ps and 64.8 fF), and the bench judges exactly that sample. ``tools/run`` runs the bench on the whole sweep through ``signoff sim`` and then sweeps again from the cache, which simulates nothing and puts the bench's worst ratio per sweep into the report (``--require-judged``, which fails where a sweep was not judged or an event that is not left out misses).
 
@@ -251,11 +251,11 @@ work              count
 ================  ==========================================================================
 SIS               every timing group and both edges, grid, checks and additions: 3382 fixtures for sg13g2_nand3_1
 MIS pairs         70 merge pairs at 9 conditions, at most 80 points each: up to 50,400 points
-MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 250 points each: up to 76,500 points
+MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,000 points each; the 18 sweeps of sg13g2_nand3_1 took 641 to 12,356 points, 90,184 in all (run below)
 hazards           74 pairs and 62 triples, budget set when built
-unseen points     6 skews per pair and 12 per triple at each condition, 4 (slew, load) points per merge event
+unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores
 rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
-main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour
+main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 54 min 26 s cold: 3420 SIS fixtures in 51 s, 93,620 sweep fixtures in 2773 s (0.24 worker-seconds each, with up to two more ngspice runs of other work on the machine for part of the time), the bench, and 285 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77). At the same points per triple, the 34 triples of the first release would take about 1.5 million points, some 12 hours on 8 cores, so the triples miss this budget (``spec:budget:triples``)
 ================  ==========================================================================

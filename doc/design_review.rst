@@ -593,7 +593,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - They check the MIS-bounded Liberty, which is not built, and come with it.
      - ``spec:mis_liberty``.
    * - U27
-     - RUN_FIGURES
+     - The sector cells converge, but at a cost: the 18 triple sweeps of sg13g2_nand3_1 took 90,184 points, up to 12,356 for one sweep at 2507.4 ps, and the main job 54 min 26 s on 8 cores (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77, empty cache). At the same points per triple the 34 triples of the first release would take some 12 hours, against the 2-hour budget. Most points go to the slow slews, where a bend hundreds of picoseconds deep must be followed to 1 ps with linear triangles.
      - moderate
-     - RUN_FIX
-     - RUN_COVER
+     - The triple cap is 15,000 and the cost stands in the budget table. Not fixed for the release: a target that grows with the shift at slow slews, or an interpolant of higher order within the cells, must be chosen before the other five cells are swept.
+     - ``spec:budget:triples``.
