@@ -16,7 +16,8 @@ stage                       reads                                 writes
 kit reading                 kit Liberty, netlists, LEF            thresholds, index, functions, port order, area
 own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
 MIS events                  cell functions                        event list per cell (in memory)
-skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``
+skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``
+unseen-skew bench           ``predictions.json``                  ``unseen.json`` beside it, and the figures signoff judges
 baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
 ==========================  ====================================  =======================================================
 
@@ -113,13 +114,13 @@ extreme     every worst slow-down and speed-up that an action     as the report 
 
 The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. It finds the kit Liberty of signoff's corner itself, reads the thresholds there, and holds its own ``d_c`` within a quarter and 5 ps of the kit's tables for that pin, which catches a load or a ramp in the wrong unit. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
 
-=================================  =====================================================  ========
-figure                             what it is                                             limit
-=================================  =====================================================  ========
-``unseen_worst_ratio``             worst error over bound at the unseen points             at most 1
-``unseen_extreme_worst_ratio``     worst error over bound at the extremes                 at most 1
-``unseen_control_worst_ps``        worst difference of the two deck paths at the controls  at most 1 ps
-=================================  =====================================================  ========
+==============================  ======================================================  ============
+figure                          what it is                                              limit
+==============================  ======================================================  ============
+``unseen_worst_ratio``          worst error over bound at the unseen points             at most 1
+``unseen_extreme_worst_ratio``  worst error over bound at the extremes                  at most 1
+``unseen_control_worst_ps``     worst difference of the two deck paths at the controls  at most 1 ps
+==============================  ======================================================  ============
 
 Each is a ``[[spec]]`` row of ``signoff/ugli.toml`` and an accuracy gate, so it fails CI when missed and never stands on ``signoff/pending`` (``ugli pending`` refuses such a row). The bench fails outright when a prediction file is missing or garbled, a sweep was not measured or lacks points, its own controlling pin differs from the file's, an input crossing lands more than 0.1 ps from its intended arrival, or any simulation fails. An event whose table misses is listed in ``[unseen] left_out`` as ``CELL:EVENT``. It is still swept and simulated, and its ratio printed, but it is left out of the actions, the worst values and the gated figures, and it stands on ``signoff/pending`` as ``spec:event:CELL:EVENT`` with its measured ratio. The bench fails when a left-out event passes again, so that it is taken back.
 

@@ -588,7 +588,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The tie lines are sampled where the cells put vertices on the own tie lines.
      - ``tests/test_sectors.py::test_sector_cells_follow_the_creases`` (every kink on the creased surface).
    * - U26
-     - The 4 (slew, load) points per merge event of the architecture's held-out check are not built.
+     - The architecture asks for 4 (slew, load) points per merge event away from the nine conditions, and they are not built.
      - minor
      - They check the MIS-bounded Liberty, which is not built, and come with it.
      - ``spec:mis_liberty``.
