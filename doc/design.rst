@@ -240,7 +240,7 @@ The glitch verdict reports, per condition, the skew at which runts begin and the
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 
-The CI sample sweeps all six nand3_1 merge pairs and both merge triples at all nine conditions, so that CI has the data the timed-path bracket needs. That sweep simulated 8004 fixtures in 1378 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 7cb84d7, partly beside a CI run), which fits CI's 60 minutes on 2 cores beside the rest of ``tools/test`` (424 s with two workers at the same commit). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+The timed-path bracket needs the nand3_1 merge pairs and both merge triples at all nine conditions in CI. With the Delaunay triples that sweep simulated 8004 fixtures in 1378 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 7cb84d7, partly beside a CI run). With the sector cells the two triples alone take 90,184 points (U27 of the review table), about three hours of two workers, which CI's 60 minutes cannot hold, so the bracket's sample must take the triples at fewer conditions, or wait for a cheaper triple refinement (``spec:budget:triples``). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
 
 Budgets
 -------
