@@ -236,7 +236,7 @@ Reconvergent merges are a separate event kind. Their sweep stores the first and 
 
 The early Liberty takes the fastest SIS or MIS output slew at each point and the late Liberty the slowest, and both slews are checked at the unseen (slew, load) points. The sweeps already store the output slew of every point and the own SIS slew of every pin. The timed-path bracket includes a path in which a stage with tied inputs drives single-input stages (``spec:mis_liberty``).
 
-The glitch verdict reports, per condition, the skew at which runts begin and the skew at which full pulses begin. A window that reaches the end of the sweep range is marked open. The glitch limit (20 ps at the fastest condition) applies to the onset skew, not to the width of the window (``spec:hazards``).
+The glitch verdict reports, per condition, the skew at which runts begin and the skew at which full pulses begin. A window that reaches the end of the sweep range is marked open. The glitch limit (20 ps at the fastest condition) applies to the onset skew, not to the width of the window (``spec:hazards``). The planned stage reuses the merge circuit with the output extreme as its required measure and the two output-threshold crossings as optional ones, and types each point against the Liberty's own thresholds. Pairs bisect the output threshold and the far threshold separately to 1 ps on each side of zero skew. Triples also search the lines ``s1 = 0``, ``s2 = 0`` and ``s1 = s2`` and rays in each arrival-order sector, because the least arrival spread of a pulse region can lie on the diagonal, and report each sector on its own. A review of that plan before it was built found 21 faults, H1 to H21 of the review table, whose fixes belong to the build.
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, so their fixes are to be built with it; the figures in them are the reviewer's estimates, not runs.
 
 .. list-table::
    :header-rows: 1
@@ -597,3 +597,108 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - moderate
      - The triple cap is 15,000 and the cost stands in the budget table. Not fixed for the release: a target that grows with the shift at slow slews, or an interpolant of higher order within the cells, must be chosen before the other five cells are swept.
      - ``spec:budget:triples``.
+   * - H1
+     - A triple's onsets searched by bisection along grid rows and columns miss a least arrival spread that lies on the diagonal. For A rising, B and C falling, runts need the shorter of the two skews past some overlap, whose least spread lies on s1 = s2; with grid lines 15 ps apart a 16 ps onset would read as 30 ps and pass the 20 ps limit.
+     - serious
+     - Also search the lines s1 = 0, s2 = 0 and s1 = s2 and rays in each arrival-order sector, and refine there. A closed-form stand-in with its least spread on the diagonal tests it.
+     - Not built: ``spec:hazards``.
+   * - H2
+     - A bench that only checks that the type changes 2 ps either side of a predicted runt onset passes when the table gives the full-pulse onset in its place.
+     - serious
+     - Check that the point nearer zero does not cross and the point farther out does, and check full-pulse onsets against the far threshold the same way. A test moves one onset by 3 ps and swaps the two, and the bench must fail both.
+     - Not built: ``spec:hazards``.
+   * - H3
+     - Where the type jumps from no crossing to full pulse within the last 1 ps interval there is no runt onset to judge, and where pulses already occur at zero skew the flag would read distant boundaries.
+     - moderate
+     - Bisect the output threshold and the far threshold as separate yes or no tests, and flag at distance zero when the point at zero skew already pulses.
+     - Not built: ``spec:hazards``.
+   * - H4
+     - An onset figure given as a count or ratio has no settled unit.
+     - moderate
+     - The bench bisects the true onset to 0.25 ps in its own decks and prints the largest onset miss in ps, held by its own row.
+     - Not built: ``spec:hazards``.
+   * - H5
+     - A width ratio read as predicted over simulated passes every underestimate, and passes with no full point judged.
+     - moderate
+     - The figure is the largest \|w_pred − w_sim\| / max(5 % of w_sim, 2 ps), printed with the number of points judged, and the bench fails when none was.
+     - Not built: ``spec:hazards``.
+   * - H6
+     - Seeds within one ramp of zero skew are all no crossing for A rising, B falling at 18.6 ps, whose runts begin near +36 ps, so CI might judge no width.
+     - moderate
+     - Place half the seeds at offsets from the predicted onsets, drawn before any deck runs, and require a least number of judged points of each type.
+     - Not built: ``spec:hazards``.
+   * - H7
+     - Triple widths were not to be refined, points near a triple's onsets had no prediction, and 2 ps either side has no direction in two skews, so the triple gate would pass by default.
+     - moderate
+     - Refine triple widths like the merge triples, predict from the refined boundary, check each onset along the ray from the origin, and fail where too many points have no prediction.
+     - Not built: ``spec:hazards``.
+   * - H8
+     - One least spread per triple loses a second pulse region, such as C first instead of A first.
+     - moderate
+     - Report onsets per arrival-order sector, and define the sides and the arrival spread beside the skew definition in ``doc/design.rst``.
+     - Not built: ``spec:hazards``.
+   * - H9
+     - An onset beyond the range reads as no pulse; A falling, B rising has runts from −52 ps, so its full pulses may begin beyond a range near 60 ps.
+     - moderate
+     - Print beyond the range, double a side while the depth still grows at its end, and treat a hazard with no pulse anywhere as an error.
+     - Not built: ``spec:hazards``.
+   * - H10
+     - Fixed 50, 20 and 80 % thresholds would follow no change of the Liberty's, and a bench with the same constants would agree with the error.
+     - moderate
+     - Sweep and bench read the thresholds from the Liberty, and a test moves a threshold and sees the type change.
+     - Not built: ``spec:hazards``.
+   * - H11
+     - A failed fixture inside a bisection or a cap reached leaves the onset undefined.
+     - moderate
+     - Report the onset as an unresolved interval, flag it where the interval reaches within the glitch limit, and fail CI on an unresolved onset at the fastest condition.
+     - Not built: ``spec:hazards``.
+   * - H12
+     - ``.meas MIN`` gives the lowest simulated sample; near an onset a 20 mV error can move the onset by 1 ps.
+     - moderate
+     - A largest time step tied to the input slew, a test that halving it moves an onset by less than 0.25 ps, and a finer step in the bench.
+     - Not built: ``spec:hazards``.
+   * - H13
+     - Caps of 80 and 400 points give up to 25,920 hazard fixtures for nand3_1 with no count in the budget table.
+     - moderate
+     - Expected counts per hazard and condition go into the budget table, and the report gives the actual counts and the capped sweeps.
+     - Not built: ``spec:hazards``.
+   * - H14
+     - In an open window the widest pulse sits at the range end and describes the range, not the cell.
+     - minor
+     - Mark it as at the range end.
+     - Not built: ``spec:hazards``.
+   * - H15
+     - Depth as start level less extreme is negative for a bump.
+     - minor
+     - Depth is the size of the swing from the start level, with a unit test on a bump.
+     - Not built: ``spec:hazards``.
+   * - H16
+     - The fastest condition was named as 18.6 ps and 1 fF.
+     - minor
+     - Take it from the job's least slew and load.
+     - Not built: ``spec:hazards``.
+   * - H17
+     - Which end of the last 1 ps interval is reported, and whether within 20 ps includes 20 ps, was open, so an onset read at 20.4 ps may truly be at 19.6 ps.
+     - minor
+     - Report the pulsing point nearest zero, take within as at most, and mark onsets within 2 ps of the limit as marginal.
+     - Not built: ``spec:hazards``.
+   * - H18
+     - A final-value check at the output threshold passes an output still recovering, and a second dip (possible in xnor2_1) would be taken as the first pulse's width.
+     - minor
+     - Require the final value past the near slew threshold, and mark a point with a second crossing as multi-pulse.
+     - Not built: ``spec:hazards``.
+   * - H19
+     - Only hazard pairs were to get a plot.
+     - minor
+     - Each triple gets a plot of depth against arrival spread.
+     - Not built: ``spec:hazards``.
+   * - H20
+     - The tests left findings H1 to H3, H6 and H11 unguarded and did not name the hand-written deck point.
+     - minor
+     - Tests for each, and the deck test at A rising, B falling, C = 1, 18.6 ps and 1 fF in ``tests/test_second_simulation.py``.
+     - Not built: ``spec:hazards``.
+   * - H21
+     - The plan left out the glitch-distance definition in ``doc/design.rst``, the comment on ``glitch_ps``, point counts in the budget, the pending rows, width refinement and both-sided onsets for triples, and the wording of no crossing (the start side of the output threshold, not the far side).
+     - minor
+     - Each is part of building the stage.
+     - Not built: ``spec:hazards``.
