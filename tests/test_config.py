@@ -27,7 +27,7 @@ def refused(tmp_path, text, message):
 def test_default_loads_clean():
     job = config.load()
     assert job["cells"] == ["sg13g2_nand3_1"]
-    assert job["sweep"]["pair_cap"] == 80
+    assert job["sweep"]["pair_cap"] == 120
     assert "max_input_slew_ps" not in job["verdict"]
     assert config.corner(job).name == "typ_1p20V_25C"
 
@@ -128,8 +128,8 @@ def test_list_of_positive_numbers(tmp_path):
 def test_pair_cap_below_start_points(tmp_path):
     refused(tmp_path, "[sweep]\npair_cap = 16\n",
             "[sweep] pair_cap = 16 is not a whole number of at least [sweep] pair_start_points (17)")
-    refused(tmp_path, "[sweep]\npair_start_points = 81\n",
-            "[sweep] pair_cap = 80 is not a whole number of at least [sweep] pair_start_points (81)")
+    refused(tmp_path, "[sweep]\npair_start_points = 121\n",
+            "[sweep] pair_cap = 120 is not a whole number of at least [sweep] pair_start_points (121)")
     job, _ = load_text(tmp_path, "[sweep]\npair_cap = 17\n")
     assert job["sweep"]["pair_cap"] == 17
 
@@ -150,8 +150,8 @@ def test_corner_missing_key(tmp_path):
 
 def test_default_missing_key(monkeypatch):
     text = config.default_text()
-    assert "\npair_rounds = 5\n" in text
-    monkeypatch.setattr(config, "default_text", lambda: text.replace("\npair_rounds = 5\n", "\n"))
+    assert "\npair_rounds = 6\n" in text
+    monkeypatch.setattr(config, "default_text", lambda: text.replace("\npair_rounds = 6\n", "\n"))
     with pytest.raises(ConfigError, match=re.escape(f"{config.DEFAULT}: [sweep] pair_rounds is missing")):
         config.load()
 

@@ -137,24 +137,24 @@ def test_pair_split_just_past_one_ps(miss, points, rounds):
     assert sweep.rounds == rounds
 
 
-@pytest.mark.parametrize("fifth_miss, converged", [(0.99, True), (1.01, False)])
-def test_pair_stops_after_five_rounds(fifth_miss, converged):
+@pytest.mark.parametrize("sixth_miss, converged", [(0.99, True), (1.01, False)])
+def test_pair_stops_after_six_rounds(sixth_miss, converged):
     # c sqrt(min(|s|, 10)) keeps the two intervals beside zero missing as they halve: an
-    # interval [0, h] misses by c sqrt(h) (1/sqrt(2) - 1/2), and the fifth round checks h = 0.625 ps
-    coefficient = fifth_miss / (math.sqrt(0.625) * (1 / math.sqrt(2) - 0.5))
+    # interval [0, h] misses by c sqrt(h) (1/sqrt(2) - 1/2), and the sixth round checks h = 0.3125 ps
+    coefficient = sixth_miss / (math.sqrt(0.3125) * (1 / math.sqrt(2) - 0.5))
     extra = lambda s: coefficient * math.sqrt(min(abs(s), 10.0))
     sweep = StandIn(rising_pair(extra)).sweep("Ar_Br_C1")
-    assert sweep.rounds == 5
+    assert sweep.rounds == 6
     assert sweep.converged == converged and not sweep.capped
-    assert len(sweep.points) < 80
-    assert sweep.last_miss_ps == (0.0 if converged else pytest.approx(fifth_miss))
+    assert len(sweep.points) < 120
+    assert sweep.last_miss_ps == (0.0 if converged else pytest.approx(sixth_miss))
 
 
-def test_pair_cap_of_eighty_points():
+def test_pair_cap_of_120_points():
     # 5 |s|^1.5 out to 60 ps misses in every interval, so the rounds outgrow the cap
     sweep = StandIn(rising_pair(clamped(5.0, 60.0))).sweep("Ar_Br_C1")
     assert sweep.capped and not sweep.converged
-    assert len(sweep.points) == 80
+    assert len(sweep.points) == 120
     assert sweep.last_miss_ps > 1.0
 
 
