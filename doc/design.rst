@@ -85,7 +85,7 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid runs in one round with the own SIS fixtures. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``mis.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 6 rounds and 120 points per pair and condition. With 5 rounds and 80 points, 18 of the 54 pair sweeps of sg13g2_nand3_1 had stopped short of the 1 ps target, 15 at 2507.4 ps at the cap with misses of 1.35 to 3.08 ps and 3 at 18.6 ps and 300 fF out of rounds (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77); with 6 rounds and 120 points they converge with at most 96 points.
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 6 rounds and 120 points per pair and condition. With 5 rounds and 80 points, 18 of the 54 pair sweeps of sg13g2_nand3_1 had stopped short of the 1 ps target, 15 at 2507.4 ps at the cap with misses of 1.35 to 3.08 ps and 3 at 18.6 ps and 300 fF out of rounds (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77); with 6 rounds and 120 points all 54 converge, with at most 96 points (``tools/run --jobs 8 --cache build/cache_cold`` at commit 9d003ea, from the same cache).
 
 A triple is refined in the six sectors that its three tie lines cut from the skew square, one for each order of the totals ``t_i + d_i`` of its pins (own SIS delays). ``t_out`` creases along the tie lines, so no triangle may cross one (``ugli/sectors.py``). Within the sector where pin ``p`` comes first, ``q`` second and ``r`` last we work in gap coordinates, ``x`` from the total of ``p`` to that of ``q`` and ``y`` from ``q`` to ``r``, which map to the skews with a determinant of one. Near the ray ``x = 0`` (``p`` and ``q`` tied) ``t_out`` follows ``x`` and hardly ``y``, and near ``y = 0`` the other way round, because a far third input no longer moves the output. The sector is therefore cut into rectangular cells in ``(x, y)``, which start as squares of the 9 by 9 grid's spacing, ``2R/8``, clipped to the square. Each cell is triangulated on its own over its corners and every point that a finer neighbour put on its sides, so neighbouring cells, also across a tie ray, meet along whole edges and the interpolant is continuous. The 9 by 9 grid still runs for settling, but its points are no vertices.
 

@@ -601,7 +601,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - With 5 rounds and 80 points per pair, 18 of the 54 pair sweeps of sg13g2_nand3_1 stopped short of the 1 ps target: 15 at 2507.4 ps at the cap with misses of 1.35 to 3.08 ps, and 3 at 18.6 ps and 300 fF out of rounds with 1.05 to 1.32 ps (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77).
      - minor
      - 6 rounds and 120 points per pair. A narrowed sweep of the six pairs at the four conditions concerned, from the same cache, converged every one with at most 96 points.
-     - ``tests/test_sweep_limits.py::test_pair_stops_after_six_rounds`` and ``test_pair_cap_of_120_points``; the main run of the closing note.
+     - ``tests/test_sweep_limits.py::test_pair_stops_after_six_rounds`` and ``test_pair_cap_of_120_points``; all 72 sweeps converged in ``tools/run --jobs 8 --cache build/cache_cold`` at commit 9d003ea.
    * - H1
      - A triple's onsets searched by bisection along grid rows and columns miss a least arrival spread that lies on the diagonal. For A rising, B and C falling, runts need the shorter of the two skews past some overlap, whose least spread lies on s1 = s2; with grid lines 15 ps apart a 16 ps onset would read as 30 ps and pass the 20 ps limit.
      - serious
