@@ -20,6 +20,18 @@ def pair_sweep(points, delays=(40.0, 50.0), range_ps=200.0, kit=None):
     return sweep
 
 
+def test_errors_follow_new_points_and_baselines():
+    sweep = pair_sweep({-200.0: 40.0, 200.0: 250.0})
+    first = sweep.errors("own")
+    assert sweep.errors("own") is first
+    sweep.points[(0.0,)] = (60.0, 30.0)
+    assert (0.0,) in [row["skews"] for row in sweep.errors("own")]
+    # at -200 ps A arrives last, so its own delay is the late one: 40 ps, then 45 ps
+    assert next(row for row in first if row["skews"] == (-200.0,))["late_delay"] == 40.0
+    sweep.baselines[0].own_delay = 45.0
+    assert next(row for row in sweep.errors("own") if row["skews"] == (-200.0,))["late_delay"] == 45.0
+
+
 # Worst picking
 
 def test_worst_largest_both_orders():

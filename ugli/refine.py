@@ -5,7 +5,7 @@ from __future__ import annotations
 import itertools
 from typing import Callable, NamedTuple
 
-from .sectors import ON_TIE_PS, Cell, CellMesh, area, meets_square, split, start_cells, totals
+from .sectors import Cell, CellMesh, area, meets_square, split, start_cells, ties
 from .table import Sweep
 
 
@@ -149,17 +149,15 @@ def judge_triple(part: Round, settings: dict) -> None:
         split_cells(sweep, missed, limit, False)
         # a split need not cut every missed triangle (a thin one beside a side can lie wholly in one
         # part), and a checked triangle is never checked again, so those still standing split again
-        for _ in range(LEFT_STANDING_SPLITS):
+        for attempt in range(LEFT_STANDING_SPLITS + 1):
             standing = [(sweep.misses[corners], cell) for cell, corners in sweep.mesh().triangles()
                         if sweep.misses.get(corners, 0.0) > limit]
             if not standing:
                 break
+            if attempt == LEFT_STANDING_SPLITS:
+                sweep.unresolved_ps = max(sweep.unresolved_ps, max(miss for miss, _ in standing))
+                break
             split_cells(sweep, standing, limit, True)
-        else:
-            standing = [sweep.misses[corners] for _, corners in sweep.mesh().triangles()
-                        if sweep.misses.get(corners, 0.0) > limit]
-            if standing:
-                sweep.unresolved_ps = max(sweep.unresolved_ps, max(standing))
     sweep.rounds += 1
     if part.checks and (worst_miss > 0 or not sweep.capped):
         sweep.last_miss_ps = max(worst_miss, sweep.unresolved_ps)
@@ -252,15 +250,8 @@ def triangle_centres(sweep: Sweep, mesh: CellMesh) -> list:
         if corners in sweep.checked:
             continue
         centre = (sum(v[0] for v in corners) / 3, sum(v[1] for v in corners) / 3)
-        creased = any(on_tie(a, b, delays) for a, b in itertools.combinations(corners, 2))
+        creased = any(ties(a, delays) & ties(b, delays) for a, b in itertools.combinations(corners, 2))
         ranked.append((not creased, -area(list(corners)), centre, corners, cell))
     # when the cap cuts a round short, the triangles along the creases are checked first
     ranked.sort()
     return [(centre, corners, cell) for _, _, centre, corners, cell in ranked]
-
-
-def on_tie(a: tuple[float, float], b: tuple[float, float], delays: list[float]) -> bool:
-    """Whether the segment a b runs along a tie line."""
-    ta, tb = totals(a, delays), totals(b, delays)
-    return any(abs(ta[i] - ta[j]) <= ON_TIE_PS and abs(tb[i] - tb[j]) <= ON_TIE_PS
-               for i, j in ((0, 1), (0, 2), (1, 2)))

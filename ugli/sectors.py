@@ -34,6 +34,12 @@ def totals(point: tuple[float, float], delays: list[float]) -> tuple[float, floa
     return delays[0], point[0] + delays[1], point[1] + delays[2]
 
 
+def ties(point: tuple[float, float], delays: list[float]) -> set[tuple[int, int]]:
+    """The pairs of pins whose totals tie at this point."""
+    total = totals(point, delays)
+    return {(i, j) for i, j in ((0, 1), (0, 2), (1, 2)) if abs(total[i] - total[j]) <= ON_TIE_PS}
+
+
 def in_sector(point: tuple[float, float], order: tuple[int, ...], delays: list[float]) -> bool:
     total = totals(point, delays)
     return total[order[0]] <= total[order[1]] + ON_TIE_PS and total[order[1]] <= total[order[2]] + ON_TIE_PS
@@ -178,10 +184,11 @@ class CellMesh:
         self.limit = limit
         self.spacing = spacing
         self.index = PointIndex()
-        shapes = {}
+        shapes, polygons = {}, {}
         for cell in cells:
+            polygons[cell] = cell_polygon(cell, self.delays, limit)
             shape = []
-            for x, y in cell_polygon(cell, self.delays, limit):
+            for x, y in polygons[cell]:
                 point = tuple(max(-limit, min(limit, float(v))) for v in skews(cell.order, x, y, self.delays))
                 shape.append(self.index.add(point))
             shapes[cell] = shape
@@ -195,16 +202,18 @@ class CellMesh:
                     by_sector[order].append((gaps(point, order, self.delays), point))
         for order in by_sector:
             by_sector[order].sort()
-        self.lines = {order: _lines(members) for order, members in by_sector.items()}
+        # lines along x hold the points of one y, and lines along y those of one x
+        self.lines = {order: (Lines([(y, x, point) for (x, y), point in members]),
+                              Lines([(x, y, point) for (x, y), point in members]))
+                      for order, members in by_sector.items()}
 
         self.cells = []
         for cell, shape in shapes.items():
             members = by_sector[cell.order]
             low = bisect_left(members, ((cell.x0 - 1e-6, -np.inf),))
             high = bisect_right(members, ((cell.x1 + 1e-6, np.inf),))
-            polygon = cell_polygon(cell, self.delays, limit)
             on_sides = [point for (x, y), point in members[low:high]
-                        if cell.y0 - 1e-6 <= y <= cell.y1 + 1e-6 and _on_boundary((x, y), polygon)]
+                        if cell.y0 - 1e-6 <= y <= cell.y1 + 1e-6 and _on_boundary((x, y), polygons[cell])]
             corners = sorted(set(shape) | set(on_sides))
             coordinates = np.array([gaps(point, cell.order, self.delays) for point in corners])
             triangulation = Delaunay(coordinates)
@@ -255,12 +264,6 @@ class CellMesh:
         before = line[start - 1] if start > 0 else None
         after = line[end + 1] if end + 1 < len(line) else None
         return before, line[start], line[end], after
-
-
-def _lines(members: list) -> tuple["Lines", "Lines"]:
-    """Points of a sector grouped by their y (lines along x) and by their x (lines along y)."""
-    return (Lines([(y, x, point) for (x, y), point in members]),
-            Lines([(x, y, point) for (x, y), point in members]))
 
 
 class Lines:

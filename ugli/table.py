@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .logic import Event
-from .sectors import CellMesh
+from .sectors import CellMesh, ties
 
 SOURCES = ("own", "kit")
 TIE_PS = 1e-6
@@ -101,7 +101,8 @@ class Sweep:
     predicted: list = field(default_factory=list)
     controls: list = field(default_factory=list)
     extremes: list = field(default_factory=list)
-    _triangulation: tuple | None = field(default=None, repr=False, compare=False)
+    _mesh: tuple | None = field(default=None, repr=False, compare=False)
+    _errors: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
     def dimension(self) -> int:
@@ -129,20 +130,18 @@ class Sweep:
 
     def tie_vertices(self) -> tuple[list[float], list[float], list[float]]:
         """Mesh vertices on the own tie lines A = B (their s2), A = C and B = C (their s1)."""
-        d0, d1, d2 = self.delays("own")
+        delays = self.delays("own")
         along = ([], [], [])
-        for s1, s2 in self.mesh().points:
-            if abs(s1 + d1 - d0) <= 1e-6:
-                along[0].append(s2)
-            if abs(s2 + d2 - d0) <= 1e-6:
-                along[1].append(s1)
-            if abs(s2 + d2 - s1 - d1) <= 1e-6:
-                along[2].append(s1)
+        for point in self.mesh().points:
+            tied_pairs = ties(point, delays)
+            for line, (pair, axis) in enumerate((((0, 1), 1), ((0, 2), 0), ((1, 2), 0))):
+                if pair in tied_pairs:
+                    along[line].append(point[axis])
         return tuple(sorted(values) for values in along)
 
     def interpolate(self, skews: tuple[float, ...]) -> float:
-        keys = sorted(self.points)
         if self.dimension == 1:
+            keys = sorted(self.points)
             xs = [key[0] for key in keys]
             return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
         corners = self.mesh().locate(tuple(skews))
@@ -153,13 +152,20 @@ class Sweep:
         if self.cells is None:
             raise ValueError(f"{self.event.name} {self.condition.label}: the triple has no cells yet")
         key = tuple(self.cells)
-        if self._triangulation is None or self._triangulation[0] != key:
-            self._triangulation = (key, CellMesh(self.cells, self.delays("own"), self.range_ps, self.cell_spacing))
-        return self._triangulation[1]
+        if self._mesh is None or self._mesh[0] != key:
+            self._mesh = (key, CellMesh(self.cells, self.delays("own"), self.range_ps, self.cell_spacing))
+        return self._mesh[1]
 
     def errors(self, source: str) -> list[dict]:
-        """S and F at every table point and every kink of the compositions."""
+        """S and F at every table point and every kink of the compositions.
+
+        The verdicts, the CSV, the plots and the extremes all read them, so they are
+        kept until the table or the baselines change; points are only ever added.
+        """
         delays = self.delays(source)
+        key = (len(self.points), tuple(delays), tuple(self.cells) if self.cells is not None else None)
+        if self._errors.get(source, (None,))[0] == key:
+            return self._errors[source][1]
         rows = []
         evaluation = list(self.points) + self.kinks(source)
         for skews in dict.fromkeys(evaluation):
@@ -172,4 +178,5 @@ class Sweep:
                              late_mis=t_out - arrivals[late], early_mis=t_out - arrivals[early],
                              late_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_late)],
                              early_tied=[(self.baselines[k].pin, delays[k]) for k in tied(skews, delays, t_early)]))
+        self._errors[source] = (key, rows)
         return rows
