@@ -41,7 +41,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A sweep grid that stops at 640.8 ps and 108 fF falls short of the index that the MIS models cover (2507.4 ps, 300 fF). At 2507 ps and 1 fF, sg13g2_nand3_1 A, B falling crosses 101 ps before its input, and extrapolation in slew missed the simulated shift at 108 fF by 167 ps.
      - serious
      - Nine conditions at the first, middle and last index points of each axis, unseen (slew, load) points, and avoid where the MIS delay is not positive.
-     - ``ugli/default.toml`` ``[sweep]``; ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid_with_no_factor``. The unseen (slew, load) points: ``spec:heldout``.
+     - ``ugli/default.toml`` ``[sweep]``; ``tests/test_mis.py::test_non_positive_mis_delay_is_avoid_with_no_factor``. The unseen (slew, load) points come with the MIS Liberty: ``spec:mis_liberty``.
    * - R7
      - On the NAND3 chain with tied inputs, a fall and rise stage pair took 173.3 ps in ngspice against 196.2 ps in SIS timing (+13 %), at least 205.9 ps MIS-late (+19 %) and 146.9 ps MIS-early (−15 %). A 10 % agreement gate would fail on the chain built to show MIS.
      - serious
@@ -51,17 +51,17 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - Unseen points at the quarter points of every final interval plus 8 draws would cost about 3 times the sweep, 394,000 points for six cells and 28 minutes on 2 cores for sg13g2_nand3_1 alone, with no line in the budget.
      - serious
      - A fixed seeded set of 6 skews per pair and 12 per triple at each condition, and 4 (slew, load) points per merge event. CI runs the bench on its fresh sample only.
-     - Not built: ``spec:heldout``.
+     - The skews: ``tests/test_unseen.py`` and the ``unseen_*`` rows of ``signoff/ugli.toml`` (U11 to U20). The (slew, load) points: ``spec:mis_liberty``.
    * - R9
      - On a rectilinear grid a triple's 9 × 9 start takes 81 of 100 budgeted points, each refinement adds a whole row, and along the three tie lines the spacing never reaches the 4 ps needed, so a triple can take 3,500 points per condition.
      - serious
      - Store ``t_out`` and derive S and F from the analytic compositions. Triples use a triangulated grid with a 250-point cap and are reported not converged when capped.
-     - ``ugli/table.py`` ``Sweep.interpolate`` and ``ugli/refine.py`` (``refine``, ``triangle_centres``); ``tests/test_mis.py::test_triangle_interpolation_off_grid`` (a surface that is not planar, values from the hand calculation in the test); ``tests/test_sweep_limits.py::test_triple_cap_of_250_points``. Capped triples are listed in the report as not converged and on ``spec:sweep:triples_capped``.
+     - ``ugli/table.py`` ``Sweep.interpolate`` and ``ugli/refine.py`` (``refine``, ``triangle_centres``), now on the sector cells of U1 and U2; ``tests/test_sectors.py::test_interpolation_in_the_last_triangle_of_a_sector`` (a surface that is not planar, values from the hand calculation in the test); ``tests/test_sweep_limits.py::test_triple_cap_just_past``. A capped triple is reported not converged, and the cap is 15,000 points (U6).
    * - R10
      - On 2 cores the sg13g2_nand3_1 sweeps with their unseen points took 28 minutes, the sign-reversal fault repeats that in its copy, and the unseen-point bench over the six-cell tables would take 5.4 hours.
      - serious
      - A small CI sample (the sg13g2_nand3_1 pairs at three conditions and one triple at one condition, widened by C6), and a fault build that re-sweeps one event at one condition.
-     - CI runs pytest, a fresh sg13g2_nand3_1 Liberty and signoff (``tools/test``). The sample sweeps and the unseen-point bench are not in CI yet: ``spec:heldout``.
+     - CI runs pytest, a fresh sg13g2_nand3_1 Liberty, the CI sample of sweeps and signoff with the unseen-point bench and the sign-reversal fault (``tools/test``).
    * - R11
      - Monte Carlo decks at 640.8 ps and 108 fF took 4.2 to 5.4 s for 36 fixtures, so 7,400 decks would cost 9 to 11 core-hours, not 3.
      - serious
@@ -71,12 +71,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A sign-reversal fault without a ``build`` leaves the copy with clean tables, so nothing fails. Merely mirroring the pin is too weak as well, because F(s) and F(−s) of sg13g2_nand3_1 differ by only 4.4 ps against a 5.7 to 6.5 ps bound at 174 ps and 23.4 fF.
      - serious
      - The analysis keeps the intended arrivals and stores ``t_out`` from the first pin, so a reversed stimulus is off by about twice the skew. The fault's build re-sweeps one event and ``fails`` names its unseen-point item.
-     - ``spec:fault:sign_reversal``. ``tests/test_second_simulation.py::test_sweep_output_time_against_hand_deck`` compares one sweep point with an independently written deck, which a reversed skew would fail.
+     - The ``[[fault]]`` of ``signoff/ugli.toml`` and ``tests/test_unseen_fault.py`` (U13). ``tests/test_second_simulation.py::test_sweep_output_time_against_hand_deck`` compares one sweep point with an independently written deck, which a reversed skew would fail.
    * - R13
      - A bound of 5 % of the delay or 2 ps passes a table of zeros where the shift is small. sg13g2_nand3_1 A, C rising at 18.6 ps and 1 fF has a worst slow-down of 2.8 ps against a 3.1 ps bound.
      - minor
      - 5 % of the simulated shift or 2 ps, whichever is larger, with the shift defined as in C3.
-     - Not built: ``spec:heldout``.
+     - ``benches/unseen.py``; ``tests/test_unseen_bench.py`` bound cases at 10 ps and 100 ps shifts.
    * - R14
      - sg13g2_o21ai_1 pin B1 has only ``when (!A1*A2)`` in the kit. With A2 = 0 the table baseline showed an 8.6 ps slow-down with no MIS at all, and with A1 = A2 = 1 a 29.8 ps speed-up.
      - minor
@@ -120,8 +120,8 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R22
      - Triple tables triangulated by Delaunay over the whole skew plane: at 96 skew pairs drawn with seed 20261220, 22 missed 5 % of the shift or 2 ps, worst by 18.5 times the bound (Af_Bf_Cf at 2507.4 ps and 300 fF), and every triple hit its 250-point cap.
      - serious
-     - Triangulate each arrival-order sector between the tie lines on its own, and let the unseen-point bench in CI judge the result. Not built yet.
-     - ``spec:sweep:constrained_triangulation``, ``spec:sweep:triples_capped``, ``spec:heldout``.
+     - Triangulate each arrival-order sector between the tie lines on its own, and let the unseen-point bench in CI judge the result. Built as the sector cells of U1 and U2, with the bench of U11 to U20.
+     - U1, U2 and U27; the ``unseen_*`` rows of ``signoff/ugli.toml``.
    * - R23
      - 24 fixtures side by side in one deck took 22.0 s against 6.1 s of summed analysis, because every fixture steps at every other fixture's breakpoints, while one ngspice per fixture pays 0.35 s for the model section each time.
      - serious
@@ -186,7 +186,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - sg13g2_o21ai_1 all rising at 2507.4 ps and 300 fF, with A1 at 0, B1 at 4 ns and A2 at 8 ns, gave t_out = 6230.7 ps, S = −3888.1 ps and F = +4101.8 ps, while the output less the SIS output time of B1 (the input that lets the output fall) is +1.1 ps. A bound of 5 % of F would allow 205 ps.
      - serious
      - The shift is t_out less the SIS output time of the controlling input in that arrival order, and the bound stays at 5 % of that shift or 2 ps.
-     - Not built: ``spec:heldout``.
+     - ``benches/unseen.py``; ``tests/test_unseen_bench.py`` real-point tests, worked out from t_out, t_c and d_c.
    * - C4
      - sg13g2_nand3_1 with C = 1, A rising and B falling at 18.6 ps and 1 fF has no crossing up to skew 38 ps, runts from 40 to 59 ps and full pulses from 60 ps to the end of the sweep at 300 ps. A window of full pulses therefore measures the sweep range, and every hazard would be flagged.
      - serious
@@ -221,12 +221,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The 9 by 9 start, the tie-line points and the tie point come to 105 to 108 points with 171 to 177 triangles, so the 250-point cap stops the first centre round part way, and the unchecked triangles were those late in Delaunay's order.
      - serious
      - Centres are checked in order, those crossing a tie line first and then the largest. The cap still stops every triple.
-     - ``ugli/refine.py`` ``triangle_centres``; ``spec:sweep:triples_capped``.
+     - ``ugli/refine.py`` ``triangle_centres``. The cap no longer stops the triples (U1, U6).
    * - N5
      - Delaunay does not keep the tie lines as edges: the B = C line was an edge in none of its 7 segments at three conditions. Points are also seeded on halves of tie lines where the output has no crease.
      - minor
-     - Not fixed yet. A constrained triangulation with the tie segments as edges, seeded only where the tied pins take STA late or early, is listed.
-     - ``spec:sweep:constrained_triangulation``.
+     - Fixed by the sector cells (U1): every tie ray is a side of the cells on both sides of it, so no triangle crosses one, and no point is seeded off the cells.
+     - ``tests/test_sectors.py::test_sector_cells_follow_the_creases``.
    * - N6
      - The pair's start grid cannot hold the kink of the own compositions, because the own delays run in the same first deck (18.6 ps, 1 fF, A and B rising: kit kink −9.4 ps, own kink −10.97 ps).
      - minor
@@ -256,7 +256,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - ``test_triangle_interpolation_off_grid`` used a plane, which any triangle reproduces, so forcing simplex 0 in ``Sweep.interpolate`` passed it.
      - minor
      - ``s1 s2 + s1 + 2 s2`` on nine points with one Delaunay triangulation, with the weights and values of three queries worked out in the test, one of them in a corner triangle.
-     - ``tests/test_mis.py::test_triangle_interpolation_off_grid``.
+     - Replaced with the sector cells by ``tests/test_sectors.py::test_interpolation_in_the_last_triangle_of_a_sector``.
    * - P3
      - ``test_both_baselines_get_an_action`` checked keys only, so computing the kit-table action from the own lists passed it.
      - minor
@@ -281,12 +281,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The sweep limits (80 points per pair, 5 pair rounds, the 1 ps split, 2 range doublings, 250 points per triple) had no case past them.
      - minor
      - Each is run on the closed-form stand-in with a ``t_out`` that is not linear (``|s|^1.5`` and ``sqrt(|s|)``), with the miss set to 0.99 and 1.01 ps where the limit is a threshold.
-     - ``tests/test_sweep_limits.py``: ``test_pair_split_just_past_one_ps``, ``test_pair_stops_after_five_rounds``, ``test_pair_cap_of_eighty_points``, ``test_range_doubles_twice_at_most``, ``test_triple_cap_of_250_points``.
+     - ``tests/test_sweep_limits.py``: ``test_pair_split_just_past_one_ps``, ``test_pair_stops_after_six_rounds``, ``test_pair_cap_of_120_points``, ``test_range_doubles_twice_at_most``, ``test_triple_cap_just_past`` (limits as changed by U6 and U28).
    * - P8
      - Found by the stand-in of P7: where every tie-line seed of a triple already lies on the start grid (equal own delays), the seeding round requested nothing, the refinement loop ended, and the triple was left unrefined at 81 points, not converged, with a last miss of 0 ps.
      - serious
      - The centre checks start in the seeding round when there is nothing to seed. The sg13g2_nand3_1 triples always have seeds, so their decks and results are unchanged.
-     - ``tests/test_sweep_limits.py::test_triple_cap_of_250_points`` (equal delays).
+     - The sector cells have no seeding round, because every corner of a sector is a cell corner from the start (U1); ``tests/test_sweep_limits.py::test_triple_bowl_stops_at_its_cap`` runs with equal delays.
    * - P9
      - ``sis.group_tables``: changing ``max`` to ``min`` for the plain group of a pin with several states passed every test.
      - minor
@@ -336,7 +336,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - ``pending.accuracy_rows`` needed a name before ``spec:``, so ``spec:heldout`` with a measured reason passed ``ugli pending``.
      - serious
      - signoff's arcs and reference checks never stand on the list. The project's gates (unseen points, timed paths) stand only with a reason that opens with "not built yet" and gives no measured figure. A left-out part stands under its own key with its measured error. The committed list is held to these rules.
-     - ``tests/test_pending.py``: ``test_signoff_gate_never_stands``, ``test_unbuilt_gate_stands``, ``test_gate_with_a_measured_figure_fails``, ``test_left_out_part_stands_with_its_measured_error`` (each in both spellings), ``test_gate_just_past_not_built``, ``test_committed_list_holds_no_gate``.
+     - ``tests/test_pending.py``: ``test_signoff_gate_never_stands``, ``test_unbuilt_gate_stands``, ``test_gate_with_a_measured_figure_fails``, ``test_left_out_part_stands_with_its_measured_error`` (each in both spellings), ``test_gate_just_past_not_built``, ``test_committed_list_holds_no_gate``; since the unseen gates were built, ``test_built_gate_never_stands``.
    * - P19
      - ``spec:executor:dask`` said that the pool takes no other executor, but ``Pool`` accepts any ``concurrent.futures.Executor``.
      - minor
