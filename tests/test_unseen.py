@@ -70,6 +70,15 @@ def test_half_uniform_half_near_the_tie_lines(name, count):
     assert unseen.skews(sweep)[0] == pytest.approx(tuple(160.0 * value for value in scaled[0]))
 
 
+def test_tie_line_beyond_the_range_fails():
+    # kit delays 40 and 200 ps put the tie at -160 ps, beyond an 80 ps range and its 10 ps ramp
+    _, sweep = planned("Ar_Br_C1")
+    sweep.baselines[1].kit_delay = 200.0
+    with pytest.raises(ValueError, match="no tie line"):
+        unseen.draw(1, sweep, 6, 80.0, 10.0)
+    assert len(unseen.draw(1, sweep, 6, 160.0, 10.0)) == 6
+
+
 def test_other_conditions_draw_other_points():
     _, first = planned("Ar_Br_C1")
     _, second = planned("Ar_Br_C1", Condition(6.0, 2.0))

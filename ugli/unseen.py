@@ -31,7 +31,9 @@ def draw(seed: int, sweep: Sweep, count: int, start_range: float, ramp: float) -
     uniform = count - count // 2
     found = [(True, tuple(float(v) for v in row)) for row in generator.uniform(-1.0, 1.0, (uniform, sweep.dimension))]
     delays = [baseline.kit_delay for baseline in sweep.baselines]
-    while len(found) < count:
+    for _ in range(100 * count):
+        if len(found) == count:
+            break
         offset = float(generator.uniform(-ramp, ramp))
         along = float(generator.uniform(-start_range, start_range))
         if sweep.dimension == 1:
@@ -42,6 +44,8 @@ def draw(seed: int, sweep: Sweep, count: int, start_range: float, ramp: float) -
                      (along, along + delays[1] - delays[2] + offset)][line]
         if all(abs(value) <= start_range for value in point):
             found.append((False, tuple(point)))
+    if len(found) < count:
+        raise ValueError(f"{label}: no tie line of the kit delays comes within one ramp of the start range")
     return found
 
 
