@@ -17,7 +17,8 @@ kit reading                 kit Liberty, netlists, LEF            thresholds, in
 own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
 MIS events                  cell functions                        event list per cell (in memory)
 skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``
-unseen-skew bench           ``predictions.json``                  ``unseen.json`` beside it, and the figures signoff judges
+hazard sweeps               hazard events, nine conditions        ``hazards.csv`` and ``hazards.json`` in the same folder
+unseen-skew bench           ``predictions.json``, ``hazards.json``  ``unseen.json`` and ``hazards_judged.json`` beside them, and the figures signoff judges
 baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
 ==========================  ====================================  =======================================================
 
@@ -67,6 +68,8 @@ Definitions
 
 Skew is the difference of the 50 % input crossings, ``s = t(second pin) − t(first pin)``, with the pins in port order. A triple has two skews, both against its first pin. All switching inputs of an event get the same slew.
 
+The arrival spread of a point is its latest arrival less its earliest, ``|s|`` for a pair and ``max(0, s1, s2) − min(0, s1, s2)`` for a triple. A glitch is judged by spread, never by signed skew, because the sign follows port order only: nand3_1 with A rising and B falling has its runts from ``s = +39`` ps at 18.6 ps and 1 fF, and its mirror with A falling and B rising from ``s = −55`` ps, and both are the same dip of Y. A pair has two sides, one for each pin arriving first, and a triple six sectors, one for each arrival order. An event is flagged when the runt onset nearest simultaneous arrival, over all its sides or sectors, lies within ``glitch_ps`` (20 ps) of spread at the fastest condition of the job. Where a window opens on more than one side (sg13g2_xnor2_1 with A and B rising has runts from about ``s = +20`` ps and ``s = −8`` ps), every side is reported with its own onset.
+
 With ``t_i`` the arrival of input ``i`` (the first pin arrives at 0) and ``d_i`` its SIS delay, static timing puts the output at ``t_late(s) = max_i (t_i + d_i)`` in late analysis and ``t_early(s) = min_i (t_i + d_i)`` in early analysis. With ``t_out(s)`` the simulated output crossing, measured from the first pin's crossing:
 
 * slow-down ``S(s) = t_out(s) − t_late(s)``, positive where STA late is optimistic
@@ -94,6 +97,30 @@ Each round simulates the cell corners not yet simulated and the centre of every 
 Delaunay over the whole plane had left every triple at its 250-point cap, with last centre misses of 4.45 to 535.92 ps (``tools/run --jobs 8`` at commit 4e83629). With the sector cells all 18 triple sweeps of sg13g2_nand3_1 converged, their largest standing centre miss 0.943 to 0.999 ps, with 641 to 12,356 points each and 90,184 in all (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77 on an empty cache). The most points went to Af_Bf_Cf at 2507.4 ps and 300 fF, whose range is 10,429 ps. The cap is 15,000 points, and the cost is in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on the triangles of the cells for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled where the cells put vertices on the own tie lines, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
+
+Hazard sweeps
+-------------
+
+A hazard returns the output to its start value, so it has no output time to tabulate. Each point is the merge circuit with the output extreme as its one required measure (``.meas min`` for an output that starts high, ``max`` for one that starts low), which always exists, and the first crossing of the output threshold away from the start level and the first one back as optional measures (``ugli/decks/hazard.sp.j2``). The type comes from the extreme alone, against the kit Liberty's thresholds for the pulse's first edge:
+
+=========  =====================================================================  ================================
+type       extreme                                                                for sg13g2_nand3_1 (a dip of Y)
+=========  =====================================================================  ================================
+none       does not pass the output threshold                                     above 0.6 V
+runt       passes the output threshold, not the far slew threshold                0.24 to 0.6 V
+full       passes the far slew threshold                                          below 0.24 V
+=========  =====================================================================  ================================
+
+Depth is the size of the swing from the start level, and width is the time between the two crossings of the output threshold. A runt or full point without both crossings, a point whose output at the stop time has not returned past the near slew threshold (0.96 V for a dip), and a point that crosses away a second time each fail that fixture, and a failed fixture leaves its sweep not measured (``hazard.pulse``).
+
+The search works along rays from simultaneous arrival, on which the arrival spread is the distance from the origin. A pair has two rays, its two sides. For a triple, the points of unit spread form a hexagon whose corners are the directions where two arrivals coincide (``s1 = 0``, ``s2 = 0``, ``s1 = s2``) and whose six edges are the arrival-order sectors. A triple starts with 12 rays, the six corners and the middle of each sector, so the lines where two inputs arrive together are always searched. Each start ray gets 9 points from the origin to the range ``R``, so a pair starts on the same 17 uniform skews as a merge pair. ``R`` is the largest kit delay plus the largest kit output transition of the switching pins, over both output edges, plus two input ramps. The merge range leaves out the transition, but a full pulse needs the output to reach the far slew threshold first (at 18.6 ps and 300 fF that is near 3.1 ns, against a merge range of 1.9 ns).
+
+Every change of type along a ray is bisected until its interval is at most 1 ps (``[hazard] onset_ps``), separately for "passes the output threshold" and "passes the far threshold", so a jump from none straight to full still has a runt onset. A ray's onset is the boundary nearest the origin, and a pulse at the origin is an onset of 0. Within each triple sector the ray of least onset gets new rays halfway to its neighbours, each started at the nearer neighbouring onset and stepped inwards or outwards until it brackets its own. This repeats round the new least until the neighbours' onset points lie within half the onset step of it in skew, which bounds the least spread between them to 1 ps because spread moves by at most twice a move in skew, or for at most 10 halvings. Width is refined along the start rays like ``t_out``: a midpoint that misses the straight line between two pulsing neighbours by more than 1 ps splits the interval, for at most 6 rounds. A pair may take 200 points and a triple 3000 at one condition. A capped sweep leaves the onsets it did not finish unresolved, and ``ugli sweep`` then fails.
+
+Glitch verdict
+--------------
+
+For each hazard event and condition, every side or sector where pulses occur gets the runt onset, the full onset, the widest simulated pulse with its skews, and where each window ends. An onset is given at the pulsing point nearest the origin, which lies at most 1 ps beyond the true boundary, as spread with the skews where it lies, or as "none within R". A window that still pulses at the end of the range is open, and its widest pulse is then marked as at the range end, because it describes the range and not the cell. At the fastest condition of the job (its least slew at its least load, 18.6 ps and 1 fF), an event is flagged when the near end of its nearest runt onset interval lies below ``glitch_ps``, which errs towards flagging, and marked marginal within 2 ps beyond it. Other conditions are reported and not judged, and hazards get no timing action.
 
 Unseen skews
 ------------

@@ -2,12 +2,18 @@ from click.testing import CliRunner
 
 from ugli import cli
 from ugli.cli import main
+from ugli.hazard import HazardSweeper
 from ugli.mis import Sweeper
 
 
 def fail_every_sweep(self, view, sweeps):
     for sweep in sweeps:
         sweep.failed = {("sis", 0): "ngspice exit 1: timestep too small"}
+
+
+def fail_every_hazard(self, view, sweeps):
+    for sweep in sweeps:
+        sweep.failed = {(0.0,): "ngspice exit 1: timestep too small"}
 
 
 def test_failed_sweep_makes_sweep_exit_non_zero(tmp_path, monkeypatch):
@@ -27,10 +33,25 @@ def test_failed_sweep_makes_run_exit_non_zero(tmp_path, monkeypatch):
     # the SIS stage is left out here; run goes on to the sweeps as it does after it
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(Sweeper, "measure", fail_every_sweep)
+    monkeypatch.setattr(HazardSweeper, "measure", fail_every_hazard)
     monkeypatch.setattr(cli.sis, "callback", lambda **options: None)
     result = CliRunner().invoke(main, ["run", "--cache", "off", "--jobs", "1"])
     assert result.exit_code == 1
     assert "not measured: sg13g2_nand3_1" in result.output
+    assert "sg13g2_nand3_1 Ar_Bf_C1 at 18.6 ps, 1 fF (not measured)" in result.output
+
+
+def test_failed_hazard_sweep_makes_sweep_exit_non_zero(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(HazardSweeper, "measure", fail_every_hazard)
+    result = CliRunner().invoke(main, ["sweep", "--event", "Ar_Bf_C1", "--condition", "18.6,1", "--cache", "off",
+                                       "--jobs", "1"])
+    assert result.exit_code == 1
+    assert "Ar_Bf_C1: nearest runt onset none, not measured" in result.output
+    report = next(tmp_path.glob("build/mis/**/report.md")).read_text()
+    assert "| Ar_Bf_C1 | 18.6 ps, 1 fF | all | not measured |" in report
+    hazards = next(tmp_path.glob("build/mis/**/hazards.json")).read_text()
+    assert '"status": "not measured: 1 fixtures failed; first: ngspice exit 1' in hazards
 
 
 

@@ -111,6 +111,10 @@ def test_floats_take_ints(tmp_path):
     ("sweep", "triple_start_points", 1, 2),
     ("sweep", "triple_miss_ps", 0, 0.01),
     ("sweep", "triple_cap", 0, 81),
+    ("hazard", "onset_ps", 0, 0.01),
+    ("hazard", "width_miss_ps", 0, 0.01),
+    ("hazard", "width_rounds", -1, 0),
+    ("hazard", "halvings", -1, 0),
 ])
 def test_range_limit(tmp_path, section, key, outside, inside):
     allowed = config.SECTIONS[section][key].allowed()
@@ -123,6 +127,14 @@ def test_list_of_positive_numbers(tmp_path):
     refused(tmp_path, "[sweep]\nslews_ps = [18.6, 0]\n", "[sweep] slews_ps = [18.6, 0] is not")
     job, _ = load_text(tmp_path, "[sweep]\nslews_ps = [18.6, 0.01]\n")
     assert job["sweep"]["slews_ps"] == [18.6, 0.01]
+
+
+@pytest.mark.parametrize("key, start", [("pair_cap", 17), ("triple_cap", 97)])
+def test_hazard_cap_below_start_points(tmp_path, key, start):
+    refused(tmp_path, f"[hazard]\n{key} = {start - 1}\n",
+            f"[hazard] {key} = {start - 1} is less than the {start} start points")
+    job, _ = load_text(tmp_path, f"[hazard]\n{key} = {start}\n")
+    assert job["hazard"][key] == start
 
 
 def test_pair_cap_below_start_points(tmp_path):

@@ -78,7 +78,8 @@ def test_gate_just_past_not_built(tmp_path):
     assert accuracy_rows([("spec:paths", "Not built yet: bracket")]) == []
 
 
-@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:unseen_worst_ratio", "spec:unseen"])
+@pytest.mark.parametrize("key", ["spec:heldout", "ugli:spec:unseen_worst_ratio", "spec:unseen",
+                                 "spec:hazard_onset_worst_miss_ps", "ugli:spec:hazard_type_misses"])
 @pytest.mark.parametrize("reason", ["not built yet: the bench", "worst ratio 1.3"])
 def test_built_gate_never_stands(tmp_path, key, reason):
     assert len(accuracy_rows([(key, reason)])) == 1

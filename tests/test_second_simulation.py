@@ -365,3 +365,93 @@ cl y 0 1f
     # about -2.8 ps at +R (B 120 ps after A is still faster than B alone from rest) and 0.0 ps at -R
     assert ours[1] == pytest.approx(late_b - (span + d_b), abs=0.3)
     assert ours[-1] == pytest.approx(late_a - (0.0 + d_a), abs=0.3)
+
+
+# hazards
+
+def nand3_hazards(kit, run_folder, jobs):
+    from ugli.hazard import HazardSweeper
+
+    settings = config.load()
+    corner = config.corner(settings)
+    library = KitLibrary(kit.liberty(corner.liberty))
+    sweeper = HazardSweeper(kit, library, corner, Pool(kit, jobs, None, run_folder), settings["hazard"])
+    view = sweeper.cell_view("sg13g2_nand3_1")
+    event = next(e for e in events(view.logic) if e.name == "Ar_Bf_C1")
+    return sweeper, view, event
+
+
+def hand_dip(kit, folder: Path, skew_ps: float) -> dict[str, float]:
+    """A rising (50 % at 215.5 ps) and B falling skew_ps later, both 31 ps ramps (18.6 ps slew), C = 1, 1 fF."""
+    fall_start = 200.0 + skew_ps
+    body = f"""
+vdd vdd 0 1.2
+vc c 0 1.2
+va a 0 pwl(0 0 200p 0 231p 1.2)
+vb b 0 pwl(0 1.2 {fall_start:.4f}p 1.2 {fall_start + 31:.4f}p 0)
+x1 y a b c vdd 0 sg13g2_nand3_1
+cl y 0 1f
+.tran 0.5p 800p
+.meas tran lowest min v(y)
+.meas tran down when v(y)=0.6 fall=1
+.meas tran up when v(y)=0.6 rise=1
+"""
+    return run_deck(kit, folder, body)
+
+
+def test_hazard_point_against_hand_deck(kit, tmp_path):
+    # at s = +50 ps the dip of Y passes 0.6 V but not 0.24 V: a runt
+    from ugli.hazard import pulse
+
+    sweeper, view, event = nand3_hazards(kit, tmp_path / "run", 1)
+    sweep, = sweeper.plan(view, [event], [Condition(18.6, 1.0)])
+    fixture = sweeper.fixture(view, sweep, (50.0,), sweeper.estimate(view.logic, event, sweep.condition))
+    ours = pulse(sweep.levels, sweeper.pool.run([fixture], Setting.of(sweeper.corner, view.cells))[0].require())
+    hand = hand_dip(kit, tmp_path / "hand", 50.0)
+    assert ours.kind == "runt" and 0.24 < hand["lowest"] < 0.6
+    assert ours.extreme == pytest.approx(hand["lowest"], abs=0.005)
+    assert ours.width == pytest.approx((hand["up"] - hand["down"]) * 1e12, abs=0.5)
+
+
+def test_hazard_runt_onset_against_hand_decks(kit, tmp_path):
+    # the sweep's runt onset of A rising, B falling at 18.6 ps and 1 fF, bisected again with hand decks to 0.25 ps
+    from ugli.hazard import least, search
+
+    sweeper, view, event = nand3_hazards(kit, tmp_path / "run", 2)
+    sweep, = sweeper.plan(view, [event], [Condition(18.6, 1.0)])
+    search([sweep], sweeper.settings, lambda requests: sweeper.simulate(view, requests))
+    assert not sweep.failed
+    onset = least([sweep.onset(ray, "runt", 1.0) for ray in sweep.searched(0, "runt")])
+    assert least([sweep.onset(ray, "runt", 1.0) for ray in sweep.searched(1, "runt")]) is None
+    low, high = onset.at - 2.0, onset.at + 2.0
+    assert hand_dip(kit, tmp_path / "low", low)["lowest"] > 0.6
+    assert hand_dip(kit, tmp_path / "high", high)["lowest"] < 0.6
+    for index in range(4):
+        middle = (low + high) / 2
+        if hand_dip(kit, tmp_path / f"step{index}", middle)["lowest"] < 0.6:
+            high = middle
+        else:
+            low = middle
+    assert onset.at == pytest.approx((low + high) / 2, abs=2.0)
+    assert 30.0 < onset.at < 50.0
+
+
+def test_hazard_onset_does_not_depend_on_step(kit, tmp_path):
+    # where the extreme crosses 0.6 V between s = 38 and 41 ps: at the sweep's 1 ps step and at 0.25 ps
+    import dataclasses as fields
+
+    sweeper, view, event = nand3_hazards(kit, tmp_path / "run", 2)
+    sweep, = sweeper.plan(view, [event], [Condition(18.6, 1.0)])
+    estimate = sweeper.estimate(view.logic, event, sweep.condition)
+    skews = [(38.0,), (41.0,)]
+    coarse = [sweeper.fixture(view, sweep, point, estimate) for point in skews]
+    assert coarse[0].step_ps == 1.0
+    fine = [fields.replace(fixture, step_ps=0.25) for fixture in coarse]
+    results = sweeper.pool.run(coarse + fine, Setting.of(sweeper.corner, view.cells))
+    lowest = [result.require()["extreme"] for result in results]
+
+    def crossing(first, second):
+        assert first > 0.6 > second
+        return 38.0 + 3.0 * (first - 0.6) / (first - second)
+
+    assert crossing(*lowest[:2]) == pytest.approx(crossing(*lowest[2:]), abs=0.25)

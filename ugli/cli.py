@@ -184,12 +184,14 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
               help="fail unless benches/unseen.py has judged every measured sweep as predicted now, "
                    "and where an event that is not left out misses at an unseen skew")
 def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report, require_judged):
-    """Skew sweeps of the merge events, arc verdicts and reports."""
+    """Skew sweeps of the merge and hazard events, arc and glitch verdicts, and reports."""
     from . import report as reporting
     from . import unseen
     from .logic import events
     from .mis import Sweeper
     from .table import Condition
+    from . import glitch
+    from .hazard import HazardSweeper
     from .verdicts import arc_verdicts, sweep_label
 
     narrowed = bool(event_names or condition_values)
@@ -201,6 +203,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         conditions = [Condition(slew, load) for slew, load in condition_values]
     check_conditions(job.library, conditions, bool(condition_values))
     limit_ps, limit_source = input_slew_limit(job)
+    judged_at = glitch.fastest(settings["slews_ps"], settings["loads_ff"])
     try:
         commit = reporting.git_commit()
     except reporting.ReportError as error:
@@ -210,10 +213,13 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
         view = sweeper.cell_view(cell)
-        chosen = [event for event in events(view.logic) if event.kind == "merge" and not event.reconvergent]
+        everything = events(view.logic)
+        chosen = [event for event in everything if event.kind == "merge" and not event.reconvergent]
+        hazards = [event for event in everything if event.kind == "hazard"]
         if event_names:
             chosen = [event for event in chosen if event.name in event_names]
-            missing = set(event_names) - {event.name for event in chosen}
+            hazards = [event for event in hazards if event.name in event_names]
+            missing = set(event_names) - {event.name for event in chosen + hazards}
             if missing:
                 raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
@@ -225,35 +231,64 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                     for name in job.config["unseen"]["left_out"] if name.split(":")[0] == cell}
         claimed = [sweep for sweep in sweeps if sweep.event.name not in left_out]
         verdicts = arc_verdicts(claimed, job.config["verdict"], limit_ps)
+        merge_simulated = job.pool.simulated - simulated_before
         seconds = time.time() - started
+
+        hazard_started, hazard_before = time.time(), job.pool.simulated
+        hazard_settings = job.config["hazard"]
+        step_ps = float(hazard_settings["onset_ps"])
+        hazard_sweeper = HazardSweeper(job.kit, job.library, job.corner, job.pool, hazard_settings)
+        hazard_sweeps = hazard_sweeper.plan(view, hazards, conditions)
+        unseen.assign_hazards(hazard_sweeps, job.config["unseen"])
+        hazard_sweeper.measure(view, hazard_sweeps)
+        unseen.predict_hazards(hazard_sweeps, step_ps, hazard_sweeper.ramp)
+        glitch_limit = float(job.config["verdict"]["glitch_ps"])
+        glitches = [glitch.judge(sweep, glitch_limit, step_ps) for sweep in hazard_sweeps]
+        hazard_seconds = time.time() - hazard_started
+        hazard_simulated = job.pool.simulated - hazard_before
 
         folder = BUILD / "mis" / job.corner.name / cell
         if narrowed:
             folder = folder / "narrowed" / selection_name(event_names, conditions if condition_values else ())
         folder.mkdir(parents=True, exist_ok=True)
-        unseen.write(folder / "predictions.json", view.logic, job.library.cell(cell).functions[view.logic.output],
-                     job.library.path, job.corner, int(job.config["unseen"]["seed"]), sweeps, left_out,
-                     f"{command_line()} at commit {commit}")
+        generator = f"{command_line()} at commit {commit}"
+        function = job.library.cell(cell).functions[view.logic.output]
+        for stale in ("predictions.json", "hazards.json"):
+            (folder / stale).unlink(missing_ok=True)
+        if sweeps:
+            unseen.write(folder / "predictions.json", view.logic, function, job.library.path, job.corner,
+                         int(job.config["unseen"]["seed"]), sweeps, left_out, generator)
+        if hazard_sweeps:
+            unseen.write_hazards(folder / "hazards.json", view.logic, function, job.library.path, job.corner,
+                                 int(job.config["unseen"]["seed"]), hazard_sweeps, generator)
         try:
             ratios = unseen.judged(folder, sweeps)
+            hazard_judged = unseen.judged_hazards(folder, hazard_sweeps)
         except unseen.JudgedError as error:
             raise click.ClickException(str(error))
         reporting.write_points(folder / "points.csv", sweeps)
         reporting.write_events(folder / "events.csv", sweeps)
         reporting.write_actions(folder / "actions.csv", verdicts)
+        glitch.write_points(folder / "hazards.csv", hazard_sweeps)
         plots = reporting.plot_arcs(folder, sweeps, verdicts)
+        plots += glitch.plot_depths(folder, glitches, judged_at)
+        hazard_lines = glitch.hazard_section(glitches, judged_at, glitch_limit, step_ps, hazard_judged,
+                                             hazard_seconds, hazard_simulated) if hazard_sweeps else []
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
-                                      commit, job.pool.simulated - simulated_before, seconds, limit_ps, limit_source,
-                                      ratios, left_out)
+                                      commit, merge_simulated, seconds, limit_ps, limit_source,
+                                      ratios, left_out, hazard_lines)
         reporting.write_markdown(folder / "report.md", lines)
         if report:
             reporting.write_markdown(Path("reports") / job.corner.name / f"{cell}.md", lines)
-        click.echo(f"{cell}: {len(sweeps)} sweeps, {sum(len(s.points) for s in sweeps)} points, "
-                   f"{job.pool.simulated - simulated_before} fixtures simulated, {seconds:.0f} s; "
-                   f"{len(plots)} plots in {folder}")
+        click.echo(f"{cell}: {len(sweeps)} merge sweeps, {sum(len(s.points) for s in sweeps)} points, "
+                   f"{merge_simulated} fixtures simulated, {seconds:.0f} s; {len(hazard_sweeps)} hazard sweeps, "
+                   f"{sum(len(s.points) for s in hazard_sweeps)} points, {hazard_simulated} fixtures simulated, "
+                   f"{hazard_seconds:.0f} s; {len(plots)} plots in {folder}")
         if require_judged:
             unjudged = [sweep_label(s) for s in sweeps if not s.failed and s not in ratios]
+            unjudged += [glitch.label(s) for s in hazard_sweeps if not s.failed and s not in hazard_judged]
             missed = [f"{sweep_label(s)} (ratio {ratios[s]:.2f})" for s in claimed if ratios.get(s, 0.0) > 1.0]
+            missed += [f"{glitch.label(s)} ({text})" for s, text in hazard_misses(hazard_judged)]
             if unjudged:
                 problems.append(f"{cell}: not judged by the bench: {', '.join(unjudged)}")
             if missed:
@@ -265,11 +300,45 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                 continue
             click.echo(f"  {verdict.arc('->')} {verdict.edge}: {verdict.actions['own'].name} with our Liberty, "
                        f"{verdict.actions['kit'].name} with the kit Liberty")
+        for result in glitches:
+            if result.verdict in ("not measured", "no pulse"):
+                not_measured.append(f"{cell} {glitch.label(result.sweep)} ({result.verdict})")
+            unresolved = [side.name for side in result.sides
+                          for onset in (side.runt, side.full) if onset is not None and not onset.resolved]
+            if unresolved:
+                problems.append(f"{cell} {glitch.label(result.sweep)}: onsets unresolved on {', '.join(unresolved)}")
+            searching = [side.name for side in result.sides if "runt" in side.search_left]
+            if searching and result.sweep.condition == judged_at:
+                problems.append(f"{cell} {glitch.label(result.sweep)}: least runt onset not found on "
+                                f"{', '.join(searching)}")
+            if result.sweep.condition == judged_at:
+                nearest = "none" if result.nearest is None else f"{result.nearest:.1f} ps"
+                click.echo(f"  {result.sweep.event.name}: nearest runt onset {nearest}, {result.verdict}")
     job.report_pool()
     if not_measured:
         problems.insert(0, f"not measured: {', '.join(not_measured)}")
     if problems:
         raise click.ClickException("; ".join(problems))
+
+
+def hazard_misses(judged: dict) -> list:
+    """Hazard sweeps the bench found wrong: a type miss, a width ratio over 1 or an onset more than 2 ps off."""
+    found = []
+    for sweep, (misses, ratio, onset_miss) in judged.items():
+        wrong = []
+        if misses:
+            wrong.append(f"{misses} type misses")
+        if ratio is not None and ratio > 1.0:
+            wrong.append(f"width ratio {ratio:.2f}")
+        if onset_miss > ONSET_MISS_PS:
+            wrong.append(f"onset miss {onset_miss:.2f} ps")
+        if wrong:
+            found.append((sweep, ", ".join(wrong)))
+    return found
+
+
+# the bench's own bracket round a predicted onset
+ONSET_MISS_PS = 2.0
 
 
 def input_slew_limit(job: Job) -> tuple[float, str]:

@@ -121,6 +121,16 @@ SECTIONS = {
         "triple_miss_ps": POSITIVE,
         "triple_cap": CAP,
     },
+    "hazard": {
+        "onset_ps": POSITIVE,
+        "least_share": Rule("number", above=0, maximum=1),
+        "width_miss_ps": POSITIVE,
+        "width_miss_pct": POSITIVE,
+        "width_rounds": ROUNDS,
+        "halvings": ROUNDS,
+        "pair_cap": CAP,
+        "triple_cap": CAP,
+    },
     "unseen": {
         "seed": Rule("int", minimum=0),
         "pair_points": Rule("int", minimum=1),
@@ -216,6 +226,13 @@ def _check_job(config: dict, user: dict, path: str | None) -> None:
         raise ConfigError(f"{source('sweep', 'triple_cap', 'triple_start_points')}: [sweep] triple_cap = "
                           f"{sweep['triple_cap']} is not a whole number of at least [sweep] triple_start_points "
                           f"squared ({grid})")
+
+
+    hazard = config["hazard"]
+    for key, start in (("pair_cap", 17), ("triple_cap", 97)):
+        if hazard[key] < start:
+            raise ConfigError(f"{source('hazard', key)}: [hazard] {key} = {hazard[key]} is less than the "
+                              f"{start} start points of a {key.split('_')[0]}")
 
 
 def _parse(text: str, source: str) -> dict:

@@ -6,11 +6,11 @@ import re
 from pathlib import Path
 
 # Accuracy gates. signoff's own (arcs, reference) and the project's built ones (the
-# unseen skews) never stand on the list, because a miss fails CI. The project's
+# unseen skews and the hazard tables) never stand on the list, because a miss fails CI. The project's
 # unbuilt ones (timed paths) may stand only while they are not built, and then give
 # no figure.
 SIGNOFF_GATES = ("arcs", "reference")
-BUILT_GATES = ("heldout", "unseen")
+BUILT_GATES = ("heldout", "unseen", "hazard")
 PROJECT_GATES = ("paths", "reference")
 NOT_BUILT = "not built yet"
 # a number with a unit or a share: what a measured figure looks like in a reason

@@ -174,3 +174,186 @@ def judged(folder: Path, sweeps: list[Sweep]) -> dict:
             if ratios:
                 worst[sweep] = max(ratios)
     return worst
+
+
+# hazards
+
+HAZARD_FORMAT = 1
+BELOW_LEAST_PS = 2.0
+
+
+def draw_hazard(seed: int, sweep, count: int) -> list[tuple]:
+    """Shares of the sweep's own stream, fixed before any deck runs: count points, half
+    uniform along a start ray and half near a reported onset, and two directions per
+    triple sector for the check below its least onset."""
+    label = f"{sweep.event.cell} {sweep.event.name} {sweep.condition.label} hazard"
+    generator = np.random.Generator(np.random.PCG64([seed, zlib.crc32(label.encode())]))
+    uniform = count - count // 2
+    found = [("uniform", float(generator.random()), float(generator.random())) for _ in range(uniform)]
+    found += [("near", float(generator.random()), float(generator.random()), float(generator.random()))
+              for _ in range(count // 2)]
+    if sweep.dimension == 2:
+        found += [("below", sector, float(generator.uniform(0.05, 0.95))) for sector in range(6) for _ in range(2)]
+    return found
+
+
+def assign_hazards(sweeps: list, settings: dict) -> None:
+    seed = int(settings["seed"])
+    for sweep in sweeps:
+        count = int(settings["pair_points" if sweep.dimension == 1 else "triple_points"])
+        sweep.unseen_draw = draw_hazard(seed, sweep, count)
+
+
+def ray_prediction(sweep, ray, distance: float) -> tuple[str | None, float | None]:
+    """Type, and width where full, read off the ray's simulated points: None where the
+    neighbours differ in type (inside a final onset interval)."""
+    run = sweep.ray_points(ray)
+    below = [(d, r) for d, r in run if d <= distance]
+    above = [(d, r) for d, r in run if d >= distance]
+    if not below or not above:
+        return None, None
+    (d0, r0), (d1, r1) = below[-1], above[0]
+    if r0.kind != r1.kind:
+        return None, None
+    if r0.kind != "full":
+        return r0.kind, None
+    if d1 == d0:
+        return "full", r0.width
+    return "full", r0.width + (r1.width - r0.width) * (distance - d0) / (d1 - d0)
+
+
+def ray_sectors(sweep, ray) -> set[int]:
+    """The sides or sectors a start ray belongs to; a triple's corner ray borders two."""
+    if sweep.dimension == 1:
+        return {int(ray.position)}
+    if ray.position == int(ray.position):
+        return {int(ray.position), (int(ray.position) - 1) % 6}
+    return {int(ray.position)}
+
+
+def hazard_onsets(sweep, step_ps: float) -> list:
+    from .glitch import sides
+
+    found = {}
+    for side in sides(sweep, step_ps):
+        for onset in (side.runt, side.full):
+            # two sectors often share their least onset on the corner ray between them
+            if onset is not None and onset.resolved:
+                found.setdefault((onset.ray.position, onset.predicate), onset)
+    return list(found.values())
+
+
+def predict_hazards(sweeps: list, step_ps: float, ramp) -> None:
+    """The bench's points and onsets of each measured hazard sweep."""
+    from .glitch import sides
+    from .hazard import direction, point_on
+
+    for sweep in sweeps:
+        sweep.predicted, sweep.onsets_listed = [], []
+        if sweep.failed:
+            continue
+        name = f"{sweep.event.name}/{sweep.condition.label}"
+        onsets = hazard_onsets(sweep, step_ps)
+        sweep.onsets_listed = [{"id": f"{name}/o{k}", "kind": onset.predicate,
+                                "direction": [round(v, 9) for v in onset.ray.direction],
+                                "spread_ps": round(onset.at, 6), "skews_ps": list(onset.skews)}
+                               for k, onset in enumerate(onsets)]
+        found = sides(sweep, step_ps)
+        least_runt = {side.sector: side.runt for side in found if side.runt is not None}
+        starts = sorted((ray for ray in sweep.rays if ray.start and ray_sectors(sweep, ray) & set(least_runt)),
+                        key=lambda ray: ray.position)
+        reach = max(ramp(sweep), 2 * BELOW_LEAST_PS)
+        rows = []
+        for k, drawn in enumerate(sweep.unseen_draw):
+            if drawn[0] == "uniform":
+                if not starts:
+                    continue
+                ray = starts[min(int(drawn[1] * len(starts)), len(starts) - 1)]
+                distance = drawn[2] * sweep.range_ps
+                kind, width = ray_prediction(sweep, ray, distance)
+                rows.append((f"h{k}", ray.direction, distance, kind, width))
+            elif drawn[0] == "near":
+                if not onsets:
+                    continue
+                onset = onsets[min(int(drawn[1] * len(onsets)), len(onsets) - 1)]
+                offset = BELOW_LEAST_PS + drawn[3] * (reach - BELOW_LEAST_PS)
+                sign = 1.0 if drawn[2] < 0.5 else -1.0
+                distance = onset.at + sign * offset
+                if not 0 <= distance <= sweep.range_ps:
+                    distance = onset.at - sign * offset
+                distance = min(max(distance, 0.0), sweep.range_ps)
+                kind, width = ray_prediction(sweep, onset.ray, distance)
+                rows.append((f"h{k}", onset.ray.direction, distance, kind, width))
+            else:
+                _, sector, share = drawn
+                onset = least_runt.get(sector)
+                if onset is None or onset.at - BELOW_LEAST_PS <= 0:
+                    continue
+                rows.append((f"b{k}", direction(2, sector + share), onset.at - BELOW_LEAST_PS, "none", None))
+        # a side or sector without pulses is claimed clear up to the range end
+        for sector in sweep.sectors():
+            if sector in least_runt:
+                continue
+            position = float(sector) if sweep.dimension == 1 else sector + 0.5
+            ray = next(ray for ray in sweep.rays if ray.start and ray.position == position)
+            kind, width = ray_prediction(sweep, ray, sweep.range_ps)
+            rows.append((f"e{sector}", ray.direction, sweep.range_ps, kind, width))
+        for tag, ray_direction, distance, kind, width in rows:
+            sweep.predicted.append({"id": f"{name}/{tag}", "skews_ps": list(point_on(ray_direction, distance)),
+                                    "type": kind, "width_ps": None if width is None else round(width, 6)})
+
+
+def write_hazards(path: Path, logic: CellLogic, function: str, liberty: Path, corner, seed: int, sweeps: list,
+                  generator: str) -> None:
+    entries = []
+    for sweep in sweeps:
+        entry = {"event": sweep.event.name, "pins": list(sweep.event.pins), "edges": list(sweep.event.edges),
+                 "side": sweep.event.side_dict, "output_start": sweep.event.output_start,
+                 "slew_ps": sweep.condition.slew, "load_ff": sweep.condition.load, "range_ps": sweep.range_ps,
+                 "status": "measured", "expected_points": len(sweep.predicted),
+                 "points": sweep.predicted, "onsets": sweep.onsets_listed}
+        if sweep.failed:
+            first = next(iter(sweep.failed.values()))
+            entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
+        entries.append(entry)
+    document = {"format": HAZARD_FORMAT, "generator": generator, "cell": logic.name, "output": logic.output,
+                "function": function, "liberty": str(liberty), "corner": corner.name, "vdd": corner.vdd,
+                "seed": seed, "sweeps": entries}
+    with replacing(path) as temporary:
+        temporary.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def judged_hazards(folder: Path, sweeps: list) -> dict:
+    """Per hazard sweep judged as predicted now: type misses, worst width ratio (None with no
+    full point judged) and worst onset miss, from hazards_judged.json."""
+    path = folder / "hazards_judged.json"
+    if not path.is_file():
+        return {}
+    try:
+        record = json.loads(path.read_text())
+        points = {row["id"]: row for row in record["points"]}
+        onsets = {row["id"]: row for row in record["onsets"]}
+        found = {}
+        for sweep in sweeps:
+            if sweep.failed:
+                continue
+            misses, ratios, onset_misses, complete = 0, [], [], True
+            for row in sweep.predicted:
+                seen = points.get(row["id"])
+                if seen is None or seen["type"] != row["type"] or seen["width_ps"] != row["width_ps"]:
+                    complete = False
+                    break
+                misses += bool(seen["type_miss"])
+                if seen.get("ratio") is not None:
+                    ratios.append(float(seen["ratio"]))
+            for row in sweep.onsets_listed:
+                seen = onsets.get(row["id"])
+                if seen is None or not math.isclose(float(seen["spread_ps"]), row["spread_ps"], abs_tol=1e-6):
+                    complete = False
+                    break
+                onset_misses.append(float(seen["miss_ps"]))
+            if complete and (sweep.predicted or sweep.onsets_listed):
+                found[sweep] = (misses, max(ratios) if ratios else None, max(onset_misses, default=0.0))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise JudgedError(f"{path}: {error!r}") from error
+    return found

@@ -1,0 +1,278 @@
+"""Hazard types, the onset search on stand-ins with known onsets, and the glitch verdict."""
+
+import math
+
+import pytest
+
+from ugli import config, glitch
+from ugli.hazard import (HazardError, HazardSweep, Levels, Pulse, Ray, direction, least, point_on, pulse, search,
+                         sector_name, spread, widest)
+from ugli.logic import Event
+from ugli.table import Condition
+
+DIP = Levels(1.2, 0.6, 0.24, 0.96, True)
+BUMP = Levels(0.0, 0.6, 0.96, 0.24, False)
+SETTINGS = config.load()["hazard"]
+MV = 1e-3
+
+
+def event(pins=("A", "B"), edges=("rise", "fall"), side=(("C", 1),), start=1):
+    return Event("sg13g2_nand3_1", "Y", pins, edges, side, "hazard", start, start, False)
+
+
+def sweep_for(dimension, range_ps=77.0, levels=DIP):
+    if dimension == 1:
+        return HazardSweep(event(), Condition(18.6, 1.0), levels, range_ps=range_ps)
+    return HazardSweep(event(("A", "B", "C"), ("rise", "fall", "fall"), ()), Condition(18.6, 1.0), levels,
+                       range_ps=range_ps)
+
+
+def stand_in(depth, levels=DIP, fail_at=None):
+    """A closed-form pulse depth over skews in place of ngspice; width grows with depth."""
+    def simulate(requests):
+        for sweep, skews in requests:
+            if fail_at is not None and fail_at(skews):
+                sweep.failed[skews] = "stand-in failure"
+                continue
+            value = depth(skews)
+            extreme = levels.start - value if levels.dip else levels.start + value
+            kind = levels.kind(extreme)
+            sweep.points[skews] = Pulse(kind, extreme, value, None if kind == "none" else 10.0 + 20.0 * value)
+    return simulate
+
+
+def ramp_depth(onset, slope=0.1, level=0.6):
+    """Depth that passes the 0.6 V output threshold of a 1.2 V dip exactly at the onset."""
+    return lambda distance: min(max(level + slope * (distance - onset), 0.0), 1.3)
+
+
+def onsets(sweep, predicate):
+    return [least([sweep.onset(ray, predicate, 1.0) for ray in sweep.searched(sector, predicate)])
+            for sector in sweep.sectors()]
+
+
+# types
+
+@pytest.mark.parametrize("levels, level, below, beyond", [
+    (DIP, 0.6, "none", "runt"), (DIP, 0.24, "runt", "full"),
+    (BUMP, 0.6, "none", "runt"), (BUMP, 0.96, "runt", "full"),
+])
+def test_type_just_short_of_and_past_each_threshold(levels, level, below, beyond):
+    toward = -1 if levels.dip else 1
+    assert levels.kind(level - toward * MV) == below
+    assert levels.kind(level + toward * MV) == beyond
+
+
+def test_depth_of_a_bump_is_positive():
+    result = pulse(BUMP, {"extreme": 0.9, "final": 0.01, "away": 1e-10, "back": 2e-10})
+    assert result.kind == "runt" and result.depth == pytest.approx(0.9) and result.width == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"extreme": 0.5, "final": 1.2, "back": 2e-10}, "no away crossing"),
+    ({"extreme": 0.1, "final": 1.2, "away": 1e-10}, "no back crossing"),
+    ({"extreme": 0.5, "final": 0.9, "away": 1e-10, "back": 2e-10}, "short of the near slew threshold"),
+    ({"extreme": 0.5, "final": 1.2, "away": 1e-10, "back": 2e-10, "again": 3e-10}, "twice"),
+    ({"extreme": 0.5, "away": 1e-10, "back": 2e-10}, "no output value"),
+    ({"extreme": 0.5, "final": 1.2, "away": 2e-10, "back": 1e-10}, "before it crosses away"),
+])
+def test_pulse_without_the_measures_its_type_needs_fails(values, message):
+    with pytest.raises(HazardError, match=message):
+        pulse(DIP, values)
+
+
+def test_no_crossing_needs_no_crossing_measures():
+    result = pulse(DIP, {"extreme": 0.61, "final": 1.2})
+    assert result.kind == "none" and result.width is None and result.depth == pytest.approx(0.59)
+
+
+# pairs
+
+def test_pair_onsets_bisected_to_one_ps():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: ramp_depth(36.0)(skews[0])))
+    runt, full = onsets(sweep, "runt")[0], onsets(sweep, "full")[0]
+    assert onsets(sweep, "runt")[1] is None
+    assert 36.0 <= runt.at <= 37.0 and 35.0 <= runt.before < 36.0 and runt.resolved
+    # full where 0.6 + 0.1 (s - 36) passes 0.96 V of depth, at s = 39.6
+    assert 39.6 <= full.at <= 40.6 and full.before < 39.6
+    assert not sweep.capped and not sweep.no_pulse
+
+
+def test_pair_onset_on_the_negative_side_by_its_distance():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: ramp_depth(52.0)(-skews[0])))
+    runt = onsets(sweep, "runt")[1]
+    assert onsets(sweep, "runt")[0] is None
+    assert 52.0 <= runt.at <= 53.0 and runt.skews[0] == -runt.at
+
+
+def test_pulse_at_simultaneous_arrival_has_onset_zero():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: 0.8))
+    assert [onset.at for onset in onsets(sweep, "runt")] == [0.0, 0.0]
+    assert glitch.judge(sweep, 20.0, 1.0).verdict == "flagged"
+
+
+def test_no_pulse_in_range_is_reported():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: 0.1))
+    assert sweep.no_pulse and onsets(sweep, "runt") == [None, None]
+    assert glitch.judge(sweep, 20.0, 1.0).verdict == "no pulse"
+
+
+def test_failed_fixture_makes_the_sweep_not_measured():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: ramp_depth(36.0)(skews[0]),
+                                       fail_at=lambda skews: 36.0 < skews[0] < 38.0))
+    assert sweep.failed
+    assert glitch.judge(sweep, 20.0, 1.0).verdict == "not measured"
+
+
+def test_cap_leaves_the_onset_unresolved():
+    sweep = sweep_for(1, range_ps=800.0)
+    search([sweep], {**SETTINGS, "pair_cap": 19}, stand_in(lambda skews: ramp_depth(336.0)(skews[0])))
+    runt = onsets(sweep, "runt")[0]
+    assert sweep.capped and not runt.resolved and runt.at - runt.before > 1.0
+
+
+def test_window_to_the_range_end_is_open():
+    # depth, and with it the width, grows up to the range end
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: max(0.6 + 0.01 * (skews[0] - 36.0), 0.0)))
+    side, = glitch.sides(sweep, 1.0)
+    assert side.open and side.widest[0] == (77.0,)
+    assert "range end" in glitch.widest_text(side)
+
+
+def test_window_closing_one_ps_inside_the_range_is_closed():
+    sweep = sweep_for(1)
+    search([sweep], SETTINGS, stand_in(lambda skews: 0.9 if 36.0 < skews[0] < 76.0 else 0.0))
+    side, = glitch.sides(sweep, 1.0)
+    assert not side.open
+    ends = sorted(distance for distance, result in sweep.ray_points(sweep.rays[0]) if result.kind != "none")
+    assert 75.0 <= ends[-1] < 76.0
+
+
+# triples
+
+def hexagon_position(skews):
+    """Position round the unit-spread hexagon of a point, for the stand-ins."""
+    unit = tuple(value / spread(skews) for value in skews)
+    best = min((abs(direction(2, k + share / 1000)[0] - unit[0]) + abs(direction(2, k + share / 1000)[1] - unit[1]),
+                k + share / 1000) for k in range(6) for share in range(1000))
+    return best[1]
+
+
+def test_triple_least_spread_on_the_diagonal():
+    # runts where A rises at least 22 ps before both B and C fall: least spread 22 ps at s1 = s2
+    sweep = sweep_for(2)
+    search([sweep], SETTINGS, stand_in(lambda skews: min(max(0.6 + 0.1 * (min(skews) - 22.0), 0.0), 1.3)))
+    found = [onset for onset in onsets(sweep, "runt") if onset is not None]
+    assert {sector_name(("A", "B", "C"), k, 2) for k, onset in enumerate(onsets(sweep, "runt")) if onset} == \
+        {"A<C<B", "A<B<C"}
+    assert all(22.0 <= onset.at <= 23.0 for onset in found)
+    assert not sweep.capped
+
+
+def test_triple_least_spread_inside_a_sector():
+    # onset spread 30 + 40 |u - 0.3| along sector A<C<B, far beyond the range elsewhere
+    def depth(skews):
+        if spread(skews) == 0 or not skews[0] >= skews[1] >= 0:
+            return 0.0
+        u = skews[1] / skews[0]
+        return min(max(0.6 + 0.1 * (spread(skews) - 30.0 - 40.0 * abs(u - 0.3)), 0.0), 1.3)
+
+    sweep = sweep_for(2, range_ps=100.0)
+    search([sweep], SETTINGS, stand_in(depth))
+    runt = onsets(sweep, "runt")[0]
+    assert 30.0 <= runt.at <= 31.5
+    assert abs(runt.ray.position - 0.3) < 0.05
+    # the start rays alone put it at u = 0.5, 38 ps
+    assert sweep.searches[(0, "runt")] >= 3
+
+
+def test_sector_names_follow_the_arrival_order():
+    assert [sector_name(("A", "B", "C"), k, 2) for k in range(6)] == \
+        ["A<C<B", "A<B<C", "B<A<C", "B<C<A", "C<B<A", "C<A<B"]
+    assert all(spread(direction(2, k + 0.37)) == pytest.approx(1.0) for k in range(6))
+
+
+# verdict
+
+def pulse_at(kind, width=None):
+    return Pulse(kind, {"none": 1.0, "runt": 0.5, "full": 0.1}[kind], 0.0, width)
+
+
+def hand_sweep(points):
+    """A pair sweep with the given points along its two sides, nothing searched."""
+    sweep = sweep_for(1, range_ps=60.0)
+    sweep.rays = [Ray(0.0, (1.0,), True), Ray(1.0, (-1.0,), True)]
+    for skew, result in points.items():
+        sweep.points[(skew,)] = result
+        sweep.rays[0 if skew >= 0 else 1].distances.append(abs(skew))
+    for ray in sweep.rays:
+        ray.distances.append(0.0)
+    sweep.points.setdefault((0.0,), pulse_at("none"))
+    return sweep
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("near, verdict", [(19.9, "flagged"), (20.1, "marginal"), (22.1, "passes")])
+def test_glitch_flag_just_past_the_limit_on_both_sides(sign, near, verdict):
+    sweep = hand_sweep({sign * near: pulse_at("none"), sign * (near + 0.8): pulse_at("runt", 5.0),
+                        sign * 60.0: pulse_at("runt", 9.0)})
+    result = glitch.judge(sweep, 20.0, 1.0)
+    assert result.verdict == verdict and result.nearest == pytest.approx(near)
+
+
+def test_nearest_onset_over_both_sides():
+    sweep = hand_sweep({-30.0: pulse_at("none"), -30.5: pulse_at("runt", 4.0), -60.0: pulse_at("runt", 4.0),
+                        25.0: pulse_at("none"), 25.6: pulse_at("runt", 3.0), 60.0: pulse_at("runt", 4.0)})
+    assert glitch.judge(sweep, 20.0, 1.0).nearest == pytest.approx(25.0)
+    sweep = hand_sweep({-25.0: pulse_at("none"), -25.5: pulse_at("runt", 4.0), -60.0: pulse_at("runt", 4.0),
+                        30.0: pulse_at("none"), 30.6: pulse_at("runt", 3.0), 60.0: pulse_at("runt", 4.0)})
+    assert glitch.judge(sweep, 20.0, 1.0).nearest == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("widths", [(12.0, 15.0), (15.0, 12.0)])
+def test_widest_pulse_in_both_orders(widths):
+    points = [((40.0,), pulse_at("full", widths[0])), ((50.0,), pulse_at("full", widths[1])),
+              ((45.0,), pulse_at("runt", 13.0))]
+    skews, result = widest(points)
+    assert result.width == 15.0 and skews == ((40.0,) if widths[0] == 15.0 else (50.0,))
+
+
+@pytest.mark.parametrize("slews, loads, expected", [
+    ([18.6, 329.4, 2507.4], [1.0, 64.8, 300.0], (18.6, 1.0)),
+    ([400.0, 90.0], [30.0, 2.5], (90.0, 2.5)),
+])
+def test_fastest_condition_from_the_job(slews, loads, expected):
+    assert glitch.fastest(slews, loads) == Condition(*expected)
+
+
+def test_point_on_a_ray_is_rounded_once():
+    assert point_on((1.0, 0.5), 0.0) == (0.0, 0.0)
+    assert point_on((-1.0,), 36.1234567) == (-36.123457,)
+    assert not math.copysign(1.0, point_on((-1.0,), 0.0)[0]) < 0
+
+
+def inside_sector_depth(skews):
+    if spread(skews) == 0 or not skews[0] >= skews[1] >= 0:
+        return 0.0
+    return min(max(0.6 + 0.1 * (spread(skews) - 30.0 - 40.0 * abs(skews[1] / skews[0] - 0.3)), 0.0), 1.3)
+
+
+def test_least_search_out_of_halvings_is_reported():
+    sweep = sweep_for(2, range_ps=100.0)
+    search([sweep], {**SETTINGS, "halvings": 1}, stand_in(inside_sector_depth))
+    assert sweep.searches[(0, "runt")] == 1 and sweep.least_open[(0, "runt")] > 0.5
+    side = next(side for side in glitch.sides(sweep, 1.0) if side.sector == 0)
+    assert "least not found" in glitch.onset_text(side.runt, sweep.range_ps, side.search_left["runt"])
+
+
+@pytest.mark.parametrize("spread_ps, expected", [(40.0, 1.0), (100.0, 1.0), (101.0, 1.01), (3000.0, 30.0)])
+def test_least_tolerance_is_the_step_or_a_share(spread_ps, expected):
+    from ugli.hazard import least_tolerance
+
+    assert least_tolerance(SETTINGS, spread_ps) == pytest.approx(expected)
