@@ -134,6 +134,7 @@ def test_cap_leaves_the_onset_unresolved():
     search([sweep], {**SETTINGS, "pair_cap": 19}, stand_in(lambda skews: ramp_depth(336.0)(skews[0])))
     runt = onsets(sweep, "runt")[0]
     assert sweep.capped and not runt.resolved and runt.at - runt.before > 1.0
+    assert len(sweep.points) == 19
 
 
 def test_window_to_the_range_end_is_open():
@@ -188,6 +189,12 @@ def test_triple_least_spread_inside_a_sector():
     runt = onsets(sweep, "runt")[0]
     assert 30.0 <= runt.at <= 31.5
     assert abs(runt.ray.position - 0.3) < 0.05
+    # the search stops once both neighbouring rays lie within half a ps of it at its spread
+    places = sorted(ray.position for ray in sweep.searched(0, "runt"))
+    index = places.index(runt.ray.position)
+    for neighbour in (places[index - 1], places[index + 1]):
+        assert runt.at * abs(neighbour - runt.ray.position) <= 0.5
+    assert (0, "runt") not in sweep.least_open
     # the start rays alone put it at u = 0.5, 38 ps
     assert sweep.searches[(0, "runt")] >= 3
 
@@ -266,7 +273,8 @@ def inside_sector_depth(skews):
 def test_least_search_out_of_halvings_is_reported():
     sweep = sweep_for(2, range_ps=100.0)
     search([sweep], {**SETTINGS, "halvings": 1}, stand_in(inside_sector_depth))
-    assert sweep.searches[(0, "runt")] == 1 and sweep.least_open[(0, "runt")] > 0.5
+    # after one halving the neighbours lie an eighth of the edge away, some 4 ps at 32 ps of spread
+    assert sweep.searches[(0, "runt")] == 1 and sweep.least_open[(0, "runt")] > 3.0
     side = next(side for side in glitch.sides(sweep, 1.0) if side.sector == 0)
     assert "least not found" in glitch.onset_text(side.runt, sweep.range_ps, side.search_left["runt"])
 
@@ -276,3 +284,26 @@ def test_least_tolerance_is_the_step_or_a_share(spread_ps, expected):
     from ugli.hazard import least_tolerance
 
     assert least_tolerance(SETTINGS, spread_ps) == pytest.approx(expected)
+
+
+def test_linear_width_is_checked_once_and_not_split():
+    # width 10 + 20 x depth grows in a straight line once the depth passes 0.6 V, until it is clipped at 1.3 V
+    sweep = sweep_for(1, range_ps=800.0)
+    search([sweep], SETTINGS, stand_in(lambda skews: min(max(0.6 + 0.001 * (skews[0] - 36.0), 0.0), 1.3)))
+    assert sweep.width_rounds == 1
+    assert sweep.width_misses and max(sweep.width_misses.values()) < 1.0
+    assert len(sweep.points) < 60
+
+
+def test_bending_width_is_split_to_the_share_of_its_width():
+    # depth and width grow with the square of the skew past the onset, so a midpoint misses the line
+    sweep = sweep_for(1, range_ps=400.0)
+    search([sweep], SETTINGS, stand_in(lambda skews: max(0.0, 0.6 + 1e-4 * (skews[0] - 36.0) ** 2)
+                                       if skews[0] > 36.0 else 0.0))
+    assert sweep.width_rounds >= 2
+    assert max(sweep.width_misses.values()) > 1.0
+    # every interval left between pulsing start-ray points was judged within 1 ps or 2.5 % of its width
+    run = sweep.ray_points(sweep.rays[0])
+    for (near, a), (far, b) in zip(run, run[1:]):
+        if a.width is not None and b.width is not None and far - near > 2.0:
+            assert (0.0, near, far) in sweep.checked

@@ -10,6 +10,7 @@ from ugli.cli import hazard_misses
 from ugli.hazard import HazardSweeper, Pulse, point_on, search, spread
 from ugli.kit import open_kit
 from ugli.liberty_read import KitLibrary
+from ugli.table import Condition
 from ugli.logic import events
 
 from test_hazard import DIP, SETTINGS, ramp_depth, stand_in, sweep_for
@@ -155,15 +156,22 @@ def test_dip_point_keys_match_the_ray():
 
 
 def test_onset_shared_by_two_sectors_is_listed_once():
+    # pulses only where B and C arrive together: both A-first sectors have their least on the diagonal
     sweep = sweep_for(2)
     unseen.assign_hazards([sweep], UNSEEN)
-    search([sweep], SETTINGS, stand_in(lambda skews: min(max(0.6 + 0.1 * (min(skews) - 22.0), 0.0), 1.3)))
+    search([sweep], SETTINGS, stand_in(lambda skews: 1.0 if skews[0] == skews[1] and skews[0] > 22.0 else 0.0))
     unseen.predict_hazards([sweep], 1.0, lambda sweep: 31.0)
-    # both A-first sectors search the diagonal, which may hold the least of both
-    listed = [(row["kind"], tuple(row["direction"])) for row in sweep.onsets_listed]
-    assert len(set(listed)) == len(listed)
-    found = {}
-    for side in glitch.sides(sweep, 1.0):
-        for onset in (side.runt, side.full):
-            found.setdefault((onset.predicate, tuple(round(v, 9) for v in onset.ray.direction)), onset)
-    assert sorted(listed) == sorted(found)
+    shared = [side.runt.ray.position for side in glitch.sides(sweep, 1.0)]
+    assert shared == [1.0, 1.0]
+    assert [(row["kind"], row["direction"]) for row in sweep.onsets_listed] == [("runt", [1.0, 1.0]),
+                                                                              ("full", [1.0, 1.0])]
+
+
+def test_near_seeds_lie_two_ps_to_a_ramp_from_their_onset():
+    sweep = searched_pair(seed_settings={**UNSEEN, "pair_points": 200})
+    onsets = [row["spread_ps"] for row in sweep.onsets_listed]
+    near = [row for row in sweep.predicted if row["id"].startswith(f"{sweep.event.name}/") and "/h" in row["id"]
+            and int(row["id"].rsplit("/h", 1)[1]) >= 100]
+    assert len(near) == 100
+    for row in near:
+        assert any(2.0 - 1e-6 <= abs(row["skews_ps"][0] - onset) <= 31.0 + 1e-6 for onset in onsets)

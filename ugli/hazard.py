@@ -165,7 +165,7 @@ class HazardSweep:
     width_misses: dict = field(default_factory=dict)
     width_pending: list = field(default_factory=list)
     searches: dict = field(default_factory=dict)  # (sector, predicate) -> halvings so far
-    least_open: dict = field(default_factory=dict)  # (sector, predicate) -> neighbour gap left when halvings ran out
+    least_open: dict = field(default_factory=dict)  # (sector, predicate) -> ray spacing left when halvings ran out
     unseen_draw: list = field(default_factory=list)
     predicted: list = field(default_factory=list)
     onsets_listed: list = field(default_factory=list)
@@ -416,9 +416,16 @@ def least_tolerance(settings: dict, spread_ps: float) -> float:
 
 
 def narrow(sweep: HazardSweep, sector: int, predicate: str, settings: dict, want) -> None:
-    """Add rays halfway to the neighbours of the sector's least onset until their onsets lie
-    within half the tolerance of it in skew, at most halvings times. Spread moves by up to
-    twice a move in skew, so the least spread between them is then within the tolerance."""
+    """Add rays halfway to the neighbours of the sector's least onset until, at the onset's
+    spread, they lie within half the tolerance of it, at most halvings times.
+
+    Each ray's onset is only known to its final interval, so the rays' own onsets cannot
+    tell how close they are. Their spacing can: two unit-spread directions a share du of a
+    sector edge apart are du apart in skew, so at spread L their points are L du apart, and
+    spread moves by at most twice a move in skew. A least that lies between the rays is then
+    at most the tolerance below the rays' own, as long as the onset moves smoothly with the
+    direction.
+    """
     step = float(settings["onset_ps"])
     rays = sweep.searched(sector, predicate)
     onsets = [sweep.onset(ray, predicate, step) for ray in rays]
@@ -429,21 +436,16 @@ def narrow(sweep: HazardSweep, sector: int, predicate: str, settings: dict, want
     halvings = sweep.searches.get((sector, predicate), 0)
     tolerance = least_tolerance(settings, best.at)
     places = positions(rays, sector)
-    gaps = []
-    for neighbour in (index - 1, index + 1):
-        if not 0 <= neighbour < len(rays):
-            continue
-        other = onsets[neighbour]
-        gap = math.inf if other.at is None else max(abs(a - b) for a, b in zip(best.skews, other.skews))
-        if gap > tolerance / 2:
-            gaps.append((gap, neighbour, other))
-    if not gaps:
+    wide = [(best.at * abs(places[neighbour] - places[index]), neighbour, onsets[neighbour])
+            for neighbour in (index - 1, index + 1) if 0 <= neighbour < len(rays)]
+    wide = [item for item in wide if item[0] > tolerance / 2]
+    if not wide:
         sweep.least_open.pop((sector, predicate), None)
         return
     if halvings >= int(settings["halvings"]):
-        sweep.least_open[(sector, predicate)] = max(gap for gap, _, _ in gaps)
+        sweep.least_open[(sector, predicate)] = max(spacing for spacing, _, _ in wide)
         return
-    for _, neighbour, other in gaps:
+    for _, neighbour, other in wide:
         position = (places[index] + places[neighbour]) / 2 % 6
         found = [ray for ray in sweep.rays if abs(ray.position - position) < 1e-12]
         if found:
