@@ -115,7 +115,7 @@ Depth is the size of the swing from the start level, and width is the time betwe
 
 The search works along rays from simultaneous arrival, on which the arrival spread is the distance from the origin. A pair has two rays, its two sides. For a triple, the points of unit spread form a hexagon whose corners are the directions where two arrivals coincide (``s1 = 0``, ``s2 = 0``, ``s1 = s2``) and whose six edges are the arrival-order sectors. A triple starts with 12 rays, the six corners and the middle of each sector, so the lines where two inputs arrive together are always searched. Each start ray gets 9 points from the origin to the range ``R``, so a pair starts on the same 17 uniform skews as a merge pair. ``R`` is the largest kit delay plus the largest kit output transition of the switching pins, over both output edges, plus two input ramps. The merge range leaves out the transition, but a full pulse needs the output to reach the far slew threshold first (at 18.6 ps and 300 fF that is near 3.1 ns, against a merge range of 1.9 ns).
 
-Every change of type along a ray is bisected until its interval is at most 1 ps (``[hazard] onset_ps``), separately for "passes the output threshold" and "passes the far threshold", so a jump from none straight to full still has a runt onset. A ray's onset is the boundary nearest the origin, and a pulse at the origin is an onset of 0. Within each triple sector the ray of least onset gets new rays halfway to its neighbours, each started at the nearer neighbouring onset and stepped inwards or outwards until it brackets its own. This repeats round the new least until the neighbours' onset points lie within half the onset step of it in skew, which bounds the least spread between them to 1 ps because spread moves by at most twice a move in skew, or for at most 10 halvings. Width is refined along the start rays like ``t_out``: a midpoint that misses the straight line between two pulsing neighbours by more than 1 ps splits the interval, for at most 6 rounds. A pair may take 200 points and a triple 3000 at one condition. A capped sweep leaves the onsets it did not finish unresolved, and ``ugli sweep`` then fails.
+Every change of type along a ray is bisected until its interval is at most 1 ps (``[hazard] onset_ps``), separately for "passes the output threshold" and "passes the far threshold", so a jump from none straight to full still has a runt onset. A ray's onset is the boundary nearest the origin, and a pulse at the origin is an onset of 0. Within each triple sector the ray of least onset gets new rays halfway to its neighbours, each started at the nearer neighbouring onset and stepped inwards or outwards until it brackets its own. This repeats round the new least until, at its spread ``L``, both neighbouring rays lie within half the tolerance of it, for at most 10 halvings. Two directions a share ``du`` of a sector edge apart are ``L du`` apart in skew at spread ``L``, and spread moves by at most twice a move in skew, so a least between the rays lies at most the tolerance below theirs, as long as the onset moves smoothly with the direction. The rays' own onsets cannot serve as the test, because each is only known to its 1 ps interval. The tolerance is 1 ps, or 1 % of the spread where that is more (``least_share``), because at 2507.4 ps and 300 fF the onsets lie near 3.7 ns and only the fastest condition is judged. A search that runs out of halvings is reported with the spacing it reached, and fails ``ugli sweep`` at the fastest condition. Width is refined along the start rays like ``t_out``: a midpoint that misses the straight line between two pulsing neighbours by more than 1 ps, or 2.5 % of its width where that is more (half the bench's bound), splits the interval, for at most 6 rounds. A pair may take 200 points and a triple 3000 at one condition. A capped sweep leaves the onsets it did not finish unresolved, and ``ugli sweep`` then fails.
 
 Glitch verdict
 --------------
@@ -150,6 +150,18 @@ figure                          what it is                                      
 ==============================  ======================================================  ============
 
 Each is a ``[[spec]]`` row of ``signoff/ugli.toml`` and an accuracy gate, so it fails CI when missed and never stands on ``signoff/pending`` (``ugli pending`` refuses such a row). The bench fails outright when a prediction file is missing or garbled, a sweep was not measured or lacks points, its own controlling pin differs from the file's, an input crossing lands more than 0.1 ps from its intended arrival, or any simulation fails. An event whose table misses is listed in ``[unseen] left_out`` as ``CELL:EVENT``. It is still swept and simulated, and its ratio printed, but it is left out of the actions, the worst values and the gated figures, and it stands on ``signoff/pending`` as ``spec:event:CELL:EVENT`` with its measured ratio. The bench fails when a left-out event passes again, so that it is taken back.
+
+Hazard sweeps are judged by the same bench from ``hazards.json``. Each sweep draws its seeds from the same seed, the cell, event and condition before any deck runs (``unseen.draw_hazard``), 6 for a pair and 12 for a triple, and places them once the onsets are known: half uniform along the start rays of the sides or sectors that pulse, and half 2 ps to one input ramp beyond or short of a reported onset. A triple adds two points per pulsing sector at seeded directions off its rays, 2 ps short of the sector's least runt onset, which must not pass the output threshold, and every side or sector without pulses adds its range end, which must read none. Each point carries the type read off its ray (none where its neighbours differ, inside a final onset interval) and, for a full pulse, the width interpolated along the ray. The bench simulates every point and checks its type and width, and for every reported onset it simulates 2 ps nearer the origin, which must not pass the onset's threshold, and 2 ps farther, which must, then bisects its own onset to 0.25 ps.
+
+==============================  ===============================================================  ============
+figure                          what it is                                                       limit
+==============================  ===============================================================  ============
+``hazard_type_misses``          seeded points whose simulated type differs from the table's      0
+``hazard_width_worst_ratio``    worst \|w_pred − w_sim\| over max(5 % of w_sim, 2 ps) of full pulses  at most 1
+``hazard_onset_worst_miss_ps``  largest distance of a reported onset from the bench's own        at most 2 ps
+==============================  ===============================================================  ============
+
+The deliberate bug ``tests/faults/onset_shift.patch`` places the later pin of a hazard fixture 3 ps late while the tables keep the intended skews, so the onsets of Ar_Bf_C1 read 3 ps near. Its ``[[fault]]`` sweeps that pair again at 18.6 ps and 1 fF and must fail ``hazard_onset_worst_miss_ps`` (``tests/test_hazard_fault.py``).
 
 The deliberate bug ``tests/faults/sign_reversal.patch`` negates the skews in the sweep's stimulus writer while the tables keep the intended skews. Its ``[[fault]]`` sweeps Ar_Br_C1 again at 18.6 ps and 1 fF in signoff's copy and must fail ``unseen_worst_ratio``. The later pin then arrives at ``−s``, so for the last arrival controlling the stored ``t_out`` at skew ``s`` is about ``max(d_A, d_B − s)`` instead of ``max(d_A, s + d_B)``, which is off by about ``|s|``. Settling sees the error at both ends, doubles the range twice to 461 ps and reports the sweep not settled, and the unseen points spread over that range. In the run of ``tests/test_unseen_fault.py`` at commit e0541c8 the faulted copy read a worst ratio of 101.8, at a skew of 195 ps. ``tests/test_unseen_fault.py`` applies the patch to a copy and checks that the bench reads a ratio far above 1 there, not a failure, and that the same sweep without the patch passes.
 
@@ -209,9 +221,11 @@ module                     what it holds
 ``ugli/sectors.py``        a triple's sectors, their gap coordinates, cells and the triangles of the cells
 ``ugli/refine.py``         pair and triple refinement rounds, triangle centres and the splits of cells
 ``ugli/mis.py``            the sweeper: baselines, estimates, stimulus, start grid, settling
+``ugli/hazard.py``         hazard fixtures and their typed pulses, rays, the onset search and the least spread of a sector
+``ugli/glitch.py``         the glitch verdict of each hazard sweep, its report tables, CSV and depth plots
 ``ugli/verdicts.py``       actions, derate factors, worst values and the arc verdicts
-``ugli/unseen.py``         the draw of unseen skews, the prediction file and the bench's results read back
-``benches/unseen.py``      the signoff bench that judges the predictions, sharing no code with ``ugli``
+``ugli/unseen.py``         the draw of unseen skews and hazard seeds, the prediction files and the bench's results read back
+``benches/unseen.py``      the signoff bench that judges the merge and hazard predictions, sharing no code with ``ugli``
 ``ugli/report.py``         the CSV, Markdown and plot writers, and the commit that names a report
 ``ugli/files.py``          replacing a written file by renaming, so no reader sees half of it
 ``ugli/pending.py``        the pending list and its rules
@@ -226,9 +240,9 @@ A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``
 Sign-off and CI
 ---------------
 
-``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions and Af_Bf_Cf at 329.4 ps and 64.8 fF) and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, and the sign reversal that the unseen ratio must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF, and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF) and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three merge rows and three hazard rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that the unseen ratio must catch, and the onset shift that the onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
-``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
+``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``, and ``NAME:spec:hazard_*``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 
 Parts not built yet
 -------------------
@@ -239,7 +253,6 @@ Each part below is not built, and ``signoff/pending`` lists it under the row giv
 part                                           pending row
 =============================================  ==============================
 the other five cells of the first release      ``spec:cell:NAME``
-hazard fixtures and the glitch verdict         ``spec:hazards``
 reconvergent merges                            ``spec:reconvergent``
 Monte Carlo                                    ``spec:montecarlo``
 MIS-bounded early and late Liberty pair        ``spec:mis_liberty``
@@ -249,8 +262,6 @@ Verilog models and Yosys mapping               ``spec:yosys``
 Dask executor for the pool                     ``spec:executor:dask``
 sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
 =============================================  ==============================
-
-Hazard fixtures will measure the output extreme, which always exists, and the pulse edges only where the extreme passes the output threshold. Each gives one of three typed results: no crossing, runt (past the output threshold but not the far slew threshold), or full pulse. Hazards get a separate glitch verdict and no timing action, because a glitch on a net whose final value is unchanged is no setup or hold error.
 
 Monte Carlo will follow "De-convolving Variability in Technology/Circuit Co-Design", section II.A: one run with all parameters varied, then one run per parameter, with samples drawn from one fixed seed (numpy ``PCG64``) and one deck per sample, at the typical corner only, because the kit's statistical file is centred there. Supply has 3σ = 50 mV and temperature 3σ = 10 °C. Each kit parameter found in the ``mos_tt_stat`` section of ``cornerMOSlv.lib`` is normal with mean ``norm`` and σ = \|norm\| × rvar / num_sigmas, because ngspice's ``gauss`` takes a relative variation. UGLI draws every value itself and writes it as a ``.param`` after the ``.lib`` line. The measured quantity is the shift of the worst slow-down and worst speed-up arc of each cell, against the SIS delays of the same sample, with a 20 ps maximum step checked against 5 ps at one point per cell. The report gives σ/μ with a 95 % bootstrap interval, compares the total with the linear and the root-sum-square sum of the single-parameter results, and regresses the full run on all parameters as in "Design for Manufacturability with Regular Fabrics in Digital Integrated Circuits", section 6.1. A deck at nominal must reproduce ``mos_tt``, and UGLI's σ of one arc's shift must agree with the σ that ngspice draws itself from ``mos_tt_stat`` over 200 seeds.
 
@@ -262,8 +273,6 @@ Rules for parts not built yet
 Reconvergent merges are a separate event kind. Their sweep stores the first and the last crossing to the final value, the first is compared with STA early and the last with STA late, and the compositions take only the arcs that exist for that output edge. In sg13g2_o21ai_1 with A1 rising, A2 falling and B1 rising, A2 can only raise the falling output, so it takes no part. Until then the sweep refuses these events (``spec:reconvergent``).
 
 The early Liberty takes the fastest SIS or MIS output slew at each point and the late Liberty the slowest, and both slews are checked at the unseen (slew, load) points. The sweeps already store the output slew of every point and the own SIS slew of every pin. The timed-path bracket includes a path in which a stage with tied inputs drives single-input stages (``spec:mis_liberty``).
-
-The glitch verdict reports, per condition, the skew at which runts begin and the skew at which full pulses begin. A window that reaches the end of the sweep range is marked open. The glitch limit (20 ps at the fastest condition) applies to the onset skew, not to the width of the window (``spec:hazards``). The planned stage reuses the merge circuit with the output extreme as its required measure and the two output-threshold crossings as optional ones, and types each point against the Liberty's own thresholds. Pairs bisect the output threshold and the far threshold separately to 1 ps on each side of zero skew. Triples also search the lines ``s1 = 0``, ``s2 = 0`` and ``s1 = s2`` and rays in each arrival-order sector, because the least arrival spread of a pulse region can lie on the diagonal, and report each sector on its own. A review of that plan before it was built found 21 faults, H1 to H21 of the review table, whose fixes belong to the build.
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, so their fixes are to be built with it; the figures in them are the reviewer's estimates, not runs.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - sg13g2_nand3_1 with A rising, B falling and C = 1 reaches only 1.145 V at skew 0 (18.6 ps, 1 fF), so a crossing measure fails while ngspice exits 0. Judged per deck, 13 of 16 sweep points and every fixture batched beside them would be lost, and with them all 136 hazard events.
      - serious
      - Failures are judged per fixture, with optional measures declared per fixture. Hazard fixtures measure the output extreme, which always exists, and give typed results (no crossing, runt, full pulse).
-     - ``tests/test_pool.py::test_optional_measure_may_fail``, ``test_required_measure_that_failed_is_not_cached`` and ``test_failed_measure_leaves_its_neighbours_measured``. Hazard fixtures are not built: ``spec:hazards``.
+     - ``tests/test_pool.py::test_optional_measure_may_fail``, ``test_required_measure_that_failed_is_not_cached`` and ``test_failed_measure_leaves_its_neighbours_measured``. The hazard fixture requires only the extreme and the output at the stop time (``ugli/decks/hazard.sp.j2``, ``tests/test_hazard.py::test_no_crossing_needs_no_crossing_measures``).
    * - R4
      - The pulse depth moves continuously from none to full with skew, so every hazard event has a runt window. A rule that sends every runt window to avoid would mark every arc of all six cells.
      - serious
      - Hazards get a separate glitch verdict with a glitch limit, and timing actions come from merge events only.
-     - The sweep takes merge events only. The glitch verdict is not built: ``spec:hazards``.
+     - Timing actions come from merge sweeps only, and hazards get the glitch verdict (``ugli/glitch.py``, ``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides``).
    * - R5
      - A rule that the error must settle within 1 ps at both ends can never be met. For sg13g2_nand3_1 A, B falling, S(+20 ps) = −23.2 ps and S(+40 ps) = −44.2 ps, because the composition that does not control the output keeps moving 1 ps per ps, so all 152 merges would end not settled.
      - serious
@@ -160,8 +160,8 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R30
      - A glitch limit on the signed onset skew lets sg13g2_nand3_1 A↑B↓ pass (runts from +36 ps) and flags its mirror A↓B↑ (runts from −52 ps), the same dip of Y. sg13g2_xnor2_1 A↑B↑ has runts on both sides.
      - serious
-     - Judge the distance from zero of the nearest runt onset on each side, and report two onsets for two-sided windows. Not built yet.
-     - ``spec:hazards``.
+     - Judge the distance from zero of the nearest runt onset on each side, and report two onsets for two-sided windows.
+     - ``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides`` and ``test_nearest_onset_over_both_sides``; in the run of the budget table A↑B↓ and A↓B↑ are judged by their spreads of 38.5 and 54.1 ps.
    * - R31
      - The last fixture's netlist ``.meas`` results are printed a second time after a ``.control`` block ends in batch mode.
      - minor
@@ -191,7 +191,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - sg13g2_nand3_1 with C = 1, A rising and B falling at 18.6 ps and 1 fF has no crossing up to skew 38 ps, runts from 40 to 59 ps and full pulses from 60 ps to the end of the sweep at 300 ps. A window of full pulses therefore measures the sweep range, and every hazard would be flagged.
      - serious
      - Report the onset skews of runts and full pulses, mark a window that reaches the range end as open, and apply the glitch limit to the onset skew.
-     - Not built: ``spec:hazards``.
+     - ``tests/test_hazard.py::test_window_to_the_range_end_is_open``, ``test_window_closing_one_ps_inside_the_range_is_closed``.
    * - C5
      - sg13g2_nand3_1 A and B falling at 329.4 ps have a worst speed-up of −42.73, −62.93 and −99.83 ps at 1, 20 and 64.8 fF. The line between 1 and 64.8 fF gives −59.73 ps at 20 fF, a miss of 3.20 ps (5.08 %) against a 3.15 ps bound, and for A and B rising the worst slow-down of 37.49, 35.09 and 36.66 ps is missed by 2.15 ps (6.1 %). Both extremes sit on the kink of the compositions.
      - serious
@@ -606,104 +606,169 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A triple's onsets searched by bisection along grid rows and columns miss a least arrival spread that lies on the diagonal. For A rising, B and C falling, runts need the shorter of the two skews past some overlap, whose least spread lies on s1 = s2; with grid lines 15 ps apart a 16 ps onset would read as 30 ps and pass the 20 ps limit.
      - serious
      - Also search the lines s1 = 0, s2 = 0 and s1 = s2 and rays in each arrival-order sector, and refine there. A closed-form stand-in with its least spread on the diagonal tests it.
-     - Not built: ``spec:hazards``.
+     - The 12 start rays include the six corners where two arrivals coincide, and rays are added round each sector's least onset (``hazard.narrow``). ``tests/test_hazard.py::test_triple_least_spread_on_the_diagonal`` and ``test_triple_least_spread_inside_a_sector``; Ar_Br_Cf has its least on ``s1 = 0`` in the run of the budget table.
    * - H2
      - A bench that only checks that the type changes 2 ps either side of a predicted runt onset passes when the table gives the full-pulse onset in its place.
      - serious
      - Check that the point nearer zero does not cross and the point farther out does, and check full-pulse onsets against the far threshold the same way. A test moves one onset by 3 ps and swaps the two, and the bench must fail both.
-     - Not built: ``spec:hazards``.
+     - The bench simulates 2 ps nearer the origin, which must not pass the onset's threshold, and 2 ps farther, which must, for runt and full onsets alike, then bisects its own onset. The bench's tests of a 3 ps shift and of swapped onsets (``tests/test_hazard_bench.py``), and ``tests/test_hazard_fault.py`` with the ``[[fault]]`` ``onset_shift.patch``.
    * - H3
      - Where the type jumps from no crossing to full pulse within the last 1 ps interval there is no runt onset to judge, and where pulses already occur at zero skew the flag would read distant boundaries.
      - moderate
      - Bisect the output threshold and the far threshold as separate yes or no tests, and flag at distance zero when the point at zero skew already pulses.
-     - Not built: ``spec:hazards``.
+     - Each threshold is its own yes or no test along a ray, and a pulse at the origin is onset 0 (``tests/test_hazard.py::test_pair_onsets_bisected_to_one_ps``, ``test_pulse_at_simultaneous_arrival_has_onset_zero``).
    * - H4
      - An onset figure given as a count or ratio has no settled unit.
      - moderate
      - The bench bisects the true onset to 0.25 ps in its own decks and prints the largest onset miss in ps, held by its own row.
-     - Not built: ``spec:hazards``.
+     - ``hazard_onset_worst_miss_ps`` with its ``[[spec]]`` row, at most 2 ps (``tests/test_hazard_bench.py``).
    * - H5
      - A width ratio read as predicted over simulated passes every underestimate, and passes with no full point judged.
      - moderate
      - The figure is the largest \|w_pred − w_sim\| / max(5 % of w_sim, 2 ps), printed with the number of points judged, and the bench fails when none was.
-     - Not built: ``spec:hazards``.
+     - ``hazard_width_worst_ratio`` with ``hazard_full_judged`` printed beside it, and no figure when no full point was judged (``tests/test_hazard_bench.py``).
    * - H6
      - Seeds within one ramp of zero skew are all no crossing for A rising, B falling at 18.6 ps, whose runts begin near +36 ps, so CI might judge no width.
      - moderate
      - Place half the seeds at offsets from the predicted onsets, drawn before any deck runs, and require a least number of judged points of each type.
-     - Not built: ``spec:hazards``.
+     - Half the seeds lie 2 ps to one ramp from a reported onset, and the uniform half only on rays of sides that pulse (``tests/test_hazard_predictions.py::test_points_lie_on_the_pulsing_side_or_near_an_onset``, ``test_seed_does_not_change_the_simulated_points``).
    * - H7
      - Triple widths were not to be refined, points near a triple's onsets had no prediction, and 2 ps either side has no direction in two skews, so the triple gate would pass by default.
      - moderate
      - Refine triple widths like the merge triples, predict from the refined boundary, check each onset along the ray from the origin, and fail where too many points have no prediction.
-     - Not built: ``spec:hazards``.
+     - Partly fixed. Widths are refined along the triple's 12 start rays, not over the plane, and the bench judges seeded points on those rays, below each sector's least onset at seeded directions off the rays, and every onset along its own ray. Between rays the report claims only the least onset, so no width is predicted there. ``tests/test_hazard_predictions.py::test_below_least_points_of_a_triple``; a null prediction is counted and fails the bench above a quarter of a sweep's points.
    * - H8
      - One least spread per triple loses a second pulse region, such as C first instead of A first.
      - moderate
      - Report onsets per arrival-order sector, and define the sides and the arrival spread beside the skew definition in ``doc/design.rst``.
-     - Not built: ``spec:hazards``.
+     - Onsets are reported per side and per arrival-order sector, and spread is defined beside the skew in ``doc/design.rst`` (``tests/test_hazard.py::test_sector_names_follow_the_arrival_order``).
    * - H9
      - An onset beyond the range reads as no pulse; A falling, B rising has runts from −52 ps, so its full pulses may begin beyond a range near 60 ps.
      - moderate
      - Print beyond the range, double a side while the depth still grows at its end, and treat a hazard with no pulse anywhere as an error.
-     - Not built: ``spec:hazards``.
+     - The hazard range adds the kit output transition (H22). An onset beyond it reads "none within R" with R, and a hazard with no pulse at all reads no pulse and fails the sweep (``tests/test_hazard.py::test_no_pulse_in_range_is_reported``). Range doubling was not built, because with the transition every full onset of sg13g2_nand3_1 lies inside the range in the run of the budget table.
    * - H10
      - Fixed 50, 20 and 80 % thresholds would follow no change of the Liberty's, and a bench with the same constants would agree with the error.
      - moderate
      - Sweep and bench read the thresholds from the Liberty, and a test moves a threshold and sees the type change.
-     - Not built: ``spec:hazards``.
+     - Levels come from the Liberty header for the pulse's first edge (``tests/test_hazard_predictions.py::test_levels_follow_the_liberty_thresholds`` moves the output and far thresholds and sees the type change).
    * - H11
      - A failed fixture inside a bisection or a cap reached leaves the onset undefined.
      - moderate
      - Report the onset as an unresolved interval, flag it where the interval reaches within the glitch limit, and fail CI on an unresolved onset at the fastest condition.
-     - Not built: ``spec:hazards``.
+     - A failed fixture leaves the sweep not measured, and ``ugli sweep`` fails (``tests/test_hazard.py::test_failed_fixture_makes_the_sweep_not_measured``, ``tests/test_cli_verdicts.py::test_failed_hazard_sweep_makes_sweep_exit_non_zero``). A capped bisection leaves its onset unresolved, which ``ugli sweep`` reports and fails on (``tests/test_hazard.py::test_cap_leaves_the_onset_unresolved``).
    * - H12
      - ``.meas MIN`` gives the lowest simulated sample; near an onset a 20 mV error can move the onset by 1 ps.
      - moderate
      - A largest time step tied to the input slew, a test that halving it moves an onset by less than 0.25 ps, and a finer step in the bench.
-     - Not built: ``spec:hazards``.
+     - ``tests/test_second_simulation.py::test_hazard_onset_does_not_depend_on_step`` (the sweep's 1 ps step against 0.25 ps near the runt onset of Ar_Bf_C1 at 18.6 ps and 1 fF). The bench uses its own finer step.
    * - H13
      - Caps of 80 and 400 points give up to 25,920 hazard fixtures for nand3_1 with no count in the budget table.
      - moderate
      - Expected counts per hazard and condition go into the budget table, and the report gives the actual counts and the capped sweeps.
-     - Not built: ``spec:hazards``.
+     - The budget table gives the counts of the whole run.
    * - H14
      - In an open window the widest pulse sits at the range end and describes the range, not the cell.
      - minor
      - Mark it as at the range end.
-     - Not built: ``spec:hazards``.
+     - ``tests/test_hazard.py::test_window_to_the_range_end_is_open``.
    * - H15
      - Depth as start level less extreme is negative for a bump.
      - minor
      - Depth is the size of the swing from the start level, with a unit test on a bump.
-     - Not built: ``spec:hazards``.
+     - ``tests/test_hazard.py::test_depth_of_a_bump_is_positive``.
    * - H16
      - The fastest condition was named as 18.6 ps and 1 fF.
      - minor
      - Take it from the job's least slew and load.
-     - Not built: ``spec:hazards``.
+     - ``glitch.fastest`` takes the job's least slew and load (``tests/test_hazard.py::test_fastest_condition_from_the_job``).
    * - H17
      - Which end of the last 1 ps interval is reported, and whether within 20 ps includes 20 ps, was open, so an onset read at 20.4 ps may truly be at 19.6 ps.
      - minor
      - Report the pulsing point nearest zero, take within as at most, and mark onsets within 2 ps of the limit as marginal.
-     - Not built: ``spec:hazards``.
+     - The onset is reported at the pulsing end, and the flag judges the near end of the final interval, which errs towards flagging (H23); an onset up to 2 ps beyond the limit is marginal (``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides``).
    * - H18
      - A final-value check at the output threshold passes an output still recovering, and a second dip (possible in xnor2_1) would be taken as the first pulse's width.
      - minor
      - Require the final value past the near slew threshold, and mark a point with a second crossing as multi-pulse.
-     - Not built: ``spec:hazards``.
+     - The output at the stop time must lie past the near slew threshold, and a second crossing away fails the fixture (``tests/test_hazard.py::test_pulse_without_the_measures_its_type_needs_fails``).
    * - H19
      - Only hazard pairs were to get a plot.
      - minor
      - Each triple gets a plot of depth against arrival spread.
-     - Not built: ``spec:hazards``.
+     - ``glitch.plot_depths`` plots depth along the least-onset ray of a triple at the fastest condition.
    * - H20
      - The tests left findings H1 to H3, H6 and H11 unguarded and did not name the hand-written deck point.
      - minor
      - Tests for each, and the deck test at A rising, B falling, C = 1, 18.6 ps and 1 fF in ``tests/test_second_simulation.py``.
-     - Not built: ``spec:hazards``.
+     - ``tests/test_hazard.py``, ``tests/test_hazard_predictions.py``, ``tests/test_hazard_bench.py`` and the three hazard tests of ``tests/test_second_simulation.py``.
    * - H21
      - The plan left out the glitch-distance definition in ``doc/design.rst``, the comment on ``glitch_ps``, point counts in the budget, the pending rows, width refinement and both-sided onsets for triples, and the wording of no crossing (the start side of the output threshold, not the far side).
      - minor
      - Each is part of building the stage.
-     - Not built: ``spec:hazards``.
+     - ``doc/design.rst`` (Definitions, Hazard sweeps, Glitch verdict, Budgets), the ``glitch_ps`` comment in ``ugli/default.toml``, and ``signoff/pending`` without ``spec:hazards``.
+   * - H22
+     - The merge range is too short for hazards at a fast slew into a real load. At 18.6 ps and 300 fF it is about 1.9 ns, while for A rising, B falling (C = 1) runts begin near 1.82 ns and full pulses near 3.11 ns, so every event would read "no full pulse" and a shallow runt as its widest pulse.
+     - serious
+     - The hazard range adds the largest kit output transition of the switching pins (4298 ps there), because a full pulse needs the output to reach the far slew threshold first.
+     - ``tests/test_hazard_predictions.py::test_hazard_range_holds_the_output_transition``; full onsets of every event lie inside the range in the run of the budget table.
+   * - H23
+     - Judging the flag at the pulsing end of the final interval overstates the distance by up to 1 ps, so a true onset at 19.6 ps read as 20.4 ps would pass.
+     - moderate
+     - The flag judges the near end of the interval; the table gives the pulsing end.
+     - ``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides``.
+   * - H24
+     - Uniform seeds on any ray fall on the pulse-free side of a nand3_1 pair about half the time, so CI could judge no full pulse, and claims of "no pulse within R" were never simulated by the bench.
+     - moderate
+     - Uniform seeds lie on start rays of sides or sectors that pulse, and each side or sector without pulses adds a point at the range end that must read none.
+     - ``tests/test_hazard_predictions.py::test_points_lie_on_the_pulsing_side_or_near_an_onset``.
+   * - H25
+     - The onset moves with the input waveform by more than 2 ps (39.0 ps with 18.6 ps as the 20 to 80 % time, 34.5 ps as the whole ramp), so a hand deck or bench with another ramp disagrees.
+     - moderate
+     - Sweep, bench and hand decks all use a straight ramp whose 20 to 80 % time is the Liberty slew (31 ps for 18.6 ps).
+     - ``tests/test_second_simulation.py::test_hazard_point_against_hand_deck`` (extreme within 5 mV, width within 0.5 ps) and ``test_hazard_runt_onset_against_hand_decks``.
+   * - H26
+     - The report had no far end for a window that closes inside the range, one open flag for runts and full pulses together, and a triple plot of one ray only.
+     - minor
+     - The window column gives runts and full pulses each as open or with the spread where they end. The triple plot stays on the least-onset ray, which the verdict rests on, and ``hazards.csv`` holds every point with its depth.
+     - ``tests/test_hazard.py::test_window_closing_one_ps_inside_the_range_is_closed``.
+   * - H27
+     - Stopping the least-spread search when neighbouring onsets lie within 1 ps in skew allows 2 ps of spread. Built that way, with half a ps in skew, it could not stop at all: every ray bisects the same lattice of distances, so neighbouring onsets differ by whole steps of 1 ps however close the rays are, and a stand-in with its least inside a sector ran to the halving limit.
+     - minor
+     - Stop when the neighbouring rays lie within half the tolerance of the least at its spread, which the onsets' intervals do not blur.
+     - ``tests/test_hazard.py::test_triple_least_spread_inside_a_sector``.
+   * - H28
+     - A fixture that fails on the start grid had no rule.
+     - minor
+     - Any failed fixture leaves the sweep not measured, and ``ugli sweep`` fails.
+     - ``tests/test_hazard.py::test_failed_fixture_makes_the_sweep_not_measured``.
+   * - H29
+     - The plan's budget was a range, with caps that allow 172,800 points for nand3_1.
+     - minor
+     - The budget table gives the counts of the whole run.
+     - ``doc/design.rst`` Budgets.
+   * - H30
+     - The edit of ``spec:hazards`` and the closing note's figures were not planned.
+     - minor
+     - Both are part of the work.
+     - ``signoff/pending``.
+   * - H31
+     - A width midpoint was never judged: once simulated it splits its interval, so the next round saw two new intervals and asked for their midpoints, and Ar_Bf_C1 at 18.6 ps and 1 fF took 109 points where 38 do.
+     - moderate
+     - The midpoints asked for are kept and judged against the interval they came from.
+     - ``tests/test_hazard.py::test_linear_width_is_checked_once_and_not_split`` and ``test_bending_width_is_split_to_the_share_of_its_width``.
+   * - H32
+     - At 2507.4 ps and 300 fF a triple's onsets lie near 3.7 ns, where a 1 ps search across rays takes some 12 halvings per sector and a 1 ps width refinement splits widths of several nanoseconds down to a few ps, although only the fastest condition is judged and the bench allows 5 % of the width.
+     - moderate
+     - The least-spread search stops at 1 ps or 1 % of the spread (``least_share``), and widths are refined to 1 ps or 2.5 % of the width (``width_miss_pct``), half the bench's bound as the SIS refinement keeps half the arc bound. A search that runs out of halvings is reported, and fails ``ugli sweep`` at the fastest condition.
+     - ``tests/test_hazard.py::test_least_tolerance_is_the_step_or_a_share``, ``test_least_search_out_of_halvings_is_reported``.
+   * - H33
+     - ``tests/test_cli_verdicts.py::test_failed_sweep_makes_run_exit_non_zero`` failed the merge sweeps but ran the whole hazard stage in ngspice with one worker.
+     - minor
+     - The test fails the hazard sweeps too and checks that they read not measured.
+     - ``tests/test_cli_verdicts.py::test_failed_sweep_makes_run_exit_non_zero``.
+   * - H34
+     - Two sectors that share their least onset on the corner ray between them listed it twice for the bench.
+     - minor
+     - Onsets are listed once per ray and threshold.
+     - ``tests/test_hazard_predictions.py::test_onset_shared_by_two_sectors_is_listed_once``.

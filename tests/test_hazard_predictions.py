@@ -18,10 +18,10 @@ from test_hazard import DIP, SETTINGS, ramp_depth, stand_in, sweep_for
 UNSEEN = config.load()["unseen"]
 
 
-def searched_pair(onset=36.0, seed_settings=UNSEEN):
-    sweep = sweep_for(1)
+def searched_pair(onset=36.0, seed_settings=UNSEEN, slope=0.1, range_ps=77.0):
+    sweep = sweep_for(1, range_ps=range_ps)
     unseen.assign_hazards([sweep], seed_settings)
-    search([sweep], SETTINGS, stand_in(lambda skews: ramp_depth(onset)(skews[0])))
+    search([sweep], SETTINGS, stand_in(lambda skews: ramp_depth(onset, slope)(skews[0])))
     unseen.predict_hazards([sweep], 1.0, lambda sweep: 31.0)
     return sweep
 
@@ -168,7 +168,8 @@ def test_onset_shared_by_two_sectors_is_listed_once():
 
 
 def test_near_seeds_lie_two_ps_to_a_ramp_from_their_onset():
-    sweep = searched_pair(seed_settings={**UNSEEN, "pair_points": 200})
+    # runts from 36 ps and full pulses from 72 ps, more than a 31 ps ramp apart
+    sweep = searched_pair(seed_settings={**UNSEEN, "pair_points": 200}, slope=0.01, range_ps=150.0)
     onsets = [row["spread_ps"] for row in sweep.onsets_listed]
     near = [row for row in sweep.predicted if row["id"].startswith(f"{sweep.event.name}/") and "/h" in row["id"]
             and int(row["id"].rsplit("/h", 1)[1]) >= 100]
