@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep predictions at unseen skews, judged against our own ngspice decks."""
+"""Merge and hazard tables of the sweep, judged against our own ngspice decks."""
 
 import argparse
 import bisect
@@ -29,6 +29,16 @@ PLACEMENT_TOLERANCE_PS = 0.1
 LEAD_PS = 50.0
 ANCHOR_SHARE = 0.25
 ANCHOR_FLOOR_PS = 5.0
+PREDICTIONS = "predictions.json"
+HAZARDS = "hazards.json"
+PULSES = ("none", "runt", "full")
+DIRECTION_TOLERANCE = 1e-6
+UNPREDICTED_SHARE = 0.25
+WIDTH_SHARE = 0.05
+WIDTH_FLOOR_PS = 2.0
+ONSET_PROBE_PS = 2.0
+ONSET_REACH_PS = 10.0
+ONSET_RESOLUTION_PS = 0.25
 NGSPICE_TIMEOUT_S = 900
 SUPPLY_PORTS = {"VDD": "vdd", "VPWR": "vdd", "VSS": "0", "VGND": "0"}
 THRESHOLDS = (
@@ -157,6 +167,25 @@ def controlling_pin(tree, pins, edges, side, order) -> str | None:
     return None
 
 
+def first_moves(tree, pins, edges, side) -> list[tuple[str, tuple]]:
+    """Every pin that first moves the output away from its start in some arrival order, with the state it sees."""
+    start = {**side, **{pin: start_value(edge) for pin, edge in zip(pins, edges)}}
+    level = evaluate(tree, start)
+    found = []
+    for order in itertools.permutations(range(len(pins))):
+        values = dict(start)
+        for index in order:
+            before = dict(values)
+            values[pins[index]] = 1 - values[pins[index]]
+            if evaluate(tree, values) != level:
+                del before[pins[index]]
+                move = (pins[index], tuple(sorted(before.items())))
+                if move not in found:
+                    found.append(move)
+                break
+    return found
+
+
 def arrivals(skews) -> list[float]:
     return [0.0, *skews]
 
@@ -204,7 +233,7 @@ def _number(record, key, where) -> float:
     return float(_get(record, key, (int, float), where))
 
 
-def read_predictions(path: Path) -> dict:
+def load_json(path: Path) -> tuple[bytes, dict]:
     try:
         data = path.read_bytes()
     except OSError as error:
@@ -215,7 +244,11 @@ def read_predictions(path: Path) -> dict:
         raise BenchError(f"{path}: not JSON ({error})") from error
     if not isinstance(content, dict):
         raise BenchError(f"{path}: not a JSON object")
+    return data, content
 
+
+def read_header(content: dict, path: Path):
+    """The function tree of a sweep file, once its top-level fields hold."""
     where = str(path)
     if _get(content, "format", int, where) != FORMAT:
         raise BenchError(f"{path}: format {content['format']}, expected {FORMAT}")
@@ -224,33 +257,56 @@ def read_predictions(path: Path) -> dict:
     _number(content, "vdd", where)
     _get(content, "seed", int, where)
     tree = parse_function(content["function"])
-    sweeps = _get(content, "sweeps", list, where)
-    if not sweeps:
+    if not _get(content, "sweeps", list, where):
         raise BenchError(f"{path}: no sweeps")
+    return tree
+
+
+def read_condition(sweep, at: str) -> str:
+    event = _get(sweep, "event", str, at)
+    if _number(sweep, "slew_ps", at) <= 0 or _number(sweep, "load_ff", at) < 0:
+        raise BenchError(f"{at}: slew_ps must be positive and load_ff not negative")
+    at = f"{at} ({event} {sweep['slew_ps']:g}ps {sweep['load_ff']:g}fF)"
+    status = _get(sweep, "status", str, at)
+    if status != "measured":
+        raise BenchError(f"{at}: status is {status!r}, not 'measured'")
+    return at
+
+
+def read_pins(sweep, content: dict, tree, at: str) -> tuple[list, list, dict]:
+    pins = _get(sweep, "pins", list, at)
+    edges = _get(sweep, "edges", list, at)
+    side = _get(sweep, "side", dict, at)
+    if len(pins) not in (2, 3) or not all(isinstance(pin, str) for pin in pins) or len(set(pins)) != len(pins):
+        raise BenchError(f"{at}: pins must be two or three distinct names")
+    if len(edges) != len(pins) or not all(edge in EDGES for edge in edges):
+        raise BenchError(f"{at}: edges must give rise or fall for each pin")
+    if not all(value in (0, 1) and not isinstance(value, bool) for value in side.values()):
+        raise BenchError(f"{at}: side values must be 0 or 1")
+    if set(pins) & set(side) or set(pins) | set(side) != variables(tree) - {content["output"]}:
+        raise BenchError(f"{at}: pins and side must cover the function's inputs exactly once")
+    return pins, edges, side
+
+
+def read_skews(record, key: str, count: int, at: str) -> list:
+    skews = _get(record, key, list, at)
+    if len(skews) != count or not all(
+            isinstance(skew, (int, float)) and not isinstance(skew, bool) and math.isfinite(skew) for skew in skews):
+        raise BenchError(f"{at}: {key} must hold {count} numbers")
+    return skews
+
+
+def read_predictions(path: Path) -> dict:
+    data, content = load_json(path)
+    tree = read_header(content, path)
+    sweeps = content["sweeps"]
 
     ids = set()
     for number, sweep in enumerate(sweeps):
-        at = f"{path}: sweeps[{number}]"
-        event = _get(sweep, "event", str, at)
-        if _number(sweep, "slew_ps", at) <= 0 or _number(sweep, "load_ff", at) < 0:
-            raise BenchError(f"{at}: slew_ps must be positive and load_ff not negative")
-        at = f"{at} ({event} {sweep['slew_ps']:g}ps {sweep['load_ff']:g}fF)"
-        status = _get(sweep, "status", str, at)
-        if status != "measured":
-            raise BenchError(f"{at}: status is {status!r}, not 'measured'")
+        at = read_condition(sweep, f"{path}: sweeps[{number}]")
         if "left_out" not in sweep or not (sweep["left_out"] is None or isinstance(sweep["left_out"], str)):
             raise BenchError(f"{at}: left_out must be null or a reason")
-        pins = _get(sweep, "pins", list, at)
-        edges = _get(sweep, "edges", list, at)
-        side = _get(sweep, "side", dict, at)
-        if len(pins) not in (2, 3) or not all(isinstance(pin, str) for pin in pins) or len(set(pins)) != len(pins):
-            raise BenchError(f"{at}: pins must be two or three distinct names")
-        if len(edges) != len(pins) or not all(edge in EDGES for edge in edges):
-            raise BenchError(f"{at}: edges must give rise or fall for each pin")
-        if not all(value in (0, 1) and not isinstance(value, bool) for value in side.values()):
-            raise BenchError(f"{at}: side values must be 0 or 1")
-        if set(pins) & set(side) or set(pins) | set(side) != variables(tree) - {content["output"]}:
-            raise BenchError(f"{at}: pins and side must cover the function's inputs exactly once")
+        pins, edges, side = read_pins(sweep, content, tree, at)
         output_edge = _get(sweep, "output_edge", str, at)
         if output_edge not in EDGES:
             raise BenchError(f"{at}: output_edge must be rise or fall")
@@ -277,11 +333,7 @@ def read_predictions(path: Path) -> dict:
                 if identifier in ids:
                     raise BenchError(f"{here}: id {identifier!r} is used twice")
                 ids.add(identifier)
-                skews = _get(point, "skews_ps", list, here)
-                if len(skews) != len(pins) - 1 or not all(
-                        isinstance(skew, (int, float)) and not isinstance(skew, bool) and math.isfinite(skew)
-                        for skew in skews):
-                    raise BenchError(f"{here}: skews_ps must hold {len(pins) - 1} numbers")
+                skews = read_skews(point, "skews_ps", len(pins) - 1, here)
                 times = arrivals(skews)
                 given = _get(point, "arrivals_ps", list, here)
                 if len(given) != len(times) or not all(
@@ -301,12 +353,97 @@ def read_predictions(path: Path) -> dict:
     return content
 
 
-def find_predictions(arguments: list[str]) -> list[Path]:
+def read_hazards(path: Path) -> dict:
+    data, content = load_json(path)
+    tree = read_header(content, path)
+    sweeps = content["sweeps"]
+
+    ids = set()
+
+    def new_id(record, here):
+        identifier = _get(record, "id", str, here)
+        if identifier in ids:
+            raise BenchError(f"{here}: id {identifier!r} is used twice")
+        ids.add(identifier)
+        return identifier
+
+    for number, sweep in enumerate(sweeps):
+        at = read_condition(sweep, f"{path}: sweeps[{number}]")
+        pins, edges, side = read_pins(sweep, content, tree, at)
+        output_start = _get(sweep, "output_start", int, at)
+        if output_start not in (0, 1):
+            raise BenchError(f"{at}: output_start must be 0 or 1")
+        _number(sweep, "range_ps", at)
+
+        start = {**side, **{pin: start_value(edge) for pin, edge in zip(pins, edges)}}
+        end = {**side, **{pin: 1 - start_value(edge) for pin, edge in zip(pins, edges)}}
+        if evaluate(tree, start) != output_start or evaluate(tree, end) != output_start:
+            raise BenchError(f"{at}: the function does not hold {content['output']} at {output_start} "
+                             f"before and after this event")
+        if not first_moves(tree, pins, edges, side):
+            raise BenchError(f"{at}: no arrival order moves {content['output']}, so there is no hazard")
+
+        expected = _get(sweep, "expected_points", int, at)
+        points = _get(sweep, "points", list, at)
+        if len(points) != expected:
+            raise BenchError(f"{at}: {len(points)} points, expected_points is {expected}")
+        if not points:
+            raise BenchError(f"{at}: no points")
+        onsets = _get(sweep, "onsets", list, at)
+
+        unpredicted = 0
+        for index, point in enumerate(points):
+            here = f"{at}.points[{index}]"
+            identifier = new_id(point, here)
+            read_skews(point, "skews_ps", len(pins) - 1, here)
+            if "type" not in point:
+                raise BenchError(f"{here}: field 'type' is missing")
+            kind = point["type"]
+            if kind is not None and kind not in PULSES:
+                raise BenchError(f"{here}: type {kind!r} is not one of none, runt, full or null")
+            if "width_ps" not in point:
+                raise BenchError(f"{here}: field 'width_ps' is missing")
+            if kind == "full":
+                if _number(point, "width_ps", here) <= 0:
+                    raise BenchError(f"{here}: a full pulse needs a positive width_ps")
+            elif point["width_ps"] is not None:
+                raise BenchError(f"{here}: width_ps is given on a point whose type is {kind}")
+            if re.search(r"/b\d+$", identifier) and kind != "none":
+                raise BenchError(f"{here}: a point below the least onset must have type none, not {kind}")
+            unpredicted += kind is None
+        if unpredicted > UNPREDICTED_SHARE * len(points):
+            raise BenchError(f"{at}: {unpredicted} of {len(points)} points have no predicted type, "
+                             f"more than {UNPREDICTED_SHARE:.0%}")
+
+        for index, onset in enumerate(onsets):
+            here = f"{at}.onsets[{index}]"
+            new_id(onset, here)
+            if _get(onset, "kind", str, here) not in ("runt", "full"):
+                raise BenchError(f"{here}: kind {onset['kind']!r} is neither runt nor full")
+            direction = read_skews(onset, "direction", len(pins) - 1, here)
+            if abs(max(arrivals(direction)) - min(arrivals(direction)) - 1) > DIRECTION_TOLERANCE:
+                raise BenchError(f"{here}: direction {direction} does not span an arrival spread of 1")
+            spread = _number(onset, "spread_ps", here)
+            if spread < 0:
+                raise BenchError(f"{here}: spread_ps is negative")
+            skews = read_skews(onset, "skews_ps", len(pins) - 1, here)
+            if any(abs(skew - step * spread) > ARRIVAL_TOLERANCE_PS for skew, step in zip(skews, direction)):
+                raise BenchError(f"{here}: skews_ps {skews} are not direction x spread_ps")
+    content["tree"] = tree
+    content["sha256"] = hashlib.sha256(data).hexdigest()
+    return content
+
+
+def find_inputs(arguments: list[str]) -> list[Path]:
     if arguments:
-        return [Path(argument) for argument in arguments]
-    found = sorted(Path("build/mis").glob("**/predictions.json"))
+        paths = [Path(argument) for argument in arguments]
+        for path in paths:
+            if path.name not in (PREDICTIONS, HAZARDS):
+                raise BenchError(f"{path}: name it {PREDICTIONS} or {HAZARDS}, so that the bench knows its kind")
+        return paths
+    found = [path for name in (PREDICTIONS, HAZARDS) for path in sorted(Path("build/mis").glob(f"**/{name}"))]
     if not found:
-        raise BenchError("no predictions.json under build/mis")
+        raise BenchError(f"no {PREDICTIONS} or {HAZARDS} under build/mis")
     return found
 
 
@@ -610,7 +747,7 @@ class Runner:
             (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
             self.folders.put(folder)
 
-    def run(self, name: str, label: str, deck: str, wanted: list[str]) -> dict[str, float]:
+    def run(self, name: str, label: str, deck: str, wanted: list[str], optional=()) -> dict[str, float]:
         folder = self.folders.get()
         try:
             (folder / f"{name}.sp").write_text(deck)
@@ -630,6 +767,9 @@ class Runner:
             raise BenchError(f"{where}: ngspice exit {completed.returncode}")
         for line in log.splitlines():
             if re.match(r"\s*error", line, re.I) or "failed!" in line:
+                measure = re.match(r"\s*(?:error:\s*measure|meas\w*\s+\w+)\s+(\w+)", line, re.I)
+                if measure and measure.group(1).lower() in optional:
+                    continue
                 raise BenchError(f"{where}: {line.strip()}")
         values = {match.group(1).lower(): float(match.group(2))
                   for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
@@ -689,16 +829,31 @@ def collect_points(files: list[dict]) -> list[Point]:
     return points
 
 
-def simulate_point(runner: Runner, setup: Setup, point: Point, key: str) -> dict[str, float]:
-    thresholds = point.thresholds
-    times = arrivals(point.skews_ps)
-    lead = [threshold_delay(thresholds, edge, point.slew_ps) for edge in point.edges]
+def place_ramps(setup: Setup, thresholds, pins, edges, slew_ps: float, skews) -> tuple[dict, list[str]]:
+    """Ramps whose input-threshold crossings fall at the arrivals, the earliest ramp starting at LEAD_PS."""
+    times = arrivals(skews)
+    lead = [threshold_delay(thresholds, edge, slew_ps) for edge in edges]
     base = LEAD_PS + max(offset - time for offset, time in zip(lead, times))
     ramps, measures = {}, []
-    for pin, edge, time, offset in zip(point.pins, point.edges, times, lead):
-        ramps[pin] = (base + time - offset, ramp_time(thresholds, edge, point.slew_ps), edge)
+    for pin, edge, time, offset in zip(pins, edges, times, lead):
+        ramps[pin] = (base + time - offset, ramp_time(thresholds, edge, slew_ps), edge)
         level = thresholds[f"input_threshold_pct_{edge}"] / 100 * setup.vdd
         measures.append(crossing(f"t_{pin.lower()}", net(pin), level, edge))
+    return ramps, measures
+
+
+def input_crossings(values, pins, skews, name: str) -> dict[str, float]:
+    crossings = {pin: values[f"t_{pin.lower()}"] * 1e12 for pin in pins}
+    for pin, time in zip(pins, arrivals(skews)):
+        placed = crossings[pin] - crossings[pins[0]]
+        if abs(placed - time) > PLACEMENT_TOLERANCE_PS:
+            raise BenchError(f"{name}: {pin} crosses at {placed:.3f} ps, placed at {time:.3f} ps")
+    return crossings
+
+
+def simulate_point(runner: Runner, setup: Setup, point: Point, key: str) -> dict[str, float]:
+    thresholds = point.thresholds
+    ramps, measures = place_ramps(setup, thresholds, point.pins, point.edges, point.slew_ps, point.skews_ps)
     out_level = thresholds[f"output_threshold_pct_{point.output_edge}"] / 100 * setup.vdd
     measures += output_measures(point.output, out_level, point.output_edge)
     last_end = max(start + full for start, full, _ in ramps.values())
@@ -709,11 +864,7 @@ def simulate_point(runner: Runner, setup: Setup, point: Point, key: str) -> dict
     values = runner.run(key, point.name, deck, [f"t_{pin.lower()}" for pin in point.pins] + ["t_out", "v_start"])
     check_start(values, out_level, point.output_edge, point.name)
 
-    crossings = {pin: values[f"t_{pin.lower()}"] * 1e12 for pin in point.pins}
-    for pin, time in zip(point.pins, times):
-        placed = crossings[pin] - crossings[point.pins[0]]
-        if abs(placed - time) > PLACEMENT_TOLERANCE_PS:
-            raise BenchError(f"{point.name}: {pin} crosses at {placed:.3f} ps, placed at {time:.3f} ps")
+    crossings = input_crossings(values, point.pins, point.skews_ps, point.name)
     return {"t_sim_ps": values["t_out"] * 1e12 - crossings[point.pins[0]],
             "t_c_ps": crossings[point.ours] - crossings[point.pins[0]]}
 
@@ -821,6 +972,287 @@ def anchor(points: list[Point], results: list[dict], tables: dict) -> list[str]:
     return lines
 
 
+# Hazards
+
+@dataclass
+class HazardSweep:
+    source: int
+    cell: str
+    event: str
+    pins: list
+    edges: list
+    side: dict
+    output: str
+    output_start: int
+    slew_ps: float
+    load_ff: float
+    thresholds: dict
+    tree: tuple
+    points: list
+    onsets: list
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.event}/{self.slew_ps:g}ps_{self.load_ff:g}fF"
+
+
+def hazard_sweeps(files: list[dict]) -> list[HazardSweep]:
+    return [HazardSweep(source, content["cell"], sweep["event"], sweep["pins"], sweep["edges"], sweep["side"],
+                        content["output"], sweep["output_start"], float(sweep["slew_ps"]), float(sweep["load_ff"]),
+                        content["thresholds"], content["tree"], sweep["points"], sweep["onsets"])
+            for source, content in enumerate(files) for sweep in content["sweeps"]]
+
+
+def pulse_levels(thresholds, output_start: int, vdd: float) -> tuple[float, float, float]:
+    """Output, far and near thresholds in volts of a dip (output_start 1) or a bump (0)."""
+    if output_start:
+        names = ("output_threshold_pct_fall", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
+    else:
+        names = ("output_threshold_pct_rise", "slew_upper_threshold_pct_rise", "slew_lower_threshold_pct_rise")
+    return tuple(thresholds[name] / 100 * vdd for name in names)
+
+
+def past(voltage: float, level: float, output_start: int) -> bool:
+    """Strictly beyond level, away from the start."""
+    return voltage < level if output_start else voltage > level
+
+
+def at_start_side(voltage: float, level: float, output_start: int) -> bool:
+    return voltage > level if output_start else voltage < level
+
+
+def pulse_type(extreme_v: float, thresholds, output_start: int, vdd: float) -> str:
+    output, far, _ = pulse_levels(thresholds, output_start, vdd)
+    if past(extreme_v, far, output_start):
+        return "full"
+    return "runt" if past(extreme_v, output, output_start) else "none"
+
+
+def width_ratio(predicted_ps: float, simulated_ps: float) -> float:
+    return abs(predicted_ps - simulated_ps) / max(WIDTH_SHARE * simulated_ps, WIDTH_FLOOR_PS)
+
+
+def simulate_hazard(runner: Runner, setup: Setup, sweep: HazardSweep, skews, key: str, label: str) -> dict:
+    output_level, _, near = pulse_levels(sweep.thresholds, sweep.output_start, setup.vdd)
+    away, back = ("fall", "rise") if sweep.output_start else ("rise", "fall")
+    node = f"v({net(sweep.output)})"
+    ramps, measures = place_ramps(setup, sweep.thresholds, sweep.pins, sweep.edges, sweep.slew_ps, skews)
+    last_end = max(start + full for start, full, _ in ramps.values())
+    shortest = min(full for _, full, _ in ramps.values())
+    step, stop = step_and_stop(shortest, sweep.load_ff, last_end)
+
+    # The return edge starts only after the last input and must settle past the near
+    # threshold, so we give it twice the room that a merge deck leaves for its crossing.
+    stop += stop - last_end
+    measures += [f"meas tran v_extreme {'min' if sweep.output_start else 'max'} {node}",
+                 crossing("t_away", net(sweep.output), output_level, away),
+                 crossing("t_back", net(sweep.output), output_level, back),
+                 f"meas tran t_again when {node}={output_level:.9g} {away}=2",
+                 f"meas tran v_start find {node} at=0",
+                 f"meas tran v_stop find {node} at={stop:.6f}p"]
+    deck = deck_text(setup, f"unseen hazard {label}", ramps, sweep.side, sweep.output, sweep.load_ff, measures,
+                     step, stop)
+    values = runner.run(key, label, deck, [f"t_{pin.lower()}" for pin in sweep.pins] +
+                        ["v_extreme", "v_start", "v_stop"], optional=("t_away", "t_back", "t_again"))
+
+    if not at_start_side(values["v_start"], near, sweep.output_start):
+        raise BenchError(f"{label}: the output starts at {values['v_start']:.4g} V, short of {near:.4g} V")
+    input_crossings(values, sweep.pins, skews, label)
+    if "t_again" in values:
+        raise BenchError(f"{label}: the output crosses {output_level:.4g} V away from its start again at "
+                         f"{values['t_again'] * 1e12:.3f} ps, so there is more than one pulse")
+    if not at_start_side(values["v_stop"], near, sweep.output_start):
+        raise BenchError(f"{label}: the output is at {values['v_stop']:.4g} V at {stop:.1f} ps, so it has not "
+                         f"returned past {near:.4g} V")
+    kind = pulse_type(values["v_extreme"], sweep.thresholds, sweep.output_start, setup.vdd)
+    width = None
+    if kind != "none":
+        missing = [name for name in ("t_away", "t_back") if name not in values]
+        if missing:
+            raise BenchError(f"{label}: the extreme {values['v_extreme']:.4g} V passes {output_level:.4g} V, "
+                             f"but {' and '.join(missing)} found no crossing")
+        width = (values["t_back"] - values["t_away"]) * 1e12
+    return {"sim_type": kind, "extreme_v": values["v_extreme"], "sim_width_ps": width}
+
+
+def judge_point(point: dict, result: dict) -> dict:
+    predicted, simulated = point["type"], result["sim_type"]
+    both_full = predicted == "full" and simulated == "full"
+    return {"id": point["id"], "type": predicted, "width_ps": point["width_ps"], "sim_type": simulated,
+            "extreme_v": result["extreme_v"], "sim_width_ps": result["sim_width_ps"],
+            "ratio": width_ratio(point["width_ps"], result["sim_width_ps"]) if both_full else None,
+            "type_miss": predicted is not None and predicted != simulated}
+
+
+def find_onset(passes, spread_ps: float, label: str) -> float:
+    """Our own onset along the ray, bracketed around spread_ps and bisected to ONSET_RESOLUTION_PS."""
+    offsets = [ONSET_PROBE_PS * count for count in range(1, round(ONSET_REACH_PS / ONSET_PROBE_PS) + 1)]
+    low = high = None
+    if spread_ps == 0:
+        if passes(0.0):
+            return 0.0
+        low = 0.0
+    else:
+        for offset in offsets:
+            distance = max(spread_ps - offset, 0.0)
+            if not passes(distance):
+                low = distance
+                break
+            high = distance
+
+            # a pulse at simultaneous arrival puts the onset there, as the sweep reports it
+            if distance == 0:
+                return 0.0
+        if low is None:
+            raise BenchError(f"{label}: still passes {ONSET_REACH_PS:g} ps nearer the origin than {spread_ps:g} ps")
+    if high is None:
+        for offset in offsets:
+            distance = spread_ps + offset
+            if passes(distance):
+                high = distance
+                break
+            low = distance
+        if high is None:
+            raise BenchError(f"{label}: does not pass up to {ONSET_REACH_PS:g} ps past {spread_ps:g} ps")
+
+    while high - low > ONSET_RESOLUTION_PS:
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def judge_onset(onset: dict, label: str, simulate) -> dict:
+    """simulate(skews) gives a deck's result, so a test can stand in for ngspice."""
+    wanted = ("runt", "full") if onset["kind"] == "runt" else ("full",)
+
+    def passes(distance: float) -> bool:
+        return simulate([step * distance for step in onset["direction"]])["sim_type"] in wanted
+
+    found = find_onset(passes, float(onset["spread_ps"]), f"{label} ({onset['kind']} onset)")
+    return {"id": onset["id"], "kind": onset["kind"], "spread_ps": onset["spread_ps"], "sim_spread_ps": found,
+            "miss_ps": abs(onset["spread_ps"] - found)}
+
+
+def hazard_anchor_points(sweeps: list[HazardSweep]) -> list[Point]:
+    points = []
+    for sweep in sweeps:
+        for pin, state in first_moves(sweep.tree, sweep.pins, sweep.edges, sweep.side):
+            points.append(Point(sweep.source, f"{sweep.event}/anchor", "anchor", None, sweep.name, sweep.cell,
+                                sweep.event, sweep.pins, sweep.edges, sweep.side, sweep.output,
+                                "fall" if sweep.output_start else "rise", sweep.slew_ps, sweep.load_ff, [], 0.0,
+                                pin, sweep.thresholds, pin, state))
+    return points
+
+
+def judge_hazards(runner: Runner, setup: Setup, sweeps: list[HazardSweep], jobs: int):
+    """Every point and onset of the sweeps, and the delays of the kit anchor."""
+    singles = list({single_key(point): point for point in hazard_anchor_points(sweeps)}.values())
+
+    def judge_at_point(sweep, point, key):
+        skews = [float(skew) for skew in point["skews_ps"]]
+        return judge_point(point, simulate_hazard(runner, setup, sweep, skews, key, f"{sweep.cell} {point['id']}"))
+
+    def judge_along_ray(sweep, onset, number):
+        probes = itertools.count()
+        label = f"{sweep.cell} {onset['id']}"
+
+        def simulate(skews):
+            where = ",".join(f"{skew:.3f}" for skew in skews)
+            return simulate_hazard(runner, setup, sweep, skews, f"onset{number}_{next(probes)}",
+                                   f"{label} at {where} ps")
+
+        return judge_onset(onset, label, simulate)
+
+    failed = threading.Event()
+
+    def guarded(function, *arguments):
+        if failed.is_set():
+            return None
+        try:
+            return function(*arguments)
+        except BaseException:
+            failed.set()
+            raise
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as executor:
+        single_futures = [executor.submit(guarded, simulate_single, runner, setup, point, f"hazard_single{number}")
+                          for number, point in enumerate(singles)]
+        point_futures, onset_futures = [], []
+        points = onsets = 0
+        for sweep in sweeps:
+            point_futures.append([executor.submit(guarded, judge_at_point, sweep, point, f"hazard{points + index}")
+                                  for index, point in enumerate(sweep.points)])
+            onset_futures.append([executor.submit(guarded, judge_along_ray, sweep, onset, onsets + index)
+                                  for index, onset in enumerate(sweep.onsets)])
+            points += len(sweep.points)
+            onsets += len(sweep.onsets)
+        for future in [*single_futures, *itertools.chain(*point_futures, *onset_futures)]:
+            error = future.exception()
+            if error is not None:
+                executor.shutdown(wait=True, cancel_futures=True)
+                raise error
+
+    judged = [(sweep, [future.result() for future in mine], [future.result() for future in theirs])
+              for sweep, mine, theirs in zip(sweeps, point_futures, onset_futures)]
+    return judged, singles, [{"d_c_ps": future.result()} for future in single_futures]
+
+
+def hazard_table(judged) -> list[str]:
+    lines = [f"{'hazard point':<44} {'skews_ps':>17} {'type':>5} {'sim':>5} {'extreme_v':>9} {'width_ps':>8} "
+             f"{'sim_ps':>8} {'ratio':>7} miss"]
+    for sweep, points, _ in judged:
+        for point, record in zip(sweep.points, points):
+            skews = ",".join(f"{float(skew):.3f}" for skew in point["skews_ps"])
+            width = "-" if record["width_ps"] is None else f"{record['width_ps']:.3f}"
+            simulated = "-" if record["sim_width_ps"] is None else f"{record['sim_width_ps']:.3f}"
+            ratio = "-" if record["ratio"] is None else f"{record['ratio']:.4f}"
+            lines.append(f"{sweep.cell + ' ' + record['id']:<44} {skews:>17} {record['type'] or 'null':>5} "
+                         f"{record['sim_type']:>5} {record['extreme_v']:9.4f} {width:>8} {simulated:>8} "
+                         f"{ratio:>7} {'yes' if record['type_miss'] else 'no'}")
+    lines.append(f"{'hazard onset':<44} {'kind':>5} {'direction':>17} {'spread_ps':>9} {'sim_ps':>8} {'miss_ps':>8}")
+    for sweep, _, onsets in judged:
+        for onset, record in zip(sweep.onsets, onsets):
+            direction = ",".join(f"{float(step):.3f}" for step in onset["direction"])
+            lines.append(f"{sweep.cell + ' ' + record['id']:<44} {record['kind']:>5} {direction:>17} "
+                         f"{float(record['spread_ps']):9.3f} {record['sim_spread_ps']:8.3f} "
+                         f"{record['miss_ps']:8.3f}")
+    return lines
+
+
+def hazard_figure_lines(judged) -> list[str]:
+    points = [record for _, mine, _ in judged for record in mine]
+    onsets = [record for _, _, theirs in judged for record in theirs]
+    ratios = [record["ratio"] for record in points if record["ratio"] is not None]
+    lines = [f"hazard_points = {len(points)}",
+             f"hazard_full_judged = {len(ratios)}",
+             f"hazard_unpredicted = {sum(record['type'] is None for record in points)}",
+             f"hazard_onsets = {len(onsets)}",
+             f"hazard_type_misses = {sum(record['type_miss'] for record in points)}"]
+
+    # with nothing to judge a figure stays unprinted, so signoff finds its row not measured
+    if ratios:
+        lines.append(f"hazard_width_worst_ratio = {worst(ratios):.4f}")
+    if onsets:
+        lines.append(f"hazard_onset_worst_miss_ps = {worst(record['miss_ps'] for record in onsets):.4f}")
+    return lines
+
+
+def rounded(record: dict, *names: str) -> dict:
+    return {**record, **{name: round(record[name], 6) for name in names if record[name] is not None}}
+
+
+def write_hazard_record(path: Path, content: dict, judged) -> None:
+    record = {"format": 1, "bench": "benches/unseen.py", "hazards": str(path), "sha256": content["sha256"],
+              "corner": content["corner"], "cell": content["cell"],
+              "points": [rounded(point, "extreme_v", "sim_width_ps", "ratio")
+                         for _, points, _ in judged for point in points],
+              "onsets": [rounded(onset, "sim_spread_ps", "miss_ps") for _, _, onsets in judged for onset in onsets]}
+    write_atomically(path.parent / "hazards_judged.json", record)
+
+
 # Output
 
 def figure_name(*parts: str) -> str:
@@ -847,8 +1279,11 @@ def write_record(path: Path, content: dict, points: list[Point], results: list[d
             "event": point.event, "slew_ps": point.slew_ps, "load_ff": point.load_ff,
             "skews_ps": point.skews_ps, "controlling": point.ours, "t_out_ps": point.predicted_ps,
             **{name: round(value, 6) for name, value in result.items()}})
-    target = path.parent / "unseen.json"
-    handle, temporary = tempfile.mkstemp(prefix=".unseen.", suffix=".json", dir=path.parent)
+    write_atomically(path.parent / "unseen.json", record)
+
+
+def write_atomically(target: Path, record: dict) -> None:
+    handle, temporary = tempfile.mkstemp(prefix=f".{target.stem}.", suffix=".json", dir=target.parent)
     try:
         with os.fdopen(handle, "w") as stream:
             json.dump(record, stream, indent=1)
@@ -914,8 +1349,9 @@ def default_jobs() -> int:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Judge sweep predictions at unseen skews with fresh ngspice runs.")
-    parser.add_argument("files", nargs="*", help="predictions.json files (default: every one under build/mis)")
+    parser = argparse.ArgumentParser(description="Judge the sweep's merge and hazard tables with fresh ngspice runs.")
+    parser.add_argument("files", nargs="*",
+                        help=f"{PREDICTIONS} and {HAZARDS} files (default: every one under build/mis)")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: UGLI_JOBS, else the core count)")
     arguments = parser.parse_args(argv)
 
@@ -931,8 +1367,8 @@ def main(argv=None) -> int:
         except ValueError:
             raise BenchError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number") from None
 
-        paths = find_predictions(arguments.files)
-        files = [read_predictions(path) for path in paths]
+        paths = find_inputs(arguments.files)
+        files = [read_hazards(path) if path.name == HAZARDS else read_predictions(path) for path in paths]
         liberty = kit_liberty(corner)
         for path, content in zip(paths, files):
             if not math.isclose(content["vdd"], vdd, rel_tol=0, abs_tol=1e-9):
@@ -946,7 +1382,7 @@ def main(argv=None) -> int:
             content["thresholds"] = thresholds
         cells = {content["cell"] for content in files}
         if len(cells) != 1:
-            raise BenchError(f"predictions of more than one cell: {', '.join(sorted(cells))}")
+            raise BenchError(f"sweep files of more than one cell: {', '.join(sorted(cells))}")
         cell = cells.pop()
         setup = Setup(header, netlist, vdd, cell, subckt_ports(netlist, cell))
         for path, content in zip(paths, files):
@@ -958,27 +1394,47 @@ def main(argv=None) -> int:
                 raise BenchError(f"{path}: the function's pins are not all ports of {cell}")
         library = read_liberty(liberty)
         tables = {content["output"]: kit_tables(library, liberty, cell, content["output"]) for content in files}
-        points = collect_points(files)
 
+        merges = [(path, content) for path, content in zip(paths, files) if path.name != HAZARDS]
+        hazards = [(path, content) for path, content in zip(paths, files) if path.name == HAZARDS]
+        points = collect_points([content for _, content in merges])
+        sweeps = hazard_sweeps([content for _, content in hazards])
         runner = Runner(work, jobs)
-        results = simulate_all(runner, setup, points, jobs)
-        anchors = anchor(points, results, tables)
+        results, anchors, judged, hazard_anchors = [], [], [], []
+        if points:
+            results = simulate_all(runner, setup, points, jobs)
+            anchors = anchor(points, results, tables)
+        if sweeps:
+            judged, singles, delays = judge_hazards(runner, setup, sweeps, jobs)
+            hazard_anchors = anchor(singles, delays, tables)
     except BenchError as error:
         print(f"unseen: {error}", file=sys.stderr)
         return 1
 
-    print_table(points, results)
-    print("\n".join(anchors))
-    for source, (path, content) in enumerate(zip(paths, files)):
-        mine = [(point, result) for point, result in zip(points, results) if point.source == source]
-        try:
-            write_record(path, content, [point for point, _ in mine], [result for _, result in mine])
-        except OSError as error:
-            print(f"unseen: {path.parent / 'unseen.json'}: cannot write it ({error})", file=sys.stderr)
-            return 1
-
+    if points:
+        print_table(points, results)
+        print("\n".join(anchors))
+    if sweeps:
+        print("\n".join(hazard_table(judged)))
+        print("\n".join(hazard_anchors))
     try:
-        lines, passing = figure_lines(points, results)
+        for source, (path, content) in enumerate(merges):
+            mine = [(point, result) for point, result in zip(points, results) if point.source == source]
+            target = path.parent / "unseen.json"
+            write_record(path, content, [point for point, _ in mine], [result for _, result in mine])
+        for source, (path, content) in enumerate(hazards):
+            target = path.parent / "hazards_judged.json"
+            write_hazard_record(path, content, [entry for entry in judged if entry[0].source == source])
+    except OSError as error:
+        print(f"unseen: {target}: cannot write it ({error})", file=sys.stderr)
+        return 1
+
+    lines, passing = [], []
+    try:
+        if points:
+            lines, passing = figure_lines(points, results)
+        if sweeps:
+            lines += hazard_figure_lines(judged)
     except BenchError as error:
         print(f"unseen: {error}", file=sys.stderr)
         return 1

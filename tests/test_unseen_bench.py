@@ -403,7 +403,7 @@ def test_missing_file_refused(signoff_files, tmp_path):
 def test_nothing_under_build_mis_refused(signoff_files, tmp_path):
     completed, simulated = run_bench([], signoff_files, tmp_path)
     assert completed.returncode != 0
-    assert "no predictions.json under build/mis" in completed.stderr
+    assert "no predictions.json or hazards.json under build/mis" in completed.stderr
     assert not simulated
 
 
