@@ -1050,8 +1050,10 @@ def simulate_hazard(runner: Runner, setup: Setup, sweep: HazardSweep, skews, key
                  f"meas tran t_again when {node}={output_level:.9g} {away}=2",
                  f"meas tran v_start find {node} at=0",
                  f"meas tran v_stop find {node} at={stop:.6f}p"]
+    # The analysis runs ten steps past the measured stop, because its last time point can
+    # fall just short of the stop time and a find there then fails as out of interval.
     deck = deck_text(setup, f"unseen hazard {label}", ramps, sweep.side, sweep.output, sweep.load_ff, measures,
-                     step, stop)
+                     step, stop + 10 * step)
     values = runner.run(key, label, deck, [f"t_{pin.lower()}" for pin in sweep.pins] +
                         ["v_extreme", "v_start", "v_stop"], optional=("t_away", "t_back", "t_again"))
 

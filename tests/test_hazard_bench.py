@@ -211,13 +211,15 @@ def test_hazard_deck_of_a_runt(signoff_files):
     assert "meas tran t_again when v(n_y)=0.6 fall=2" in runner.deck
     assert set(runner.optional) == {"t_away", "t_back", "t_again"}
     assert {"v_extreme", "v_stop", "t_a", "t_b"} <= set(runner.wanted)
-    stop = re.search(r"^tran \S+ (\S+)p", runner.deck, re.M).group(1)
-    assert f"meas tran v_stop find v(n_y) at={stop}p" in runner.deck
+    step, end = (float(value) for value in re.search(r"^tran (\S+)p (\S+)p", runner.deck, re.M).groups())
+    stop = float(re.search(r"meas tran v_stop find v\(n_y\) at=(\S+)p", runner.deck).group(1))
+    # the analysis runs past the measured stop, whose find would fail where the last point falls short
+    assert end == pytest.approx(stop + 10 * step)
 
     # the return edge gets twice the room that a merge deck leaves after its last ramp
     last_end = max(float(end) for end in re.findall(r"pwl\(0 \S+ \S+p \S+ (\S+)p", runner.deck))
     _, merge_stop = bench.step_and_stop(31.0, 1.0, last_end)
-    assert float(stop) == pytest.approx(last_end + 2 * (merge_stop - last_end))
+    assert stop == pytest.approx(last_end + 2 * (merge_stop - last_end))
 
 
 def test_hazard_deck_of_a_bump(signoff_files):
