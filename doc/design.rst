@@ -289,7 +289,7 @@ work              count
 SIS               every timing group and both edges, grid, checks and additions: 3382 fixtures for sg13g2_nand3_1
 MIS pairs         70 merge pairs at 9 conditions, at most 120 points each: up to 75,600 points
 MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,000 points each; the 18 sweeps of sg13g2_nand3_1 took 641 to 12,356 points, 90,184 in all (run below)
-hazards           74 pairs and 62 triples, budget set when built
+hazards           at most 200 points per pair and 3000 per triple at each condition. The 12 hazard events of sg13g2_nand3_1 took 28,430 points: 54 pair sweeps of 34 to 68 points (2,989 in all) and 54 triple sweeps of 274 to 605 (25,441), simulated on an empty hazard cache in 1176 s with 8 workers, 0.33 worker-seconds each (``tools/run --jobs 8 --cache build/cache_h9`` at commit cb5d436, the merges read from the cache). At those rates the 74 pairs and 62 triples of the first release would take about 300,000 points, some 3.4 hours on 8 cores (``spec:budget:hazards``)
 unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores: 826 s with two workers, the CI sample of sweeps (4148 fixtures) and signoff's bench and faults included (``.ci/run`` on a clean clone at commit 0960254)

@@ -161,7 +161,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A glitch limit on the signed onset skew lets sg13g2_nand3_1 A↑B↓ pass (runts from +36 ps) and flags its mirror A↓B↑ (runts from −52 ps), the same dip of Y. sg13g2_xnor2_1 A↑B↑ has runts on both sides.
      - serious
      - Judge the distance from zero of the nearest runt onset on each side, and report two onsets for two-sided windows.
-     - ``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides`` and ``test_nearest_onset_over_both_sides``; in the run of the budget table A↑B↓ and A↓B↑ are judged by their spreads of 38.5 and 54.1 ps.
+     - ``tests/test_hazard.py::test_glitch_flag_just_past_the_limit_on_both_sides`` and ``test_nearest_onset_over_both_sides``; in the run of the budget table A↑B↓ and A↓B↑ are judged by their spreads of 38.5 and 54.2 ps.
    * - R31
      - The last fixture's netlist ``.meas`` results are printed a second time after a ``.control`` block ends in batch mode.
      - minor
