@@ -13,39 +13,43 @@ from test_unseen_bench import BENCH, make_signoff_files
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "sign_reversal.patch"
-SELECTION = Path("build/mis/typ_1p20V_25C/sg13g2_nand3_1/narrowed/Ar_Br_C1+18.6ps_1fF")
 
 
-def sweep_and_judge(folder: Path, sources: Path) -> tuple[dict, str]:
-    """Sweep Ar_Br_C1 at 18.6 ps and 1 fF with the given sources, then run the bench on its predictions."""
+def sweep_and_judge(folder: Path, sources: Path, event: str = "Ar_Br_C1",
+                    kept: str = "predictions.json") -> tuple[dict, str]:
+    """Sweep the event at 18.6 ps and 1 fF with the given sources, then run the bench on the file it kept."""
     environment = dict(os.environ, PYTHONPATH=str(sources))
-    swept = subprocess.run([sys.executable, "-m", "ugli.cli", "sweep", "--event", "Ar_Br_C1", "--condition",
+    swept = subprocess.run([sys.executable, "-m", "ugli.cli", "sweep", "--event", event, "--condition",
                             "18.6,1", "--cache", "off", "--jobs", "2"], cwd=folder, env=environment,
                            capture_output=True, text=True, timeout=900)
     assert swept.returncode == 0, swept.stdout + swept.stderr
-    predictions = folder / SELECTION / "predictions.json"
-    assert predictions.is_file()
+    selection = folder / "build/mis/typ_1p20V_25C/sg13g2_nand3_1/narrowed" / f"{event}+18.6ps_1fF" / kept
+    assert selection.is_file()
 
     environment = dict(os.environ, **make_signoff_files(folder))
-    judged = subprocess.run([sys.executable, str(BENCH), "--jobs", "2", str(predictions)], cwd=folder,
+    judged = subprocess.run([sys.executable, str(BENCH), "--jobs", "2", str(selection)], cwd=folder,
                             env=environment, capture_output=True, text=True, timeout=900)
-    # a ratio above 1 is the bench's verdict, not a failure of the bench
+    # a figure past its limit is the bench's verdict, not a failure of the bench
     assert judged.returncode == 0, judged.stderr
     figures = {match.group(1): float(match.group(2))
                for match in re.finditer(r"^(\w+) = (\S+)$", judged.stdout, re.M)}
     return figures, swept.stdout
 
 
-@pytest.fixture(scope="module")
-def faulted(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("faulted")
-    shutil.copytree(ROOT / "ugli", copy / "ugli")
-    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+def patched_copy(folder: Path, patch: Path) -> Path:
+    """The package with the deliberate bug applied, in a repository of its own, because a report names its commit."""
+    shutil.copytree(ROOT / "ugli", folder / "ugli")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    # a report names its commit, so the copy is a repository of its own
     for command in (["init", "-q"], ["add", "-A"], ["-c", "user.name=ugli", "-c", "user.email=ugli@localhost",
                                                     "commit", "-qm", "faulted copy"]):
-        subprocess.run(["git", *command], cwd=copy, check=True, capture_output=True)
+        subprocess.run(["git", *command], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def faulted(tmp_path_factory):
+    copy = patched_copy(tmp_path_factory.mktemp("faulted"), PATCH)
     return sweep_and_judge(copy, copy)
 
 
