@@ -895,14 +895,8 @@ def point_key(point: Point) -> tuple:
             point.slew_ps, point.load_ff, tuple(point.skews_ps))
 
 
-def simulate_all(runner: Runner, setup: Setup, points: list[Point], jobs: int) -> list[dict]:
-    # an extreme often sits on a control's skews, so each deck runs once
-    singles, decks = {}, {}
-    for point in points:
-        singles.setdefault(single_key(point), point)
-        decks.setdefault(point_key(point), point)
-    single_names = {key: f"single{number}" for number, key in enumerate(singles)}
-
+def stop_on_first_failure():
+    """A wrapper for pool tasks: once one task has failed, the others return None without running."""
     failed = threading.Event()
 
     def guarded(function, *arguments):
@@ -913,6 +907,19 @@ def simulate_all(runner: Runner, setup: Setup, points: list[Point], jobs: int) -
         except BaseException:
             failed.set()
             raise
+
+    return guarded
+
+
+def simulate_all(runner: Runner, setup: Setup, points: list[Point], jobs: int) -> list[dict]:
+    # an extreme often sits on a control's skews, so each deck runs once
+    singles, decks = {}, {}
+    for point in points:
+        singles.setdefault(single_key(point), point)
+        decks.setdefault(point_key(point), point)
+    single_names = {key: f"single{number}" for number, key in enumerate(singles)}
+
+    guarded = stop_on_first_failure()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as executor:
         single_futures = {key: executor.submit(guarded, simulate_single, runner, setup, point, single_names[key])
@@ -1168,16 +1175,7 @@ def judge_hazards(runner: Runner, setup: Setup, sweeps: list[HazardSweep], jobs:
 
         return judge_onset(onset, label, simulate)
 
-    failed = threading.Event()
-
-    def guarded(function, *arguments):
-        if failed.is_set():
-            return None
-        try:
-            return function(*arguments)
-        except BaseException:
-            failed.set()
-            raise
+    guarded = stop_on_first_failure()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as executor:
         single_futures = [executor.submit(guarded, simulate_single, runner, setup, point, f"hazard_single{number}")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .files import replacing
 from .hazard import HazardSweep, Onset, least, point_on, sector_name, spread, widest
+from .report import save_plot
 from .table import Condition
 
 MARGIN_PS = 2.0
@@ -268,9 +269,5 @@ def plot_depths(folder: Path, glitches: list[Glitch], judged_at: Condition) -> l
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
         figure.tight_layout()
-        path = folder / f"{sweep.event.cell}_{sweep.event.name}_depth.png"
-        with replacing(path) as temporary:
-            figure.savefig(temporary, dpi=110, format="png")
-        plt.close(figure)
-        written.append(path)
+        written.append(save_plot(figure, folder / f"{sweep.event.cell}_{sweep.event.name}_depth.png"))
     return written

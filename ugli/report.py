@@ -217,12 +217,17 @@ def plot_arcs(folder: Path, sweeps: list[Sweep], verdicts: list[ArcVerdict]) -> 
             ax.grid(alpha=0.3)
         axes[1].legend(fontsize=5, ncol=1, loc="best")
         figure.tight_layout()
-        path = folder / f"{verdict.cell}_{verdict.pin}_{verdict.edge}.png"
-        with replacing(path) as temporary:
-            figure.savefig(temporary, dpi=110, format="png")
-        plt.close(figure)
-        written.append(path)
+        written.append(save_plot(figure, folder / f"{verdict.cell}_{verdict.pin}_{verdict.edge}.png"))
     return written
+
+
+def save_plot(figure, path: Path) -> Path:
+    import matplotlib.pyplot as plt
+
+    with replacing(path) as temporary:
+        figure.savefig(temporary, dpi=110, format="png")
+    plt.close(figure)
+    return path
 
 
 def write_markdown(path: Path, lines: list[str]) -> None:

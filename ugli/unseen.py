@@ -138,7 +138,12 @@ def write(path: Path, logic: CellLogic, function: str, liberty: Path, corner, se
             first = next(iter(sweep.failed.values()))
             entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
         entries.append(entry)
-    document = {"format": FORMAT, "generator": generator, "cell": logic.name, "output": logic.output,
+    write_document(path, FORMAT, logic, function, liberty, corner, seed, entries, generator)
+
+
+def write_document(path: Path, number: int, logic: CellLogic, function: str, liberty: Path, corner, seed: int,
+                   entries: list, generator: str) -> None:
+    document = {"format": number, "generator": generator, "cell": logic.name, "output": logic.output,
                 "function": function, "liberty": str(liberty), "corner": corner.name, "vdd": corner.vdd,
                 "seed": seed, "sweeps": entries}
     with replacing(path) as temporary:
@@ -316,11 +321,7 @@ def write_hazards(path: Path, logic: CellLogic, function: str, liberty: Path, co
             first = next(iter(sweep.failed.values()))
             entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
         entries.append(entry)
-    document = {"format": HAZARD_FORMAT, "generator": generator, "cell": logic.name, "output": logic.output,
-                "function": function, "liberty": str(liberty), "corner": corner.name, "vdd": corner.vdd,
-                "seed": seed, "sweeps": entries}
-    with replacing(path) as temporary:
-        temporary.write_text(json.dumps(document, indent=1) + "\n")
+    write_document(path, HAZARD_FORMAT, logic, function, liberty, corner, seed, entries, generator)
 
 
 def judged_hazards(folder: Path, sweeps: list) -> dict:
