@@ -575,3 +575,20 @@ def test_real_pair(tmp_path):
     assert onsets[f"{PAIR}/o1"] == pytest.approx(FULL_ONSET, abs=0.25)
     assert re.search(r"^kit anchor sg13g2_nand3_1 Ar_Bf_C1 18.6ps 1fF A alone \(B=1,C=1\): d_c \S+ ps, "
                      r"kit cell_fall 43.930 ps", completed.stdout, re.M)
+
+
+def test_tasks_after_a_failure_do_not_run():
+    guarded = bench.stop_on_first_failure()
+    ran = []
+
+    def task(name, fails=False):
+        ran.append(name)
+        if fails:
+            raise bench.BenchError(name)
+        return name
+
+    assert guarded(task, "first") == "first"
+    with pytest.raises(bench.BenchError):
+        guarded(task, "second", True)
+    assert guarded(task, "third") is None
+    assert ran == ["first", "second"]

@@ -176,3 +176,20 @@ def test_near_seeds_lie_two_ps_to_a_ramp_from_their_onset():
     assert len(near) == 100
     for row in near:
         assert any(2.0 - 1e-6 <= abs(row["skews_ps"][0] - onset) <= 31.0 + 1e-6 for onset in onsets)
+
+
+def test_hazard_range_holds_the_output_transition():
+    # largest kit delay and transition of A and B over both edges at 18.6 ps and 300 fF, and two 31 ps ramps
+    settings = config.load()
+    corner = config.corner(settings)
+    kit = open_kit(settings["kit"])
+    library = KitLibrary(kit.liberty(corner.liberty))
+    sweeper = HazardSweeper(kit, library, corner, None, settings["hazard"])
+    view = sweeper.cell_view("sg13g2_nand3_1")
+    event = next(e for e in events(view.logic) if e.name == "Ar_Bf_C1")
+    sweep, = sweeper.plan(view, [event], [Condition(18.6, 300.0)])
+    arcs = [library.default_arc("sg13g2_nand3_1", "Y", pin) for pin in "AB"]
+    delays = [arc.tables[f"cell_{edge}"].lookup(18.6, 300.0) for arc in arcs for edge in ("rise", "fall")]
+    transitions = [arc.tables[f"{edge}_transition"].lookup(18.6, 300.0) for arc in arcs for edge in ("rise", "fall")]
+    assert sweep.range_ps == pytest.approx(max(delays) + max(transitions) + 2 * 31.0, abs=0.01)
+    assert 4290.0 < sweep.range_ps < 4300.0
