@@ -292,7 +292,7 @@ MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,
 hazards           at most 200 points per pair and 3000 per triple at each condition. The 12 hazard events of sg13g2_nand3_1 took 28,430 points: 54 pair sweeps of 34 to 68 points (2,989 in all) and 54 triple sweeps of 274 to 605 (25,441), simulated on an empty hazard cache in 1176 s with 8 workers, 0.33 worker-seconds each (``tools/run --jobs 8 --cache build/cache_h9`` at commit cb5d436, the merges read from the cache). At those rates the 74 pairs and 62 triples of the first release would take about 300,000 points, some 3.4 hours on 8 cores (``spec:budget:hazards``)
 unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
-CI                within 60 minutes on 2 cores: 826 s with two workers, the CI sample of sweeps (4148 fixtures) and signoff's bench and faults included (``.ci/run`` on a clean clone at commit 0960254)
+CI                within 60 minutes on 2 cores: 1371 s with two workers, with the hazard pair and the onset-shift fault, and with other ngspice work on the machine for part of the time (``.ci/run`` on a clean clone at commit e1523e1); 826 s before the hazard stage (commit 0960254)
 rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 54 min 26 s cold: 3420 SIS fixtures in 51 s, 93,620 sweep fixtures in 2773 s (0.24 worker-seconds each, with up to two more ngspice runs of other work on the machine for part of the time), the bench, and 285 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77). At the same points per triple, the 34 triples of the first release would take about 1.5 million points, some 12 hours on 8 cores, so the triples miss this budget (``spec:budget:triples``)
 ================  ==========================================================================
