@@ -128,17 +128,21 @@ def write(path: Path, logic: CellLogic, function: str, liberty: Path, corner, se
     failed carries its reason and nothing to predict, and the bench fails on it."""
     entries = []
     for sweep in sweeps:
-        entry = {"event": sweep.event.name, "pins": list(sweep.event.pins), "edges": list(sweep.event.edges),
-                 "side": sweep.event.side_dict, "output_edge": sweep.event.output_edge,
-                 "slew_ps": sweep.condition.slew, "load_ff": sweep.condition.load, "range_ps": sweep.range_ps,
-                 "status": "measured", "left_out": left_out.get(sweep.event.name),
-                 "expected_points": len(sweep.unseen_draw), "points": sweep.predicted,
-                 "controls": sweep.controls, "extremes": sweep.extremes}
-        if sweep.failed:
-            first = next(iter(sweep.failed.values()))
-            entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
-        entries.append(entry)
+        entries.append(entry(sweep, output_edge=sweep.event.output_edge, left_out=left_out.get(sweep.event.name),
+                             expected_points=len(sweep.unseen_draw), points=sweep.predicted,
+                             controls=sweep.controls, extremes=sweep.extremes))
     write_document(path, FORMAT, logic, function, liberty, corner, seed, entries, generator)
+
+
+def entry(sweep, **fields) -> dict:
+    """A sweep's event, condition, range and status, then its own fields; one that failed names its first failure."""
+    found = {"event": sweep.event.name, "pins": list(sweep.event.pins), "edges": list(sweep.event.edges),
+             "side": sweep.event.side_dict, "slew_ps": sweep.condition.slew, "load_ff": sweep.condition.load,
+             "range_ps": sweep.range_ps, "status": "measured"}
+    if sweep.failed:
+        first = next(iter(sweep.failed.values()))
+        found["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
+    return {**found, **fields}
 
 
 def write_document(path: Path, number: int, logic: CellLogic, function: str, liberty: Path, corner, seed: int,
@@ -312,15 +316,8 @@ def write_hazards(path: Path, logic: CellLogic, function: str, liberty: Path, co
                   generator: str) -> None:
     entries = []
     for sweep in sweeps:
-        entry = {"event": sweep.event.name, "pins": list(sweep.event.pins), "edges": list(sweep.event.edges),
-                 "side": sweep.event.side_dict, "output_start": sweep.event.output_start,
-                 "slew_ps": sweep.condition.slew, "load_ff": sweep.condition.load, "range_ps": sweep.range_ps,
-                 "status": "measured", "expected_points": len(sweep.predicted),
-                 "points": sweep.predicted, "onsets": sweep.onsets_listed}
-        if sweep.failed:
-            first = next(iter(sweep.failed.values()))
-            entry["status"] = f"not measured: {len(sweep.failed)} fixtures failed; first: {first}"
-        entries.append(entry)
+        entries.append(entry(sweep, output_start=sweep.event.output_start, expected_points=len(sweep.predicted),
+                             points=sweep.predicted, onsets=sweep.onsets_listed))
     write_document(path, HAZARD_FORMAT, logic, function, liberty, corner, seed, entries, generator)
 
 
