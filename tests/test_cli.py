@@ -6,12 +6,20 @@ import click
 import pytest
 from click.testing import CliRunner
 
+from ugli import config
 from ugli.cli import check_conditions, committed_report, main, selection_name
 from ugli.pool import Pool
 from ugli.table import Condition
 
 CELL_FOLDER = ("build", "mis", "typ_1p20V_25C", "sg13g2_nand3_1")
+NARROWED = ("build", "mis", "typ_1p20V_25C", "narrowed", "sg13g2_nand3_1")
 COMMITTED = "committed copy\n"
+
+
+def narrowed(root, selection: str, job: str | None = None):
+    """The one output folder of a narrowed sweep of the default job, or of the job file given."""
+    digest = config.digest(config.load(job))
+    return root.joinpath(*NARROWED, f"{selection}+job-{digest}")
 
 
 def sweep_one(root, monkeypatch, event):
@@ -20,7 +28,7 @@ def sweep_one(root, monkeypatch, event):
     result = CliRunner().invoke(main, ["sweep", "--event", event, "--condition", "18.6,1",
                                        "--cache", "off", "--jobs", "2"])
     assert result.exit_code == 0, result.output
-    folder = root.joinpath(*CELL_FOLDER, "narrowed", f"{event}+18.6ps_1fF")
+    folder = narrowed(root, f"{event}+18.6ps_1fF")
     own = next(row for row in csv.DictReader((folder / "events.csv").open()) if row["source"] == "own")
     return own, folder, result
 
@@ -69,7 +77,7 @@ def test_left_out_event_is_swept_but_not_claimed(tmp_path, monkeypatch):
     result = CliRunner().invoke(main, ["sweep", "--config", str(job), "--event", "Ar_Br_C1", "--condition", "18.6,1",
                                        "--cache", "off", "--jobs", "2"])
     assert result.exit_code == 0, result.output
-    folder = tmp_path.joinpath(*CELL_FOLDER, "narrowed", "Ar_Br_C1+18.6ps_1fF")
+    folder = narrowed(tmp_path, "Ar_Br_C1+18.6ps_1fF", job)
     [entry] = json.loads((folder / "predictions.json").read_text())["sweeps"]
     assert "spec:event:sg13g2_nand3_1:Ar_Br_C1" in entry["left_out"] and len(entry["points"]) == 6
     assert "A->Y fall" not in result.output
@@ -85,7 +93,7 @@ def cached_pair(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(root)
         assert CliRunner().invoke(main, arguments).exit_code == 0
-    return root, arguments, root.joinpath(*CELL_FOLDER, "narrowed", "Ar_Br_C1+18.6ps_1fF")
+    return root, arguments, narrowed(root, "Ar_Br_C1+18.6ps_1fF")
 
 
 def judge_with(folder, ratios):
@@ -154,9 +162,11 @@ def test_committed_report_refused_when_narrowed():
 
 def test_selection_name_ignores_order():
     first, second = Condition(18.6, 300.0), Condition(329.4, 1.0)
-    assert selection_name(["Ar_Br_C1", "Af_Bf_C1"], [first, second]) == "Af_Bf_C1+Ar_Br_C1+18.6ps_300fF+329.4ps_1fF"
-    assert selection_name(["Af_Bf_C1", "Ar_Br_C1"], [second, first]) == "Af_Bf_C1+Ar_Br_C1+18.6ps_300fF+329.4ps_1fF"
-    assert selection_name([], [Condition(18.6, 64.8), Condition(18.6, 1.0)]) == "18.6ps_1fF+18.6ps_64.8fF"
+    expected = "Af_Bf_C1+Ar_Br_C1+18.6ps_300fF+329.4ps_1fF+job-0123abcd"
+    assert selection_name(["Ar_Br_C1", "Af_Bf_C1"], [first, second], "0123abcd") == expected
+    assert selection_name(["Af_Bf_C1", "Ar_Br_C1"], [second, first], "0123abcd") == expected
+    assert selection_name([], [Condition(18.6, 64.8), Condition(18.6, 1.0)], "0123abcd") == \
+        "18.6ps_1fF+18.6ps_64.8fF+job-0123abcd"
 
 
 # Bad input stops before any simulation

@@ -23,8 +23,8 @@ def sweep_and_judge(folder: Path, sources: Path, event: str = "Ar_Br_C1",
                             "18.6,1", "--cache", "off", "--jobs", "2"], cwd=folder, env=environment,
                            capture_output=True, text=True, timeout=900)
     assert swept.returncode == 0, swept.stdout + swept.stderr
-    selection = folder / "build/mis/typ_1p20V_25C/sg13g2_nand3_1/narrowed" / f"{event}+18.6ps_1fF" / kept
-    assert selection.is_file()
+    narrowed = folder / "build/mis/typ_1p20V_25C/narrowed/sg13g2_nand3_1"
+    [selection] = narrowed.glob(f"{event}+18.6ps_1fF+job-*/{kept}")
 
     environment = dict(os.environ, **make_signoff_files(folder))
     judged = subprocess.run([sys.executable, str(BENCH), "--jobs", "2", str(selection)], cwd=folder,

@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import math
 import shlex
+import shutil
 import signal
 import sys
 import time
@@ -14,7 +15,7 @@ from pathlib import Path
 import click
 
 from . import config as configuration
-from .files import replacing
+from .files import publish, replacing, staging_folder
 from .kit import KitError, open_kit
 from .liberty_read import KitLibrary, LibertyError, inside
 from .pool import Pool
@@ -99,10 +100,15 @@ def committed_report(report: bool | None, narrowed: bool) -> bool:
     return not narrowed if report is None else report
 
 
-def selection_name(event_names, conditions) -> str:
-    """Folder name of a narrowed sweep, such as Ar_Br_C1+18.6ps_1fF."""
+def selection_name(event_names, conditions, job_digest: str) -> str:
+    """Folder name of a narrowed sweep, such as Ar_Br_C1+18.6ps_1fF+job-1a2b3c4d, after its selection and job."""
     ordered = sorted(set(conditions), key=lambda condition: (condition.slew, condition.load))
-    return "+".join(sorted(set(event_names)) + [condition.label for condition in ordered])
+    return "+".join(sorted(set(event_names)) + [condition.label for condition in ordered] + [f"job-{job_digest}"])
+
+
+def narrowed_folder(corner: str, cell: str, event_names, conditions, job_digest: str) -> Path:
+    """Narrowed sweeps stand apart from the cell's whole folder, which a whole sweep replaces."""
+    return BUILD / "mis" / corner / "narrowed" / cell / selection_name(event_names, conditions, job_digest)
 
 
 def command_line() -> str:
@@ -183,7 +189,10 @@ def sis(config_path, jobs, cache, corner_name, cells, out):
 @click.option("--require-judged", is_flag=True,
               help="fail unless benches/unseen.py has judged every measured sweep as predicted now, "
                    "and where an event that is not left out misses at an unseen skew")
-def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report, require_judged):
+@click.option("--expect-tables", type=click.Path(),
+              help="fail unless every sweep took the points of its row in this tables file of a whole run")
+def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_values, report, require_judged,
+          expect_tables):
     """Skew sweeps of the merge and hazard events, arc and glitch verdicts, and reports."""
     from . import report as reporting
     from . import unseen
@@ -249,37 +258,62 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
 
         folder = BUILD / "mis" / job.corner.name / cell
         if narrowed:
-            folder = folder / "narrowed" / selection_name(event_names, conditions if condition_values else ())
-        folder.mkdir(parents=True, exist_ok=True)
+            folder = narrowed_folder(job.corner.name, cell, event_names, conditions if condition_values else (),
+                                     configuration.digest(job.config))
         generator = f"{command_line()} at commit {commit}"
         function = job.library.cell(cell).functions[view.logic.output]
-        for stale in ("predictions.json", "hazards.json"):
-            (folder / stale).unlink(missing_ok=True)
-        if sweeps:
-            unseen.write(folder / "predictions.json", view.logic, function, job.library.path, job.corner,
-                         int(job.config["unseen"]["seed"]), sweeps, left_out, generator)
-        if hazard_sweeps:
-            unseen.write_hazards(folder / "hazards.json", view.logic, function, job.library.path, job.corner,
-                                 int(job.config["unseen"]["seed"]), hazard_sweeps, generator)
         try:
             ratios = unseen.judged(folder, sweeps)
             hazard_judged = unseen.judged_hazards(folder, hazard_sweeps)
         except unseen.JudgedError as error:
             raise click.ClickException(str(error))
-        reporting.write_points(folder / "points.csv", sweeps)
-        reporting.write_events(folder / "events.csv", sweeps)
-        reporting.write_actions(folder / "actions.csv", verdicts)
-        glitch.write_points(folder / "hazards.csv", hazard_sweeps)
-        plots = reporting.plot_arcs(folder, sweeps, verdicts)
-        plots += glitch.plot_depths(folder, glitches, judged_at)
         hazard_lines = glitch.hazard_section(glitches, judged_at, glitch_limit, step_ps, hazard_judged,
                                              hazard_seconds, hazard_simulated) if hazard_sweeps else []
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
                                       commit, merge_simulated, seconds, limit_ps, limit_source,
                                       ratios, left_out, hazard_lines)
-        reporting.write_markdown(folder / "report.md", lines)
-        if report:
-            reporting.write_markdown(Path("reports") / job.corner.name / f"{cell}.md", lines)
+
+        # every output of the run goes into a staging folder, which then replaces the old one whole
+        staging = staging_folder(BUILD / "staging", f"{cell}.")
+        written = f"{folder} and the committed report are left as they were"
+        try:
+            if sweeps:
+                unseen.write(staging / "predictions.json", view.logic, function, job.library.path, job.corner,
+                             int(job.config["unseen"]["seed"]), sweeps, left_out, generator)
+            if hazard_sweeps:
+                unseen.write_hazards(staging / "hazards.json", view.logic, function, job.library.path,
+                                     job.corner, int(job.config["unseen"]["seed"]), hazard_sweeps, generator)
+            unseen.keep_bench_records(folder, staging)
+            reporting.write_points(staging / "points.csv", sweeps)
+            reporting.write_events(staging / "events.csv", sweeps)
+            reporting.write_actions(staging / "actions.csv", verdicts)
+            reporting.write_tables(staging / "tables.csv", sweeps, hazard_sweeps, generator)
+            glitch.write_points(staging / "hazards.csv", hazard_sweeps)
+            plots = reporting.plot_arcs(staging, sweeps, verdicts)
+            plots += glitch.plot_depths(staging, glitches, judged_at)
+            reporting.write_markdown(staging / "report.md", lines)
+            if not report:
+                publish(staging, folder)
+            else:
+                # the committed pair is replaced when the block ends, just after the folder
+                committed = Path("reports") / job.corner.name / cell
+                with replacing(committed.with_suffix(".md")) as markdown, \
+                        replacing(committed.with_suffix(".tables.csv")) as tables:
+                    shutil.copyfile(staging / "report.md", markdown)
+                    shutil.copyfile(staging / "tables.csv", tables)
+                    publish(staging, folder)
+                    written = f"{folder} holds this run's outputs, but the committed report is left as it was"
+        except OSError as error:
+            raise click.ClickException(f"{cell}: the outputs could not be written ({error}), so {written}")
+        finally:
+            if staging.exists():
+                shutil.rmtree(staging)
+        if expect_tables:
+            try:
+                problems += [f"{cell}: {problem}" for problem in
+                             reporting.compare_tables(Path(expect_tables), sweeps, hazard_sweeps)]
+            except reporting.TablesError as error:
+                raise click.ClickException(str(error))
         click.echo(f"{cell}: {len(sweeps)} merge sweeps, {sum(len(s.points) for s in sweeps)} points, "
                    f"{merge_simulated} fixtures simulated, {seconds:.0f} s; {len(hazard_sweeps)} hazard sweeps, "
                    f"{sum(len(s.points) for s in hazard_sweeps)} points, {hazard_simulated} fixtures simulated, "
@@ -362,7 +396,8 @@ def run(context, config_path, jobs, cache, corner_name):
     """The default job: own SIS Liberty, then the skew sweeps, of the job's cells."""
     shared = dict(config_path=config_path, jobs=jobs, cache=cache, corner_name=corner_name, cells=())
     context.invoke(sis, out=None, **shared)
-    context.invoke(sweep, event_names=(), condition_values=(), report=True, require_judged=False, **shared)
+    context.invoke(sweep, event_names=(), condition_values=(), report=True, require_judged=False,
+                   expect_tables=None, **shared)
 
 
 @main.command()

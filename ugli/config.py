@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -272,6 +274,11 @@ def load(path: str | Path | None = None) -> dict:
         _check_complete(config, str(path))
     _check_job(config, user, None if path is None else str(path))
     return config
+
+
+def digest(config: dict) -> str:
+    """Eight hex digits of the merged job, which name a narrowed sweep's folder after its job."""
+    return hashlib.sha256(json.dumps(config, sort_keys=True).encode()).hexdigest()[:8]
 
 
 def corner(config: dict, name: str | None = None) -> Corner:

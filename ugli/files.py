@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import errno
 import os
+import shutil
 import tempfile
 from collections.abc import Iterator
 from contextlib import contextmanager
@@ -27,3 +29,36 @@ def replacing(path: Path) -> Iterator[Path]:
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)
+
+
+def publish(staging: Path, folder: Path, attempts: int = 10) -> None:
+    """Put a whole staged folder in place of folder, so outputs of two runs never stand side by side.
+
+    The old folder is renamed away first, because a rename cannot replace a
+    folder that holds files. Where another run puts its folder in between,
+    that one is renamed away too and we try again.
+    """
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    retired = []
+    for attempt in range(attempts):
+        old = staging.with_name(f"{staging.name}.old{attempt}")
+        try:
+            os.rename(folder, old)
+            retired.append(old)
+        except FileNotFoundError:
+            pass
+        try:
+            os.rename(staging, folder)
+            break
+        except OSError as error:
+            if error.errno not in (errno.ENOTEMPTY, errno.EEXIST):
+                raise
+    else:
+        raise OSError(f"{folder} was replaced by other runs {attempts} times while this run put its outputs there")
+    for old in retired:
+        shutil.rmtree(old)
+
+
+def staging_folder(parent: Path, prefix: str) -> Path:
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(dir=parent, prefix=prefix))

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import math
+import shutil
 import zlib
 from pathlib import Path
 
@@ -355,3 +356,34 @@ def judged_hazards(folder: Path, sweeps: list) -> dict:
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise JudgedError(f"{path}: {error!r}") from error
     return found
+
+
+# what the bench writes beside each file it judges
+BENCH_RECORDS = {"predictions.json": "unseen.json", "hazards.json": "hazards_judged.json"}
+
+
+def _judged_part(path: Path) -> dict | None:
+    try:
+        document = json.loads(path.read_text())
+        document.pop("generator")
+        return document
+    except (OSError, ValueError, KeyError, AttributeError):
+        return None
+
+
+def keep_bench_records(old: Path, new: Path) -> list[str]:
+    """Copy the bench's records from the old output folder into the new one where they judged exactly
+    the predictions that the new one holds (all but the generator line), and name those copied.
+
+    A record of other predictions is left behind with the old folder, because it would stand beside
+    outputs it never saw.
+    """
+    kept = []
+    for judged_file, record in BENCH_RECORDS.items():
+        if not (old / record).is_file() or not (new / judged_file).is_file():
+            continue
+        before = _judged_part(old / judged_file)
+        if before is not None and before == _judged_part(new / judged_file):
+            shutil.copy2(old / record, new / record)
+            kept.append(record)
+    return kept
