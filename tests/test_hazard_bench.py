@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -335,24 +336,42 @@ def test_onset_near_the_origin_stops_there():
     assert calls == [[3.0], [1.0], [0.0]]
 
 
+def test_onset_bisected_from_an_uneven_bracket():
+    # The stand-in fails at 0 and passes at 2.1 ps. The third halving leaves 0.2625 ps, just over
+    # a quarter picosecond, so one more probe is taken before the middle of the bracket is returned.
+    calls = []
+    record = bench.judge_onset(onset("runt", 0.1), "o", stand_in(1.0, 60.0, calls))
+    assert record["sim_spread_ps"] == pytest.approx(0.984375, abs=1e-9)
+    assert [skew for skew, in calls] == pytest.approx([0.0, 2.1, 1.05, 0.525, 0.7875, 0.91875])
+
+
 # the whole bench on stand-ins
 
 def width_of(spread: float) -> float:
     return spread - 19.0
 
 
-def fake_hazards(monkeypatch, delay=43.9):
-    """simulate_hazard and simulate_single in the bench's place, with the onsets of RUNT_ONSET and FULL_ONSET."""
+def fake_hazards(monkeypatch, delay=43.9, keys=None):
+    """simulate_hazard and simulate_single in the bench's place, with the onsets of RUNT_ONSET and FULL_ONSET.
+
+    Every deck name the bench hands out is appended to keys, if given.
+    """
     classify = stand_in(RUNT_ONSET, FULL_ONSET)
+    keys = [] if keys is None else keys
 
     def simulate_hazard(runner, setup, sweep, skews, key, label):
+        keys.append(key)
         result = classify(skews)
         if result["sim_type"] == "full":
             result["sim_width_ps"] = width_of(max(bench.arrivals(skews)) - min(bench.arrivals(skews)))
         return result
 
+    def simulate_single(runner, setup, point, key):
+        keys.append(key)
+        return delay
+
     monkeypatch.setattr(bench, "simulate_hazard", simulate_hazard)
-    monkeypatch.setattr(bench, "simulate_single", lambda runner, setup, point, key: delay)
+    monkeypatch.setattr(bench, "simulate_single", simulate_single)
 
 
 def run_main(paths, signoff_files, monkeypatch, capsys) -> tuple[int, dict, str, str]:
@@ -516,6 +535,21 @@ def test_one_record_per_hazards_file(signoff_files, tmp_path, monkeypatch, capsy
         assert record["hazards"] == str(path)
         assert [point["id"] for point in record["points"]] == [point["id"] for point in data["sweeps"][0]["points"]]
         assert [entry["id"] for entry in record["onsets"]] == [entry["id"] for entry in data["sweeps"][0]["onsets"]]
+
+
+def test_deck_names_distinct_over_sweeps(signoff_files, tmp_path, monkeypatch, capsys):
+    # Each name becomes a deck and its log in a run folder, so a name used twice can overwrite
+    # another run's files. The second sweep holds more points and onsets than the first, which
+    # catches a count that runs backwards.
+    keys = []
+    fake_hazards(monkeypatch, keys=keys)
+    data = case()
+    pair = data["sweeps"][0]
+    pair.update(points=pair["points"][:2], expected_points=2, onsets=pair["onsets"][:1])
+    code, printed, _, _ = run_main([write(tmp_path, data)], signoff_files, monkeypatch, capsys)
+    assert code == 0
+    assert printed["hazard_points"] == "6"
+    assert [key for key, count in Counter(keys).items() if count > 1] == []
 
 
 # failed measures in ngspice's output

@@ -1,13 +1,15 @@
 """Sector cells of the triple sweeps: geometry, interpolation off the grid and across the tie lines."""
 
 import itertools
+import math
 
 import numpy as np
 import pytest
 from scipy.spatial import Delaunay
 
 from ugli.logic import Event
-from ugli.sectors import ORDERS, Cell, CellMesh, area, gaps, in_sector, skews, start_cells, totals
+from ugli.sectors import (ON_TIE_PS, ORDERS, Cell, CellMesh, area, gaps, in_sector, skews, start_cells,
+                          totals)
 from ugli.table import Baseline, Condition, Sweep
 
 DELAYS = [40.0, 43.0, 36.0]
@@ -31,6 +33,19 @@ def test_gaps_and_skews_are_inverse(order):
     assert in_sector(point, order, DELAYS)
     total = totals(point, DELAYS)
     assert total[order[0]] < total[order[1]] < total[order[2]]
+
+
+@pytest.mark.parametrize("order, point", [((1, 0, 2), (ON_TIE_PS, 50.0)), ((1, 2, 0), (-50.0, ON_TIE_PS))])
+def test_point_at_the_tie_tolerance_stays_in_its_sector(order, point):
+    # With no delays the totals are 0 and the two skews, so the point lies exactly ON_TIE_PS
+    # on the wrong side of A's tie, first with B and then with C.
+    delays = [0.0, 0.0, 0.0]
+    total = totals(point, delays)
+    assert max(total[a] - total[b] for a, b in zip(order, order[1:])) == ON_TIE_PS
+    assert in_sector(point, order, delays)
+
+    beyond = tuple(math.nextafter(value, math.inf) if value == ON_TIE_PS else value for value in point)
+    assert not in_sector(beyond, order, delays)
 
 
 # Interpolation off the grid, in the last cell of a sector

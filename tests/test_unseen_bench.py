@@ -423,6 +423,18 @@ def test_tie_allows_either_controlling_pin(signoff_files, tmp_path):
     assert "controlling is" not in completed.stderr
 
 
+@pytest.mark.parametrize("late, allowed", [(40.00000095, "BC"), (40.00000105, "C")])
+def test_tie_tolerance_of_the_controlling_pin(late, allowed, tmp_path):
+    # C lands just inside or just outside TIE_PS after B, so B may control only in the first case
+    for pin in "BC":
+        path = write(tmp_path, one_event([([40.0, late], pin, 95.0)]))
+        if pin in allowed:
+            bench.read_predictions(path)
+        else:
+            with pytest.raises(bench.BenchError, match="controlling is B, but C moves the output"):
+                bench.read_predictions(path)
+
+
 def test_vdd_of_another_corner_refused(signoff_files, tmp_path):
     path = write(tmp_path, dict(case(), vdd=1.08))
     completed, simulated = run_bench([str(path)], signoff_files, tmp_path)
