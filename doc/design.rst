@@ -8,7 +8,9 @@ The first release covers sg13g2_nand3_1, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_
 Flow
 ----
 
-Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep. A narrowed sweep writes its outputs under ``build/mis/typ_1p20V_25C/CELL/narrowed/SELECTION/`` (for example ``Ar_Br_C1+18.6ps_1fF``) and never the committed report, so it cannot replace the results of the whole cell.
+Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep. A narrowed sweep writes its outputs under ``build/mis/typ_1p20V_25C/narrowed/CELL/SELECTION+job-DIGEST/`` (for example ``Ar_Br_C1+18.6ps_1fF+job-1a2b3c4d``, where the digest is taken of the whole job after its file is laid over the default) and never the committed report, so it cannot replace the results of the whole cell, and two jobs never share a folder.
+
+A run writes all its outputs into a staging folder of its own under ``build/staging/`` and then renames that folder into place, after renaming the old one away, because a rename cannot replace a folder that holds files. Outputs of two runs therefore never stand side by side. A run that fails before it is done leaves the old folder as it was, and one that fails while writing (a full disk, for example) says so in one line and exits non-zero. The bench's records (``unseen.json``, ``hazards_judged.json``) are carried into the new folder only where the new prediction file holds exactly the predictions they judged, apart from its generator line. A whole sweep also replaces ``reports/CORNER/CELL.md`` and ``reports/CORNER/CELL.tables.csv`` together.
 
 ==========================  ====================================  =======================================================
 stage                       reads                                 writes
@@ -16,7 +18,7 @@ stage                       reads                                 writes
 kit reading                 kit Liberty, netlists, LEF            thresholds, index, functions, port order, area
 own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
 MIS events                  cell functions                        event list per cell (in memory)
-skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``
+skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``, ``tables.csv``
 hazard sweeps               hazard events, nine conditions        ``hazards.csv`` and ``hazards.json`` in the same folder
 unseen-skew bench           ``predictions.json``, ``hazards.json``  ``unseen.json`` and ``hazards_judged.json`` beside them, and the figures signoff judges
 baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
@@ -260,6 +262,9 @@ derate Tcl                                     ``spec:derate_tcl``
 timed paths and the bracket                    ``spec:paths``
 Verilog models and Yosys mapping               ``spec:yosys``
 Dask executor for the pool                     ``spec:executor:dask``
+refinement to a share of the unseen bound      ``spec:sweep:bound_share``
+least hazard spread by a fit over direction    ``spec:sweep:least_spread_fit``
+hazard onsets by interpolation of the extreme  ``spec:sweep:onset_interpolation``
 sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
 =============================================  ==============================
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing and R26 to R32 from a review of the changed pool and verdict plan. The figures of R1 to R32 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,36 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - Ramp starts and ramp times are checked before each run, and the PWL warning is a run error.
      - ``tests/test_pool.py::test_backwards_stimulus_is_refused_before_the_run``, ``test_backwards_pwl_warning_fails_the_fixture``.
+   * - R33
+     - Reconvergent merges are not continuous in skew. sg13g2_o21ai_1 at 18.6 ps and 1 fF, B1 rising at 0 and A1 at 200 ps: with A2 falling at 25 ps the intermediate dip reaches 0.605 V and the first fall of Y is at 244.29 ps, with A2 at 30 ps it reaches 0.449 V and the first fall is at 28.86 ps. Cells that straddle the step miss unseen points near it by about 200 ps.
+     - serious
+     - The intermediate pulse is typed and its onset found like a hazard's, and the onset boundary cuts the table into regions that are refined on their own. The bench judges the region of a point first, then its crossing within the region, with seeds on both sides of every boundary.
+     - Not built: reconvergent merges are refused by the sweep (``spec:reconvergent``).
+   * - R34
+     - A σ comparison of one delay between our draws and ngspice's ``mos_tt_stat`` cannot see most parameters. At sg13g2_nand3_1 pin A falling (18.6 ps, 20 fF) nmos ``dphibl`` and ``dphibo`` give 95 % of the variance and the 17 pmos parameters none, so a doubled σ of nmos ``ctl`` moves σ by 3.4 % and a parameter that never reaches the model by under 3 %, inside the 0.88 to 1.28 interval.
+     - serious
+     - Every parameter's value in the deck is read back and its mean and σ compared with ngspice's own draws over 200 seeds. Each parameter is moved ±3σ on an arc of its own device type, and those that move nothing are listed. σ is compared on one rise and one fall arc.
+     - Not built: ``spec:montecarlo``.
+   * - R35
+     - The six-cell budget does not close at the nand3_1 goals. 70 pairs and 34 triples at nine conditions come to about 323,000 merge points and the hazards to 113,000 (4.0 hours on 8 cores), and the 48 reconvergent triples add about 400,000 (7.3 hours).
+     - serious
+     - Budget by event kind with measured counts per sweep. The main job's figure stands on ``signoff/pending`` until it is met, and the six-cell job runs on a Dask cluster.
+     - ``spec:budget:triples``, ``spec:budget:hazards`` and ``spec:executor:dask`` on ``signoff/pending``.
+   * - R36
+     - The hazard goal of 10,000 points for nand3_1 is below what its start grids take alone (54 × 17 + 54 × 97 = 6,156), and the least-spread search needs six halvings at a 39 ps onset, at least 24 points per pulsing sector and threshold.
+     - serious
+     - The goal is restated from that floor, and the least-spread search fits the onset against direction within a sector and confirms the fit with one ray.
+     - Not built: ``spec:sweep:least_spread_fit``; the budget stands as ``spec:budget:hazards``.
+   * - R37
+     - The timed-path bracket needs the MIS-bounded Liberty of every nand3_1 merge at all nine conditions, which with today's CI run and a reduced Monte Carlo comes to about 75 minutes on 2 cores.
+     - serious
+     - CI sweeps the tied chain's triple only at the index conditions that bracket the chain's (slew, load) points. The nine-condition run stays in the main job.
+     - Not built: ``spec:paths``.
+   * - R38
+     - A kink near a tie line gives up to twice the checked miss. sg13g2_nand3_1 with A and C rising at 18.6 ps and 300 fF bends near −10 ps against an own tie at −14.7 ps, and the interval −20 to 60 ps misses by 5.35 ps at its midpoint but by 7.11 ps at 0 ps. The bound taken at the check point alone can also be larger than at the worst point of the interval.
+     - minor
+     - A quarter of the bound within one input ramp of a tie line, and the least bound over the check point and its ends or corners.
+     - Not built: the refinement still checks a fixed 1 ps (``[sweep] pair_miss_ps`` and ``triple_miss_ps``), ``spec:sweep:bound_share``.
    * - C1
      - sg13g2_o21ai_1 with B1 rising at 0, A2 falling at 1 ns and A1 rising at 2 ns crosses 0.6 V three times, at 29.5, 1060.1 and 2045.0 ps (18.6 ps, 1 fF), and at 410.7, 1592.4 and 2289.9 ps (329.4 ps, 64.8 fF, where the middle pulse is a runt peaking at 0.931 V). A2 falling can only raise this output, yet t_late and t_early as first defined include it, and 48 of the 152 merges can cross three times.
      - serious

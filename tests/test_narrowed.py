@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ugli import report
+from ugli import config, report
 from ugli.hazard import HazardSweep, Pulse, search
 from ugli.sectors import totals
 from ugli.table import Condition, Sweep
@@ -155,3 +155,45 @@ def test_hazard_digest_follows_type_extreme_and_width(changed):
     before = report.table_digest(sweep)
     sweep.points = {(10.0,): changed}
     assert report.table_digest(sweep) != before
+
+
+# a long-lived ngspice carries nothing from one fixture to the next
+
+def mixed_fixtures(kit, library, corner, pool):
+    """Baselines of A at three conditions, whose steps and stop times differ, and two skews of the pair."""
+    from ugli.logic import events
+    from ugli.mis import Sweeper
+    from ugli.pool import Setting
+
+    sweeper = Sweeper(kit, library, corner, pool, config.load()["sweep"])
+    view = sweeper.cell_view("sg13g2_nand3_1")
+    event = next(event for event in events(view.logic) if event.name == "Af_Bf_C1")
+    fixtures = []
+    for sweep in sweeper.plan(view, [event], [Condition(18.6, 1.0), Condition(329.4, 64.8), Condition(2507.4, 1.0)]):
+        estimate = sweeper.estimate(view.logic, sweep.baselines, sweep.condition, event.output_edge)
+        fixtures.append(sweeper.baseline_fixture(view, event, sweep.baselines[0], sweep.condition, estimate,
+                                                 ("A", sweep.condition.label)))
+        if sweep.condition.slew == 329.4:
+            for skew in (-40.0, 25.0):
+                crossings = sweeper.stimulus((skew,), sweep.condition.slew)
+                fixtures.append(sweeper.mis_fixture(view, event, sweep.condition, (skew,), crossings, estimate,
+                                                    (skew, sweep.condition.label)))
+    return fixtures, Setting.of(corner, view.cells)
+
+
+def test_fixture_values_do_not_depend_on_the_fixture_before(kit, library, corner):
+    from ugli.pool import Pool
+
+    with Pool(kit, 1, None) as pool:
+        fixtures, setting = mixed_fixtures(kit, library, corner, pool)
+        assert len({fixture.step_ps for fixture in fixtures}) > 1
+        forward = {fixture.tag: result.values for fixture, result in zip(fixtures, pool.run(fixtures, setting))}
+        backward = list(reversed(fixtures))
+        reverse = {fixture.tag: result.values for fixture, result in zip(backward, pool.run(backward, setting))}
+    alone = {}
+    for fixture in fixtures[1:3]:
+        with Pool(kit, 1, None) as pool:
+            alone[fixture.tag] = pool.run([fixture], setting)[0].values
+    assert all(values for values in forward.values())
+    assert reverse == forward
+    assert alone == {tag: forward[tag] for tag in alone}
