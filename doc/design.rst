@@ -12,17 +12,17 @@ Each stage reads files and writes files under ``build/``, so a stage can be reru
 
 A run writes all its outputs into a staging folder of its own under ``build/staging/`` and then renames that folder into place, after renaming the old one away, because a rename cannot replace a folder that holds files. Outputs of two runs therefore never stand side by side. A run that fails before it is done leaves the old folder as it was, and one that fails while writing (a full disk, for example) says so in one line and exits non-zero. The bench's records (``unseen.json``, ``hazards_judged.json``) are carried into the new folder only where the new prediction file holds exactly the predictions they judged, apart from its generator line. A whole sweep also replaces ``reports/CORNER/CELL.md`` and ``reports/CORNER/CELL.tables.csv`` together.
 
-==========================  ====================================  =======================================================
-stage                       reads                                 writes
-==========================  ====================================  =======================================================
-kit reading                 kit Liberty, netlists, LEF            thresholds, index, functions, port order, area
-own SIS                     arcs, thresholds, index               ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
-MIS events                  cell functions                        event list per cell (in memory)
-skew sweeps                 merge events, nine conditions         ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``, ``tables.csv``
-hazard sweeps               hazard events, nine conditions        ``hazards.csv`` and ``hazards.json`` in the same folder
-unseen-skew bench           ``predictions.json``, ``hazards.json``  ``unseen.json`` and ``hazards_judged.json`` beside them, and the figures signoff judges
-baselines and verdicts      sweep tables, kit tables, own SIS     ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
-==========================  ====================================  =======================================================
+==========================  ========================================  =======================================================
+stage                       reads                                     writes
+==========================  ========================================  =======================================================
+kit reading                 kit Liberty, netlists, LEF                thresholds, index, functions, port order, area
+own SIS                     arcs, thresholds, index                   ``build/lib/ugli_typ_1p20V_25C.lib``, ``build/sis/typ_1p20V_25C.json``
+MIS events                  cell functions                            event list per cell (in memory)
+skew sweeps                 merge events, nine conditions             ``build/mis/typ_1p20V_25C/CELL/points.csv``, ``predictions.json``, ``tables.csv``
+hazard sweeps               hazard events, nine conditions            ``hazards.csv`` and ``hazards.json`` in the same folder
+unseen-skew bench           ``predictions.json``, ``hazards.json``    ``unseen.json`` and ``hazards_judged.json`` beside them, and the figures signoff judges
+baselines and verdicts      sweep tables, kit tables, own SIS         ``events.csv``, ``actions.csv``, ``report.md`` and plots in the same folder, ``reports/typ_1p20V_25C/CELL.md``
+==========================  ========================================  =======================================================
 
 Events, sweeps and verdicts all run inside ``ugli sweep``. The report names the command and the commit of the code that made it, asked of git in the package's own folder, and a report is never written when git cannot answer.
 
@@ -155,13 +155,13 @@ Each is a ``[[spec]]`` row of ``signoff/ugli.toml`` and an accuracy gate, so it 
 
 Hazard sweeps are judged by the same bench from ``hazards.json``. Each sweep draws its seeds from the same seed, the cell, event and condition before any deck runs (``unseen.draw_hazard``), 6 for a pair and 12 for a triple, and places them once the onsets are known: half uniform along the start rays of the sides or sectors that pulse, and half 2 ps to one input ramp beyond or short of a reported onset. A triple adds two points per pulsing sector at seeded directions off its rays, 2 ps short of the sector's least runt onset, which must not pass the output threshold, and every side or sector without pulses adds its range end, which must read none. Each point carries the type read off its ray (none where its neighbours differ, inside a final onset interval) and, for a full pulse, the width interpolated along the ray. The bench simulates every point and checks its type and width, and for every reported onset it simulates 2 ps nearer the origin, which must not pass the onset's threshold, and 2 ps farther, which must, then bisects its own onset to 0.25 ps.
 
-==============================  ===============================================================  ============
-figure                          what it is                                                       limit
-==============================  ===============================================================  ============
-``hazard_type_misses``          seeded points whose simulated type differs from the table's      0
+==============================  ====================================================================  ============
+figure                          what it is                                                            limit
+==============================  ====================================================================  ============
+``hazard_type_misses``          seeded points whose simulated type differs from the table's           0
 ``hazard_width_worst_ratio``    worst \|w_pred − w_sim\| over max(5 % of w_sim, 2 ps) of full pulses  at most 1
-``hazard_onset_worst_miss_ps``  largest distance of a reported onset from the bench's own        at most 2 ps
-==============================  ===============================================================  ============
+``hazard_onset_worst_miss_ps``  largest distance of a reported onset from the bench's own             at most 2 ps
+==============================  ====================================================================  ============
 
 The deliberate bug ``tests/faults/onset_shift.patch`` places the later pin of a hazard fixture 3 ps late while the tables keep the intended skews, so the onsets of Ar_Bf_C1 read 3 ps near. Its ``[[fault]]`` sweeps that pair again at 18.6 ps and 1 fF and must fail ``hazard_onset_worst_miss_ps`` (``tests/test_hazard_fault.py``).
 
