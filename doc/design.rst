@@ -200,6 +200,8 @@ A fixture that fails is reported as not measured with ngspice's lines and its de
 
 Results are cached under ``build/cache``, one entry a fixture. The key is the SHA-256 of the entry format, the fixture's own deck, the worker's ``.spiceinit``, every file the deck reads through its includes (models resolved through ``sourcepath``), the OSDI binaries that ``.spiceinit`` loads, the ngspice version and the ngspice binary itself (every build calls itself ngspice-45), so a rerun with one changed fixture simulates that fixture only. An entry holds the key, the fixture's measures, the deck and a checksum of all three, and is written to a temporary name and renamed. An entry that is not whole, holds another key or fails its checksum is reported with its file name and simulated again, never read as a result. A fixture that failed is never cached. Within one run, fixtures with the same key are simulated once. The counts that limit the work (points, rounds, fixtures) stay counts, and the deadline only catches a hung ngspice.
 
+A sweep's table is a function of its event, condition and job alone, so a narrowed sweep must take exactly the points that the whole run took for it, and CI's sample must be the table that the report comes from. The refinement of a sweep reads only its own points and its own baselines, and a long-lived ngspice carries nothing from one fixture to the next: a fixture gives the same digits after any other fixture, at another step and stop time, as in an ngspice of its own (``tests/test_narrowed.py``). Each run writes ``tables.csv`` with the point count of every sweep and a SHA-256 digest of its table (the skews, and ``t_out`` and output slew to 1e-6 ps for a merge, or the type, extreme and width for a hazard), and a whole sweep commits it as ``reports/CORNER/CELL.tables.csv``. ``ugli sweep --expect-tables FILE`` fails where a sweep took other points than its row, or has none, and CI sweeps its sample with the committed file.
+
 Modules
 -------
 

@@ -98,8 +98,11 @@ HAZARD_EVENTS = {
 }
 
 
+HAZARD_RANGES = {"Ar_Bf_C1": 120.0, "Af_Br_C1": 150.0, "Ar_Bf_Cf": 100.0}
+
+
 def hazard_sweeps(names):
-    sweeps = [HazardSweep(HAZARD_EVENTS[name], CONDITION, DIP, range_ps=120.0) for name in names]
+    sweeps = [HazardSweep(HAZARD_EVENTS[name], CONDITION, DIP, range_ps=HAZARD_RANGES[name]) for name in names]
     by_event = {id(sweep): name for sweep, name in zip(sweeps, names)}
 
     def simulate(requests):

@@ -13,7 +13,7 @@ Both commands do all the set-up themselves on a fresh machine (a Python environm
 | `tools/run` | the main job on its embedded default: the own Liberty `build/lib/ugli_typ_1p20V_25C.lib`, the skew sweeps of every merge and hazard event under `build/mis/`, the unseen-skew bench on every sweep, and the report `reports/typ_1p20V_25C/sg13g2_nand3_1.md` |
 | `tools/test` | the tests: pytest, a fresh Liberty of the signed-off cells, the CI sample of skew sweeps, and `signoff run signoff/ugli.toml` |
 
-`tools/run --jobs N` sets the number of ngspice workers (default: the core count). Each worker keeps one ngspice running and simulates each fixture as its own analysis. Results are cached under `build/cache`, one entry a fixture, keyed by the fixture's own deck and every model, OSDI file and ngspice binary that it uses, so a second run only simulates what changed. `ugli deck KEY` writes a fixture's own deck, with the `.spiceinit` it needs, to run it alone with `ngspice -b`. Each stage also has its own subcommand (`ugli sis`, `ugli sweep`, `ugli pending`, `ugli deck`); `ugli --help` lists them. A sweep narrowed with `--event` or `--condition` writes under `build/mis/CORNER/CELL/narrowed/` and never replaces the committed report. A job file given with `--config` overlays `ugli/default.toml` and is checked key by key when it is read. Its `[verdict] max_input_slew_ps` sets the largest input slew of your design, over which the overall action of each arc is judged (default: the kit Liberty's `default_max_transition`). The report also gives the action at every swept condition.
+`tools/run --jobs N` sets the number of ngspice workers (default: the core count). Each worker keeps one ngspice running and simulates each fixture as its own analysis. Results are cached under `build/cache`, one entry a fixture, keyed by the fixture's own deck and every model, OSDI file and ngspice binary that it uses, so a second run only simulates what changed. `ugli deck KEY` writes a fixture's own deck, with the `.spiceinit` it needs, to run it alone with `ngspice -b`. Each stage also has its own subcommand (`ugli sis`, `ugli sweep`, `ugli pending`, `ugli deck`); `ugli --help` lists them. A sweep narrowed with `--event` or `--condition` writes under `build/mis/CORNER/narrowed/CELL/`, in a folder named after its selection and a digest of its job, and never replaces the committed report. Every run stages its outputs and then puts the whole folder in place, so the files of two runs never stand side by side. A sweep's table depends on its event, condition and job alone, so a narrowed sweep takes exactly the points that the whole run took for it: each run writes `tables.csv` with every sweep's point count and digest, the whole run commits it beside the report, and `ugli sweep --expect-tables reports/CORNER/CELL.tables.csv` fails where a sweep took other points. CI sweeps its sample that way. A job file given with `--config` overlays `ugli/default.toml` and is checked key by key when it is read. Its `[verdict] max_input_slew_ps` sets the largest input slew of your design, over which the overall action of each arc is judged (default: the kit Liberty's `default_max_transition`). The report also gives the action at every swept condition.
 
 Every sweep also predicts its output time at skews it never simulated, drawn from `[unseen] seed` before the first deck runs, and writes them to `predictions.json`. A hazard sweep writes `hazards.json` with the pulse type at seeded skews, the width of full pulses and every onset it reports. The signoff bench `benches/unseen.py` simulates those skews in decks of its own and judges each prediction against 5 % of the shift or 2 ps, each hazard type exactly, each full-pulse width against 5 % or 2 ps, and each onset by bisecting it again to 0.25 ps, within 2 ps. `tools/run` runs it through `signoff sim signoff/ugli.toml unseen` and then sweeps once more from the cache (`ugli sweep --require-judged`), which simulates nothing, puts the bench's worst ratio of every sweep into the report, and fails where a table misses. An event whose table misses goes into `[unseen] left_out` and onto `signoff/pending` until it passes.
 
