@@ -802,3 +802,43 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - Onsets are listed once per ray and threshold.
      - ``tests/test_hazard_predictions.py::test_onset_shared_by_two_sectors_is_listed_once``.
+   * - K1
+     - Two sweeps of the same selection with different job files, started together on one build folder, left ``points.csv`` and ``predictions.json`` of one beside ``report.md`` of the other, and both exited 0.
+     - serious
+     - A sweep writes every output into a staging folder of its own under ``build/staging/`` and then puts the whole folder in place. A narrowed folder is named after its selection and a digest of its merged job, under ``build/mis/CORNER/narrowed/CELL/``, apart from the cell folder that a whole sweep replaces.
+     - ``tests/test_outputs.py::test_two_jobs_of_one_selection_at_once_keep_their_own_folders``, ``test_publish_replaces_the_old_folder_whole`` and ``test_publish_just_past_its_attempts`` (9 and 10 runs in between).
+   * - K2
+     - A sweep that failed left the previous run's plots beside its new files, and a full disk left new CSV files beside an old report.
+     - serious
+     - The staging folder starts empty and replaces the old one whole, or not at all. A write that fails leaves the old folder and the committed report as they were and ends in one ``Error:`` line with exit 1.
+     - ``tests/test_outputs.py::test_run_again_leaves_no_stale_file`` and ``test_failed_write_leaves_the_old_outputs_whole`` (a full disk while writing ``tables.csv``).
+   * - K3
+     - With whole folders replaced, the bench's records beside the prediction files (``unseen.json``, ``hazards_judged.json``) would be lost by the warm sweep of ``tools/run`` that reads them back, or carried beside predictions they never judged.
+     - moderate
+     - A record is carried into the new folder only where the new prediction file equals the old one apart from its generator line.
+     - ``tests/test_outputs.py::test_bench_record_kept_where_the_predictions_are_the_same`` and ``test_bench_record_left_behind_where_the_predictions_differ_or_cannot_be_read``.
+   * - K4
+     - A narrowed sweep of one event and condition did not take the same points as the whole run. At cb0daff, in the review of the landings, Af_Bf_Cf took 2,767 points at 329.4 ps and 1 fF in the whole run and 2,754 alone, 3,062 and 3,050 at 329.4 ps and 64.8 fF (CI's narrowed sample also gave 3,050), and 12,356 and 12,360 at 2507.4 ps and 300 fF, so CI's sample was not the table that the report comes from.
+     - serious
+     - No dependence was found in the code: a sweep's refinement reads only its own points and baselines, and a fixture gives the same digits after any other fixture and in an ngspice of its own. The divergence was not reproduced here (see the closing runs in ``tests/test_narrowed.py`` and the tables file). Every run writes ``tables.csv`` with each sweep's point count and digest, the whole run commits it beside the report, and CI sweeps its sample with ``--expect-tables`` against it, so a narrowed table that differs fails CI and names the sweep.
+     - ``tests/test_narrowed.py`` (each merge and hazard sweep alone and beside others on closed-form stand-ins, one whose range doubles, reverse order, and ``test_fixture_values_do_not_depend_on_the_fixture_before`` in ngspice); ``tests/test_outputs.py::test_tables_that_differ_fail``; CI's sample in ``tools/test``.
+   * - K5
+     - ``benches/unseen.py`` ``TIE_PS`` at 1.1e-6 let arrivals ``[0, 40.0, 40.00000105]`` on Ar_Br_Cr allow B and C as the controlling pin where only C may, and no test caught it, because only an exact tie was tested.
+     - minor
+     - Arrivals just inside and just outside the tie tolerance are tested.
+     - ``tests/test_unseen_bench.py::test_tie_tolerance_of_the_controlling_pin``.
+   * - K6
+     - ``benches/unseen.py`` ``ONSET_RESOLUTION_PS`` at 0.275 passed, because only brackets exactly 2 ps wide were tested and the test's tolerance grew with the constant.
+     - minor
+     - A bracket of 2.1 ps is bisected and held to the fixed figure 0.984375 ps and its list of probes.
+     - ``tests/test_hazard_bench.py::test_onset_bisected_from_an_uneven_bracket``.
+   * - K7
+     - The running point count of ``judge_hazards`` in ``benches/unseen.py`` decremented instead of incremented gave deck names ``hazard-2`` to ``hazard1`` for two hazard sweeps of 2 and 4 points, only 4 distinct of 6, so decks and logs overwrote each other, and no test caught it.
+     - minor
+     - Every deck and log name the bench gives over several sweeps must be distinct.
+     - ``tests/test_hazard_bench.py::test_deck_names_distinct_over_sweeps``.
+   * - K8
+     - ``ugli/sectors.py`` ``in_sector`` with ``<`` for ``<=`` put a point exactly ``ON_TIE_PS`` off a tie line out of its sector, and no test caught it.
+     - minor
+     - A point exactly ``ON_TIE_PS`` off the tie must stay in its sector and one float step farther must leave it, for each comparison.
+     - ``tests/test_sectors.py::test_point_at_the_tie_tolerance_stays_in_its_sector``.
