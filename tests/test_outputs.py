@@ -3,6 +3,7 @@
 import errno
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -45,18 +46,25 @@ def test_publish_into_a_new_folder(tmp_path):
 
 
 def interloper(monkeypatch, target: Path, times: int):
-    """Another run that puts its own folder at target right after ours renamed the old one away, times times."""
-    rename = os.rename
+    """Another run that, times times, takes the folder away just before ours exchanges it, and puts its own
+    in place just before ours renames into the empty place."""
     count = {"left": times}
+    exchange, rename = files._exchange, os.rename
 
-    def racing(source, destination):
-        rename(source, destination)
-        if Path(source) == target and count["left"] > 0:
+    def racing_exchange(first, second):
+        if count["left"] > 0:
             count["left"] -= 1
+            shutil.rmtree(second)
+        exchange(first, second)
+
+    def racing_rename(source, destination):
+        if Path(destination) == target and not target.exists():
             target.mkdir()
             (target / "points.csv").write_text("other run")
+        rename(source, destination)
 
-    monkeypatch.setattr(files.os, "rename", racing)
+    monkeypatch.setattr(files, "_exchange", racing_exchange)
+    monkeypatch.setattr(files.os, "rename", racing_rename)
 
 
 @pytest.mark.parametrize("times, whole", [(9, True), (10, False)])
@@ -68,10 +76,27 @@ def test_publish_just_past_its_attempts(tmp_path, monkeypatch, times, whole):
         files.publish(new, target)
         assert {path.name: path.read_text() for path in target.iterdir()} == {"points.csv": "ours",
                                                                               "report.md": "ours"}
+        assert not new.exists()
     else:
         with pytest.raises(OSError, match="10 times"):
             files.publish(new, target)
-        assert (target / "points.csv").read_text() == "other run" and not (target / "report.md").exists()
+        assert not (target / "report.md").exists() and (new / "report.md").is_file()
+
+
+def test_publish_exchanges_an_existing_folder_in_one_step(tmp_path, monkeypatch):
+    target = staged(tmp_path / "mis", "cell", {"points.csv": "old"})
+    new = staged(tmp_path / "staging", "cell.x", {"points.csv": "new"})
+    seen = []
+    exchange = files._exchange
+
+    def watched(first, second):
+        seen.append(sorted(path.name for path in second.iterdir()))
+        exchange(first, second)
+        seen.append(sorted(path.name for path in second.iterdir()))
+
+    monkeypatch.setattr(files, "_exchange", watched)
+    files.publish(new, target)
+    assert seen == [["points.csv"], ["points.csv"]] and (target / "points.csv").read_text() == "new"
 
 
 def test_publish_fails_on_other_errors(tmp_path):

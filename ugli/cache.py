@@ -172,3 +172,21 @@ class Cache:
                  "checksum": _checksum(key, values, failed, deck)}
         with replacing(self.path(key)) as temporary:
             temporary.write_text(json.dumps(entry))
+
+
+def setup_digest(kit: Kit, section: str, executable: str = "ngspice") -> str:
+    """SHA-256 of what every fixture's result rests on apart from its own deck: the entry format, the
+    worker's .spiceinit, the corner's model files, the OSDI files, and the ngspice version and binary."""
+    digest = hashlib.sha256()
+    digest.update(FORMAT.encode())
+    digest.update(run_spiceinit(kit))
+    for path in _dependencies_of((f".lib cornerMOSlv.lib {section}",), tuple(kit.sourcepath())) + tuple(
+            kit.osdi_files()):
+        digest.update(str(path.name).encode())
+        digest.update(file_digest(path).encode())
+    digest.update(ngspice_version(executable).encode())
+    binary = shutil.which(executable)
+    if binary is None:
+        raise CacheError(f"{executable} is not on PATH")
+    digest.update(file_digest(Path(binary).resolve()).encode())
+    return digest.hexdigest()

@@ -261,6 +261,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
             folder = narrowed_folder(job.corner.name, cell, event_names, conditions if condition_values else (),
                                      configuration.digest(job.config))
         generator = f"{command_line()} at commit {commit}"
+        setup = setup_digest(job.kit, job.corner.section)
         function = job.library.cell(cell).functions[view.logic.output]
         try:
             ratios = unseen.judged(folder, sweeps)
@@ -287,7 +288,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
             reporting.write_points(staging / "points.csv", sweeps)
             reporting.write_events(staging / "events.csv", sweeps)
             reporting.write_actions(staging / "actions.csv", verdicts)
-            reporting.write_tables(staging / "tables.csv", sweeps, hazard_sweeps, generator)
+            reporting.write_tables(staging / "tables.csv", sweeps, hazard_sweeps, generator, setup)
             glitch.write_points(staging / "hazards.csv", hazard_sweeps)
             plots = reporting.plot_arcs(staging, sweeps, verdicts)
             plots += glitch.plot_depths(staging, glitches, judged_at)
@@ -311,7 +312,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         if expect_tables:
             try:
                 problems += [f"{cell}: {problem}" for problem in
-                             reporting.compare_tables(Path(expect_tables), sweeps, hazard_sweeps)]
+                             reporting.compare_tables(Path(expect_tables), sweeps, hazard_sweeps, setup)]
             except reporting.TablesError as error:
                 raise click.ClickException(str(error))
         click.echo(f"{cell}: {len(sweeps)} merge sweeps, {sum(len(s.points) for s in sweeps)} points, "

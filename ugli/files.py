@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import ctypes
 import errno
 import os
 import shutil
@@ -34,29 +35,36 @@ def replacing(path: Path) -> Iterator[Path]:
 def publish(staging: Path, folder: Path, attempts: int = 10) -> None:
     """Put a whole staged folder in place of folder, so outputs of two runs never stand side by side.
 
-    The old folder is renamed away first, because a rename cannot replace a
-    folder that holds files. Where another run puts its folder in between,
-    that one is renamed away too and we try again.
+    Where folder exists, the two are exchanged in one step, so a reader never finds
+    the folder missing, and the old outputs, now under the staging name, are removed.
     """
     folder.parent.mkdir(parents=True, exist_ok=True)
-    retired = []
-    for attempt in range(attempts):
-        old = staging.with_name(f"{staging.name}.old{attempt}")
-        try:
-            os.rename(folder, old)
-            retired.append(old)
-        except FileNotFoundError:
-            pass
+    for _ in range(attempts):
         try:
             os.rename(staging, folder)
-            break
+            return
         except OSError as error:
             if error.errno not in (errno.ENOTEMPTY, errno.EEXIST):
                 raise
-    else:
-        raise OSError(f"{folder} was replaced by other runs {attempts} times while this run put its outputs there")
-    for old in retired:
-        shutil.rmtree(old)
+        try:
+            _exchange(staging, folder)
+        except FileNotFoundError:
+            # another run took the folder away in between
+            continue
+        shutil.rmtree(staging)
+        return
+    raise OSError(f"{folder} was taken away by other runs {attempts} times while this run put its outputs there")
+
+
+_RENAME_EXCHANGE = 2
+_AT_FDCWD = -100
+
+
+def _exchange(first: Path, second: Path) -> None:
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.renameat2(_AT_FDCWD, os.fsencode(first), _AT_FDCWD, os.fsencode(second), _RENAME_EXCHANGE) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"cannot exchange {first} with {second}: {os.strerror(number)}")
 
 
 def staging_folder(parent: Path, prefix: str) -> Path:
