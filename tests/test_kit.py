@@ -15,6 +15,19 @@ def test_kit_missing_under_root(tmp_path):
         open_kit("ihp-sg13g2", tmp_path)
 
 
+@pytest.mark.parametrize("value", [None, ""])
+def test_unset_pdk_root(kit, tmp_path, monkeypatch, value):
+    # a kit in the current folder must not be taken for one under PDK_ROOT
+    (tmp_path / "ihp-sg13g2").symlink_to(kit.root)
+    monkeypatch.chdir(tmp_path)
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(KitError, match="PDK_ROOT is unset"):
+        open_kit("ihp-sg13g2")
+
+
 def test_kit_folder_without_netlists(tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     with pytest.raises(KitError, match="missing"):

@@ -98,9 +98,13 @@ class Kit:
 def open_kit(name: str, pdk_root: str | Path | None = None) -> Kit:
     if name not in KITS:
         raise KitError(f"kit {name!r} is not supported; UGLI runs on {', '.join(KITS)}")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    if not str(root) or not (root / name).is_dir():
-        raise KitError(f"kit {name} not found under PDK_ROOT={root or '(unset)'}")
+    # Path("") is the current folder, so an empty setting must be caught before it becomes a path
+    setting = pdk_root or os.environ.get("PDK_ROOT")
+    if not setting:
+        raise KitError(f"PDK_ROOT is unset, so kit {name} cannot be found")
+    root = Path(setting)
+    if not (root / name).is_dir():
+        raise KitError(f"kit {name} not found under PDK_ROOT={root}")
     kit = Kit(name, root)
     for path in (kit.spiceinit, kit.netlist, kit.lef):
         if not path.is_file():
