@@ -3,10 +3,25 @@
 from __future__ import annotations
 
 import os
+import re
 import tempfile
 from collections.abc import Iterator
 from contextlib import contextmanager
 from pathlib import Path
+
+
+def _umask() -> int:
+    # os.umask can only be read by setting it, which races with any thread that creates a file meanwhile
+    status = Path("/proc/self/status").read_text()
+    match = re.search(r"^Umask:\s*([0-7]+)$", status, re.M)
+    if not match:
+        raise OSError("/proc/self/status gives no Umask, so the mode of new files is unknown")
+    return int(match.group(1), 8)
+
+
+UMASK = _umask()
+FILE_MODE = 0o666 & ~UMASK
+FOLDER_MODE = 0o777 & ~UMASK
 
 
 @contextmanager
@@ -23,7 +38,22 @@ def replacing(path: Path) -> Iterator[Path]:
     os.close(handle)
     temporary = Path(name)
     try:
+        # mkstemp makes it 0600, and teammates read the cache and the build folder too
+        temporary.chmod(FILE_MODE)
         yield temporary
         os.replace(temporary, path)
     finally:
         temporary.unlink(missing_ok=True)
+
+
+def staging_folder(parent: Path, prefix: str) -> Path:
+    """A new folder of a unique name in parent, with the mode of any other new folder, to fill and rename."""
+    parent = Path(parent)
+    parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(dir=parent, prefix=prefix))
+    try:
+        folder.chmod(FOLDER_MODE)
+    except BaseException:
+        folder.rmdir()
+        raise
+    return folder
