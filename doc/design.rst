@@ -194,9 +194,11 @@ Decks are Jinja2 templates under ``ugli/decks/``. A fixture is one circuit and i
 
 The pool keeps one long-lived ngspice per worker (``ugli/worker.py``), N workers by default the core count, each started with ``ngspice -p`` on a pipe in a run folder of its own under ``build/run/PID-XXXX/``, with a copy of the kit's ``.spiceinit`` that ends with ``set num_threads=1`` and ``PDK=ihp-sg13g2``. Reading the model section costs about 0.35 s and a nand3_1 fixture's analysis about 0.1 to 0.2 s, so a worker reads the models once per circuit shape and runs each further fixture of that shape as ``alterparam`` of every parameter, ``reset`` and ``tran`` with the fixture's own step and stop. Each ``reset`` parses the expanded deck again, which costs about 20 to 40 ms a fixture. A new shape replaces the loaded circuit with ``remcirc`` and ``source``, in that order, because a ``source`` that fails would otherwise leave the old circuit loaded and run it. Fixtures of one shape go to the workers in chunks of 16, and a worker takes the next chunk of the shape it has loaded while any is left. The title line of a shape names its key, and ngspice repeats it on every ``source`` and ``reset``, so each fixture's output must name the circuit that it asked for. After every fixture the worker prints the end time of the transient and a marker line, and then destroys the plot, because each kept plot grew ngspice by 0.21 MB. stderr is merged into stdout and both are unbuffered (``stdbuf -o0 -e0``), so each line of output belongs to one fixture. A fixture is measured only when its circuit was the one loaded, its transient reached the stop time, its required measures printed once each, and no error line appeared other than a failed measure (an ``alterparam`` that finds no parameter only says ``Error`` and is skipped). Control-mode measures would still print after an aborted ``tran``, so the measures stay ``.meas`` lines of the netlist, which ngspice does not evaluate then. Ramp starts and ramp times are checked before each run, because an ``alterparam`` that makes PWL times run backwards only warns, and every value must be a finite number. The worker starts with ``unset interactive``, so that a numparam error ends ngspice at once instead of asking a y/n question on the pipe. Deck templates set no ``.option``, because some options outlive the circuit in a long-lived ngspice (``.option interp`` did), and a fixture that would set one is refused.
 
-A fixture that fails is reported as not measured with ngspice's lines and its deck is kept under ``build/run/failed/``, while the worker goes on with the next one. A worker whose ngspice dies is restarted and the fixture tried once more; if it dies again, the fixture fails. Each fixture has a deadline of 20 times its expected analysis time (0.5 ms per largest step) and at least 60 s. At the deadline the worker's ngspice is killed, that fixture fails and the worker restarts for the rest. ngspice runs in a session of its own, so a Ctrl-C at the terminal reaches ``ugli`` alone, which kills every worker at once and stops, and a SIGTERM does the same. Each ngspice is also started with a parent-death signal, so the kernel ends it when the ``ugli`` thread that started it ends, even after a SIGKILL. With a closed stdin ngspice would otherwise spin on its input.
+A fixture that fails is reported as not measured with ngspice's lines and its deck is kept under ``build/run/failed/``, while the worker goes on with the next one. Each fixture has a deadline of 20 times its expected analysis time (0.5 ms per largest step) and at least 60 s, and at the deadline the worker's ngspice is killed. A fixture whose ngspice dies or passes its deadline is tried once more on a fresh ngspice, and a second failure of either kind fails the fixture with both reasons. ngspice runs in a session of its own, so a Ctrl-C at the terminal reaches ``ugli`` alone, and a SIGTERM is handled the same way. ``ugli`` then kills every ngspice but leaves its pipes open, waits until each serving thread has read the end of the output and returned, and only then closes the pipes, because a thread reading a closed pipe would fail with a traceback. Each ngspice is also started with a parent-death signal, so the kernel ends it even after a SIGKILL of ``ugli``. With a closed stdin ngspice would otherwise spin on its input. The kernel sends that signal when the thread that forked ngspice ends, not the process, so every ngspice of a pool is started by one spawner thread that lives until the pool is closed. A worker restarted from a serving thread would otherwise be killed as soon as that thread returned.
 
-Results are cached under ``build/cache``, one entry a fixture. The key is the SHA-256 of the entry format, the fixture's own deck, the worker's ``.spiceinit``, every file the deck reads through its includes (models resolved through ``sourcepath``), the OSDI binaries that ``.spiceinit`` loads, the ngspice version and the ngspice binary itself (every build calls itself ngspice-45), so a rerun with one changed fixture simulates that fixture only. An entry holds the key, the fixture's measures, the deck and a checksum of all three, and is written to a temporary name and renamed. An entry that is not whole, holds another key or fails its checksum is reported with its file name and simulated again, never read as a result. A fixture that failed is never cached. Within one run, fixtures with the same key are simulated once. The counts that limit the work (points, rounds, fixtures) stay counts, and the deadline only catches a hung ngspice.
+Before any work, the pool checks that ``ngspice``, ``setpriv`` and ``stdbuf`` are on ``PATH``, that ``ngspice --version`` answers, and that a file can be written in the cache folder. A cache entry that cannot be written later, for example on a full disk, stops the run. Each of these ends the command in one line that names the path and the reason given by the system.
+
+Results are cached under ``build/cache``, one entry a fixture. The key is the SHA-256 of the entry format, the fixture's own deck, the worker's ``.spiceinit``, every file the deck reads through its includes (models resolved through ``sourcepath``), the OSDI binaries that ``.spiceinit`` loads, the ngspice version and the ngspice binary itself (every build calls itself ngspice-45), so a rerun with one changed fixture simulates that fixture only. An entry holds the key, the fixture's measures, the deck and a checksum of all three, and is written to a temporary name and renamed. Entries and output files get the mode that the umask gives any new file (0644 under the usual umask 022), so a cache or build folder can be shared with the team. An entry that is not whole, holds another key or fails its checksum is reported with its file name and simulated again, never read as a result. A fixture that failed is never cached. Within one run, fixtures with the same key are simulated once. The counts that limit the work (points, rounds, fixtures) stay counts, and the deadline only catches a hung ngspice.
 
 Modules
 -------
@@ -227,7 +229,7 @@ module                     what it holds
 ``ugli/unseen.py``         the draw of unseen skews and hazard seeds, the prediction files and the bench's results read back
 ``benches/unseen.py``      the signoff bench that judges the merge and hazard predictions, sharing no code with ``ugli``
 ``ugli/report.py``         the CSV, Markdown and plot writers, and the commit that names a report
-``ugli/files.py``          replacing a written file by renaming, so no reader sees half of it
+``ugli/files.py``          replacing a written file by renaming, so no reader sees half of it, and staging folders
 ``ugli/pending.py``        the pending list and its rules
 ``ugli/cli.py``            the ``ugli`` command and its checks of command-line values
 =========================  ==================================================================================

@@ -1,5 +1,6 @@
 import csv
 import json
+import shutil
 import subprocess
 
 import click
@@ -237,6 +238,56 @@ def test_unknown_corner_option(refused):
 
 def test_report_with_narrowing(refused):
     refused(["sweep", "--report", "--event", "Ar_Br_C1", "--cache", "off"], "--report")
+
+
+# Tools and cache checked before any work
+
+NARROW = ["sweep", "--event", "Ar_Br_C1", "--condition", "18.6,1", "--jobs", "1"]
+
+
+@pytest.fixture
+def tools(tmp_path, monkeypatch):
+    """A PATH of links to git and the tools that the workers use, for taking one away."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    for tool in ("git", "ngspice", "setpriv", "stdbuf"):
+        (folder / tool).symlink_to(shutil.which(tool))
+    monkeypatch.setenv("PATH", str(folder))
+    return folder
+
+
+@pytest.mark.parametrize("tool", ["ngspice", "setpriv", "stdbuf"])
+def test_missing_tool(refused, tools, tool):
+    (tools / tool).unlink()
+    line = refused([*NARROW, "--cache", "off"], tool)
+    assert "not on PATH" in line
+
+
+def test_ngspice_without_a_version(refused, tools):
+    (tools / "ngspice").unlink()
+    (tools / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "ngspice").chmod(0o755)
+    refused([*NARROW, "--cache", "off"], "printed no version")
+
+
+def test_cache_path_that_is_a_file(refused, tmp_path):
+    # a read-only folder cannot be made by a test running as root without a mount, so a file stands in for it
+    (tmp_path / "cache").write_text("not a folder\n")
+    line = refused([*NARROW, "--cache", "cache"], "cache")
+    assert "cannot be written" in line and "File exists" in line
+
+
+def test_cache_write_that_fails_during_the_run(tmp_path, monkeypatch):
+    # the folder passes the check at set-up, but every subfolder an entry would go in is a file
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cache").mkdir()
+    for number in range(256):
+        (tmp_path / "cache" / f"{number:02x}").write_text("")
+    result = CliRunner().invoke(main, [*NARROW, "--cache", "cache"])
+    errors = [line for line in result.output.splitlines() if line.startswith("Error:")]
+    assert result.exit_code == 1 and isinstance(result.exception, SystemExit), result.output
+    assert "Traceback" not in result.output and "never run" not in result.output, result.output
+    assert len(errors) == 1 and "cannot be written" in errors[0] and "File exists" in errors[0], result.output
 
 
 # One fixture's own deck

@@ -1,3 +1,4 @@
+import _thread
 import json
 import os
 import resource
@@ -9,9 +10,11 @@ import textwrap
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from ugli import worker as worker_module
 from ugli.cache import Cache, cache_key
 from ugli.config import Corner
 from ugli.kit import Kit
@@ -214,15 +217,29 @@ def test_killed_ngspice_is_restarted(pool, kit, corner):
     assert pool.restarts == 1
 
 
+def test_restarted_ngspice_outlives_its_serving_thread(pool, kit, corner):
+    # the parent-death signal belongs to the thread that forked ngspice, not to the process
+    pool.run([edge_fixture()], setting(kit, corner))
+    kill_during(pool, 1)
+    pool.run([edge_fixture(load=23.4), edge_fixture(load=39.0)], setting(kit, corner))
+    worker = pool._workers[0]
+    assert (pool.restarts, worker.starts) == (1, 2)
+    time.sleep(1.0)
+    assert worker.alive()
+    assert pool.run([edge_fixture(load=5.0)], setting(kit, corner))[0].error is None
+    assert worker.starts == 2
+
+
 def test_ngspice_that_dies_twice_fails_the_fixture(pool, kit, corner):
     kill_during(pool, 2)
     results = pool.run([edge_fixture(load=23.4), edge_fixture(load=39.0)], setting(kit, corner))
-    assert "ngspice died twice" in results[0].error
+    assert results[0].error.startswith("ngspice failed twice") and results[0].error.count("ngspice ended") == 2
     assert results[1].error is None
     assert pool.restarts == 2
 
 
-def test_stopped_ngspice_fails_at_its_deadline(kit, corner, tmp_path):
+def stopped_run(kit, corner, tmp_path, counts):
+    """Two fixtures after a warm-up, with the worker's ngspice stopped on its runs numbered in counts."""
     with Pool(kit, jobs=1, cache_folder=tmp_path / "cache", run_folder=tmp_path / "run",
               deadline_floor_s=3.0) as pool:
         pool.run([edge_fixture()], setting(kit, corner))
@@ -230,7 +247,7 @@ def test_stopped_ngspice_fails_at_its_deadline(kit, corner, tmp_path):
         original = worker._read_until
 
         def read_until(token, deadline, deadline_s):
-            if worker.count == 2:
+            if worker.count in counts:
                 os.kill(worker.process.pid, signal.SIGSTOP)
             return original(token, deadline, deadline_s)
 
@@ -238,7 +255,18 @@ def test_stopped_ngspice_fails_at_its_deadline(kit, corner, tmp_path):
         started = time.monotonic()
         results = pool.run([edge_fixture(load=23.4), edge_fixture(load=39.0)], setting(kit, corner))
         assert time.monotonic() - started < 30
-    assert "deadline of 3 s" in results[0].error
+    return results, pool
+
+
+def test_stopped_ngspice_is_tried_again_after_its_deadline(kit, corner, tmp_path):
+    results, pool = stopped_run(kit, corner, tmp_path, {2})
+    assert [result.error for result in results] == [None, None]
+    assert pool.restarts == 1
+
+
+def test_stopped_ngspice_fails_at_its_second_deadline(kit, corner, tmp_path):
+    results, pool = stopped_run(kit, corner, tmp_path, {2, 3})
+    assert results[0].error.count("deadline of 3 s") == 2
     assert results[1].error is None
 
 
@@ -533,7 +561,10 @@ def working_in(pid: str, folder: Path) -> bool:
 
 
 def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
+    # a child of a shell job started with & inherits SIGINT ignored, so the script sets its own handler
     script = textwrap.dedent(f"""
+        import signal
+        signal.signal(signal.SIGINT, signal.default_int_handler)
         import sys
         sys.path.insert(0, {str(Path(__file__).parent)!r})
         from test_pool import edge_fixture, setting
@@ -550,23 +581,67 @@ def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
     """)
     process = subprocess.Popen([sys.executable, "-c", script], env=kit.environment(), stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
-    deadline = time.monotonic() + 60
-    while len(entries(tmp_path / "cache")) < 4 and time.monotonic() < deadline:
-        time.sleep(0.1)
-    time.sleep(1.0)
-    children = [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path / "run")]
-    assert children
-    process.send_signal(signal.SIGINT)
-    started = time.monotonic()
-    output, _ = process.communicate(timeout=30)
+    try:
+        deadline = time.monotonic() + 60
+        while len(entries(tmp_path / "cache")) < 4 and time.monotonic() < deadline:
+            time.sleep(0.1)
+        time.sleep(1.0)
+        children = [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path / "run")]
+        assert children
+        process.send_signal(signal.SIGINT)
+        started = time.monotonic()
+        output, _ = process.communicate(timeout=30)
+    finally:
+        process.kill()
+        process.wait()
     assert time.monotonic() - started < 10, output
     assert process.returncode != 0 and "KeyboardInterrupt" in output
+    assert "Exception in thread" not in output and "ValueError" not in output, output
     for child in children:
         assert not Path(f"/proc/{child}").exists() or "zombie" in Path(f"/proc/{child}/status").read_text()
     cache = Cache(tmp_path / "cache")
     for path in entries(tmp_path / "cache"):
         assert cache.get(path.stem) is not None
     assert cache.damaged == []
+
+
+def test_interrupt_leaves_the_pipes_to_the_serving_threads(pool, kit, corner, monkeypatch):
+    # the serving thread is held between taking its stream and reading it, while the interrupt lands on the
+    # main thread waiting for it
+    failures, held = [], []
+    monkeypatch.setattr(threading, "excepthook", failures.append)
+    original = worker_module.select.select
+
+    def select(*arguments):
+        if not held:
+            held.append(threading.current_thread())
+            time.sleep(0.5)
+            _thread.interrupt_main()
+            time.sleep(1.0)
+        try:
+            return original(*arguments)
+        except Exception as error:
+            failures.append(error)
+            raise
+
+    monkeypatch.setattr(worker_module, "select", SimpleNamespace(select=select))
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    started = time.monotonic()
+    try:
+        with pytest.raises(KeyboardInterrupt) as interrupt:
+            pool.run([edge_fixture(stop=200000.0)], setting(kit, corner))
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    assert time.monotonic() - started < 10
+    # a serving thread that fails while the run stops is the cause of the interrupt
+    assert interrupt.value.__cause__ is None
+
+    # Thread.join is no help here: a join cut short by KeyboardInterrupt marks a running thread as ended
+    deadline = time.monotonic() + 10
+    while held[0] in threading.enumerate() and time.monotonic() < deadline:
+        time.sleep(0.1)
+    assert held[0] not in threading.enumerate()
+    assert [str(failure) for failure in failures] == []
 
 
 def test_killed_ugli_leaves_no_ngspice(kit, tmp_path):

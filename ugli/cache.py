@@ -7,6 +7,7 @@ import json
 import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -16,6 +17,10 @@ from .kit import Kit
 
 
 class CacheError(Exception):
+    pass
+
+
+class CacheWriteError(CacheError):
     pass
 
 
@@ -134,6 +139,17 @@ class Cache:
         self.folder = Path(folder) if folder else None
         self.damaged: list[str] = []
 
+    def check_writable(self) -> None:
+        if self.folder is None:
+            return
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.NamedTemporaryFile(dir=self.folder, prefix=".writable-") as probe:
+                probe.write(b"ugli")
+                probe.flush()
+        except OSError as error:
+            raise CacheWriteError(f"cache folder {self.folder} cannot be written: {error}") from error
+
     def path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
 
@@ -170,5 +186,9 @@ class Cache:
         failed = sorted(failed)
         entry = {"key": key, "values": values, "failed": failed, "deck": deck,
                  "checksum": _checksum(key, values, failed, deck)}
-        with replacing(self.path(key)) as temporary:
-            temporary.write_text(json.dumps(entry))
+        path = self.path(key)
+        try:
+            with replacing(path) as temporary:
+                temporary.write_text(json.dumps(entry))
+        except OSError as error:
+            raise CacheWriteError(f"cache entry {path} cannot be written: {error}") from error

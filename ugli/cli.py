@@ -17,7 +17,7 @@ from . import config as configuration
 from .files import replacing
 from .kit import KitError, open_kit
 from .liberty_read import KitLibrary, LibertyError, inside
-from .pool import Pool
+from .pool import Pool, PoolError
 
 BUILD = Path("build")
 
@@ -38,7 +38,10 @@ class Job:
         except (configuration.ConfigError, KitError, LibertyError) as error:
             raise SetupError(str(error)) from error
         cache_folder = None if cache == "off" else Path(cache)
-        self.pool = Pool(self.kit, jobs, cache_folder, BUILD / "run")
+        try:
+            self.pool = Pool(self.kit, jobs, cache_folder, BUILD / "run")
+        except PoolError as error:
+            raise SetupError(str(error)) from error
         # the workers' ngspice end with the command, also after an error or a Ctrl-C
         click.get_current_context().call_on_close(self.pool.close)
 
@@ -46,7 +49,8 @@ class Job:
         for message in self.pool.damaged:
             click.echo(message, err=True)
         if self.pool.restarts:
-            click.echo(f"{self.pool.restarts} ngspice workers died and were restarted", err=True)
+            click.echo(f"ngspice workers were restarted {self.pool.restarts} times, after a death or a fixture's "
+                       f"deadline", err=True)
 
     def cells(self, cells: tuple[str, ...]) -> list[str]:
         chosen = list(cells) or list(self.config["cells"])
@@ -128,7 +132,16 @@ def _terminate(signal_number, frame):
     raise KeyboardInterrupt(f"signal {signal_number}")
 
 
-@click.group()
+class Commands(click.Group):
+    def invoke(self, context):
+        # a pool that has to stop, such as on a full disk, ends the command in one line
+        try:
+            return super().invoke(context)
+        except PoolError as error:
+            raise click.ClickException(str(error)) from error
+
+
+@click.group(cls=Commands)
 def main():
     """UGLI: which timing arcs of sg13g2_stdcell single-input switching gets wrong, and by how much."""
     signal.signal(signal.SIGTERM, _terminate)

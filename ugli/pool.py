@@ -16,11 +16,11 @@ from pathlib import Path
 import jinja2
 from tqdm import tqdm
 
-from .cache import Cache, CacheError, cache_key, run_spiceinit
+from .cache import Cache, CacheError, CacheWriteError, cache_key, ngspice_version, run_spiceinit
 from .files import replacing
 from .config import Corner
 from .kit import Kit
-from .worker import DeadlinePassed, Outcome, Worker, WorkerDied, number, shape_title
+from .worker import DeadlinePassed, Outcome, Spawner, Worker, WorkerDied, number, shape_title
 
 PREFIX = "f0"
 # fixtures of one shape handed to a worker at a time; small enough to spread a sweep over the workers
@@ -45,6 +45,20 @@ DECKS.globals["parameter"] = _parameter
 
 class SimulationError(Exception):
     pass
+
+
+class PoolError(Exception):
+    """A pool that cannot start or cannot go on, in one line that says what was not done."""
+
+
+def check_tools(executable: str) -> None:
+    for tool in (executable, "setpriv", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise PoolError(f"{tool} is not on PATH; no fixture was run")
+    try:
+        ngspice_version(shutil.which(executable))
+    except CacheError as error:
+        raise PoolError(f"{error}; no fixture was run") from error
 
 
 @dataclass
@@ -234,6 +248,11 @@ class Pool:
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.cache = Cache(cache_folder)
         self.executable = executable
+        check_tools(executable)
+        try:
+            self.cache.check_writable()
+        except CacheWriteError as error:
+            raise PoolError(f"{error}; no fixture was run") from error
         self.deadline_floor_s = deadline_floor_s
         self.run_folder = Path(run_folder)
         self.simulated = 0
@@ -241,7 +260,12 @@ class Pool:
         self.restarts = 0
         self._lock = threading.Lock()
         self._stopping = threading.Event()
+        # serving threads report their end and the first error here
+        self._changed = threading.Condition()
+        self._served: list[threading.Event] = []
+        self._failure: Exception | None = None
         self._root: Path | None = None
+        self._spawner: Spawner | None = None
         self._workers: list[Worker] = []
 
     @property
@@ -257,15 +281,22 @@ class Pool:
         if self._root is None:
             self.run_folder.mkdir(parents=True, exist_ok=True)
             self._root = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.run_folder))
+        if self._spawner is None:
+            self._spawner = Spawner()
         while len(self._workers) <= index:
             folder = self._root / f"worker{len(self._workers)}"
-            self._workers.append(Worker(folder, run_spiceinit(self.kit), self.kit.environment(), self.executable))
+            self._workers.append(Worker(folder, run_spiceinit(self.kit), self.kit.environment(), self._spawner,
+                                        self.executable))
         return self._workers[index]
 
     def close(self) -> None:
         for worker in self._workers:
             worker.close()
         self._workers = []
+        if self._spawner is not None:
+            self._spawner.close()
+            self._spawner = None
+        self._stopping.clear()
         if self._root is not None:
             shutil.rmtree(self._root, ignore_errors=True)
             self._root = None
@@ -322,63 +353,91 @@ class Pool:
         queue.add(jobs)
         bar = tqdm(total=len(jobs), unit="fixture", leave=False, disable=not _interactive())
         workers = [self._worker(index) for index in range(min(self.jobs, len(jobs)))]
-        # started from this thread, which lives as long as ugli, because the kernel ends each ngspice with its thread
         for worker in workers:
             if not worker.alive():
                 worker.start()
-        threads = [threading.Thread(target=self._serve, args=(worker, queue, bar), daemon=True) for worker in workers]
-        for thread in threads:
-            thread.start()
+        self._failure = None
+        self._served = []
         try:
-            for thread in threads:
-                while thread.is_alive():
-                    thread.join(timeout=0.2)
-        except BaseException:
-            # Ctrl-C: end every ngspice at once; entries already written are whole
-            self._stopping.set()
-            for worker in self._workers:
-                worker.kill()
-            for thread in threads:
-                thread.join(timeout=10)
+            for worker in workers:
+                served = threading.Event()
+                self._served.append(served)
+                threading.Thread(target=self._serve, args=(worker, queue, bar, served), daemon=True).start()
+            # Not Thread.join, because a join cut short by a Ctrl-C marks a running thread as ended. The timeout
+            # lets a signal that reached another thread be handled here.
+            with self._changed:
+                while self._failure is None and not all(served.is_set() for served in self._served):
+                    self._changed.wait(0.2)
+        except BaseException as interrupt:
+            # Ctrl-C or SIGTERM; entries already written are whole
+            self._stop()
+            if self._failure is not None:
+                raise interrupt from self._failure
             raise
         finally:
             bar.close()
         unfinished = [job for job in jobs if job.outcome is None]
+        if self._failure is not None:
+            self._stop()
+            if isinstance(self._failure, CacheWriteError):
+                raise PoolError(f"{self._failure}; the run was stopped with {len(unfinished)} of {len(jobs)} "
+                                f"fixtures left without a result") from self._failure
+            raise self._failure
         if unfinished:
             raise SimulationError(f"{len(unfinished)} fixtures were never run, first {unfinished[0].fixture.label}")
 
-    def _serve(self, worker: Worker, queue: _Queue, bar) -> None:
-        while not self._stopping.is_set():
-            chunk = queue.take(worker.shape)
-            if chunk is None:
-                return
-            for job in chunk:
-                if self._stopping.is_set():
+    def _stop(self) -> None:
+        # The serving threads still read the pipes, so ngspice is killed first, each thread reads the end of
+        # its output and returns, and only then are the pipes closed.
+        self._stopping.set()
+        if self._spawner is not None:
+            self._spawner.stop()
+        for served in self._served:
+            served.wait()
+        for worker in self._workers:
+            worker.kill()
+
+    def _serve(self, worker: Worker, queue: _Queue, bar, served: threading.Event) -> None:
+        try:
+            while not self._stopping.is_set():
+                chunk = queue.take(worker.shape)
+                if chunk is None:
                     return
-                job.outcome = self._run_one(worker, job)
-                with self._lock:
-                    self.simulated += 1
-                bar.update()
+                for job in chunk:
+                    if self._stopping.is_set():
+                        return
+                    job.outcome = self._run_one(worker, job)
+                    with self._lock:
+                        self.simulated += 1
+                    bar.update()
+        except Exception as error:
+            # raised again by the thread that waits for this one, after it has stopped the run
+            with self._changed:
+                if self._failure is None:
+                    self._failure = error
+        finally:
+            with self._changed:
+                served.set()
+                self._changed.notify_all()
 
     def _run_one(self, worker: Worker, job: _Job) -> Outcome:
         fixture = job.fixture
         values = {f"{PREFIX}_{name}": value for name, value in fixture.values.items()}
         attempts: list[str] = []
         outcome = None
+        # a death or a deadline gets one more try, on a fresh ngspice
         while outcome is None and len(attempts) < 2:
             try:
                 outcome = worker.run(job.shape_key, job.shape, values, fixture.step_ps, fixture.run_stop_ps,
                                      self.deadline_s(fixture))
-            except DeadlinePassed as error:
-                outcome = Outcome(None, [], str(error))
-            except WorkerDied as error:
+            except (WorkerDied, DeadlinePassed) as error:
+                if self._stopping.is_set():
+                    return Outcome(None, [], "not finished, because the run was stopped")
                 attempts.append(str(error))
                 with self._lock:
                     self.restarts += 1
-                if self._stopping.is_set():
-                    return Outcome(None, [], "stopped by an interrupt")
         if outcome is None:
-            outcome = Outcome(None, [], "ngspice died twice on this fixture: " + " / ".join(attempts))
+            outcome = Outcome(None, [], "ngspice failed twice on this fixture: " + " / ".join(attempts))
         if outcome.error is None and _split(fixture, outcome.values, outcome.failed)[1] is None:
             self.cache.put(job.key, outcome.values, outcome.failed, job.deck)
         else:

@@ -9,11 +9,14 @@ unbuffered stdout, so each output line belongs to exactly one fixture.
 from __future__ import annotations
 
 import os
+import queue
 import re
 import select
 import signal
 import subprocess
+import threading
 import time
+from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,14 +47,72 @@ class Outcome:
     error: str | None
 
 
+class Spawner:
+    """One thread that starts every ngspice of a pool and lives until the pool closes.
+
+    Each ngspice gets setpriv's parent-death signal, which the kernel sends when
+    the thread that forked it ends, not the process. A worker restarted from a
+    serving thread would die with that thread, so every start is handed to this one.
+    """
+
+    def __init__(self):
+        self._requests: queue.SimpleQueue = queue.SimpleQueue()
+        self._lock = threading.Lock()
+        self._processes: list[subprocess.Popen] = []
+        self._stopped = False
+        self._thread = threading.Thread(target=self._serve, name="ngspice spawner", daemon=True)
+        self._thread.start()
+
+    def start(self, arguments: list[str], **options) -> subprocess.Popen:
+        # the lock keeps a start from slipping past a stop
+        with self._lock:
+            if self._stopped:
+                raise WorkerDied("ngspice was not started, because the pool is stopping")
+            request = Future()
+            self._requests.put((arguments, options, request))
+            process = request.result()
+            self._processes = [known for known in self._processes if known.poll() is None] + [process]
+        return process
+
+    def stop(self) -> None:
+        """Kill every ngspice started here and start no more; their pipes stay open for the threads reading them."""
+        with self._lock:
+            self._stopped = True
+            for process in self._processes:
+                if process.poll() is None:
+                    try:
+                        os.killpg(process.pid, signal.SIGKILL)
+                    except ProcessLookupError:
+                        pass
+
+    def close(self) -> None:
+        with self._lock:
+            self._stopped = True
+        self._requests.put(None)
+        self._thread.join()
+
+    def _serve(self) -> None:
+        while True:
+            request = self._requests.get()
+            if request is None:
+                return
+            arguments, options, result = request
+            try:
+                result.set_result(subprocess.Popen(arguments, **options))
+            except Exception as error:
+                result.set_exception(error)
+
+
 class Worker:
     """An ngspice process in its own run folder, started on first use and restarted after it dies."""
 
-    def __init__(self, folder: Path, spiceinit: bytes, environment: dict[str, str], executable: str = "ngspice"):
+    def __init__(self, folder: Path, spiceinit: bytes, environment: dict[str, str], spawner: Spawner,
+                 executable: str = "ngspice"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_bytes(spiceinit)
         self.environment = environment
+        self.spawner = spawner
         self.executable = executable
         self.process: subprocess.Popen | None = None
         self.shape: str | None = None
@@ -63,9 +124,9 @@ class Worker:
 
     def start(self) -> None:
         # Its own session, so a Ctrl-C at the terminal reaches ugli alone, which then kills this process.
-        # The kernel kills it too when the thread that started it ends (setpriv's parent-death signal, which
-        # survives the exec), so no ngspice outlives ugli; a preexec_fn would not be safe beside other threads.
-        self.process = subprocess.Popen(
+        # The kernel kills it too when the spawner thread ends (setpriv's parent-death signal, which survives
+        # the exec), so no ngspice outlives ugli; a preexec_fn would not be safe beside other threads.
+        self.process = self.spawner.start(
             ["setpriv", "--pdeathsig", "KILL", "stdbuf", "-o0", "-e0", self.executable, "-p"], cwd=self.folder,
             env=self.environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             start_new_session=True)
