@@ -7,6 +7,7 @@ import json
 import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -16,6 +17,10 @@ from .kit import Kit
 
 
 class CacheError(Exception):
+    pass
+
+
+class CacheWriteError(CacheError):
     pass
 
 
@@ -97,8 +102,21 @@ def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
     digest = hashlib.sha256()
     digest.update(FORMAT.encode())
     digest.update(text.encode())
+    _add_simulator(digest, kit, tuple(line for line in text.splitlines() if _INCLUDE.match(line)), executable)
+    return digest.hexdigest()
+
+
+def setup_digest(kit: Kit, section: str, executable: str = "ngspice") -> str:
+    """SHA-256 of what every fixture's result rests on apart from its own deck: the entry format, the
+    worker's .spiceinit, the corner's model files, the OSDI files, and the ngspice version and binary."""
+    digest = hashlib.sha256()
+    digest.update(FORMAT.encode())
+    _add_simulator(digest, kit, (f".lib cornerMOSlv.lib {section}",), executable)
+    return digest.hexdigest()
+
+
+def _add_simulator(digest, kit: Kit, includes: tuple[str, ...], executable: str) -> None:
     digest.update(run_spiceinit(kit))
-    includes = tuple(line for line in text.splitlines() if _INCLUDE.match(line))
     for path in _dependencies_of(includes, tuple(kit.sourcepath())) + tuple(kit.osdi_files()):
         digest.update(str(path.name).encode())
         digest.update(file_digest(path).encode())
@@ -108,7 +126,6 @@ def cache_key(kit: Kit, text: str, executable: str = "ngspice") -> str:
     if binary is None:
         raise CacheError(f"{executable} is not on PATH")
     digest.update(file_digest(Path(binary).resolve()).encode())
-    return digest.hexdigest()
 
 
 def _checksum(key: str, values: dict, failed: list, deck: str) -> str:
@@ -133,6 +150,17 @@ class Cache:
     def __init__(self, folder: Path | None):
         self.folder = Path(folder) if folder else None
         self.damaged: list[str] = []
+
+    def check_writable(self) -> None:
+        if self.folder is None:
+            return
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.NamedTemporaryFile(dir=self.folder, prefix=".writable-") as probe:
+                probe.write(b"ugli")
+                probe.flush()
+        except OSError as error:
+            raise CacheWriteError(f"cache folder {self.folder} cannot be written: {error}") from error
 
     def path(self, key: str) -> Path:
         return self.folder / key[:2] / f"{key}.json"
@@ -170,23 +198,9 @@ class Cache:
         failed = sorted(failed)
         entry = {"key": key, "values": values, "failed": failed, "deck": deck,
                  "checksum": _checksum(key, values, failed, deck)}
-        with replacing(self.path(key)) as temporary:
-            temporary.write_text(json.dumps(entry))
-
-
-def setup_digest(kit: Kit, section: str, executable: str = "ngspice") -> str:
-    """SHA-256 of what every fixture's result rests on apart from its own deck: the entry format, the
-    worker's .spiceinit, the corner's model files, the OSDI files, and the ngspice version and binary."""
-    digest = hashlib.sha256()
-    digest.update(FORMAT.encode())
-    digest.update(run_spiceinit(kit))
-    for path in _dependencies_of((f".lib cornerMOSlv.lib {section}",), tuple(kit.sourcepath())) + tuple(
-            kit.osdi_files()):
-        digest.update(str(path.name).encode())
-        digest.update(file_digest(path).encode())
-    digest.update(ngspice_version(executable).encode())
-    binary = shutil.which(executable)
-    if binary is None:
-        raise CacheError(f"{executable} is not on PATH")
-    digest.update(file_digest(Path(binary).resolve()).encode())
-    return digest.hexdigest()
+        path = self.path(key)
+        try:
+            with replacing(path) as temporary:
+                temporary.write_text(json.dumps(entry))
+        except OSError as error:
+            raise CacheWriteError(f"cache entry {path} cannot be written: {error}") from error
