@@ -170,6 +170,15 @@ def test_selection_name_ignores_order():
         "18.6ps_1fF+18.6ps_64.8fF+job-0123abcd"
 
 
+@pytest.mark.parametrize("length, digested", [(189, False), (190, True)])
+def test_long_selection_named_by_its_digest(length, digested):
+    # one event name and the condition label 18.6ps_1fF give a selection of length + 11 characters
+    name = "A" * length
+    chosen = selection_name([name], [Condition(18.6, 1.0)], "0123abcd")
+    assert chosen.startswith("1events+1conditions+") == digested
+    assert chosen.endswith("+job-0123abcd") and len(chosen) <= 200 + len("+job-0123abcd")
+
+
 # Bad input stops before any simulation
 
 @pytest.fixture

@@ -28,6 +28,15 @@ def test_unset_pdk_root(kit, tmp_path, monkeypatch, value):
         open_kit("ihp-sg13g2")
 
 
+def test_relative_pdk_root_is_made_absolute(kit, tmp_path, monkeypatch):
+    (tmp_path / "kits").mkdir()
+    (tmp_path / "kits" / "ihp-sg13g2").symlink_to(kit.root)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "kits")
+    opened = open_kit("ihp-sg13g2")
+    assert opened.pdk_root == tmp_path / "kits" and opened.environment()["PDK_ROOT"] == str(tmp_path / "kits")
+
+
 def test_kit_folder_without_netlists(tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     with pytest.raises(KitError, match="missing"):

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import shlex
@@ -108,7 +109,15 @@ def committed_report(report: bool | None, narrowed: bool) -> bool:
 def selection_name(event_names, conditions, job_digest: str) -> str:
     """Folder name of a narrowed sweep, such as Ar_Br_C1+18.6ps_1fF+job-1a2b3c4d, after its selection and job."""
     ordered = sorted(set(conditions), key=lambda condition: (condition.slew, condition.load))
-    return "+".join(sorted(set(event_names)) + [condition.label for condition in ordered] + [f"job-{job_digest}"])
+    selection = "+".join(sorted(set(event_names)) + [condition.label for condition in ordered])
+    if len(selection) > SELECTION_LENGTH:
+        # a folder name may not pass 255 bytes, so a long selection is named by its digest
+        selection = f"{len(event_names)}events+{len(ordered)}conditions+" + hashlib.sha256(
+            selection.encode()).hexdigest()[:16]
+    return f"{selection}+job-{job_digest}"
+
+
+SELECTION_LENGTH = 200
 
 
 def narrowed_folder(corner: str, cell: str, event_names, conditions, job_digest: str) -> Path:

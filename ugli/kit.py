@@ -102,7 +102,8 @@ def open_kit(name: str, pdk_root: str | Path | None = None) -> Kit:
     setting = pdk_root or os.environ.get("PDK_ROOT")
     if not setting:
         raise KitError(f"PDK_ROOT is unset, so kit {name} cannot be found")
-    root = Path(setting)
+    # ngspice runs in its own run folder, so a relative root would point elsewhere there
+    root = Path(setting).absolute()
     if not (root / name).is_dir():
         raise KitError(f"kit {name} not found under PDK_ROOT={root}")
     kit = Kit(name, root)
