@@ -469,7 +469,10 @@ def read_thresholds(path: str) -> dict[str, float]:
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    setting = os.environ.get("PDK_ROOT")
+    if not setting:
+        raise BenchError("PDK_ROOT is unset, so the kit cannot be found")
+    return Path(setting).absolute()
 
 
 def kit_liberty(corner: str) -> Path:

@@ -132,7 +132,7 @@ def test_digest_ignores_the_order_points_were_added():
     assert report.table_digest(shuffled) == report.table_digest(first)
 
 
-@pytest.mark.parametrize("change", ["t_out", "slew", "skew", "point"])
+@pytest.mark.parametrize("change", ["t_out", "slew", "skew", "point", "baseline"])
 def test_digest_follows_one_value(change):
     sweep = merge_sweeps([("Ar_Br_C1", CONDITION)])[("Ar_Br_C1", CONDITION)]
     before = report.table_digest(sweep)
@@ -144,6 +144,8 @@ def test_digest_follows_one_value(change):
     elif change == "skew":
         del sweep.points[skews]
         sweep.points[(skews[0] + 1e-9,)] = (t_out, slew)
+    elif change == "baseline":
+        sweep.baselines[1].own_delay += 2e-6
     else:
         del sweep.points[skews]
     assert report.table_digest(sweep) != before

@@ -18,7 +18,7 @@ from ugli import worker as worker_module
 from ugli.cache import Cache, cache_key
 from ugli.config import Corner
 from ugli.kit import Kit
-from ugli.pool import (Fixture, Pool, Setting, SimulationError, batched_deck, check_stimulus, deck_text,
+from ugli.pool import (Fixture, Pool, PoolError, Setting, SimulationError, batched_deck, check_stimulus, deck_text,
                        shape_key, shape_text)
 from ugli.worker import judge
 
@@ -148,6 +148,15 @@ def test_required_measure_that_failed_is_not_cached(pool, kit, corner, tmp_path)
     result = pool.run([edge_fixture(measures=MEASURES + ["late"])], setting(kit, corner, LATE))[0]
     assert result.error == "late failed"
     assert entries(tmp_path / "cache") == []
+
+
+def test_failed_deck_that_cannot_be_kept_stops_the_run_in_one_line(pool, kit, corner, monkeypatch):
+    def full_disk(job):
+        raise OSError(28, "No space left on device", "build/run/failed")
+
+    monkeypatch.setattr(pool, "_keep_failed", full_disk)
+    with pytest.raises(PoolError, match=r"No space left on device.*; the run was stopped with \d+ of 2 fixtures"):
+        pool.run([edge_fixture(measures=MEASURES + ["late"]), edge_fixture(load=23.4)], setting(kit, corner, LATE))
 
 
 def test_failed_source_after_a_good_shape_gives_no_numbers(pool, kit, corner):

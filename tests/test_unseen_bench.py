@@ -279,6 +279,19 @@ def test_kit_anchor_band(d_c, passes, signoff_files, tmp_path, monkeypatch, caps
     assert ("unseen_worst_ratio" in printed) == passes
 
 
+@pytest.mark.parametrize("value", [None, ""])
+def test_unset_pdk_root_fails(value, signoff_files, tmp_path, monkeypatch, capsys):
+    data = one_event([([20.0, 40.0], "C", 95.0)], controls=[([-5.0, 10.0], "C", 90.0)], slew=20.0, load=7.0)
+    files = {name: text for name, text in signoff_files.items() if name != "PDK_ROOT"}
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    fake_simulation(monkeypatch, d_c=58.9)
+    code, printed, error = run_main(data, files, tmp_path, monkeypatch, capsys)
+    assert code != 0 and "PDK_ROOT is unset" in error and not printed
+
+
 def test_kit_tables_of_the_case_library():
     library = bench.read_liberty(KIT_CASE)
     tables = bench.kit_tables(library, KIT_CASE, "sg13g2_nand3_1", "Y")

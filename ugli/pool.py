@@ -379,7 +379,7 @@ class Pool:
         unfinished = [job for job in jobs if job.outcome is None]
         if self._failure is not None:
             self._stop()
-            if isinstance(self._failure, CacheWriteError):
+            if isinstance(self._failure, (CacheWriteError, OSError)):
                 raise PoolError(f"{self._failure}; the run was stopped with {len(unfinished)} of {len(jobs)} "
                                 f"fixtures left without a result") from self._failure
             raise self._failure
