@@ -37,13 +37,15 @@ SHAPES = {
 
 
 class Several(StandIn):
-    """A stand-in sweeper with a closed-form t_out of its own for every event and condition."""
+    """A stand-in sweeper with a closed-form t_out of its own for every event and condition; backward
+    stores each round's results in the reverse order, as a pool whose workers finish the other way round."""
 
-    def __init__(self):
+    def __init__(self, backward=False):
         super().__init__(None, delays=TRIPLE_DELAYS, triple_cap=10000)
+        self.backward = backward
 
     def simulate(self, view, requests):
-        for sweep, kind, what in requests:
+        for sweep, kind, what in (reversed(requests) if self.backward else requests):
             if kind == "sis":
                 sweep.baselines[what].own_delay = TRIPLE_DELAYS[what]
                 sweep.baselines[what].kit_delay = TRIPLE_DELAYS[what]
@@ -51,8 +53,8 @@ class Several(StandIn):
                 sweep.points[what] = (SHAPES[(sweep.event.name, sweep.condition)](*what), 20.0)
 
 
-def merge_sweeps(keys):
-    sweeper = Several()
+def merge_sweeps(keys, backward=False):
+    sweeper = Several(backward)
     sweeps = [Sweep(EVENTS[name], condition, sweeper.baselines(NAND3, EVENTS[name])) for name, condition in keys]
     sweeper.measure(VIEW, sweeps)
     return {(sweep.event.name, sweep.condition): sweep for sweep in sweeps}
@@ -82,6 +84,14 @@ def test_merge_sweeps_in_reverse_order_take_the_same_points():
     backward = merge_sweeps(list(reversed(SHAPES)))
     for key in SHAPES:
         assert state(forward[key]) == state(backward[key])
+
+
+def test_merge_results_stored_in_reverse_order_take_the_same_points():
+    forward = merge_sweeps(list(SHAPES))
+    backward = merge_sweeps(list(SHAPES), backward=True)
+    for key in SHAPES:
+        assert state(forward[key]) == state(backward[key])
+        assert list(forward[key].points) != list(backward[key].points)
 
 
 # hazards
