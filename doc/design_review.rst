@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and each covering test was seen to fail before its fix. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - R28
      - A 30-minute guard per ngspice process kills a healthy long-lived worker and leaves a hung fixture unnoticed for 30 minutes.
      - serious
-     - A deadline per fixture, 20 times its expected analysis time and at least 60 s. On expiry only that fixture fails and the worker restarts for the rest.
-     - ``tests/test_pool.py::test_stopped_ngspice_fails_at_its_deadline``.
+     - A deadline per fixture, 20 times its expected analysis time and at least 60 s. On expiry the worker restarts, the fixture is tried once more in the fresh ngspice (K16), and a second failure fails that fixture alone.
+     - ``tests/test_pool.py::test_stopped_ngspice_is_tried_again_after_its_deadline``, ``test_stopped_ngspice_fails_at_its_second_deadline``.
    * - R29
      - A job limit of 174 ps judged on the 18.6 ps conditions alone would read derate 1.12 for Ar_Br_C1 at 1 fF, where 174 ps itself needs 1.26 (avoid).
      - serious
@@ -416,7 +416,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A stopped ngspice (SIGSTOP) stalled the run until the 30-minute guard, SIGINT to ugli did not end it, and a killed ngspice ended the whole job.
      - serious
      - The deadline per fixture of R28. ngspice runs in a session of its own and ugli kills every worker at a Ctrl-C. A worker whose ngspice dies is restarted and the fixture tried once more, and a second death fails that fixture alone.
-     - ``tests/test_pool.py::test_stopped_ngspice_fails_at_its_deadline``, ``test_interrupt_ends_every_ngspice_and_leaves_whole_entries``, ``test_killed_ngspice_is_restarted``, ``test_ngspice_that_dies_twice_fails_the_fixture``.
+     - ``tests/test_pool.py::test_stopped_ngspice_fails_at_its_second_deadline``, ``test_interrupt_ends_every_ngspice_and_leaves_whole_entries``, ``test_killed_ngspice_is_restarted``, ``test_ngspice_that_dies_twice_fails_the_fixture``.
    * - Q4
      - The Liberty, ``points.csv`` and the reports were written in place, so an interrupted run left half a file.
      - minor
@@ -445,7 +445,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - V3
      - With ngspice in a session of its own, nothing but an explicit kill reaches it: a worker stand-in that ended on SIGINT left its ngspice at 100 % CPU 20 s later, a stopped ngspice stayed stopped after its parent was killed, and after a failed ``source`` a closed stdin left ngspice spinning on read().
      - serious
-     - ``ugli`` kills every worker on Ctrl-C and on SIGTERM, and each ngspice gets a parent-death SIGKILL tied to the thread that started it, which for a worker is the main thread.
+     - ``ugli`` kills every worker on Ctrl-C and on SIGTERM, and each ngspice gets a parent-death SIGKILL tied to the thread that started it, which is the pool's spawner thread (K9).
      - ``tests/test_pool.py::test_interrupt_ends_every_ngspice_and_leaves_whole_entries``, ``test_killed_ugli_leaves_no_ngspice``.
    * - V4
      - A numparam error (an undefined name, or a NaN from Python) makes ngspice ask ``Run Spice anyway? y/n`` on the pipe, which then reads the next commands, the marker among them, so the fixture waits out its 60 s deadline and is reported as a time-out.
@@ -842,3 +842,78 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - A point exactly ``ON_TIE_PS`` off the tie must stay in its sector and one float step farther must leave it, for each comparison.
      - ``tests/test_sectors.py::test_point_at_the_tie_tolerance_stays_in_its_sector``.
+   * - K9
+     - A worker restarted after its ngspice died was started from a serving thread. setpriv's parent-death signal belongs to the thread that forked, so the new ngspice was killed when that serving thread returned (seen as a zombie), while the comment in ``Pool._simulate`` said otherwise.
+     - serious
+     - Every ngspice of a pool is started by one spawner thread that lives until ``Pool.close``, and a serving thread hands its start to it. A start after a stop is refused, and a stop kills every ngspice the spawner started.
+     - ``tests/test_pool.py::test_restarted_ngspice_outlives_its_serving_thread``.
+   * - K10
+     - A read-only cache folder, a cache path that is a file, and a full disk (a 1 MB tmpfs) each ended in thread tracebacks and "N fixtures were never run", though the fixtures ran.
+     - serious
+     - The cache folder is checked by writing a probe file when the pool is made, so set-up fails in one line (exit 2). A failed entry write, or a failed deck that cannot be kept, stops the run with one line naming the path, the OS reason and the fixtures left without a result (exit 1).
+     - ``tests/test_cli.py::test_cache_path_that_is_a_file``, ``test_cache_write_that_fails_during_the_run``; ``tests/test_pool.py::test_failed_deck_that_cannot_be_kept_stops_the_run_in_one_line``. The read-only mount and the 1 MB tmpfs were run once outside the suite, because a mount needs privileges that CI may not have.
+   * - K11
+     - A Ctrl-C sometimes printed ``ValueError: I/O operation on closed file`` from a serving thread. A ``Thread.join`` cut short by the interrupt marks the running thread as ended, so the pipes were closed under it.
+     - moderate
+     - On a stop ngspice is killed with its pipes left open, the pool waits on one event per serving thread, which reads the end of its output and returns, and only then closes the pipes.
+     - ``tests/test_pool.py::test_interrupt_leaves_the_pipes_to_the_serving_threads``, ``test_interrupt_ends_every_ngspice_and_leaves_whole_entries``.
+   * - K12
+     - ``tests/test_pool.py::test_interrupt_ends_every_ngspice_and_leaves_whole_entries`` timed out whenever pytest itself started with SIGINT ignored, as a shell does for a job started with ``&``, because the child inherits the ignored signal.
+     - minor
+     - The child script sets Python's default SIGINT handler, and the test kills its child when it fails and checks the output for thread tracebacks.
+     - The same test. It passes under a parent that ignores SIGINT (``python -c`` with ``SIG_IGN`` around pytest), where it had timed out before.
+   * - K13
+     - ngspice missing from PATH ended in a traceback after set-up.
+     - moderate
+     - The pool checks ngspice, setpriv and stdbuf on PATH and that ``ngspice --version`` answers when it is made, and a failure is one line before any work.
+     - ``tests/test_cli.py::test_missing_tool``, ``test_ngspice_without_a_version``.
+   * - K14
+     - An unset ``PDK_ROOT`` was reported as ``PDK_ROOT=.`` and would take ``./ihp-sg13g2`` if one existed. The bench took ``/opt/pdk`` in the same case, and a relative ``PDK_ROOT`` would have pointed elsewhere inside the run folder where ngspice runs.
+     - moderate
+     - An unset or empty ``PDK_ROOT`` is an error that says it is unset, in ``ugli`` and in the bench, and a relative one is made absolute.
+     - ``tests/test_kit.py::test_unset_pdk_root``, ``test_relative_pdk_root_is_made_absolute``; ``tests/test_unseen_bench.py::test_unset_pdk_root_fails``.
+   * - K15
+     - Every output file and cache entry was mode 0600 (``tempfile.mkstemp``), so teammates could not read a shared cache or build folder.
+     - minor
+     - Files written through ``files.replacing`` get 0666 less the umask, read once from ``/proc/self/status``, and staging folders 0777 less the umask. Entries written 0600 by earlier versions keep their mode, because a cache hit never writes them again.
+     - ``tests/test_files.py::test_modes_follow_the_umask`` (umask 022 and 077).
+   * - K16
+     - A hung fixture was never retried, so one stall cost the whole sweep.
+     - moderate
+     - A deadline is retried once on a fresh ngspice, as a death is, and two failures of either kind fail the fixture with both reasons.
+     - ``tests/test_pool.py::test_stopped_ngspice_is_tried_again_after_its_deadline``, ``test_stopped_ngspice_fails_at_its_second_deadline``.
+   * - K17
+     - The closed-form stand-ins of K4 have no cache, return results in request order and never meet a tie, so a table read from a warm cache that differs from a cold one, or one that depends on the order in which workers finish, would pass them.
+     - moderate
+     - A real sweep run again from its own warm cache must give the cold run's table line for line, and stand-ins that store each round's results in reverse order must take the same points. Exact ties at a decision are not tested: the refinement sorts its checks by whole value tuples, so a tie is broken by position, never by arrival.
+     - ``tests/test_outputs.py::test_warm_run_takes_the_table_of_the_cold_one``, ``tests/test_narrowed.py::test_merge_results_stored_in_reverse_order_take_the_same_points``.
+   * - K18
+     - Putting a folder in place by two renames leaves a moment in which the folder is missing: the bench's glob can miss the cell, a reader that found ``predictions.json`` can fail on ``hazards.json``, and a crash at that moment leaves no folder at all.
+     - moderate
+     - Where the folder exists, the staged one is exchanged with it in one step (``renameat2`` with ``RENAME_EXCHANGE``), and the old outputs, now under the staging name, are removed. A plain rename serves only where no folder exists, and another run that takes the folder away in between is met by trying again, at most 10 times.
+     - ``tests/test_outputs.py::test_publish_exchanges_an_existing_folder_in_one_step``, ``test_publish_just_past_its_attempts``.
+   * - K19
+     - A user who sweeps a cell while the bench is still judging it can lose the bench's record (written into the old folder after the copy) or find a record of the old predictions in the new folder.
+     - minor
+     - Not fixed, because ``tools/run`` and CI run the bench after the sweeps and never beside them, and no lock is taken. A record is matched to the predictions point by point when it is read back (``--require-judged``), so a record of other predictions reads not judged and never passes.
+     - ``tests/test_cli.py::test_require_judged_refuses_a_sweep_not_judged``.
+   * - K20
+     - Two whole sweeps of one cell with different jobs, finishing at the same moment, can leave the committed report of one beside the build folder of the other, and a run killed by SIGKILL leaves its staging folder under ``build/staging/``.
+     - minor
+     - Not fixed. The committed pair is replaced together just after the folder, so the two runs must finish within the same few file operations. Nothing reads ``build/staging/``, and ``tools/run`` and CI start from an empty ``build/mis``.
+     - None; named here.
+   * - K21
+     - CI's sample is simulated afresh, so a tables file made with another ngspice binary, kit or cache format cannot be met, and a bare count and digest mismatch would not say why. A digest of the points alone would also miss a change of the own SIS baselines, which every error of the report rests on.
+     - moderate
+     - The tables file carries the digest of the simulation set-up (entry format, ``.spiceinit``, model and OSDI files, ngspice version and binary), and a file of another set-up fails with that reason and a hint to make it again with ``tools/run``. A merge digest also covers its own baselines. Skews are digested as ``repr`` of Python floats and missing widths as ``-``.
+     - ``tests/test_outputs.py::test_tables_of_another_setup_fail``, ``test_tables_file_needs_one_setup_line``; ``tests/test_narrowed.py::test_digest_follows_one_value``.
+   * - K22
+     - A second Ctrl-C while the pool waits for its serving threads to stop can still close pipes under a running thread, and click prints "Aborted!" without the serving thread's error that a stop may carry.
+     - minor
+     - Not fixed. A start that races a stop is safe: the spawner holds its lock across a start, so a stop kills the new ngspice or the start is refused.
+     - None; named here.
+   * - K23
+     - A narrowed selection of many events passes the 255-byte limit of a folder name and would fail at the very end of the run.
+     - minor
+     - A selection longer than 200 characters is named by the count of its events and conditions and 16 digits of its digest.
+     - ``tests/test_cli.py::test_long_selection_named_by_its_digest`` (189 and 190 characters of event name).
