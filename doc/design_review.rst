@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and each covering test was seen to fail before its fix. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository.
 
 .. list-table::
    :header-rows: 1
