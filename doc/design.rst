@@ -10,7 +10,7 @@ Flow
 
 Each stage reads files and writes files under ``build/``, so a stage can be rerun alone. ``tools/run`` (``ugli run``) runs the built stages for the default job. ``ugli sis`` and ``ugli sweep`` run them one at a time, and ``ugli sweep --event NAME --condition SLEW,LOAD`` narrows a sweep. A narrowed sweep writes its outputs under ``build/mis/typ_1p20V_25C/narrowed/CELL/SELECTION+job-DIGEST/`` (for example ``Ar_Br_C1+18.6ps_1fF+job-1a2b3c4d``, where the digest is taken of the whole job after its file is laid over the default) and never the committed report, so it cannot replace the results of the whole cell, and two jobs never share a folder.
 
-A run writes all its outputs into a staging folder of its own under ``build/staging/`` and then renames that folder into place, after renaming the old one away, because a rename cannot replace a folder that holds files. Outputs of two runs therefore never stand side by side. A run that fails before it is done leaves the old folder as it was, and one that fails while writing (a full disk, for example) says so in one line and exits non-zero. The bench's records (``unseen.json``, ``hazards_judged.json``) are carried into the new folder only where the new prediction file holds exactly the predictions they judged, apart from its generator line. A whole sweep also replaces ``reports/CORNER/CELL.md`` and ``reports/CORNER/CELL.tables.csv`` together.
+A run writes all its outputs into a staging folder of its own under ``build/staging/`` and then exchanges that folder with the old one in one step (``renameat2`` with ``RENAME_EXCHANGE``, because a plain rename cannot replace a folder that holds files), so a reader never finds the folder missing, and removes the old outputs. Outputs of two runs therefore never stand side by side. A run that fails before it is done leaves the old folder as it was, and one that fails while writing (a full disk, for example) says so in one line and exits non-zero. The bench's records (``unseen.json``, ``hazards_judged.json``) are carried into the new folder only where the new prediction file holds exactly the predictions they judged, apart from its generator line. A whole sweep also replaces ``reports/CORNER/CELL.md`` and ``reports/CORNER/CELL.tables.csv`` together.
 
 ==========================  ========================================  =======================================================
 stage                       reads                                     writes
