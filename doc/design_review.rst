@@ -820,7 +820,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
    * - K4
      - A narrowed sweep of one event and condition did not take the same points as the whole run. At cb0daff, in the review of the landings, Af_Bf_Cf took 2,767 points at 329.4 ps and 1 fF in the whole run and 2,754 alone, 3,062 and 3,050 at 329.4 ps and 64.8 fF (CI's narrowed sample also gave 3,050), and 12,356 and 12,360 at 2507.4 ps and 300 fF, so CI's sample was not the table that the report comes from.
      - serious
-     - No dependence was found. A sweep's refinement reads only its own points and baselines, and a fixture gives the same digits after any other fixture and in an ngspice of its own. The divergence was not reproduced here. The whole run ``tools/run --jobs 6`` at a992a63 (the refinement code of cb0daff), with a cache of its own, took 2,767, 3,062 and 12,356 points for Af_Bf_Cf at the three conditions above, and narrowed sweeps reading that cache took exactly those tables (equal digests, no fixture simulated), alone, beside 18.6 ps and 1 fF, and with every event at 329.4 ps and 64.8 fF. At cb0daff, narrowed sweeps from an empty cache with 3 and 4 workers, with an empty HOME, after the SIS stage in the same cache, and beside every event of the condition gave the same rows of ``points.csv`` as that whole run at 329.4 ps and 1 fF and at 64.8 fF. Every run now writes ``tables.csv`` with each sweep's point count and digest, the whole run commits it beside the report, and CI sweeps its sample with ``--expect-tables`` against it, so a narrowed table that differs fails CI and names the sweep.
+     - No dependence was found. A sweep's refinement reads only its own points and baselines, and a fixture gives the same digits after any other fixture and in an ngspice of its own. The divergence was not reproduced here. The whole run ``tools/run --jobs 6`` at a992a63 (the refinement code of cb0daff), with a cache of its own, took 2,767, 3,062 and 12,356 points for Af_Bf_Cf at the three conditions above, and narrowed sweeps reading that cache took exactly those tables (equal digests, no fixture simulated), alone, beside 18.6 ps and 1 fF, and with every event at 329.4 ps and 64.8 fF. At cb0daff, narrowed sweeps from an empty cache gave the same rows of ``points.csv`` as that whole run: at 329.4 ps and 1 fF alone with 4 workers and beside every other event of the condition, and at 329.4 ps and 64.8 fF alone with 3 workers, with an empty HOME, and after the SIS stage in the same cache. Every run now writes ``tables.csv`` with each sweep's point count and digest, the whole run commits it beside the report, and CI sweeps its sample with ``--expect-tables`` against it, so a narrowed table that differs fails CI and names the sweep.
      - ``tests/test_narrowed.py`` (each merge and hazard sweep alone and beside others on closed-form stand-ins, one whose range doubles, reverse order, and ``test_fixture_values_do_not_depend_on_the_fixture_before`` in ngspice); ``tests/test_outputs.py::test_tables_that_differ_fail``; CI's sample in ``tools/test``.
    * - K5
      - ``benches/unseen.py`` ``TIE_PS`` at 1.1e-6 let arrivals ``[0, 40.0, 40.00000105]`` on Ar_Br_Cr allow B and C as the controlling pin where only C may, and no test caught it, because only an exact tie was tested.
