@@ -908,10 +908,10 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The tables file carries the digest of the simulation set-up (entry format, ``.spiceinit``, model and OSDI files, ngspice version and binary), and a file of another set-up fails with that reason and a hint to make it again with ``tools/run``. A merge digest also covers its own baselines. Skews are digested as ``repr`` of Python floats and missing widths as ``-``.
      - ``tests/test_outputs.py::test_tables_of_another_setup_fail``, ``test_tables_file_needs_one_setup_line``; ``tests/test_narrowed.py::test_digest_follows_one_value``.
    * - K22
-     - A second Ctrl-C while the pool waits for its serving threads to stop can still close pipes under a running thread, and click prints "Aborted!" without the serving thread's error that a stop may carry.
+     - A second Ctrl-C while the pool waits for its serving threads to stop could still close pipes under a running thread, and click prints "Aborted!" without the serving thread's error that a stop may carry.
      - minor
-     - Not fixed. A start that races a stop is safe: the spawner holds its lock across a start, so a stop kills the new ngspice or the start is refused.
-     - None; named here.
+     - A second Ctrl-C during the stop is held until every serving thread has ended and the pipes are closed, and is raised then. The "Aborted!" line is not changed. A start that races a stop is safe: the spawner holds its lock across a start, so a stop kills the new ngspice or the start is refused.
+     - ``tests/test_pool.py::test_second_interrupt_waits_for_the_serving_threads_before_the_pipes_close``.
    * - K23
      - A narrowed selection of many events passes the 255-byte limit of a folder name and would fail at the very end of the run.
      - minor

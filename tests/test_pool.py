@@ -614,6 +614,36 @@ def test_interrupt_ends_every_ngspice_and_leaves_whole_entries(kit, tmp_path):
     assert cache.damaged == []
 
 
+class InterruptedWait:
+    """A serving thread's end, waited for by a stop that a second Ctrl-C reaches once."""
+
+    def __init__(self):
+        self.done = False
+        self.interrupted = False
+
+    def is_set(self):
+        return self.done
+
+    def wait(self):
+        if not self.interrupted:
+            self.interrupted = True
+            raise KeyboardInterrupt("second Ctrl-C")
+        self.done = True
+
+
+def test_second_interrupt_waits_for_the_serving_threads_before_the_pipes_close(pool):
+    closed_after = []
+    served = InterruptedWait()
+    pool._served = [served]
+    pool._workers = [SimpleNamespace(kill=lambda: closed_after.append(served.done))]
+    try:
+        with pytest.raises(KeyboardInterrupt, match="second Ctrl-C"):
+            pool._stop()
+    finally:
+        pool._workers = []
+    assert closed_after == [True]
+
+
 def test_interrupt_leaves_the_pipes_to_the_serving_threads(pool, kit, corner, monkeypatch):
     # the serving thread is held between taking its stream and reading it, while the interrupt lands on the
     # main thread waiting for it

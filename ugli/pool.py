@@ -392,10 +392,19 @@ class Pool:
         self._stopping.set()
         if self._spawner is not None:
             self._spawner.stop()
+        interrupted = None
         for served in self._served:
-            served.wait()
+            while not served.is_set():
+                try:
+                    served.wait()
+                except KeyboardInterrupt as interrupt:
+                    # a second Ctrl-C: ngspice is dead already and the threads end in moments, so we finish
+                    # the stop and raise it then
+                    interrupted = interrupt
         for worker in self._workers:
             worker.kill()
+        if interrupted is not None:
+            raise interrupted
 
     def _serve(self, worker: Worker, queue: _Queue, bar, served: threading.Event) -> None:
         try:
