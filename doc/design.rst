@@ -246,7 +246,7 @@ A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``
 Sign-off and CI
 ---------------
 
-``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF, and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF) and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three merge rows and three hazard rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that the unseen ratio must catch, and the onset shift that the onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF, and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF), each of which must take the points of its row in the committed ``reports/typ_1p20V_25C/sg13g2_nand3_1.tables.csv`` (``--expect-tables``), and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three merge rows and three hazard rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that the unseen ratio must catch, and the onset shift that the onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
 ``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``, and ``NAME:spec:hazard_*``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 
@@ -301,7 +301,7 @@ MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,
 hazards           at most 200 points per pair and 3000 per triple at each condition. The 12 hazard events of sg13g2_nand3_1 took 28,430 points: 54 pair sweeps of 34 to 68 points (2,989 in all) and 54 triple sweeps of 274 to 605 (25,441), simulated on an empty hazard cache in 1176 s with 8 workers, 0.33 worker-seconds each (``tools/run --jobs 8 --cache build/cache_h9`` at commit cb5d436, the merges read from the cache). At those rates the 74 pairs and 62 triples of the first release would take about 300,000 points, some 3.4 hours on 8 cores (``spec:budget:hazards``)
 unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
-CI                within 60 minutes on 2 cores: 1371 s with two workers, with the hazard pair and the onset-shift fault, and with other ngspice work on the machine for part of the time (``.ci/run`` on a clean clone at commit e1523e1); 826 s before the hazard stage (commit 0960254)
+CI                within 60 minutes on 2 cores: 1048 s with two workers and an empty HOME, with the hazard pair, the onset-shift fault and the sample checked against the committed tables file (``.ci/run`` on a clean clone at commit fc75a8d); 1371 s at commit e1523e1 with other ngspice work on the machine for part of the time, and 826 s before the hazard stage (commit 0960254)
 rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 54 min 26 s cold: 3420 SIS fixtures in 51 s, 93,620 sweep fixtures in 2773 s (0.24 worker-seconds each, with up to two more ngspice runs of other work on the machine for part of the time), the bench, and 285 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77). At the same points per triple, the 34 triples of the first release would take about 1.5 million points, some 12 hours on 8 cores, so the triples miss this budget (``spec:budget:triples``)
 ================  ==========================================================================
