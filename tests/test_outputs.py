@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from ugli import files, report, unseen
+from ugli import cli, files, report, unseen
 from ugli.cli import main
 
 from test_cli import NARROWED, narrowed
@@ -204,7 +204,8 @@ def test_run_again_leaves_no_stale_file(swept, monkeypatch):
     assert not list((root / "build" / "staging").iterdir())
 
 
-def test_failed_write_leaves_the_old_outputs_whole(swept, monkeypatch):
+@pytest.mark.parametrize("failing", ["tables", "staging"])
+def test_failed_write_leaves_the_old_outputs_whole(swept, monkeypatch, failing):
     root, arguments, folder = swept
     monkeypatch.chdir(root)
     before = {path.name: path.read_bytes() for path in folder.iterdir()}
@@ -212,7 +213,10 @@ def test_failed_write_leaves_the_old_outputs_whole(swept, monkeypatch):
     def full_disk(path, *rest):
         raise OSError(errno.ENOSPC, "No space left on device", str(path))
 
-    monkeypatch.setattr(report, "write_tables", full_disk)
+    if failing == "tables":
+        monkeypatch.setattr(report, "write_tables", full_disk)
+    else:
+        monkeypatch.setattr(cli, "staging_folder", full_disk)
     result = CliRunner().invoke(main, arguments)
     assert result.exit_code == 1 and isinstance(result.exception, SystemExit), result.output
     errors = [line for line in result.output.splitlines() if line.startswith("Error:")]

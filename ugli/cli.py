@@ -298,9 +298,10 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                                       ratios, left_out, hazard_lines)
 
         # every output of the run goes into a staging folder, which then replaces the old one whole
-        staging = staging_folder(BUILD / "staging", f"{cell}.")
+        staging = None
         written = f"{folder} and the committed report are left as they were"
         try:
+            staging = staging_folder(BUILD / "staging", f"{cell}.")
             if sweeps:
                 unseen.write(staging / "predictions.json", view.logic, function, job.library.path, job.corner,
                              int(job.config["unseen"]["seed"]), sweeps, left_out, generator)
@@ -330,7 +331,7 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         except OSError as error:
             raise click.ClickException(f"{cell}: the outputs could not be written ({error}), so {written}")
         finally:
-            if staging.exists():
+            if staging is not None and staging.exists():
                 shutil.rmtree(staging)
         if expect_tables:
             try:
