@@ -90,11 +90,15 @@ Each event is swept at nine conditions that span the Liberty index, slews 18.6, 
 
 The range must be known before the first deck runs, so it starts at plus and minus the largest kit-table delay of the switching pins for the event's output edge plus two input ramp times. The start grid runs in one round with the own SIS fixtures. The ends are then checked for settling. A pair checks ``±R``. A triple checks every point of a raster of step ``R/2`` on the edge of its square where the controlling input lies at least ``R`` from both other inputs (``mis.end_points``). The other two may be close or tied, because they no longer move the output. A point where the controlling input is near another one is left out, because the error there is a true MIS effect of those two pins (about −568 ps for sg13g2_nand3_1 with all inputs falling at 2507.4 ps and 300 fF, B and C tied, in ``build/mis`` of ``ugli run --jobs 8`` at commit 4ef83e2). For all three inputs rising, where the last arrival controls, the points include ``(−R, −R)``, ``(R, 0)`` and ``(0, R)``, and for all falling ``(R, R)`` and ``(−R, 0)``. An unsettled sweep doubles ``R`` with a fresh start grid, at most twice, and is then reported as not settled with its last change.
 
-A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than 1 ps is split, for at most 6 rounds and 120 points per pair and condition. With 5 rounds and 80 points, 18 of the 54 pair sweeps of sg13g2_nand3_1 had stopped short of the 1 ps target, 15 at 2507.4 ps at the cap with misses of 1.35 to 3.08 ps and 3 at 18.6 ps and 300 fF out of rounds (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77); with 6 rounds and 120 points all 54 converge, with at most 96 points (``tools/run --jobs 8 --cache build/cache_cold`` at commit 9d003ea, from the same cache).
+A pair starts on 17 uniform skews, and the kink of its own compositions is added in the first refinement round, once the own SIS delays are known. Each round simulates the midpoint of every open interval, and an interval whose midpoint misses linear interpolation of ``t_out`` by more than its share of the bound is split, for at most 6 rounds and 120 points per pair and condition.
+
+Refinement works to the unseen-point bound of the bench, not to a fixed picosecond. The bound at a simulated point is 5 % of its shift against the controlling input (``t_out`` less ``t_c + d_c``, own SIS delay) or 2 ps, whichever is larger (``refine.shift_bound``). A check is judged against the least bound over the check point and the nodes it is checked against, and splits where it misses by more than half of that (``[sweep] share``). For example, at a shift of 100 ps a miss of 2.49 ps stands and 2.51 ps splits, and at 10 ps a miss of 0.99 ps stands and 1.01 ps splits. Within one input ramp (0 to 100 %) of an own tie line the share is a quarter (``tie_share``), because the real bend of ``t_out`` lies a little off the tie of our SIS totals (for nand3_1 with A and C rising at 18.6 ps and 300 fF it sits near −10 ps against a tie at −14.7 ps), and a kink inside an interval doubles its error (``tests/test_refine_bound.py``).
 
 A triple is refined in the six sectors that its three tie lines cut from the skew square, one for each order of the totals ``t_i + d_i`` of its pins (own SIS delays). ``t_out`` creases along the tie lines, so no triangle may cross one (``ugli/sectors.py``). Within the sector where pin ``p`` comes first, ``q`` second and ``r`` last we work in gap coordinates, ``x`` from the total of ``p`` to that of ``q`` and ``y`` from ``q`` to ``r``, which map to the skews with a determinant of one. Near the ray ``x = 0`` (``p`` and ``q`` tied) ``t_out`` follows ``x`` and hardly ``y``, and near ``y = 0`` the other way round, because a far third input no longer moves the output. The sector is therefore cut into rectangular cells in ``(x, y)``, which start as squares of the 9 by 9 grid's spacing, ``2R/8``, clipped to the square. Each cell is triangulated on its own over its corners and every point that a finer neighbour put on its sides, so neighbouring cells, also across a tie ray, meet along whole edges and the interpolant is continuous. The 9 by 9 grid still runs for settling, but its points are no vertices.
 
-Each round simulates the cell corners not yet simulated and the centre of every triangle not yet checked, those along a tie line first. A centre that misses the mean of its three corners by more than 1 ps splits its cell. The split goes across the bend of ``t_out``: along each side of the cell we take the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut into the least power of two ``p`` of equal parts with ``p² × 1 ps`` at least the miss, because the miss falls with the square of the size, but into at most 4, because a bend that fills only part of a large cell would otherwise fill the whole cell with points (with 16 parts, the 56 start cells of Af_Bf_Cf at 2507.4 ps and 300 fF whose centres missed in the first round would have become 14,336 cells). No part is cut below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. Centres that pass stay table points but not vertices, so a check never splits a triangle that needs no split. A round whose new corners would pass the triple cap is taken back, so every vertex has its value, and the sweep is capped. For a triple, the miss reported is the largest centre miss over the triangles that stand, with the number of them never checked.
+Each round first judges every check already simulated against the table as it stands, then simulates the cell corners not yet simulated and the midpoint of every triangle edge not yet checked, those next to a tie line first. Edges are shared by neighbouring triangles and cells, so each midpoint is simulated once. A triangle's centre would be blind to a saddle: ``x² − y²`` on the triangle (0, 0), (h, 0), (0, h) has no error of linear interpolation at its centre and ``h²/4`` at the midpoint of its first side. An edge check is judged against the least bound over its midpoint, its ends and the far corners of the triangles that hold it. A missed edge splits the cells that hold it across the edge: an edge along ``x`` in ``x``, one along ``y`` in ``y``, and a slanted one across the bend of ``t_out``. For that we take, along each side of the cell, the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut in two, and no part below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. With up to 4 parts, as for the linear tables before, Af_Bf_Cf at 2507.4 ps and 300 fF took 9,859 points against 8,479 with 2 (``ugli sweep --event Af_Bf_Cf --condition 2507.4,300`` on the working tree of this change, with an earlier test for rough nodes that read the whole fit). Checks that pass stay table points but not nodes. Because the cubic table below reads the nodes round each vertex, a refinement nearby moves it at checks that passed before, so every check is judged again in every round and once more against the final table. A round whose new corners would pass the triple cap is taken back, so every node has its value, and the sweep is capped. For a triple, the miss reported is the largest edge-midpoint miss against the final table, with the number of edges never checked.
+
+Within a sector the table is cubic (``ugli/cubic.py``). Each triangle is a Clough–Tocher element: three cubic pieces meeting at its centroid with continuous slope, fixed by the values and gradients at its corners and the derivative across each edge at its midpoint. The gradient at a node comes from a weighted least-squares cubic through it on the 20 nodes of its own sector nearest to it, falling back to a quadratic or a plane where those nodes cannot carry a cubic, and the derivative across an edge is the mean of the two end nodes' fits at its midpoint. So no element reads a node across a tie line, and the table reproduces any cubic surface to rounding. Along a tie ray both sectors take the slope of a cubic fitted to the nodes on the ray, so the table is continuous across the tie and keeps its crease. Near a bend the slope of a fit cannot be trusted, and one wrong slope bends every long edge that leaves its node: on the closed-form bend 6 ps off a tie line of ``tests/test_refine_bound.py``, which linear triangles refine to 958 points, the cubic table went past a 10,000-point cap with misses of 12.5 ps. A node whose cubic misses one of its 6 nearest nodes by more than the node's share of the bound is therefore rough, and every triangle at a rough node is linear. A cubic triangle takes the chord's slope along each edge it shares with a linear one, so the table stays continuous. The same table is read for the kinks of the compositions, the worst values, the unseen points and the plots. Pairs stay linear.
 
 Delaunay over the whole plane had left every triple at its 250-point cap, with last centre misses of 4.45 to 535.92 ps (``tools/run --jobs 8`` at commit 4e83629). With the sector cells all 18 triple sweeps of sg13g2_nand3_1 converged, their largest standing centre miss 0.943 to 0.999 ps, with 641 to 12,356 points each and 90,184 in all (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77 on an empty cache). The most points went to Af_Bf_Cf at 2507.4 ps and 300 fF, whose range is 10,429 ps. The cap is 15,000 points, and the cost is in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
 
@@ -225,7 +229,8 @@ module                     what it holds
 ``ugli/liberty_write.py``  our Liberty, one function per Liberty group
 ``ugli/table.py``          a sweep's table: conditions, baselines, compositions, kinks, interpolation, errors
 ``ugli/sectors.py``        a triple's sectors, their gap coordinates, cells and the triangles of the cells
-``ugli/refine.py``         pair and triple refinement rounds, triangle centres and the splits of cells
+``ugli/refine.py``         pair and triple refinement rounds, edge checks against the bound and the splits of cells
+``ugli/cubic.py``          the cubic table of a triple on its cell mesh
 ``ugli/mis.py``            the sweeper: baselines, estimates, stimulus, start grid, settling
 ``ugli/hazard.py``         hazard fixtures and their typed pulses, rays, the onset search and the least spread of a sector
 ``ugli/glitch.py``         the glitch verdict of each hazard sweep, its report tables, CSV and depth plots

@@ -105,11 +105,15 @@ def test_floats_take_ints(tmp_path):
     ("sweep", "settle_ps", 0, 0.01),
     ("sweep", "range_doublings", -1, 0),
     ("sweep", "pair_start_points", 1, 2),
-    ("sweep", "pair_miss_ps", 0, 0.01),
+    ("sweep", "bound_ps", 0, 0.01),
+    ("sweep", "bound_pct", 0, 0.01),
+    ("sweep", "share", 0, 0.01),
+    ("sweep", "share", 1.01, 1),
+    ("sweep", "tie_share", 0, 0.01),
+    ("sweep", "tie_share", 1.01, 1),
     ("sweep", "pair_rounds", -3, 0),
     ("sweep", "pair_cap", 0, 80),
     ("sweep", "triple_start_points", 1, 2),
-    ("sweep", "triple_miss_ps", 0, 0.01),
     ("sweep", "triple_cap", 0, 81),
     ("hazard", "onset_ps", 0, 0.01),
     ("hazard", "width_miss_ps", 0, 0.01),
@@ -147,7 +151,7 @@ def test_pair_cap_below_start_points(tmp_path):
 
 
 def test_triple_cap_below_start_grid(tmp_path):
-    refused(tmp_path, "[sweep]\ntriple_cap = 80\n", "triple_start_points squared (81)")
+    refused(tmp_path, "[sweep]\ntriple_cap = 24\n", "triple_start_points squared (25)")
     refused(tmp_path, "[sweep]\ntriple_start_points = 123\n", "[sweep] triple_cap = 15000 is not")
     job, _ = load_text(tmp_path, "[sweep]\ntriple_start_points = 122\n")
     assert job["sweep"]["triple_start_points"] == 122

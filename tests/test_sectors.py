@@ -64,7 +64,9 @@ def hand_cells():
 
 
 def test_interpolation_in_the_last_triangle_of_a_sector():
+    # every triangle read linearly, as beside a bend
     sweep = triple([0.0, 0.0, 0.0], hand_cells(), bilinear, 40.0)
+    sweep.linear = frozenset(corners for _, corners in sweep.mesh().triangles())
     # gaps (35, 25) lie in the triangle (40, 20), (40, 40), (20, 20) with weights 0.5, 0.25, 0.25,
     # whose corners hold 885, 1725 and 465, so 442.5 + 431.25 + 116.25
     assert sweep.interpolate((35.0, 60.0)) == pytest.approx(990.0)

@@ -1,5 +1,6 @@
 """Settling, refinement and caps of the skew sweep, with a closed-form output time in place of ngspice."""
 
+import itertools
 import math
 from types import SimpleNamespace
 
@@ -10,7 +11,7 @@ from ugli.liberty_read import Thresholds
 from ugli.logic import CellLogic, events
 from ugli.mis import Sweeper, controlling, end_error
 from ugli.stage import CellView
-from ugli.refine import Round, bend_estimates, judge_triple, parts_for, triangle_centres
+from ugli.refine import bend_estimates, judge_edges, parts_for, shift_bound
 from ugli.sectors import Cell, totals
 from ugli.table import Condition, Sweep
 
@@ -124,10 +125,12 @@ def pair_misses(extra) -> float:
     return max(abs((t_out(a) + t_out(b)) / 2 - t_out((a + b) / 2)) for a, b in zip(grid, grid[1:]))
 
 
-@pytest.mark.parametrize("miss, points, rounds", [(0.99, 33, 1), (1.01, 37, 2)])
-def test_pair_split_just_past_one_ps(miss, points, rounds):
+@pytest.mark.parametrize("miss, points, rounds", [(0.49, 33, 1), (0.51, 37, 2)])
+def test_pair_split_just_past_a_quarter_of_the_floor(miss, points, rounds):
     # c min(|s|, 10)^1.5 curves only in the two intervals beside zero; their miss is 4.63 c.
-    # Split once, the halves miss by 1.64 c and 0.86 c, under 1 ps, so two rounds converge.
+    # The shift is under 40 ps, so the bound is the 2 ps floor, and both intervals lie within
+    # the 10 ps ramp of the tie at zero, so they take a quarter of it. Split once, the halves
+    # miss by 1.64 c and 0.86 c, under 0.5 ps, so two rounds converge.
     shape = clamped(1.0, 10.0)
     extra = clamped(miss / pair_misses(shape), 10.0)
     assert pair_misses(extra) == pytest.approx(miss)
@@ -137,7 +140,7 @@ def test_pair_split_just_past_one_ps(miss, points, rounds):
     assert sweep.rounds == rounds
 
 
-@pytest.mark.parametrize("sixth_miss, converged", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sixth_miss, converged", [(0.49, True), (0.51, False)])
 def test_pair_stops_after_six_rounds(sixth_miss, converged):
     # c sqrt(min(|s|, 10)) keeps the two intervals beside zero missing as they halve: an
     # interval [0, h] misses by c sqrt(h) (1/sqrt(2) - 1/2), and the sixth round checks h = 0.3125 ps
@@ -151,8 +154,9 @@ def test_pair_stops_after_six_rounds(sixth_miss, converged):
 
 
 def test_pair_cap_of_120_points():
-    # 5 |s|^1.5 out to 60 ps misses in every interval, so the rounds outgrow the cap
-    sweep = StandIn(rising_pair(clamped(5.0, 60.0))).sweep("Ar_Br_C1")
+    # a 3 ps ripple of 6.3 ps period misses in every interval down to 2.5 ps, and 17 start
+    # points, the kink, 16, 32 and then 64 midpoints outgrow the cap
+    sweep = StandIn(rising_pair(lambda s: 3.0 * math.sin(s))).sweep("Ar_Br_C1")
     assert sweep.capped and not sweep.converged
     assert len(sweep.points) == 120
     assert sweep.last_miss_ps > 1.0
@@ -187,10 +191,11 @@ def test_band_along_a_tie_ray_splits_across_it_only():
     sweep = StandIn(bump, delays=TRIPLE_DELAYS, triple_cap=10000).sweep("Ar_Br_Cr")
     # the miss left is the largest over the triangles that stand, every one of them checked
     assert sweep.converged and 0.0 < sweep.last_miss_ps <= 1.0 and sweep.unchecked == 0
-    # in sector A, B, C the ray y = 0 is the B = C tie, so its cells split in y and keep their 20 ps in x
+    # in sector A, B, C the ray y = 0 is the B = C tie, so its cells split in y and keep their start width in x
+    start = sweep.cell_spacing
     ray_cells = [cell for cell in sweep.cells if cell.order == (0, 1, 2) and cell.y0 < 10.0]
-    assert ray_cells and min(cell.y1 - cell.y0 for cell in ray_cells) < 20.0
-    assert all(cell.x1 - cell.x0 == pytest.approx(20.0) for cell in ray_cells if cell.x0 >= 20.0)
+    assert ray_cells and min(cell.y1 - cell.y0 for cell in ray_cells) < start / 2
+    assert all(cell.x1 - cell.x0 == pytest.approx(start) for cell in ray_cells if cell.x0 >= start)
 
 
 def test_triple_bowl_stops_at_its_cap():
@@ -206,13 +211,10 @@ def test_triple_bowl_stops_at_its_cap():
     assert all(point in sweep.points for point in sweep.mesh().points)
 
 
-@pytest.mark.parametrize("miss, width, parts", [
-    (4.0, 100.0, 2), (4.01, 100.0, 4), (1000.0, 100.0, 4),
-    (4.01, 4.0, 4), (4.01, 3.99, 2), (4.01, 1.99, 1),
-])
-def test_parts_just_past_each_limit(miss, width, parts):
-    # p parts mend a miss of up to p^2 ps, at most 4, and no part is narrower than 1 ps
-    assert parts_for(miss, 1.0, width) == parts
+@pytest.mark.parametrize("width, parts", [(100.0, 2), (2.0, 2), (1.99, 1)])
+def test_parts_just_past_the_floor(width, parts):
+    # a side is halved, and no half is narrower than 1 ps
+    assert parts_for(width) == parts
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
@@ -236,29 +238,19 @@ def test_bend_estimate_takes_the_larger_change_in_both_orders(first, second):
     assert along_y is None or along_y == pytest.approx(0.0)
 
 
-def test_a_missed_triangle_that_its_split_leaves_whole_is_split_again():
-    # a cell whose left side carries three points of finer neighbours: its thin fan triangle
-    # (10, 0), (10, 10), (50, 0) misses, the bend runs along y only, and a split at y = 20 leaves
-    # that triangle whole in the lower part, where it would stand unchecked for good
-    order = (0, 1, 2)
-    cells = ([Cell(order, 10.0, 50.0, 0.0, 40.0), Cell(order, 0.0, 50.0, 40.0, 80.0)]
-             + [Cell(order, 0.0, 10.0, 10.0 * k, 10.0 * (k + 1)) for k in range(4)])
-
-    def bend(point):
-        return ((point[1] - point[0]) - 20.0) ** 2 / 10.0
-
-    sweep = Sweep(EVENTS["Ar_Br_Cr"], CONDITION, [], range_ps=200.0)
-    sweep.baselines = [SimpleNamespace(own_delay=0.0) for _ in range(3)]
-    sweep.cells = cells
-    sweep.cell_spacing = 80.0
-    sweep.points = {point: (bend(point), 20.0) for point in sweep.mesh().points}
-    checks = [check for check in triangle_centres(sweep, sweep.mesh()) if check[2] == cells[0]]
-    sweep.points.update({centre: (bend(centre), 20.0) for centre, _, _ in checks})
-    fan = ((10.0, 10.0), (10.0, 20.0), (50.0, 50.0))
-    assert fan in [corners for _, corners, _ in checks]
-
-    judge_triple(Round(sweep, checks, []), {"triple_miss_ps": 1.0})
-    assert sweep.misses[fan] > 1.0
-    standing = [corners for _, corners in sweep.mesh().triangles()]
-    assert fan not in standing
-    assert all(sweep.misses.get(corners, 0.0) <= 1.0 for corners in standing)
+def test_a_passed_check_is_judged_again_when_the_table_changes():
+    # every check passes on the latest arrival; a node moved later (as refinement beside it
+    # would move the cubic) makes the checks of its edges miss, and their cells split
+    sweep = StandIn(latest, delays=TRIPLE_DELAYS, triple_cap=10000).sweep("Ar_Br_Cr")
+    assert sweep.converged and sweep.standing == 0
+    settings = {**config.load()["sweep"]}
+    bound = shift_bound(lambda event, point: controlling(NAND3, event, point), settings)
+    node = next(point for point in sweep.mesh().points if max(abs(v) for v in point) < 40.0 and not
+                any(abs(a - b) < 20.0 for a, b in itertools.combinations(totals(point, list(TRIPLE_DELAYS)), 2)))
+    sweep.points[node] = (sweep.points[node][0] + 5.0, 20.0)
+    sweep._table = None
+    judge_edges(sweep, settings, bound, split=False)
+    assert sweep.standing > 0
+    before = len(sweep.cells)
+    judge_edges(sweep, settings, bound, split=True)
+    assert len(sweep.cells) > before

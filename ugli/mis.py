@@ -10,7 +10,7 @@ import numpy as np
 from .liberty_read import KitArc
 from .logic import CellLogic, Event, parse_function
 from .pool import Setting
-from .refine import Request, refine
+from .refine import Request, refine, shift_bound
 from .stage import T0_PS, CellView, Stage
 from .table import Baseline, Condition, Sweep, largest_change, settled
 
@@ -102,7 +102,8 @@ class Sweeper(Stage):
         """Start grid with the own SIS delays, settling, then refinement."""
         self.start(view, sweeps)
         self.settle(view, sweeps)
-        refine(sweeps, self.settings, partial(self.simulate, view))
+        refine(sweeps, self.settings, partial(self.simulate, view),
+               shift_bound(partial(controlling, view.logic), self.settings))
 
     def simulate(self, view: CellView, requests: list[Request]) -> None:
         """Measure the requests, each as its own fixture, and store the results on their sweeps."""
@@ -150,6 +151,7 @@ class Sweeper(Stage):
         requests = []
         for sweep in sweeps:
             sweep.range_ps = self.start_range(view.logic, sweep)
+            sweep.ramp_ps = self.ramp(sweep)
             requests += [Request(sweep, "sis", index) for index in range(len(sweep.baselines))]
             requests += [Request(sweep, "mis", skews) for skews in self.grid(sweep, sweep.range_ps)]
         self.simulate(view, requests)

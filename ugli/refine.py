@@ -1,12 +1,18 @@
-"""Refinement rounds of the skew sweeps: interval midpoints for pairs, triangle centres for triples."""
+"""Refinement rounds of the skew sweeps: interval midpoints for pairs, triangle edge midpoints for triples."""
 
 from __future__ import annotations
 
 import itertools
 from typing import Callable, NamedTuple
 
-from .sectors import Cell, CellMesh, area, meets_square, split, start_cells, ties
+import numpy as np
+
+from .cubic import CubicTable
+from .sectors import Cell, CellMesh, gaps, meets_square, split, start_cells, totals
 from .table import Sweep
+
+# the bound of a simulated point: bound(sweep, skews) in ps
+Bound = Callable[[Sweep, tuple], float]
 
 
 class Request(NamedTuple):
@@ -25,23 +31,37 @@ class Round(NamedTuple):
     requests: list[Request]
 
 
-def refine(sweeps: list[Sweep], settings: dict, simulate: Callable[[list[Request]], None]) -> None:
+def refine(sweeps: list[Sweep], settings: dict, simulate: Callable[[list[Request]], None], bound: Bound) -> None:
     """Pair and triple rounds until no sweep asks for more points; each round's requests run together."""
     pairs = [sweep for sweep in sweeps if sweep.dimension == 1 and not sweep.failed]
     triples = [sweep for sweep in sweeps if sweep.dimension == 2 and not sweep.failed]
     while True:
         planned = [(pair_round(sweep, settings), judge_pair) for sweep in pairs]
-        planned += [(triple_round(sweep, settings), judge_triple) for sweep in triples]
+        planned += [(triple_round(sweep, settings, bound), judge_triple) for sweep in triples]
         planned = [(part, judge) for part, judge in planned if part is not None]
         requests = [request for part, _ in planned for request in part.requests]
         if not requests:
             for sweep in triples:
                 if not sweep.failed:
-                    settle_triple_miss(sweep)
+                    settle_triple_miss(sweep, settings, bound)
             return
         simulate(requests)
         for part, judge in planned:
-            judge(part, settings)
+            judge(part, settings, bound)
+
+
+def shift_bound(controlling: Callable[[object, tuple], int], settings: dict) -> Bound:
+    """The unseen-point bound at a simulated point: a share of its shift against the input that
+    controls the output in its arrival order, with its own SIS delay, or a floor where that is more."""
+    floor, fraction = float(settings["bound_ps"]), float(settings["bound_pct"]) / 100
+
+    def bound(sweep: Sweep, skews: tuple) -> float:
+        index = controlling(sweep.event, skews)
+        arrival = 0.0 if index == 0 else skews[index - 1]
+        shift = sweep.points[skews][0] - (arrival + sweep.baselines[index].own_delay)
+        return max(floor, fraction * abs(shift))
+
+    return bound
 
 
 # pairs
@@ -69,8 +89,9 @@ def pair_round(sweep: Sweep, settings: dict) -> Round | None:
     return Round(sweep, intervals, [Request(sweep, "mis", point) for point in mids + kinks])
 
 
-def judge_pair(part: Round, settings: dict) -> None:
-    """Split every interval whose midpoint misses the straight line between its ends."""
+def judge_pair(part: Round, settings: dict, bound: Bound) -> None:
+    """Split every interval whose midpoint misses the straight line between its ends by more than
+    the share of the least bound over the midpoint and both ends."""
     sweep = part.sweep
     following, worst_miss = [], 0.0
     for a, b in part.checks:
@@ -79,7 +100,8 @@ def judge_pair(part: Round, settings: dict) -> None:
             continue
         line = (sweep.points[a][0] + sweep.points[b][0]) / 2
         miss = abs(sweep.points[mid][0] - line)
-        if miss > float(settings["pair_miss_ps"]):
+        limit = share(sweep, (a, b), settings) * min(bound(sweep, point) for point in (mid, a, b))
+        if miss > limit:
             following += [(a, mid), (mid, b)]
             worst_miss = max(worst_miss, miss)
     sweep.rounds += 1
@@ -92,8 +114,9 @@ def judge_pair(part: Round, settings: dict) -> None:
 
 # triples
 
-def triple_round(sweep: Sweep, settings: dict) -> Round | None:
-    """The cell corners not yet simulated, and the centres of the triangles not yet checked."""
+def triple_round(sweep: Sweep, settings: dict, bound: Bound) -> Round | None:
+    """Judge every stored check against the table as it stands, split the cells of the edges that
+    miss, then ask for the new nodes and the midpoints of the edges not yet checked."""
     if sweep.converged or sweep.failed or sweep.capped:
         return None
     cap = int(settings["triple_cap"])
@@ -101,114 +124,183 @@ def triple_round(sweep: Sweep, settings: dict) -> Round | None:
         spacing = 2 * sweep.range_ps / (int(settings["triple_start_points"]) - 1)
         sweep.cells = start_cells(sweep.delays("own"), sweep.range_ps, spacing)
         sweep.cell_spacing = spacing
-        sweep.kept_cells = list(sweep.cells)
+    sweep.kept_cells = list(sweep.cells)
+    judge_edges(sweep, settings, bound, split=True)
+
     mesh = sweep.mesh()
     unsimulated = [point for point in mesh.points if point not in sweep.points]
     room = cap - len(sweep.points) - len(unsimulated)
     if room < 0 and sweep.rounds:
-        # splits that do not fit under the cap are taken back, so every vertex has its value
+        # splits that do not fit under the cap are taken back, so every node has its value
         sweep.capped = True
         sweep.cells = list(sweep.kept_cells)
         return None
-    centres = triangle_centres(sweep, mesh)
-    if len(centres) > max(room, 0):
+    midpoints = unchecked_edges(sweep, mesh)
+    if len(midpoints) > max(room, 0):
         sweep.capped = True
-        centres = centres[:max(room, 0)]
-    if not centres and not unsimulated:
-        sweep.converged = not sweep.capped and sweep.unresolved_ps == 0
+        midpoints = midpoints[:max(room, 0)]
+    if not midpoints and not unsimulated:
+        sweep.converged = not sweep.capped and sweep.unresolved_ps == 0 and not sweep.standing
         return None
-    return Round(sweep, centres, [Request(sweep, "mis", point) for point in unsimulated + [c[0] for c in centres]])
+    return Round(sweep, midpoints, [Request(sweep, "mis", point) for point in unsimulated + midpoints])
 
 
-def settle_triple_miss(sweep: Sweep) -> None:
-    """The largest centre miss over the triangles that stand, and how many of them were never checked."""
-    triangles = [corners for _, corners in sweep.mesh().triangles()]
-    sweep.last_miss_ps = max([sweep.misses.get(corners, 0.0) for corners in triangles], default=0.0)
-    sweep.unchecked = sum(1 for corners in triangles if corners not in sweep.checked)
+def judge_triple(part: Round, settings: dict, bound: Bound) -> None:
+    """Checks are judged at the start of the next round, once every node has its value."""
+    part.sweep.rounds += 1
 
 
-def judge_triple(part: Round, settings: dict) -> None:
-    """A triangle whose centre misses the mean of its corners has its cell split across the
-    bend of t_out: in x, in y, or in both where the bend is not along one of them."""
-    sweep = part.sweep
-    limit = float(settings["triple_miss_ps"])
-    worst_miss = 0.0
-    sweep.kept_cells = list(sweep.cells)
-    missed = []
-    for centre, corners, cell in part.checks:
-        sweep.checked.add(corners)
-        if centre not in sweep.points or any(v not in sweep.points for v in corners):
+def settle_triple_miss(sweep: Sweep, settings: dict, bound: Bound) -> None:
+    """The largest miss and the edges that stand unchecked, against the final table."""
+    if not all(point in sweep.points for point in sweep.mesh().points):
+        sweep.cells = list(sweep.kept_cells)
+    judge_edges(sweep, settings, bound, split=False)
+    sweep.unchecked = len(unchecked_edges(sweep, sweep.mesh()))
+
+
+def edge_cells(mesh: CellMesh) -> dict:
+    """Every triangle edge, with the cells and the far corners of the triangles holding it."""
+    found = {}
+    for cell, corners in mesh.triangles():
+        for a, b in itertools.combinations(corners, 2):
+            far = next(corner for corner in corners if corner not in (a, b))
+            cells, corners_far = found.setdefault((a, b), ([], []))
+            if cell not in cells:
+                cells.append(cell)
+            corners_far.append(far)
+    return found
+
+
+def edge_midpoint(a: tuple, b: tuple) -> tuple[float, float]:
+    return ((a[0] + b[0]) / 2, (a[1] + b[1]) / 2)
+
+
+def unchecked_edges(sweep: Sweep, mesh: CellMesh) -> list[tuple[float, float]]:
+    """Midpoints not yet simulated, those on or next to a tie line first, then the longest."""
+    delays = sweep.delays("own")
+    ranked = []
+    for (a, b) in edge_cells(mesh):
+        middle = edge_midpoint(a, b)
+        if middle in sweep.points:
             continue
-        line = sum(sweep.points[v][0] for v in corners) / 3
-        miss = abs(sweep.points[centre][0] - line)
-        sweep.misses[corners] = miss
-        if miss > limit:
-            worst_miss = max(worst_miss, miss)
-            missed.append((miss, cell))
-    if not sweep.capped:
-        split_cells(sweep, missed, limit, False)
-        # a split need not cut every missed triangle (a thin one beside a side can lie wholly in one
-        # part), and a checked triangle is never checked again, so those still standing split again
-        for attempt in range(LEFT_STANDING_SPLITS + 1):
-            standing = [(sweep.misses[corners], cell) for cell, corners in sweep.mesh().triangles()
-                        if sweep.misses.get(corners, 0.0) > limit]
-            if not standing:
-                break
-            if attempt == LEFT_STANDING_SPLITS:
-                sweep.unresolved_ps = max(sweep.unresolved_ps, max(miss for miss, _ in standing))
-                break
-            split_cells(sweep, standing, limit, True)
-    sweep.rounds += 1
-    if part.checks and (worst_miss > 0 or not sweep.capped):
-        sweep.last_miss_ps = max(worst_miss, sweep.unresolved_ps)
+        near = near_tie(sweep, (a, b), delays)
+        ranked.append((not near, -np.hypot(b[0] - a[0], b[1] - a[1]), middle))
+    ranked.sort()
+    return list(dict.fromkeys(middle for _, _, middle in ranked))
+
+
+def near_tie(sweep: Sweep, points, delays: list[float]) -> bool:
+    """Whether any of the points lies within one input ramp of an own tie line."""
+    for point in points:
+        total = totals(point, delays) if len(point) == 2 else (delays[0], point[0] + delays[1])
+        if any(abs(x - y) <= sweep.ramp_ps + 1e-9 for x, y in itertools.combinations(total, 2)):
+            return True
+    return False
+
+
+def share(sweep: Sweep, points, settings: dict) -> float:
+    delays = sweep.delays("own")
+    return float(settings["tie_share" if near_tie(sweep, points, delays) else "share"])
+
+
+def judge_edges(sweep: Sweep, settings: dict, bound: Bound, split: bool) -> None:
+    """Each edge whose midpoint is simulated, against the table of the nodes: a miss above the share
+    of the least bound over the midpoint, the edge's ends and the far corners splits the cells holding
+    the edge, across it. Splits whose new nodes are all simulated are judged again at once."""
+    for attempt in range(LEFT_STANDING_SPLITS + 1):
+        mesh = sweep.mesh()
+        if not all(point in sweep.points for point in mesh.points):
+            return
+        edges = edge_cells(mesh)
+        limits = {}
+        for (a, b), (cells, far) in edges.items():
+            middle = edge_midpoint(a, b)
+            if middle in sweep.points:
+                limits[(a, b)] = (share(sweep, (a, b, middle), settings)
+                                  * min(bound(sweep, point) for point in (middle, a, b, *far)))
+        sweep.linear = linear_triangles(sweep, mesh, limits)
+        table = sweep.table()
+        worst, missed = 0.0, []
+        for (a, b), limit in limits.items():
+            middle = edge_midpoint(a, b)
+            miss = abs(sweep.points[middle][0] - table.value(middle))
+            worst = max(worst, miss)
+            if miss > limit:
+                missed.append((miss, limit, a, b, edges[(a, b)][0]))
+        sweep.last_miss_ps = worst
+        sweep.standing = len(missed)
+        if not split:
+            return
+        sweep.unresolved_ps = split_edges(sweep, mesh, missed) if missed else 0.0
+        if not missed or attempt == LEFT_STANDING_SPLITS:
+            return
+
+
+def linear_triangles(sweep: Sweep, mesh: CellMesh, limits: dict) -> frozenset:
+    """Triangles whose checked edges the cubic misses past their limit and by more than a straight
+    line would: beside a bend the slopes of the fits are wrong, and the cubic rings where a line does not."""
+    cubic = CubicTable(mesh, sweep.points)
+    linear = set()
+    for _, corners in mesh.triangles():
+        cubic_miss, line_miss, limit = 0.0, 0.0, float("inf")
+        for a, b in itertools.combinations(corners, 2):
+            if (a, b) not in limits:
+                continue
+            middle = edge_midpoint(a, b)
+            value = sweep.points[middle][0]
+            cubic_miss = max(cubic_miss, abs(value - cubic.value(middle)))
+            line_miss = max(line_miss, abs(value - (sweep.points[a][0] + sweep.points[b][0]) / 2))
+            limit = min(limit, limits[(a, b)])
+        if cubic_miss > limit and cubic_miss > line_miss:
+            linear.add(corners)
+    return frozenset(linear)
 
 
 LEFT_STANDING_SPLITS = 4
 
 
-def split_cells(sweep: Sweep, missed: list[tuple[float, Cell]], limit: float, both: bool) -> None:
-    """Split the cell of every missed triangle, in both directions where both is set."""
-    mesh = sweep.mesh()
-    splits = {}
-    for miss, cell in missed:
-        if both:
-            wanted = [True, True]
-        else:
-            # split where the bend is; with no neighbour to tell, split the unknown direction, else both
-            estimates = bend_estimates(sweep, mesh, cell)
-            wanted = [estimate is not None and estimate >= miss / 4 for estimate in estimates]
-            if not any(wanted):
-                wanted = [estimate is None for estimate in estimates]
-            if not any(wanted):
-                wanted = [True, True]
-        parts = [parts_for(miss, limit, width) if want else 1
-                 for want, width in zip(wanted, (cell.x1 - cell.x0, cell.y1 - cell.y0))]
-        if parts == [1, 1]:
-            sweep.unresolved_ps = max(sweep.unresolved_ps, miss)
-            continue
-        before = splits.get(cell, (1, 1))
-        splits[cell] = (max(before[0], parts[0]), max(before[1], parts[1]))
+def split_edges(sweep: Sweep, mesh: CellMesh, missed: list) -> float:
+    """Split the cells holding each missed edge: an edge along x in x, along y in y, a slanted one
+    where the bend is. Returns the largest miss that no split could mend."""
+    delays = sweep.delays("own")
+    splits, unresolved = {}, 0.0
+    for miss, limit, a, b, cells in missed:
+        for cell in cells:
+            (xa, ya), (xb, yb) = gaps(a, cell.order, delays), gaps(b, cell.order, delays)
+            length = np.hypot(xb - xa, yb - ya)
+            if abs(yb - ya) <= 1e-9 * length:
+                wanted = [True, False]
+            elif abs(xb - xa) <= 1e-9 * length:
+                wanted = [False, True]
+            else:
+                estimates = bend_estimates(sweep, mesh, cell)
+                wanted = [estimate is not None and estimate >= miss / 4 for estimate in estimates]
+                if not any(wanted):
+                    wanted = [estimate is None for estimate in estimates]
+                if not any(wanted):
+                    wanted = [True, True]
+            parts = [parts_for(width) if want else 1
+                     for want, width in zip(wanted, (cell.x1 - cell.x0, cell.y1 - cell.y0))]
+            if parts == [1, 1]:
+                unresolved = max(unresolved, miss)
+                continue
+            before = splits.get(cell, (1, 1))
+            splits[cell] = (max(before[0], parts[0]), max(before[1], parts[1]))
     if splits:
-        delays = sweep.delays("own")
         sweep.cells = [child for cell in sweep.cells
                        for child in (split(cell, *splits[cell]) if cell in splits else [cell])
                        if cell not in splits or meets_square(child, delays, sweep.range_ps)]
+    return unresolved
 
 
 # a cell narrower than twice this is not split: ngspice's own scatter is near the miss it could mend
 SPLIT_FLOOR_PS = 1.0
-MOST_PARTS = 4
 
 
-def parts_for(miss: float, limit: float, width: float) -> int:
-    """Equal parts a cell side is cut into: a miss that grows with the square of the size
-    needs sqrt(miss / limit) of them, rounded up to a power of two so that neighbours line up."""
-    wanted = 2
-    while wanted < MOST_PARTS and wanted * wanted * limit < miss:
-        wanted *= 2
-    while wanted > 1 and width / wanted < SPLIT_FLOOR_PS:
-        wanted //= 2
-    return wanted
+def parts_for(width: float) -> int:
+    """A side is cut in two, unless its halves would be narrower than the floor. A cubic's miss
+    falls 16 times with a halving, and more parts filled whole cells beside a bend with points."""
+    return 2 if width / 2 >= SPLIT_FLOOR_PS else 1
 
 
 def bend_estimates(sweep: Sweep, mesh: CellMesh, cell: Cell) -> list[float | None]:
@@ -240,18 +332,3 @@ def bend_estimates(sweep: Sweep, mesh: CellMesh, cell: Cell) -> list[float | Non
                 changes.append(change * width ** 2 / (2 * (g2 - g0)))
         found.append(max(changes) if changes else None)
     return found
-
-
-def triangle_centres(sweep: Sweep, mesh: CellMesh) -> list:
-    """Centres of the triangles not yet checked, with their corners and cell."""
-    delays = sweep.delays("own")
-    ranked = []
-    for cell, corners in mesh.triangles():
-        if corners in sweep.checked:
-            continue
-        centre = (sum(v[0] for v in corners) / 3, sum(v[1] for v in corners) / 3)
-        creased = any(ties(a, delays) & ties(b, delays) for a, b in itertools.combinations(corners, 2))
-        ranked.append((not creased, -area(list(corners)), centre, corners, cell))
-    # when the cap cuts a round short, the triangles along the creases are checked first
-    ranked.sort()
-    return [(centre, corners, cell) for _, _, centre, corners, cell in ranked]

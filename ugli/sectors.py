@@ -235,6 +235,11 @@ class CellMesh:
 
     def locate(self, point: tuple[float, float]) -> list[tuple[tuple[float, float], float]]:
         """The corners of the triangle holding point, with their weights."""
+        _, corners, weights = self.locate_triangle(point)
+        return list(zip(corners, weights))
+
+    def locate_triangle(self, point: tuple[float, float]) -> tuple[Cell, tuple, list[float]]:
+        """The cell and corners of the triangle holding point, and the point's weights on them."""
         for order in ORDERS:
             if not in_sector(point, order, self.delays):
                 continue
@@ -247,7 +252,7 @@ class CellMesh:
                     for corners, coordinates in triangles:
                         weights = _barycentric((x, y), coordinates)
                         if min(weights) >= -1e-9:
-                            return list(zip(corners, weights))
+                            return cell, corners, weights
         raise ValueError(f"skews {point} lie in no cell's triangles")
 
     def line_neighbours(self, order: tuple[int, ...], along_x: bool, fixed: float, low: float, high: float):

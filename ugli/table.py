@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .logic import Event
+from .cubic import CubicTable
 from .sectors import CellMesh, ties
 
 SOURCES = ("own", "kit")
@@ -86,22 +87,25 @@ class Sweep:
     last_miss_ps: float = 0.0
     extra_crossings: int = 0
     failed: dict = field(default_factory=dict)
-    # refinement state: a pair's intervals still open (None before its first round),
-    # a triple's cells and the triangles already checked
+    # refinement state: a pair's intervals still open (None before its first round), a triple's cells
     open_intervals: list | None = None
-    checked: set = field(default_factory=set)
     cells: list | None = field(default=None, repr=False)
     cell_spacing: float = 0.0
     kept_cells: list | None = field(default=None, repr=False)
     unresolved_ps: float = 0.0
-    misses: dict = field(default_factory=dict)
+    standing: int = 0
     unchecked: int = 0
+    # one input ramp, the reach of the bend beside a tie line
+    ramp_ps: float = 0.0
+    # triangles of a triple's table read linearly, as corner tuples
+    linear: frozenset = frozenset()
     # unseen points, drawn before any deck runs, and what the bench is given to judge
     unseen_draw: list = field(default_factory=list)
     predicted: list = field(default_factory=list)
     controls: list = field(default_factory=list)
     extremes: list = field(default_factory=list)
     _mesh: tuple | None = field(default=None, repr=False, compare=False)
+    _table: tuple | None = field(default=None, repr=False, compare=False)
     _errors: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
@@ -144,8 +148,14 @@ class Sweep:
             keys = sorted(self.points)
             xs = [key[0] for key in keys]
             return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
-        corners = self.mesh().locate(tuple(skews))
-        return float(sum(weight * self.points[corner][0] for corner, weight in corners))
+        return self.table().value(tuple(skews))
+
+    def table(self) -> CubicTable:
+        """The cubic table of a triple on the nodes of its mesh."""
+        mesh = self.mesh()
+        if self._table is None or self._table[0] is not mesh or self._table[1] != self.linear:
+            self._table = (mesh, self.linear, CubicTable(mesh, self.points, self.linear))
+        return self._table[2]
 
     def mesh(self) -> CellMesh:
         """The triangles of a triple's cells, as refinement left them."""
