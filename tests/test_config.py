@@ -114,7 +114,7 @@ def test_floats_take_ints(tmp_path):
     ("hazard", "onset_ps", 0, 0.01),
     ("hazard", "width_miss_ps", 0, 0.01),
     ("hazard", "width_rounds", -1, 0),
-    ("hazard", "halvings", -1, 0),
+    ("hazard", "least_fits", -1, 0),
 ])
 def test_range_limit(tmp_path, section, key, outside, inside):
     allowed = config.SECTIONS[section][key].allowed()

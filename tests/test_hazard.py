@@ -5,8 +5,8 @@ import math
 import pytest
 
 from ugli import config, glitch
-from ugli.hazard import (HazardError, HazardSweep, Levels, Pulse, Ray, direction, least, point_on, pulse, search,
-                         sector_name, spread, widest)
+from ugli.hazard import (HazardError, HazardSweep, Levels, Pulse, Ray, confirms, direction, fitted_least, hazard_round,
+                         inside, least, point_on, pulse, search, sector_name, spread, widest)
 from ugli.logic import Event
 from ugli.table import Condition
 
@@ -107,6 +107,79 @@ def test_pair_onset_on_the_negative_side_by_its_distance():
     assert 52.0 <= runt.at <= 53.0 and runt.skews[0] == -runt.at
 
 
+def points_between(sweep, near, far):
+    return [distance for distance, _ in sweep.ray_points(sweep.rays[0]) if near < distance < far]
+
+
+def test_onsets_interpolated_in_fewer_points_than_bisection():
+    # the depth bends over, so the onsets are not where a straight line through the grid points puts them
+    sweep = sweep_for(1, range_ps=80.0)
+    search([sweep], {**SETTINGS, "width_rounds": 0},
+           stand_in(lambda skews: max(0.0, 1.3 * (1.0 - math.exp(-skews[0] / 40.0)))))
+    for predicate, depth, near in (("runt", 0.6, 20.0), ("full", 0.96, 50.0)):
+        onset = onsets(sweep, predicate)[0]
+        known = -40.0 * math.log(1.0 - depth / 1.3)
+        assert near < onset.before < known <= onset.at < near + 10.0 and onset.resolved
+        # bisecting the 10 ps grid interval to 1 ps takes 4 points
+        assert len(points_between(sweep, near, near + 10.0)) <= 2
+
+
+def test_illinois_step_moves_the_far_end_too():
+    # flat, then steep: without the Illinois step regula falsi creeps up from 20 ps, in half-ps steps at
+    # the end, and takes 25 points where bisection takes 5
+    sweep = sweep_for(1, range_ps=160.0)
+    search([sweep], {**SETTINGS, "width_rounds": 0},
+           stand_in(lambda skews: 0.59 + 0.3 * min(max(skews[0] - 20.0, 0.0) / 20.0, 1.0) ** 8))
+    onset = onsets(sweep, "runt")[0]
+    known = 20.0 + 20.0 * (0.01 / 0.3) ** (1 / 8)
+    assert onset.before < known <= onset.at and onset.resolved
+    assert len(points_between(sweep, 20.0, 40.0)) <= 10
+
+
+def bracket(near_depth, far, far_depth, near=30.0):
+    """A pair sweep with two simulated points on its first ray, a dip of the given depths."""
+    sweep = sweep_for(1, range_ps=60.0)
+    ray = Ray(0.0, (1.0,), True, [near, far])
+    sweep.rays = [ray]
+    for distance, depth in ((near, near_depth), (far, far_depth)):
+        add_point(sweep, ray, distance, depth)
+    return sweep, ray
+
+
+def add_point(sweep, ray, distance, depth):
+    extreme = DIP.start - depth
+    kind = DIP.kind(extreme)
+    sweep.points[point_on(ray.direction, distance)] = Pulse(kind, extreme, depth, None if kind == "none" else 20.0)
+    if distance not in ray.distances:
+        ray.distances.append(distance)
+
+
+@pytest.mark.parametrize("far, wanted", [(31.01, True), (30.99, False)])
+def test_bracket_just_past_the_onset_step(far, wanted):
+    sweep, _ = bracket(0.5, far, 0.8)
+    assert bool(hazard_round(sweep, SETTINGS)) == wanted
+
+
+@pytest.mark.parametrize("near_depth, far_depth, expected", [(0.6, 0.8, 30.5), (0.0, 0.600001, 39.5)])
+def test_point_kept_half_a_step_inside_the_bracket(near_depth, far_depth, expected):
+    # the straight line meets the threshold at one end or a hair from it
+    sweep, ray = bracket(near_depth, 40.0, far_depth)
+    assert inside(sweep, ray, "runt", 30.0, 40.0, 1.0) == expected
+
+
+def test_extreme_not_monotone_falls_back_to_bisection():
+    sweep, ray = bracket(0.5, 40.0, 0.8)
+    first = inside(sweep, ray, "runt", 30.0, 40.0, 1.0)
+    assert first == pytest.approx(30.0 + 10.0 / 3, abs=1e-6)
+    # the dip there is shallower than at either end, so the next point halves the bracket
+    add_point(sweep, ray, first, 0.3)
+    second = inside(sweep, ray, "runt", first, 40.0, 1.0)
+    assert second == pytest.approx((first + 40.0) / 2, abs=1e-6)
+    # and so does every point after it, although this one lies between its ends
+    add_point(sweep, ray, second, 0.7)
+    assert inside(sweep, ray, "runt", first, second, 1.0) == pytest.approx((first + second) / 2, abs=1e-6)
+
+
 def test_pulse_at_simultaneous_arrival_has_onset_zero():
     sweep = sweep_for(1)
     search([sweep], SETTINGS, stand_in(lambda skews: 0.8))
@@ -178,25 +251,77 @@ def test_triple_least_spread_on_the_diagonal():
 
 def test_triple_least_spread_inside_a_sector():
     # onset spread 30 + 40 |u - 0.3| along sector A<C<B, far beyond the range elsewhere
+    sweep = sweep_for(2, range_ps=100.0)
+    search([sweep], SETTINGS, stand_in(inside_sector_depth))
+    runt = onsets(sweep, "runt")[0]
+    assert 30.0 <= sweep.crossing(runt) <= 31.0 and runt.at <= 31.5
+    assert abs(runt.ray.position - 0.3) < 0.05
+    # the start rays put it at u = 0.5, 38 ps; a parabola cannot follow the kink, so the first
+    # fitted ray finds 31.3 ps against 36.7 ps, and the second is found where its fit says
+    assert sweep.searches[(0, "runt")] == 2
+    assert (0, "runt") in sweep.settled and (0, "runt") not in sweep.least_open
+
+
+@pytest.mark.parametrize("slopes, fitting", [((20.0, 60.0), 0), ((60.0, 20.0), 1)])
+def test_least_on_a_corner_is_fitted_on_its_shallow_side(slopes, fitting):
+    # onset spread 22 ps on the diagonal s1 = s2, rising at unequal rates into A<C<B and A<B<C
+    def depth(skews):
+        s1, s2 = skews
+        if spread(skews) == 0 or min(skews) < 0:
+            return 0.0
+        u = s2 / s1 if s1 >= s2 else 2.0 - s1 / s2
+        onset = 22.0 + slopes[0 if u < 1 else 1] * abs(u - 1.0)
+        return min(max(0.6 + 0.1 * (spread(skews) - onset), 0.0), 1.3)
+
+    sweep = sweep_for(2)
+    search([sweep], SETTINGS, stand_in(depth))
+    assert all(22.0 <= onset.at <= 23.0 for onset in onsets(sweep, "runt")[:2])
+    # the fit's least lies on the shallow side, so the other sector's least is its corner ray
+    assert (1 - fitting, "runt") not in sweep.searches and (1 - fitting, "runt") in sweep.settled
+    added = [ray.position for ray in sweep.rays if not ray.start and "runt" in ray.searching]
+    assert added and all(fitting < position < fitting + 1 for position in added)
+    assert (fitting, "runt") in sweep.settled
+
+
+@pytest.mark.parametrize("centre", [0.3, 0.7])
+def test_fitted_least_between_rays_needs_one_ray(centre):
+    # onset spread 30 + 40 x^2 + 20 x^4 along sector A<C<B, x = u - centre: the parabola through the
+    # start rays misses the least by 0.007 of the edge, and the ray put there confirms it
     def depth(skews):
         if spread(skews) == 0 or not skews[0] >= skews[1] >= 0:
             return 0.0
-        u = skews[1] / skews[0]
-        return min(max(0.6 + 0.1 * (spread(skews) - 30.0 - 40.0 * abs(u - 0.3)), 0.0), 1.3)
+        x = skews[1] / skews[0] - centre
+        return min(max(0.6 + 0.1 * (spread(skews) - 30.0 - 40.0 * x ** 2 - 20.0 * x ** 4), 0.0), 1.3)
 
     sweep = sweep_for(2, range_ps=100.0)
     search([sweep], SETTINGS, stand_in(depth))
     runt = onsets(sweep, "runt")[0]
-    assert 30.0 <= runt.at <= 31.5
-    assert abs(runt.ray.position - 0.3) < 0.05
-    # the search stops once both neighbouring rays lie within half a ps of it at its spread
-    places = sorted(ray.position for ray in sweep.searched(0, "runt"))
-    index = places.index(runt.ray.position)
-    for neighbour in (places[index - 1], places[index + 1]):
-        assert runt.at * abs(neighbour - runt.ray.position) <= 0.5
-    assert (0, "runt") not in sweep.least_open
-    # the start rays alone put it at u = 0.5, 38 ps
-    assert sweep.searches[(0, "runt")] >= 3
+    assert runt.ray.position == pytest.approx(centre, abs=0.01) and 30.0 <= runt.at <= 31.0
+    assert sweep.searches[(0, "runt")] == 1 and (0, "runt") in sweep.settled
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_least_of_the_parabola_through_three_rays(sign):
+    def onset(u):
+        return 30.0 + 40.0 * (u - sign * 0.2) ** 2
+
+    points = [(u, onset(u)) for u in (-0.5, 0.0, 0.5)]
+    assert fitted_least(points, -1.0, 1.0) == pytest.approx((sign * 0.2, 30.0))
+    # kept inside the sector where the parabola's least lies beyond its corner
+    assert fitted_least(points, -0.1, 0.1) == pytest.approx((sign * 0.1, onset(sign * 0.1)))
+
+
+@pytest.mark.parametrize("values, expected", [((40.0, 35.0, 20.0), (0.5, 20.0)), ((20.0, 35.0, 40.0), (-0.5, 20.0))])
+def test_three_rays_bent_the_other_way_give_the_lowest(values, expected):
+    points = list(zip((-0.5, 0.0, 0.5), values))
+    assert fitted_least(points, -1.0, 1.0) == expected
+    assert fitted_least(points, 0.0, 0.0) == (0.0, 35.0)
+
+
+@pytest.mark.parametrize("found, expected", [(40.99, True), (41.01, False), (39.01, True), (38.99, False),
+                                             (None, False)])
+def test_fit_confirmed_just_inside_the_tolerance(found, expected):
+    assert confirms(SETTINGS, 40.0, found) == expected
 
 
 def test_sector_names_follow_the_arrival_order():
@@ -270,11 +395,15 @@ def inside_sector_depth(skews):
     return min(max(0.6 + 0.1 * (spread(skews) - 30.0 - 40.0 * abs(skews[1] / skews[0] - 0.3)), 0.0), 1.3)
 
 
-def test_least_search_out_of_halvings_is_reported():
+@pytest.mark.parametrize("fits, settled", [(2, True), (1, False)])
+def test_least_search_just_past_its_fits(fits, settled):
     sweep = sweep_for(2, range_ps=100.0)
-    search([sweep], {**SETTINGS, "halvings": 1}, stand_in(inside_sector_depth))
-    # after one halving the neighbours lie an eighth of the edge away, some 4 ps at 32 ps of spread
-    assert sweep.searches[(0, "runt")] == 1 and sweep.least_open[(0, "runt")] > 3.0
+    search([sweep], {**SETTINGS, "least_fits": fits}, stand_in(inside_sector_depth))
+    assert sweep.searches[(0, "runt")] == fits and ((0, "runt") in sweep.settled) == settled
+    if settled:
+        return
+    # the least ray at u = 1/3 lies a third of the edge from the corner ray, some 10 ps at 32 ps of spread
+    assert sweep.least_open[(0, "runt")] > 10.0
     side = next(side for side in glitch.sides(sweep, 1.0) if side.sector == 0)
     assert "least not found" in glitch.onset_text(side.runt, sweep.range_ps, side.search_left["runt"])
 

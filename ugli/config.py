@@ -129,7 +129,7 @@ SECTIONS = {
         "width_miss_ps": POSITIVE,
         "width_miss_pct": POSITIVE,
         "width_rounds": ROUNDS,
-        "halvings": ROUNDS,
+        "least_fits": ROUNDS,
         "pair_cap": CAP,
         "triple_cap": CAP,
     },

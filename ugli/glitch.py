@@ -165,8 +165,9 @@ def hazard_section(glitches: list[Glitch], judged_at: Condition, limit_ps: float
         f"{len({g.sweep.event.name for g in glitches})} hazard events were swept at {len(glitches)} event and "
         f"condition pairs, {points} points in all ({simulated} fixtures simulated, {seconds:.0f} s). A pulse is a "
         "runt when its extreme passes the output threshold, and full when it also passes the far slew threshold. "
-        f"Onsets are bisected to {step_ps:g} ps along rays from simultaneous arrival and are given at the pulse "
-        "point nearest zero, as arrival spread (the latest less the earliest arrival of the switching pins) with "
+        f"Onsets are found to {step_ps:g} ps along rays from simultaneous arrival, by interpolating the pulse "
+        "extreme to the threshold (bisecting where it is not monotone), and are given at the pulse point nearest "
+        "zero, as arrival spread (the latest less the earliest arrival of the switching pins) with "
         "the skews where it lies. A window is open when pulses reach the end of the sweep range, and its widest "
         "pulse then describes the range, not the cell. Hazards get no timing action.",
         "",

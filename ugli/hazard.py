@@ -1,4 +1,4 @@
-"""Hazard sweeps: typed pulses over skew, onsets bisected along rays, and the glitch verdict."""
+"""Hazard sweeps: typed pulses over skew, onsets along rays, and the least onset of each triple sector."""
 
 from __future__ import annotations
 
@@ -41,6 +41,10 @@ class Levels:
         if self.passes(extreme, self.output):
             return "runt"
         return "none"
+
+    def level(self, predicate: str) -> float:
+        """The threshold whose passing makes the predicate true."""
+        return self.far if predicate == "full" else self.output
 
     def returned(self, final: float) -> bool:
         """Back past the near slew threshold on the start side."""
@@ -120,6 +124,17 @@ class Ray:
     distances: list[float] = field(default_factory=list)
     searching: tuple[str, ...] = PREDICATES
     reach: dict = field(default_factory=dict)
+    placed: dict = field(default_factory=dict)  # (predicate, distance) -> Placed
+
+
+@dataclass(frozen=True)
+class Placed:
+    """A point put inside the bracket (near, far) of a change of type, and how it was found."""
+
+    near: float
+    far: float
+    kept: tuple[int, int]  # steps in a row that near and far had stayed ends of the bracket
+    bisected: bool
 
 
 @dataclass
@@ -164,8 +179,10 @@ class HazardSweep:
     checked: set = field(default_factory=set)  # width intervals (position, near, far) judged already
     width_misses: dict = field(default_factory=dict)
     width_pending: list = field(default_factory=list)
-    searches: dict = field(default_factory=dict)  # (sector, predicate) -> halvings so far
-    least_open: dict = field(default_factory=dict)  # (sector, predicate) -> ray spacing left when halvings ran out
+    searches: dict = field(default_factory=dict)  # (sector, predicate) -> rays placed by fits so far
+    fitted: dict = field(default_factory=dict)  # (sector, predicate) -> (position, onset) of the fit to confirm
+    settled: set = field(default_factory=set)  # (sector, predicate) whose least is found
+    least_open: dict = field(default_factory=dict)  # (sector, predicate) -> ray spacing left when the fits ran out
     unseen_draw: list = field(default_factory=list)
     predicted: list = field(default_factory=list)
     onsets_listed: list = field(default_factory=list)
@@ -191,6 +208,15 @@ class HazardSweep:
                 before = run[index - 1][0]
                 return Onset(predicate, ray, distance, before, distance - before <= step_ps)
         return Onset(predicate, ray, None, None, bool(run) and run[-1][0] >= self.range_ps - 1e-9)
+
+    def crossing(self, onset: Onset) -> float | None:
+        """Where the extreme passes the predicate's threshold, read linearly inside the onset's interval."""
+        if onset.at is None or onset.before is None:
+            return onset.at
+        level = self.levels.level(onset.predicate)
+        inside = self.points[point_on(onset.ray.direction, onset.before)].extreme
+        passing = self.points[onset.skews].extreme
+        return onset.before + (onset.at - onset.before) * (inside - level) / (inside - passing)
 
     def sectors(self) -> list[int]:
         return [0, 1] if self.dimension == 1 else list(range(6))
@@ -346,7 +372,7 @@ def search(sweeps: list[HazardSweep], settings: dict, simulate: Callable) -> Non
 
 
 def hazard_round(sweep: HazardSweep, settings: dict) -> list[tuple[float, ...]]:
-    """Points still wanted: unsimulated ray points, onset bisections, least-spread rays, then widths."""
+    """Points still wanted: unsimulated ray points, points inside onset brackets, least-spread rays, then widths."""
     step = float(settings["onset_ps"])
     wanted = []
 
@@ -372,7 +398,7 @@ def hazard_round(sweep: HazardSweep, settings: dict) -> list[tuple[float, ...]]:
         for predicate in ray.searching:
             for (near, a), (far, b) in zip(run, run[1:]):
                 if a.passes(predicate) != b.passes(predicate) and far - near > step:
-                    want(ray, (near + far) / 2)
+                    want(ray, inside(sweep, ray, predicate, near, far, step))
         if not ray.start:
             extend(sweep, ray, run, step, want)
     if wanted:
@@ -392,6 +418,42 @@ def hazard_round(sweep: HazardSweep, settings: dict) -> list[tuple[float, ...]]:
     return wanted
 
 
+def inside(sweep: HazardSweep, ray: Ray, predicate: str, near: float, far: float, step: float) -> float:
+    """The next point in a bracket where the predicate changes: regula falsi on the extreme with
+    the Illinois step, or the midpoint once a point has shown the extreme not monotone there."""
+    def extreme(distance: float) -> float:
+        return sweep.points[point_on(ray.direction, distance)].extreme
+
+    # the step that made this bracket, if it was ours
+    kept, bisected = (0, 0), False
+    newer_far, newer_near = ray.placed.get((predicate, far)), ray.placed.get((predicate, near))
+    if newer_far is not None and newer_far.near == near:
+        parent, newest, kept = newer_far, far, (newer_far.kept[0] + 1, 0)
+    elif newer_near is not None and newer_near.far == far:
+        parent, newest, kept = newer_near, near, (0, newer_near.kept[1] + 1)
+    else:
+        parent = None
+    if parent is not None:
+        ends = (extreme(parent.near), extreme(parent.far))
+        bisected = parent.bisected or not min(ends) <= extreme(newest) <= max(ends)
+
+    if bisected:
+        point = (near + far) / 2
+    else:
+        # Illinois: an end kept a second step in a row counts half, and half again each further step
+        level = sweep.levels.level(predicate)
+        low = (extreme(near) - level) * 0.5 ** max(kept[0] - 1, 0)
+        high = (extreme(far) - level) * 0.5 ** max(kept[1] - 1, 0)
+        point = near + (far - near) * low / (low - high)
+
+    # We keep each point half a step inside both ends. Regula falsi can creep up on the onset from
+    # one side while the other end stays put; this way every point shrinks the bracket by at least
+    # half a step, and once one end lies within half a step of the onset the next point closes it.
+    point = round(min(max(point, near + step / 2), far - step / 2), 6)
+    ray.placed[(predicate, point)] = Placed(near, far, kept, bisected)
+    return point
+
+
 def extend(sweep: HazardSweep, ray: Ray, run, step: float, want) -> None:
     """An added ray starts near its neighbours' onsets; it needs a point that does not pass
     below every passing one, and a passing one, for each predicate it searches."""
@@ -408,56 +470,91 @@ def extend(sweep: HazardSweep, ray: Ray, run, step: float, want) -> None:
 
 
 def least_tolerance(settings: dict, spread_ps: float) -> float:
-    """How close the least spread of a sector is found: the onset step, or a share of the spread
-    where that is larger, because at slow conditions a 1 ps search across rays at spreads of
-    several nanoseconds would take some 12 halvings and judges nothing (only the fastest
-    condition is judged)."""
+    """How close a ray must find a fitted least: the onset step, or a share of the spread where
+    that is larger, because at slow conditions the onsets lie several nanoseconds out and only
+    the fastest condition is judged."""
     return max(float(settings["onset_ps"]), float(settings["least_share"]) * spread_ps)
 
 
-def narrow(sweep: HazardSweep, sector: int, predicate: str, settings: dict, want) -> None:
-    """Add rays halfway to the neighbours of the sector's least onset until, at the onset's
-    spread, they lie within half the tolerance of it, at most halvings times.
+def confirms(settings: dict, fitted_ps: float, found_ps: float | None) -> bool:
+    return found_ps is not None and abs(found_ps - fitted_ps) <= least_tolerance(settings, fitted_ps)
 
-    Each ray's onset is only known to its final interval, so the rays' own onsets cannot
-    tell how close they are. Their spacing can: two unit-spread directions a share du of a
-    sector edge apart are du apart in skew, so at spread L their points are L du apart, and
-    spread moves by at most twice a move in skew. A least that lies between the rays is then
-    at most the tolerance below the rays' own, as long as the onset moves smoothly with the
-    direction.
+
+def fitted_least(points: list[tuple[float, float]], low: float, high: float) -> tuple[float, float]:
+    """Least of the parabola through three (offset, onset) points, taken between low and high and
+    within their span; where they lie on a line or bend the other way, the lowest of the points
+    between low and high, the first of equal ones."""
+    (x0, y0), (x1, y1), (x2, y2) = sorted(points)
+    first = (y1 - y0) / (x1 - x0)
+    bend = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
+    if bend <= 0:
+        return min((point for point in points if low <= point[0] <= high), key=lambda point: point[1])
+    at = min(max((x0 + x1) / 2 - first / (2 * bend), x0, low), x2, high)
+    return at, y0 + first * (at - x0) + bend * (at - x0) * (at - x1)
+
+
+def narrow(sweep: HazardSweep, sector: int, predicate: str, settings: dict, want) -> None:
+    """Fit the onset against direction through the sector's least ray and its two neighbours, and
+    put one ray at the fitted least. Where that ray finds its onset within the tolerance of the
+    fit, the sector's least is settled; otherwise we fit again round the new least, at most
+    least_fits times.
+
+    The neighbours are the nearest rays on either side round the hexagon, so a least on a corner
+    ray is fitted across the corner, where the onset usually has a kink. A fitted least beyond
+    the corner puts the sector's least on the corner ray itself, which is already simulated.
     """
+    key = (sector, predicate)
+    if key in sweep.settled:
+        return
     step = float(settings["onset_ps"])
     rays = sweep.searched(sector, predicate)
     onsets = [sweep.onset(ray, predicate, step) for ray in rays]
     best = least(onsets)
     if best is None:
         return
-    index = onsets.index(best)
-    halvings = sweep.searches.get((sector, predicate), 0)
-    tolerance = least_tolerance(settings, best.at)
-    places = positions(rays, sector)
-    wide = [(best.at * abs(places[neighbour] - places[index]), neighbour, onsets[neighbour])
-            for neighbour in (index - 1, index + 1) if 0 <= neighbour < len(rays)]
-    wide = [item for item in wide if item[0] > tolerance / 2]
-    if not wide:
-        sweep.least_open.pop((sector, predicate), None)
+
+    # the ray put at the last fit's least
+    if key in sweep.fitted:
+        position, value = sweep.fitted.pop(key)
+        ray = next(ray for ray in sweep.rays if abs(ray.position - position) < 1e-9)
+        if confirms(settings, value, sweep.crossing(sweep.onset(ray, predicate, step))):
+            sweep.settled.add(key)
+            sweep.least_open.pop(key, None)
+            return
+
+    # neighbours round the hexagon whose onsets are known; one without a pulse in range counts
+    # as an onset at the range end, which it lies beyond
+    base = positions(rays, sector)[onsets.index(best)]
+    known = []
+    for ray in sweep.rays:
+        onset = sweep.onset(ray, predicate, step)
+        if ray is not best.ray and predicate in ray.searching and onset.resolved:
+            value = sweep.crossing(onset)
+            known.append(((ray.position - base + 3) % 6 - 3, sweep.range_ps if value is None else value))
+    before = max((item for item in known if item[0] < 0), key=lambda item: item[0])
+    after = min((item for item in known if item[0] > 0), key=lambda item: item[0])
+    offset, value = fitted_least([before, (0.0, sweep.crossing(best)), after], sector - base, sector + 1 - base)
+
+    position = round((base + offset) % 6, 6)
+    found = [ray for ray in sweep.rays if abs(ray.position - position) < 1e-9]
+    if found and predicate in found[0].searching:
+        # the fit passes through its own rays, so a least on one of them is that ray's onset
+        sweep.settled.add(key)
+        sweep.least_open.pop(key, None)
         return
-    if halvings >= int(settings["halvings"]):
-        sweep.least_open[(sector, predicate)] = max(spacing for spacing, _, _ in wide)
+    fits = sweep.searches.get(key, 0)
+    if fits >= int(settings["least_fits"]):
+        sweep.least_open[key] = max(best.at * abs(before[0]), best.at * abs(after[0]))
         return
-    for _, neighbour, other in wide:
-        position = (places[index] + places[neighbour]) / 2 % 6
-        found = [ray for ray in sweep.rays if abs(ray.position - position) < 1e-12]
-        if found:
-            ray = found[0]
-            if predicate not in ray.searching:
-                ray.searching = (*ray.searching, predicate)
-        else:
-            ray = Ray(position, direction(2, position), False, searching=(predicate,))
-            sweep.rays.append(ray)
-        known = [onset.at for onset in (best, other) if onset.at is not None]
-        want(ray, min(known))
-    sweep.searches[(sector, predicate)] = halvings + 1
+    if found:
+        ray = found[0]
+        ray.searching = (*ray.searching, predicate)
+    else:
+        ray = Ray(position, direction(2, position), False, searching=(predicate,))
+        sweep.rays.append(ray)
+    want(ray, value)
+    sweep.fitted[key] = (position, value)
+    sweep.searches[key] = fits + 1
 
 
 def positions(rays: list[Ray], sector: int) -> list[float]:
