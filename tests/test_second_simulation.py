@@ -235,16 +235,58 @@ cl y 0 1f
 
 
 def test_sweep_point_does_not_depend_on_step(kit, tmp_path):
-    # 18.6 ps into 300 fF runs at a 20 ps step; at a 1 ps step t_out must agree, because ramp corners are breakpoints
+    # 18.6 ps into 300 fF runs at a 40 ps step; at a 1 ps step t_out must agree, because ramp corners are breakpoints
     sweeper, view, event = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
     condition = Condition(18.6, 300.0)
     estimate = sweeper.estimate(view.logic, sweeper.baselines(view.logic, event), condition, "fall")
     target = point_fixture(sweeper, view, event, condition, (0.0,), estimate)
-    assert target.step_ps == 20.0
+    assert target.step_ps == 40.0
     fine = dataclasses.replace(target, step_ps=1.0)
     results = sweeper.pool.run([target, fine], Setting.of(sweeper.corner, view.cells))
     coarse_ps, fine_ps = (result.require()["tout"] * 1e12 for result in results)
     assert coarse_ps == pytest.approx(fine_ps, abs=0.2)
+
+
+def test_slowest_fixtures_hold_at_their_ladder_step(kit, tmp_path):
+    # At 2507.4 ps into 300 fF the falling merges take 40 ps and the hazards 20 ps. Af_Bf_Cf at 18.6 ps into
+    # 300 fF fits 40 ps 51 times into its edge, but moved 0.30 ps at 40 ps, so it must stay at 20 ps.
+    from ugli.hazard import HazardSweeper, direction, point_on
+
+    merges, view, _ = nand3_sweeper(kit, tmp_path / "run", 2, "Ar_Br_C1")
+    named = {event.name: event for event in events(view.logic)}
+    slowest = Condition(2507.4, 300.0)
+    fixtures = []
+    for name, condition, skews, step in (("Ar_Br_C1", slowest, (0.0,), 40.0),
+                                         ("Ar_Br_Cr", slowest, (0.0, 0.0), 40.0),
+                                         ("Af_Bf_Cf", Condition(18.6, 300.0), (0.0, 0.0), 20.0)):
+        event = named[name]
+        estimate = merges.estimate(view.logic, merges.baselines(view.logic, event), condition, event.output_edge)
+        fixtures.append((point_fixture(merges, view, event, condition, skews, estimate), step))
+
+    # A full pulse of each hazard kind, at the fourth point of a start ray. A runt just past its onset is left
+    # out: its crossings lie on the flat bottom of the dip, and they moved 0.35 ps at 20 ps already.
+    hazards = HazardSweeper(kit, merges.library, merges.corner, None, config.load()["hazard"])
+    for name, position in (("Ar_Bf_C1", 0.0), ("Af_Bf_Cr", 5.0)):
+        sweep, = hazards.plan(view, [named[name]], [slowest])
+        skews = point_on(direction(sweep.dimension, position), sweep.range_ps * 3 / 8)
+        estimate = hazards.estimate(view.logic, sweep.event, slowest)
+        fixtures.append((hazards.fixture(view, sweep, skews, estimate), 20.0))
+
+    assert [fixture.step_ps for fixture, _ in fixtures] == [step for _, step in fixtures]
+    coarse = [fixture for fixture, _ in fixtures]
+    fine = [dataclasses.replace(fixture, step_ps=1.0) for fixture in coarse]
+    results = merges.pool.run(coarse + fine, Setting.of(merges.corner, view.cells))
+    values = [result.require() for result in results]
+    for fixture, ours, reference in zip(coarse, values, values[len(coarse):]):
+        if fixture.template == "mis.sp.j2":
+            assert ours["tout"] * 1e12 == pytest.approx(reference["tout"] * 1e12, abs=0.2), fixture.label
+            continue
+        # near its onset the extreme moves about 0.27 mV per ps of skew, so 0.05 mV is 0.2 ps of onset
+        sweep, _ = fixture.tag
+        assert sweep.levels.kind(reference["extreme"]) == "full"
+        assert ours["extreme"] * 1e3 == pytest.approx(reference["extreme"] * 1e3, abs=0.05), fixture.label
+        for crossing in ("away", "back"):
+            assert ours[crossing] * 1e12 == pytest.approx(reference[crossing] * 1e12, abs=0.2), fixture.label
 
 
 def test_batched_deck_and_long_lived_worker_agree(kit, tmp_path):

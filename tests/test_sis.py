@@ -7,7 +7,8 @@ from ugli.config import Corner
 from ugli.liberty_read import Thresholds
 from ugli.logic import Arc, CellLogic, TimingGroup, events
 from ugli.sis import CellResult, Characteriser, EdgeTable, Point, additions, group_tables
-from ugli.stage import CellView, Stage, time_step
+from ugli.hazard import HazardSweep, HazardSweeper
+from ugli.stage import MERGE_STEPS, CellView, Stage, time_step
 from ugli.table import Baseline, Condition
 
 ARC = Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 1)), "negative_unate")
@@ -64,6 +65,41 @@ def test_midpoints_add_their_axis():
                                         (799.9, 10.0), (800.0, 20.0), (4000.0, 20.0)])
 def test_time_step(edge, step):
     assert time_step(edge) == step
+
+
+# an edge, and the step there and just below it: for SIS and hazard fixtures, then for merge fixtures; 1600 ps is
+# 40 times 40 ps, which merge fixtures take only from 80 times
+RUNGS = [(80.0, 2.0, 1.0, 2.0, 1.0), (200.0, 5.0, 2.0, 5.0, 2.0), (400.0, 10.0, 5.0, 10.0, 5.0),
+         (800.0, 20.0, 10.0, 20.0, 10.0), (1600.0, 20.0, 20.0, 20.0, 20.0), (3200.0, 20.0, 20.0, 40.0, 20.0)]
+
+
+@pytest.mark.parametrize("edge, plain, plain_below, merge, merge_below", RUNGS)
+def test_each_rung_starts_at_its_edge(edge, plain, plain_below, merge, merge_below):
+    below = math.nextafter(edge, 0.0)
+    assert (time_step(edge), time_step(below)) == (plain, plain_below)
+    assert (time_step(edge, MERGE_STEPS), time_step(below, MERGE_STEPS)) == (merge, merge_below)
+
+
+def test_only_merge_fixtures_take_the_longest_step():
+    # a 2000 ps kit output slew is a 3333 ps edge at 20 to 80 %, which fits 40 ps 83 times
+    corner = Corner("typ_1p20V_25C", "mos_tt", 1.2, 25.0, "kit.lib")
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
+    library = SimpleNamespace(thresholds=thresholds)
+    estimate = (100.0, 2000.0)
+    condition = Condition(2507.4, 300.0)
+    merge = next(event for event in events(NAND3) if event.name == "Ar_Br_C1")
+    hazard = next(event for event in events(NAND3) if event.name == "Ar_Bf_C1")
+
+    stage = Stage(None, library, corner, None, {})
+    stage.estimate_ps = lambda arc, edge, slew, load: estimate
+    assert stage.edge_fixture(VIEW, ARC, "fall", 2507.4, 300.0).step_ps == 20.0
+    baseline = Baseline("A", {"B": 1, "C": 1}, "rise")
+    assert stage.baseline_fixture(VIEW, merge, baseline, condition, estimate, None).step_ps == 40.0
+    assert stage.mis_fixture(VIEW, merge, condition, (10.0,), [100.0, 110.0], estimate, None).step_ps == 40.0
+
+    hazards = HazardSweeper(None, library, corner, None, {})
+    sweep = HazardSweep(hazard, condition, hazards.levels(hazard))
+    assert hazards.fixture(VIEW, sweep, (10.0,), estimate).step_ps == 20.0
 
 
 def test_time_step_follows_the_slew_thresholds():

@@ -17,15 +17,23 @@ T0_PS = 20.0
 SUPPLY_PORTS = {"VDD": "vdd", "VSS": "vss"}
 
 
-def time_step(edge_ps: float) -> float:
-    """Largest time step, about a fortieth of the output edge's 0 to 100 % time and 1 to 20 ps.
+# rungs as (step in ps, times it must fit into the output edge)
+STEPS = ((1.0, 40.0), (2.0, 40.0), (5.0, 40.0), (10.0, 40.0), (20.0, 40.0))
+# Merge fixtures and their own baselines go on to 40 ps where it fits 80 times. t_out moves about as the step
+# squared over the edge: 40 ps that fitted 41 times (Ar_Br_C1 at 2507.4 ps into 64.8 fF) moved it 0.22 ps from
+# a 1 ps run, and 50 ps moved Af_Bf_Cf 0.24 ps at the slowest condition. Hazard fixtures stay on STEPS, because
+# the width of a narrow runt moves 0.35 ps at 20 ps already.
+MERGE_STEPS = (*STEPS, (40.0, 80.0))
+
+
+def time_step(edge_ps: float, ladder: tuple[tuple[float, float], ...] = STEPS) -> float:
+    """Largest step of the ladder that fits its times into the output edge's 0 to 100 % time, at least 1 ps.
 
     The input ramp needs no small step of its own, because its corners are
     breakpoints: at 18.6 ps and 300 fF a 20 ps step moved the delay by 0.6 ps
     of 1821 ps and cost a third of the time of a 1 ps step.
     """
-    steps = (1.0, 2.0, 5.0, 10.0, 20.0)
-    return max([step for step in steps if step <= edge_ps / 40.0] or [1.0])
+    return max([step for step, fits in ladder if step <= edge_ps / fits] or [1.0])
 
 
 def connections(ports: Sequence[str], output: str, roles: dict[str, str]) -> list[str]:
@@ -164,7 +172,7 @@ class Stage:
             values[f"ramp_{source['role']}"] = source["ramp_ps"]
         values["load"] = condition.load
         return Fixture("mis.sp.j2", params, values, ["tout", "slew", "extra"],
-                       time_step(self.thresholds.ramp_ps(transition, edge)), stop,
+                       time_step(self.thresholds.ramp_ps(transition, edge), MERGE_STEPS), stop,
                        f"{view.name} {label}", optional=frozenset({"extra"}), tag=tag)
 
     def mis_fixture(self, view: CellView, event: Event, condition: Condition, skews: tuple[float, ...],
