@@ -40,7 +40,7 @@ An arc is a related pin at one sensitising side state. A pin with one such state
 
 The input is a straight ramp whose 0 to 100 % time is the table slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds (0.6 for 20 to 80 %), and the output drives an ideal capacitor. Delay and slew are ``.meas`` trigger-target differences, so the printed digits resolve 0.01 ps even late in a window. Each fixture runs to its ramp end plus twice the kit's estimated delay and slew plus 100 ps.
 
-The time step (``stage.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew turned into a 0 to 100 % time the same way as the input ramp), and at least 1 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step`` holds for the step. Each fixture now runs as its own analysis at its own step (see Simulation and job pool).
+The time step (``stage.time_step``) is the largest of 1, 2, 5, 10 and 20 ps that fits 40 times into the expected output edge (the kit table's output slew turned into a 0 to 100 % time the same way as the input ramp), and at least 1 ps. Merge fixtures and the sweep's own baselines may also take 40 ps where it fits 80 times, because ``t_out`` moves about as the square of the step over the edge. Against the same fixtures at 1 ps, 40 ps held every measured ``t_out`` of the nand3_1 pair and triple merges at 2507.4 ps and 300 fF within 0.16 ps and 50 ps did not (Af_Bf_Cf at simultaneous arrival moved 0.24 ps), and 40 ps that fitted only 41 times moved Ar_Br_C1 at 2507.4 ps and 64.8 fF by 0.22 ps (``benches/time_step.py``, ``tests/test_second_simulation.py``). In nand3_1 that gives 40 ps to the falling-output merges at 300 fF, and the rising-output ones keep 20 ps. SIS and hazard fixtures keep the 40-times ladder, so the own SIS Liberty does not move, and the width of a narrow runt already moves 0.35 ps at 20 ps. Every input ramp is written as 16 PWL segments (``decks/ramp.sp.j2``), whose corners are breakpoints, so the input needs no small step of its own. With a single segment the result depended on the step and on the other fixtures of the deck: sg13g2_nand3_1 with A and B rising together at 18.6 ps into 300 fF gave 1837.59 ps alone and 1838.66 ps beside 38 other skews at a 20 ps step, against 1839.02 ps at 1 ps. With 16 segments all three agree within 0.2 ps, which ``tests/test_second_simulation.py::test_sweep_point_does_not_depend_on_step`` holds for the step. Each fixture now runs as its own analysis at its own step (see Simulation and job pool).
 
 Tables start on the kit index. Each round simulates the grid, the slew midpoints at every load, the load midpoints at every slew and the centre of every cell (``EdgeTable.checks``), because signoff also checks points that lie off the grid in both axes. Where bilinear interpolation of delay or slew misses a check by more than half the arc bound (the bound is 5 % or 2 ps, whichever is larger), the table's index grows and the round repeats, at most 4 times. A missed midpoint adds its own slew or load. A missed centre follows the midpoints beside it (``sis.additions``): it adds its load where a neighbouring load midpoint misses too, its slew where a neighbouring slew midpoint misses, and both only where neither does, so that a curve in one axis does not grow the other. The index range stays the kit's, and half the bound is kept in hand for signoff.
 
@@ -94,13 +94,13 @@ A pair starts on 17 uniform skews, and the kink of its own compositions is added
 
 Refinement works to the unseen-point bound of the bench, not to a fixed picosecond. The bound at a simulated point is 5 % of its shift against the controlling input (``t_out`` less ``t_c + d_c``, own SIS delay) or 2 ps, whichever is larger (``refine.shift_bound``). A check is judged against the least bound over the check point and the nodes it is checked against, and splits where it misses by more than half of that (``[sweep] share``). For example, at a shift of 100 ps a miss of 2.49 ps stands and 2.51 ps splits, and at 10 ps a miss of 0.99 ps stands and 1.01 ps splits. Within one input ramp (0 to 100 %) of an own tie line the share is a quarter (``tie_share``), because the real bend of ``t_out`` lies a little off the tie of our SIS totals (for nand3_1 with A and C rising at 18.6 ps and 300 fF it sits near −10 ps against a tie at −14.7 ps), and a kink inside an interval doubles its error (``tests/test_refine_bound.py``).
 
-A triple is refined in the six sectors that its three tie lines cut from the skew square, one for each order of the totals ``t_i + d_i`` of its pins (own SIS delays). ``t_out`` creases along the tie lines, so no triangle may cross one (``ugli/sectors.py``). Within the sector where pin ``p`` comes first, ``q`` second and ``r`` last we work in gap coordinates, ``x`` from the total of ``p`` to that of ``q`` and ``y`` from ``q`` to ``r``, which map to the skews with a determinant of one. Near the ray ``x = 0`` (``p`` and ``q`` tied) ``t_out`` follows ``x`` and hardly ``y``, and near ``y = 0`` the other way round, because a far third input no longer moves the output. The sector is therefore cut into rectangular cells in ``(x, y)``, which start as squares of the 9 by 9 grid's spacing, ``2R/8``, clipped to the square. Each cell is triangulated on its own over its corners and every point that a finer neighbour put on its sides, so neighbouring cells, also across a tie ray, meet along whole edges and the interpolant is continuous. The 9 by 9 grid still runs for settling, but its points are no vertices.
+A triple is refined in the six sectors that its three tie lines cut from the skew square, one for each order of the totals ``t_i + d_i`` of its pins (own SIS delays). ``t_out`` creases along the tie lines, so no triangle may cross one (``ugli/sectors.py``). Within the sector where pin ``p`` comes first, ``q`` second and ``r`` last we work in gap coordinates, ``x`` from the total of ``p`` to that of ``q`` and ``y`` from ``q`` to ``r``, which map to the skews with a determinant of one. Near the ray ``x = 0`` (``p`` and ``q`` tied) ``t_out`` follows ``x`` and hardly ``y``, and near ``y = 0`` the other way round, because a far third input no longer moves the output. The sector is therefore cut into rectangular cells in ``(x, y)``, which start as squares of the 5 by 5 start grid's spacing, ``2R/4``, clipped to the square. Each cell is triangulated on its own over its corners and every point that a finer neighbour put on its sides, so neighbouring cells, also across a tie ray, meet along whole edges and the interpolant is continuous. The 5 by 5 grid still runs for settling, but its points are no vertices.
 
-Each round first judges every check already simulated against the table as it stands, then simulates the cell corners not yet simulated and the midpoint of every triangle edge not yet checked, those next to a tie line first. Edges are shared by neighbouring triangles and cells, so each midpoint is simulated once. A triangle's centre would be blind to a saddle: ``x² − y²`` on the triangle (0, 0), (h, 0), (0, h) has no error of linear interpolation at its centre and ``h²/4`` at the midpoint of its first side. An edge check is judged against the least bound over its midpoint, its ends and the far corners of the triangles that hold it. A missed edge splits the cells that hold it across the edge: an edge along ``x`` in ``x``, one along ``y`` in ``y``, and a slanted one across the bend of ``t_out``. For that we take, along each side of the cell, the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut in two, and no part below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. With up to 4 parts, as for the linear tables before, Af_Bf_Cf at 2507.4 ps and 300 fF took 9,859 points against 8,479 with 2 (``ugli sweep --event Af_Bf_Cf --condition 2507.4,300`` on the working tree of this change, with an earlier test for rough nodes that read the whole fit). Checks that pass stay table points but not nodes. Because the cubic table below reads the nodes round each vertex, a refinement nearby moves it at checks that passed before, so every check is judged again in every round and once more against the final table. A round whose new corners would pass the triple cap is taken back, so every node has its value, and the sweep is capped. For a triple, the miss reported is the largest edge-midpoint miss against the final table, with the number of edges never checked.
+Each round first judges every check already simulated against the table as it stands, then simulates the cell corners not yet simulated and the midpoint of every triangle edge not yet checked, those next to a tie line first. Edges are shared by neighbouring triangles and cells, so each midpoint is simulated once. A triangle's centre would be blind to a saddle: ``x² − y²`` on the triangle (0, 0), (h, 0), (0, h) has no error of linear interpolation at its centre and ``h²/4`` at the midpoint of its first side. An edge check is judged against the least bound over its midpoint, its ends and the far corners of the triangles that hold it. A missed edge splits the cells that hold it across the edge: an edge along ``x`` in ``x``, one along ``y`` in ``y``, and a slanted one across the bend of ``t_out``. For that we take, along each side of the cell, the change of slope at the cell's edges against the points just outside it, in the same sector, scaled to the cell (``c h²/4`` for a steady curvature ``c``), and split each direction whose estimate is at least a quarter of the miss (``refine.bend_estimates``). Where no direction tells, an unknown one is split, and failing that both. A side is cut in two, and no part below 1 ps, and a cell that cannot split leaves the sweep unconverged with its miss. With up to 4 parts, as for the linear tables before, Af_Bf_Cf at 2507.4 ps and 300 fF took 9,859 points against 8,479 with 2 (``ugli sweep --event Af_Bf_Cf --condition 2507.4,300`` on the working tree of this change, with an earlier test that made a node's triangles linear when its cubic missed any node of its fit by more than the node's share of the bound). Checks that pass stay table points but not nodes. Because the cubic table below reads the nodes round each vertex, a refinement nearby moves it at checks that passed before, so every check is judged again in every round and once more against the final table. A round whose new corners would pass the triple cap is taken back, so every node has its value, and the sweep is capped. For a triple, the miss reported is the largest edge-midpoint miss against the final table, with the number of edges never checked.
 
-Within a sector the table is cubic (``ugli/cubic.py``). Each triangle is a Clough–Tocher element: three cubic pieces meeting at its centroid with continuous slope, fixed by the values and gradients at its corners and the derivative across each edge at its midpoint. The gradient at a node comes from a weighted least-squares cubic through it on the 20 nodes of its own sector nearest to it, falling back to a quadratic or a plane where those nodes cannot carry a cubic, and the derivative across an edge is the mean of the two end nodes' fits at its midpoint. So no element reads a node across a tie line, and the table reproduces any cubic surface to rounding. Along a tie ray both sectors take the slope of a cubic fitted to the nodes on the ray, so the table is continuous across the tie and keeps its crease. Near a bend the slope of a fit cannot be trusted, and one wrong slope bends every long edge that leaves its node: on the closed-form bend 6 ps off a tie line of ``tests/test_refine_bound.py``, which linear triangles refine to 958 points, the cubic table went past a 10,000-point cap with misses of 12.5 ps. A node whose cubic misses one of its 6 nearest nodes by more than the node's share of the bound is therefore rough, and every triangle at a rough node is linear. A cubic triangle takes the chord's slope along each edge it shares with a linear one, so the table stays continuous. The same table is read for the kinks of the compositions, the worst values, the unseen points and the plots. Pairs stay linear.
+Within a sector the table is cubic (``ugli/cubic.py``). Each triangle is a Clough–Tocher element: three cubic pieces meeting at its centroid with continuous slope, fixed by the values and gradients at its corners and the derivative across each edge at its midpoint. The gradient at a node comes from a weighted least-squares cubic through it on the 30 nodes of its own sector nearest to it, falling back to a quadratic or a plane where those nodes cannot carry a cubic, and the derivative across an edge is the mean of the two end nodes' fits at its midpoint. So no element reads a node across a tie line, and the table reproduces any cubic surface to rounding. Along a tie ray both sectors take the slope of a cubic fitted to the nodes on the ray, so the table is continuous across the tie and keeps its crease. Near a bend the slope of a fit cannot be trusted, and one wrong slope bends every long edge that leaves its node. On the closed-form bend 6 ps off a tie line of ``tests/test_refine_bound.py``, which linear triangles refine to 958 points, the pure cubic table went past a 10,000-point cap with misses of 12.5 ps. A triangle whose edge checks the cubic misses past their limit, and by more than the straight line between the edge's ends, is therefore read linearly, and the bend then converges with 824 points. A cubic triangle takes the chord's slope along each edge it shares with a linear one, so the table stays continuous. On Af_Bf_Cf at 2507.4 ps and 300 fF, 7,764 points with a test that made a node's triangles linear when its cubic missed one of its 6 nearest nodes by more than the node's share of the bound fell to 5,739 with the checks deciding, to 5,420 with fits on 30 nodes instead of 20 (7,384 with 14), and to 4,983 with a 5 by 5 start grid instead of 9 by 9 (``ugli sweep --event Af_Bf_Cf --condition 2507.4,300`` on the working tree of this change). The same table is read for the kinks of the compositions, the worst values, the unseen points and the plots. Pairs stay linear.
 
-Delaunay over the whole plane had left every triple at its 250-point cap, with last centre misses of 4.45 to 535.92 ps (``tools/run --jobs 8`` at commit 4e83629). With the sector cells all 18 triple sweeps of sg13g2_nand3_1 converged, their largest standing centre miss 0.943 to 0.999 ps, with 641 to 12,356 points each and 90,184 in all (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77 on an empty cache). The most points went to Af_Bf_Cf at 2507.4 ps and 300 fF, whose range is 10,429 ps. The cap is 15,000 points, and the cost is in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
+Delaunay over the whole plane had left every triple at its 250-point cap, with last centre misses of 4.45 to 535.92 ps (``tools/run --jobs 8`` at commit 4e83629). With the sector cells all 18 triple sweeps of sg13g2_nand3_1 converged, their largest standing centre miss 0.943 to 0.999 ps, with 641 to 12,356 points each and 90,184 in all (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77 on an empty cache). The most points went to Af_Bf_Cf at 2507.4 ps and 300 fF, whose range is 10,429 ps. Refined to the bound on the cubic table, the same 18 sweeps took 1,108 to 7,923 points, 68,350 in all, and the 54 pairs 3,554 against 3,228 (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4 on an empty cache). The most now went to Af_Bf_Cf at 2507.4 ps and 1 fF. The cap is 15,000 points, and the cost is in the budget table. A sweep that runs out of rounds or points is reported as not converged, with its last miss, and the unseen-point check then decides.
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on the triangles of the cells for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled where the cells put vertices on the own tie lines, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
@@ -121,7 +121,7 @@ Depth is the size of the swing from the start level, and width is the time betwe
 
 The search works along rays from simultaneous arrival, on which the arrival spread is the distance from the origin. A pair has two rays, its two sides. For a triple, the points of unit spread form a hexagon whose corners are the directions where two arrivals coincide (``s1 = 0``, ``s2 = 0``, ``s1 = s2``) and whose six edges are the arrival-order sectors. A triple starts with 12 rays, the six corners and the middle of each sector, so the lines where two inputs arrive together are always searched. Each start ray gets 9 points from the origin to the range ``R``, so a pair starts on the same 17 uniform skews as a merge pair. ``R`` is the largest kit delay plus the largest kit output transition of the switching pins, over both output edges, plus two input ramps. The merge range leaves out the transition, but a full pulse needs the output to reach the far slew threshold first (at 18.6 ps and 300 fF that is near 3.1 ns, against a merge range of 1.9 ns).
 
-Every change of type along a ray is bisected until its interval is at most 1 ps (``[hazard] onset_ps``), separately for "passes the output threshold" and "passes the far threshold", so a jump from none straight to full still has a runt onset. A ray's onset is the boundary nearest the origin, and a pulse at the origin is an onset of 0. Within each triple sector the ray of least onset gets new rays halfway to its neighbours, each started at the nearer neighbouring onset and stepped inwards or outwards until it brackets its own. This repeats round the new least until, at its spread ``L``, both neighbouring rays lie within half the tolerance of it, for at most 10 halvings. Two directions a share ``du`` of a sector edge apart are ``L du`` apart in skew at spread ``L``, and spread moves by at most twice a move in skew, so a least between the rays lies at most the tolerance below theirs, as long as the onset moves smoothly with the direction. The rays' own onsets cannot serve as the test, because each is only known to its 1 ps interval. The tolerance is 1 ps, or 1 % of the spread where that is more (``least_share``), because at 2507.4 ps and 300 fF the onsets lie near 3.7 ns and only the fastest condition is judged. A search that runs out of halvings is reported with the spacing it reached, and fails ``ugli sweep`` at the fastest condition. Width is refined along the start rays like ``t_out``: a midpoint that misses the straight line between two pulsing neighbours by more than 1 ps, or 2.5 % of its width where that is more (half the bench's bound), splits the interval, for at most 6 rounds. A pair may take 200 points and a triple 3000 at one condition. A capped sweep leaves the onsets it did not finish unresolved, and ``ugli sweep`` then fails.
+Every change of type along a ray is narrowed until its interval is at most 1 ps (``[hazard] onset_ps``), separately for "passes the output threshold" and "passes the far threshold", so a jump from none straight to full still has a runt onset. The onset is a boundary of a smooth quantity, the output extreme against the spread, so each new point is placed where the extreme, interpolated between the bracket's ends, meets the predicate's threshold (regula falsi). An end that is kept twice in a row counts half, and half again each further time (the Illinois step), so a curved extreme does not keep one end for good. Every point lies at least half a step inside both ends, so each point shrinks the bracket by half a step or more and an end that has crept up to the onset is followed by a point that closes it. Where a new point's extreme lies outside those of its bracket's ends, the extreme is not monotone there, and that bracket and every bracket cut from it are bisected. A ray's onset is the boundary nearest the origin, and a pulse at the origin is an onset of 0. The least onset of a triple sector is found by fitting a parabola of the onset against ray position through the least ray and its nearest neighbours on either side round the hexagon (across the corner where the least lies on a corner ray), with each ray's crossing read linearly inside its final interval, and putting one ray at the fitted least, kept inside the sector. Where that ray's onset lies within the tolerance of the fit, the sector is settled, and otherwise the fit is made again round the new least, for at most 4 fits (``least_fits``). A fitted least on one of the fit's own rays settles the sector at once, so there the claim rests on the fit and the rays it was made from. The tolerance is 1 ps, or 1 % of the spread where that is more (``least_share``), because at 2507.4 ps and 300 fF the onsets lie near 3.7 ns and only the fastest condition is judged. A search that runs out of fits is reported with the spacing it reached, and fails ``ugli sweep`` at the fastest condition. On the 12 nand3_1 hazard sweeps at 18.6 ps and 1 fF the points fell from 1,941 to 1,042, and every onset stayed inside its bracket of the bisection (``ugli sweep --jobs 2 --condition 18.6,1`` over the hazard events, on cold caches of their own, before and after commit 3fd1896). Width is refined along the start rays like ``t_out``: a midpoint that misses the straight line between two pulsing neighbours by more than 1 ps, or 2.5 % of its width where that is more (half the bench's bound), splits the interval, for at most 6 rounds. A pair may take 200 points and a triple 3000 at one condition. A capped sweep leaves the onsets it did not finish unresolved, and ``ugli sweep`` then fails.
 
 Glitch verdict
 --------------
@@ -271,9 +271,6 @@ derate Tcl                                     ``spec:derate_tcl``
 timed paths and the bracket                    ``spec:paths``
 Verilog models and Yosys mapping               ``spec:yosys``
 Dask executor for the pool                     ``spec:executor:dask``
-refinement to a share of the unseen bound      ``spec:sweep:bound_share``
-least hazard spread by a fit over direction    ``spec:sweep:least_spread_fit``
-hazard onsets by interpolation of the extreme  ``spec:sweep:onset_interpolation``
 sequential cells, slow_1p08V_125C corner       ``spec:sequential``, ``spec:corner:slow_1p08V_125C``
 =============================================  ==============================
 
@@ -290,7 +287,7 @@ The early Liberty takes the fastest SIS or MIS output slew at each point and the
 
 The MIS-bounded tables start from the nine conditions. Where the worst shift interpolated from them misses a simulated (slew, load) point by more than half the bound, that slew or load is added. At an added point the sweep searches only near the skews where the worst shift lies at the neighbouring conditions, and those runs get a separate line in the budget (``spec:mis_liberty``).
 
-The timed-path bracket needs the nand3_1 merge pairs and both merge triples at all nine conditions in CI. With the Delaunay triples that sweep simulated 8004 fixtures in 1378 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 7cb84d7, partly beside a CI run). With the sector cells the two triples alone take 90,184 points (U27 of the review table), about three hours of two workers, which CI's 60 minutes cannot hold, so the bracket's sample must take the triples at fewer conditions, or wait for a cheaper triple refinement (``spec:budget:triples``). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
+The timed-path bracket needs the nand3_1 merge pairs and both merge triples at all nine conditions in CI. With the Delaunay triples that sweep simulated 8004 fixtures in 1378 s with two workers (``ugli sweep --jobs 2`` on an empty cache at commit 7cb84d7, partly beside a CI run). With the sector cells the two triples alone took 90,184 points (U27 of the review table), and refined to the bound on the cubic table 68,350, still more than two hours of two workers, which CI's 60 minutes cannot hold, so the bracket's sample must take the triples at fewer conditions (``spec:budget:triples``). It goes into CI with the bracket that uses it. The bracket is OpenSTA early with the MIS-early Liberty ≤ ngspice ≤ OpenSTA late with the MIS-late Liberty, on a chain whose stages have all three inputs tied, and the report gives how far each bound lies from ngspice (``spec:paths``).
 
 Budgets
 -------
@@ -302,11 +299,94 @@ work              count
 ================  ==========================================================================
 SIS               every timing group and both edges, grid, checks and additions: 3382 fixtures for sg13g2_nand3_1
 MIS pairs         70 merge pairs at 9 conditions, at most 120 points each: up to 75,600 points
-MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,000 points each; the 18 sweeps of sg13g2_nand3_1 took 641 to 12,356 points, 90,184 in all (run below)
-hazards           at most 200 points per pair and 3000 per triple at each condition. The 12 hazard events of sg13g2_nand3_1 took 28,430 points: 54 pair sweeps of 34 to 68 points (2,989 in all) and 54 triple sweeps of 274 to 605 (25,441), simulated on an empty hazard cache in 1176 s with 8 workers, 0.33 worker-seconds each (``tools/run --jobs 8 --cache build/cache_h9`` at commit cb5d436, the merges read from the cache). At those rates the 74 pairs and 62 triples of the first release would take about 300,000 points, some 3.4 hours on 8 cores (``spec:budget:hazards``)
+MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,000 points each; the 18 sweeps of sg13g2_nand3_1 took 1,108 to 7,923 points, 68,350 in all, against 641 to 12,356 and 90,184 before the bound share and the cubic table (runs and table below)
+hazards           at most 200 points per pair and 3000 per triple at each condition. The 108 hazard sweeps of sg13g2_nand3_1 took 11,665 points, 2,282 in the 54 pairs (30 to 53 each) and 9,383 in the 54 triples (135 to 209), in 425 s with 8 workers, against 28,430 before onsets by interpolation and the fitted least spread (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4, on an empty cache)
 unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
 CI                within 60 minutes on 2 cores: 1048 s with two workers and an empty HOME, with the hazard pair, the onset-shift fault and the sample checked against the committed tables file (``.ci/run`` on a clean clone at commit fc75a8d); 1371 s at commit e1523e1 with other ngspice work on the machine for part of the time, and 826 s before the hazard stage (commit 0960254)
 rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
-main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 54 min 26 s cold: 3420 SIS fixtures in 51 s, 93,620 sweep fixtures in 2773 s (0.24 worker-seconds each, with up to two more ngspice runs of other work on the machine for part of the time), the bench, and 285 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_cold`` at commit 4fdcd77). At the same points per triple, the 34 triples of the first release would take about 1.5 million points, some 12 hours on 8 cores, so the triples miss this budget (``spec:budget:triples``)
+main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 72 min 35 s cold: 3420 SIS fixtures in 55 s, 72,238 merge fixtures in 2408 s (0.27 worker-seconds each), 11,665 hazard fixtures in 425 s (0.29), the bench, and 590 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4 on an empty cache, with up to five more ngspice runs of other work beside it from its 46th minute). Before it took 54 min 26 s, with 285 s for the sweep from the cache (commit 4fdcd77). The first release by event kind is below (``spec:budget:main_job``)
 ================  ==========================================================================
+
+Cost of the skew sweeps
+-----------------------
+
+The table gives the points of the sg13g2_nand3_1 sweeps by kind and condition, before this change (the tables file of the report at commit 44c5f17, made by ``tools/run --jobs 8`` at commit 32900de) and after it (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4 on an empty cache). Before, merges were refined to a fixed 1 ps with triangle centres on linear tables, and hazard onsets were bisected.
+
+=============  ==================  ======  ======  ======  ==============  =============
+kind           condition           sweeps  before  after   largest before  largest after
+=============  ==================  ======  ======  ======  ==============  =============
+merge pair     18.6 ps, 1 fF       6       206     224     36              40
+merge pair     18.6 ps, 64.8 fF    6       240     240     42              42
+merge pair     18.6 ps, 300 fF     6       276     286     48              50
+merge pair     329.4 ps, 1 fF      6       300     376     52              70
+merge pair     329.4 ps, 64.8 fF   6       326     356     58              62
+merge pair     329.4 ps, 300 fF    6       328     342     56              62
+merge pair     2507.4 ps, 1 fF     6       538     572     96              106
+merge pair     2507.4 ps, 64.8 fF  6       492     568     88              98
+merge pair     2507.4 ps, 300 fF   6       522     590     88              100
+merge pair     all nine            54      3,228   3,554
+merge triple   18.6 ps, 1 fF       2       1,327   2,354   686             1,246
+merge triple   18.6 ps, 64.8 fF    2       3,994   4,476   2,421           2,325
+merge triple   18.6 ps, 300 fF     2       9,917   6,628   7,586           3,892
+merge triple   329.4 ps, 1 fF      2       5,077   5,068   2,767           2,643
+merge triple   329.4 ps, 64.8 fF   2       5,692   5,225   3,062           2,693
+merge triple   329.4 ps, 300 fF    2       8,111   6,496   5,003           3,399
+merge triple   2507.4 ps, 1 fF     2       17,850  14,924  9,184           7,923
+merge triple   2507.4 ps, 64.8 fF  2       17,448  11,649  8,758           6,386
+merge triple   2507.4 ps, 300 fF   2       20,768  11,530  12,356          6,547
+merge triple   all nine            18      90,184  68,350
+hazard pair    18.6 ps, 1 fF       6       219     193     39              35
+hazard pair    18.6 ps, 64.8 fF    6       285     220     52              40
+hazard pair    18.6 ps, 300 fF     6       316     198     53              33
+hazard pair    329.4 ps, 1 fF      6       306     258     53              46
+hazard pair    329.4 ps, 64.8 fF   6       347     278     60              47
+hazard pair    329.4 ps, 300 fF    6       375     273     66              49
+hazard pair    2507.4 ps, 1 fF     6       365     294     64              52
+hazard pair    2507.4 ps, 64.8 fF  6       391     272     67              49
+hazard pair    2507.4 ps, 300 fF   6       385     296     68              53
+hazard pair    all nine            54      2,989   2,282
+hazard triple  18.6 ps, 1 fF       6       1,722   849     301             144
+hazard triple  18.6 ps, 64.8 fF    6       2,522   844     427             147
+hazard triple  18.6 ps, 300 fF     6       3,089   876     519             147
+hazard triple  329.4 ps, 1 fF      6       2,255   1,081   386             184
+hazard triple  329.4 ps, 64.8 fF   6       2,905   1,114   488             186
+hazard triple  329.4 ps, 300 fF    6       3,251   975     547             168
+hazard triple  2507.4 ps, 1 fF     6       2,866   1,246   485             209
+hazard triple  2507.4 ps, 64.8 fF  6       3,233   1,186   547             202
+hazard triple  2507.4 ps, 300 fF   6       3,598   1,212   605             209
+hazard triple  all nine            54      25,441  9,383
+=============  ==================  ======  ======  ======  ==============  =============
+
+Each lever was also tried alone on the six triple sweeps at the three diagonal conditions. The share of the bound with edge-midpoint checks on linear tables took more points than the fixed 1 ps with centre checks, because it checks three points per node instead of two and takes a quarter of the 2 ps floor, 0.5 ps, within one input ramp of a tie, which at 2507.4 ps is nearly the whole square. The cubic table more than wins that back. The middle column was swept with every triangle read linearly and is otherwise the change as built (``ugli sweep --event Af_Bf_Cf --event Ar_Br_Cr`` over the three conditions, with ``refine.linear_triangles`` replaced by a function that names every triangle, on the cache of the whole run).
+
+============================  ==============================  ===========================  ==========================
+triple sweep                  1 ps, centres, linear (before)  bound share, edges, linear   bound share, edges, cubic
+============================  ==============================  ===========================  ==========================
+Af_Bf_Cf, 18.6 ps, 1 fF       641                             1,497                        1,246
+Af_Bf_Cf, 329.4 ps, 64.8 fF   3,062                           5,610                        2,532
+Af_Bf_Cf, 2507.4 ps, 300 fF   12,356                          13,066                       4,983
+Ar_Br_Cr, 18.6 ps, 1 fF       686                             1,378                        1,108
+Ar_Br_Cr, 329.4 ps, 64.8 fF   2,630                           4,616                        2,693
+Ar_Br_Cr, 2507.4 ps, 300 fF   8,412                           11,412                       6,547
+all six                       27,787                          37,579                       19,109
+============================  ==============================  ===========================  ==========================
+
+The step lever changes few points. 40 ps is taken only by the rising-output merges at 300 fF, so Af_Bf_Cf keeps 20 ps, and Ar_Br_Cr at 2507.4 ps and 300 fF went from 8,412 to 8,168 points and from 1089 s to 749 s with two workers under the old refinement (``ugli sweep --cache off --jobs 2``). The bench's figures on the whole run were, before and after, a worst unseen ratio of 0.4931 and 0.3127, a worst extreme ratio of 0.2632 and 0.1991, a worst control difference of 0.1001 ps and 0.1001 ps, no hazard type miss, a worst width ratio of 0.129 and 0.129, and a worst onset miss of 0.875 ps and 1.125 ps. The middle column was not judged by the bench. Every worst value of the report is the same, at the same skews, but for the kit-table slow-down of Ar_Br_Cr at 2507.4 ps and 64.8 fF, 430.13 ps against 430.42 ps, which moved by less than its bound.
+
+Refinement also costs time between rounds, while the workers wait. Sweeping the whole job again from the cache, which simulates nothing, took 590 s against 285 s before. Each judging pass of a triple builds its cubic table twice, and we have not profiled which part takes the time.
+
+The first release is costed by event kind from measured points per sweep. For sg13g2_nand3_1 that is the mean over its sweeps at all nine conditions in the whole run above. sg13g2_a221oi_1 was sampled with two pair merges (A1f_A2f_B10_B20_C10, A1r_B1r_A21_B21_C10), two triple merges (A1f_A2f_B1f_B21_C10, A1r_A2r_C1r_B10_B20) and two hazard triples (A1f_A2f_C1r_B10_B20, A1r_B1f_B2f_A21_C10) at 18.6 ps and 1 fF, 329.4 ps and 64.8 fF, and 2507.4 ps and 300 fF (``ugli sweep --cell sg13g2_a221oi_1`` with those events and conditions at commit afca6a4, with 2 and then 7 workers). Its triple merges took 1,412, 7,233 and 14,099 points and 1,168, 3,008 and 4,980, its pair merges 38 to 102 and its hazard triples 220 to 332. A1f_A2f_B1f_B21_C10 did not settle at the two slower conditions, whose ranges reached 7,466 ps and 47,186 ps. The bench did not judge these sweeps. Its means at the three diagonal conditions are scaled to nine by the ratio of nand3_1's mean over all nine to its mean over the same three (1.19 for triple merges, 0.99 for hazard triples), and its pair hazards, which were not sampled, take nand3_1's rate. sg13g2_nor3_2 and sg13g2_o21ai_1 take nand3_1's rates and sg13g2_xnor2_1 and sg13g2_mux2_1 those of sg13g2_a221oi_1. Reconvergent merges are still refused, so they take the triple-merge rate of their cell. Times use the whole run's 0.267 worker-seconds per merge fixture and 0.291 per hazard fixture.
+
+======================  ======  ==========  ======================
+event kind              sweeps  points      hours on 8 workers
+======================  ======  ==========  ======================
+pair merge              630     42,253      0.4
+triple merge            306     1,802,471   16.7
+reconvergent triple     432     2,646,932   24.5
+pair hazard             666     28,145      0.3
+triple hazard           558     143,462     1.5
+all                     2,592   4,663,263   43.4
+======================  ======  ==========  ======================
+
+This is about 22 times the 2-hour budget, and the triples carry 95 % of it. No lever measured here closes that. Checks are most of a triple's points (Af_Bf_Cf at 2507.4 ps and 300 fF holds 1,004 nodes among its 4,983 points), so even a table judged without checks would cut a triple to a fifth. A quarter share applied only near the ties at the fast conditions instead of within a whole 4.2 ns ramp at the slowest would help at 2507.4 ps: with half the bound everywhere, Af_Bf_Cf at 2507.4 ps and 300 fF took 4,793 points against 7,764 with the quarter, both with an earlier test for linear triangles. The rest needs more machines (``spec:executor:dask``).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository. L1 to L15 come from a reviewer who saw only the requirements and the plan for cheaper tables (refinement to a share of the bound, a cubic table, a longer step, onsets by interpolation), whose figures are its estimates, and L9, L16 and L17 were measured while building, each by the run or test it names.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,12 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The six-cell budget does not close at the nand3_1 goals. 70 pairs and 34 triples at nine conditions come to about 323,000 merge points and the hazards to 113,000 (4.0 hours on 8 cores), and the 48 reconvergent triples add about 400,000 (7.3 hours).
      - serious
      - Budget by event kind with measured counts per sweep. The main job's figure stands on ``signoff/pending`` until it is met, and the six-cell job runs on a Dask cluster.
-     - ``spec:budget:triples``, ``spec:budget:hazards`` and ``spec:executor:dask`` on ``signoff/pending``.
+     - The cost by event kind from measured sweeps of sg13g2_nand3_1 and a sample of sg13g2_a221oi_1 replaces this arithmetic (``doc/design.rst``, Cost of the skew sweeps): about 43 hours on 8 cores. ``spec:budget:triples``, ``spec:budget:main_job`` and ``spec:executor:dask`` on ``signoff/pending``.
    * - R36
      - The hazard goal of 10,000 points for nand3_1 is below what its start grids take alone (54 × 17 + 54 × 97 = 6,156), and the least-spread search needs six halvings at a 39 ps onset, at least 24 points per pulsing sector and threshold.
      - serious
      - The goal is restated from that floor, and the least-spread search fits the onset against direction within a sector and confirms the fit with one ray.
-     - Not built: ``spec:sweep:least_spread_fit``; the budget stands as ``spec:budget:hazards``.
+     - ``tests/test_hazard.py`` (least-spread fit), L8. The 108 hazard sweeps of nand3_1 took 11,665 points, under the 12,000 of the goal (``doc/design.rst``, Budgets).
    * - R37
      - The timed-path bracket needs the MIS-bounded Liberty of every nand3_1 merge at all nine conditions, which with today's CI run and a reduced Monte Carlo comes to about 75 minutes on 2 cores.
      - serious
@@ -201,7 +201,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - A kink near a tie line gives up to twice the checked miss. sg13g2_nand3_1 with A and C rising at 18.6 ps and 300 fF bends near −10 ps against an own tie at −14.7 ps, and the interval −20 to 60 ps misses by 5.35 ps at its midpoint but by 7.11 ps at 0 ps. The bound taken at the check point alone can also be larger than at the worst point of the interval.
      - minor
      - A quarter of the bound within one input ramp of a tie line, and the least bound over the check point and its ends or corners.
-     - Not built: the refinement still checks a fixed 1 ps (``[sweep] pair_miss_ps`` and ``triple_miss_ps``), ``spec:sweep:bound_share``.
+     - ``tests/test_refine_bound.py`` (shares just past their limits, the quarter share, the least bound in both orders), L3 and L10.
    * - C1
      - sg13g2_o21ai_1 with B1 rising at 0, A2 falling at 1 ns and A1 rising at 2 ns crosses 0.6 V three times, at 29.5, 1060.1 and 2045.0 ps (18.6 ps, 1 fF), and at 410.7, 1592.4 and 2289.9 ps (329.4 ps, 64.8 fF, where the middle pulse is a runt peaking at 0.931 V). A2 falling can only raise this output, yet t_late and t_early as first defined include it, and 48 of the 152 merges can cross three times.
      - serious
@@ -917,3 +917,88 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - A selection longer than 200 characters is named by the count of its events and conditions and 16 digits of its digest.
      - ``tests/test_cli.py::test_long_selection_named_by_its_digest`` (189 and 190 characters of event name).
+   * - L1
+     - Along an edge a Clough–Tocher element is the cubic Hermite curve of its two end values and their slopes along the edge, so an edge-midpoint check does not see the derivative across the edge at its midpoint, which shapes the triangle's inside. A wrong cross derivative of 0.2 on a 50 ps triangle gives roughly 1 ps inside that no check sees.
+     - medium
+     - Not fixed. Each corner's gradient is seen through the two edges that leave it in each triangle, which span the plane, and the cross derivative comes from the same fits, but nothing checks it directly. Checking the centroids too would add about two points per cell to three. The unseen points of the bench judge the insides of the triangles.
+     - ``unseen_worst_ratio`` of the bench on every sweep of the whole run.
+   * - L2
+     - Edge checks cost about three points per node, against two per node for centre checks, so a cubic table that needs fewer nodes may still take as many points.
+     - serious
+     - Measured, not fixed: at the end of refinement a triple holds 4 to 5 points per node. The counts per sweep kind and condition are in ``doc/design.rst`` (Skew sweeps), and the budgets that are not met stand on ``signoff/pending``.
+     - ``spec:budget:triples`` and ``spec:budget:main_job`` on ``signoff/pending``.
+   * - L3
+     - A quarter share taken from the check point alone misses the R38 interval: from the tie at −14.7 ps to 65.3 ps its midpoint lies 40 ps from the tie, outside an 18.6 ps ramp, although the hinge lies inside the interval.
+     - serious
+     - The quarter share applies where the check point or any end of the edge or interval lies within one input ramp of a tie line. Triangles never cross a tie line, so the ends are the nearest points.
+     - ``tests/test_refine_bound.py::test_pair_check_within_one_ramp_of_the_tie_takes_a_quarter``, ``test_triple_edge_near_a_tie_takes_a_quarter``.
+   * - L4
+     - A check can pass against a table that later changes: the cubic reads the nodes round each vertex, so a refinement nearby moves it at checks that passed before. A fit that read its own check point would pass it by construction.
+     - serious
+     - Fits read nodes only, never check points. Every check is judged again in every round and once more against the final table, and a sweep that stops on its cap is reported as not converged with its last miss.
+     - ``tests/test_sweep_limits.py::test_a_passed_check_is_judged_again_when_the_table_changes``, ``test_triple_cap_just_past``.
+   * - L5
+     - The saddle ``x² − y²`` is a quadratic, so a cubic table reproduces it and a test on it shows nothing about where checks lie. Plain regula falsi passes on a nearly linear extreme, and a quadratic stand-in for the least-spread fit is reproduced exactly.
+     - medium
+     - The check test uses a surface that vanishes at every node and every triangle's centre of the start grid and not at the edge midpoints. The onset tests use a flat-then-steep extreme (10 points with the Illinois step, 25 without) and a non-monotone one. The fit tests use a least between rays, three points bent the other way, and a least on a corner ray.
+     - ``tests/test_refine_bound.py::test_surface_that_vanishes_at_every_node_and_centre_splits_at_the_edges``; ``tests/test_hazard.py`` (section Onsets by interpolation).
+   * - L6
+     - A cubic overshoots near a bend of ``t_out`` and the overshoot spreads to neighbouring cells, so worst values could be read from ringing. On the closed-form bend 6 ps off a tie line of ``tests/test_refine_bound.py`` the cubic table went past a 10,000-point cap with misses of 12.5 ps, where linear triangles converge with 958 points.
+     - serious
+     - A triangle whose checks the cubic misses past their limit and by more than a straight line would is read linearly, and a cubic triangle takes the chord's slope along each edge it shares with a linear one. Worst values are taken at simulated points and at the kinks, which are nodes. The bend now converges with 824 points.
+     - ``tests/test_refine_bound.py::test_triple_refined_to_the_bound_beside_a_bend_near_a_tie_line``, ``tests/test_sweep_limits.py::test_band_along_a_tie_ray_splits_across_it_only``, ``tests/test_cubic.py::test_continuous_where_a_linear_triangle_meets_a_cubic_one``.
+   * - L7
+     - Cells refined beside a coarse neighbour give it thin fan triangles, and every split re-triangulates the neighbour, so its passed checks no longer lie on edges and new edges need checks.
+     - medium
+     - Not fixed: no 2:1 balance is enforced. A missed cell is only halved, which keeps fans short, and checks that still lie on edges are kept. The cost is in the measured counts of L2.
+     - ``spec:budget:triples`` on ``signoff/pending``.
+   * - L8
+     - A least-spread fit that is confirmed only from below, a concave or flat parabola, a least ray on a tie line with one neighbour, or a least that lands on one of the fit's own rays can report a least spread that is too high.
+     - medium
+     - The confirming ray must lie within the tolerance of the fit on both sides, a parabola bent the other way gives its lowest point, the fit runs across the corner where the least lies on a corner ray, and the least is kept inside the sector. A fitted least on one of the fit's own rays settles the sector at once, so there the claim rests on the fit and the rays it was made from. The bench probes every reported onset 2 ps either side.
+     - ``tests/test_hazard.py`` (least-spread tests), ``hazard_onset_worst_miss_ps`` of the bench.
+   * - L9
+     - A step checked at the slowest condition need not hold where the edge is shortest for that step: 40 ps taken wherever it fits 40 times moved Ar_Br_C1 at 2507.4 ps and 64.8 fF by 0.22 ps and Af_Bf_Cf at 18.6 ps and 300 fF by 0.30 ps. Narrow runts already miss by 0.35 ps in width at 20 ps.
+     - serious
+     - 40 ps only where it fits 80 times, and only for merge fixtures and their own baselines, which share one step per sweep. Hazard and SIS fixtures keep the old ladder. The evidence is nand3_1's, and another cell's internal nodes may behave otherwise.
+     - ``tests/test_second_simulation.py::test_slowest_fixtures_hold_at_their_ladder_step``, ``tests/test_sis.py::test_each_rung_starts_at_its_edge``, ``test_only_merge_fixtures_take_the_longest_step``.
+   * - L10
+     - The bound taken over an edge's ends alone can be larger than at the third corner of its triangles: with 5 ps at the ends and 2 ps at the far corner a 2.4 ps miss would pass.
+     - medium
+     - The least bound over the midpoint, the edge's ends and the far corners of both triangles that hold it.
+     - ``tests/test_refine_bound.py::test_triple_edge_takes_the_least_bound_of_its_triangles`` (far corner on either side).
+   * - L11
+     - At the 2 ps floor the quarter share is 0.5 ps, near ngspice's scatter, so refinement could chase noise, and a cache that did not key on the step would mix results of two steps.
+     - medium
+     - No cell is cut below 1 ps, and the step is part of the deck text and so of the cache key.
+     - ``tests/test_sweep_limits.py::test_parts_just_past_the_floor``.
+   * - L12
+     - A thin sector, or one cut by the square, may hold too few nodes for a cubic fit, and nodes on one line cannot fit a plane.
+     - medium
+     - A fit falls back to a quadratic and then a plane, and a vertex with no fit makes its triangles linear.
+     - ``tests/test_cubic.py::test_fit_falls_back_a_degree_with_too_few_nodes``, ``test_nodes_on_one_line_cannot_fit_a_plane``.
+   * - L13
+     - Regula falsi can land within rounding of a bracket end, keep one end for good on a curved extreme, or miss a non-monotone extreme.
+     - medium
+     - Points stay half a step inside both ends, the Illinois step halves a kept end's weight, and a point whose extreme lies outside its bracket's ends turns that bracket to bisection.
+     - ``tests/test_hazard.py`` (onset tests).
+   * - L14
+     - The controlling input by raw arrival order and the tie of the totals differ by the difference of the SIS delays, so the bound jumps between the two ties.
+     - minor
+     - Kept on purpose: the refinement's bound is the bench's, which takes the controlling input by arrival order.
+     - ``tests/test_refine_bound.py::test_bound_follows_the_controlling_input``.
+   * - L15
+     - A cubic triple table and a linear pair table differ between nodes where the third input is far away.
+     - minor
+     - No fix: a pair and a triple are separate events with tables of their own, and no figure composes one from the other.
+     - None needed.
+   * - L16
+     - Marking a vertex linear when its cubic fit missed a nearby node by more than its share turned wide planes linear at 2507.4 ps and 300 fF, where the stencils of large cells reach across the bands of the ties, and made Af_Bf_Cf take 7,764 points.
+     - medium
+     - Triangles are made linear by their own checks (L6). The same sweep took 5,739 points, and 5,420 with fits on the 30 nearest nodes instead of 20 (7,384 with 14).
+     - ``ugli sweep --event Af_Bf_Cf --condition 2507.4,300`` on the working tree of this change.
+   * - L17
+     - ngspice prints the hazard decks' crossing times to six significant figures, so past 10 ns hazard crossings and widths are read to 0.1 ps only, in the sweep and in the bench.
+     - minor
+     - No fix: the onsets are searched to 1 ps and the widths judged to 5 %, both well above 0.1 ps.
+     - None needed.

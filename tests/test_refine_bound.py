@@ -1,4 +1,4 @@
-"""Refinement to a share of the unseen-point bound, at checks built by hand."""
+"""Refinement to a share of the unseen-point bound, judged on small tables that each test lays out."""
 
 import math
 from types import SimpleNamespace
