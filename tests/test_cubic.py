@@ -182,3 +182,14 @@ def test_slope_is_continuous_across_every_inner_edge_of_a_sector():
         assert one_side == pytest.approx(other_side, abs=2e-3)
         checked += 1
     assert checked > 10
+
+
+def test_fits_lent_to_another_linear_set_give_the_table_built_afresh():
+    mesh = mesh_of()
+    values = {point: (creased(*point), 20.0) for point in mesh.points}
+    linear = frozenset(corners for _, corners in mesh.triangles() if min(c[0] for c in corners) < -30.0)
+    lent = CubicTable(mesh, values).with_linear(linear)
+    afresh = CubicTable(mesh, values, linear)
+    assert lent.linear == afresh.linear and lent.straight == afresh.straight
+    for point in [(13.3, -27.1), (-61.7, 42.9), (97.5, 98.2), (-35.0, -80.4)]:
+        assert lent.value(point) == afresh.value(point)

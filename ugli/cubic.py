@@ -17,6 +17,8 @@ creases.
 
 from __future__ import annotations
 
+import copy
+
 import numpy as np
 from scipy.spatial import cKDTree
 
@@ -182,6 +184,13 @@ class CubicTable:
                 elif known:
                     direction, slope = known[0]
                     self.gradients[(point, order)] = gradient + (slope - gradient @ direction) * direction
+
+    def with_linear(self, linear) -> "CubicTable":
+        """The same nodes and fits with other triangles read linearly."""
+        table = copy.copy(self)
+        table.elements = {}
+        table._mark_linear(linear)
+        return table
 
     def _mark_linear(self, linear) -> None:
         """The named triangles and those at a vertex without a fit are linear, and every edge of a

@@ -218,15 +218,16 @@ def judge_edges(sweep: Sweep, settings: dict, bound: Bound, split: bool) -> None
             if middle in sweep.points:
                 limits[(a, b)] = (share(sweep, (a, b, middle), settings)
                                   * min(bound(sweep, point) for point in (middle, a, b, *far)))
-        sweep.linear = linear_triangles(sweep, mesh, limits)
-        table = sweep.table()
+        cubic = CubicTable(mesh, sweep.points)
+        sweep.linear = linear_triangles(sweep, mesh, limits, cubic)
+        table = sweep.table(cubic)
         worst, missed = 0.0, []
         for (a, b), limit in limits.items():
             middle = edge_midpoint(a, b)
             miss = abs(sweep.points[middle][0] - table.value(middle))
             worst = max(worst, miss)
             if miss > limit:
-                missed.append((miss, limit, a, b, edges[(a, b)][0]))
+                missed.append((miss, a, b, edges[(a, b)][0]))
         sweep.last_miss_ps = worst
         sweep.standing = len(missed)
         if not split:
@@ -236,10 +237,9 @@ def judge_edges(sweep: Sweep, settings: dict, bound: Bound, split: bool) -> None
             return
 
 
-def linear_triangles(sweep: Sweep, mesh: CellMesh, limits: dict) -> frozenset:
+def linear_triangles(sweep: Sweep, mesh: CellMesh, limits: dict, cubic: CubicTable) -> frozenset:
     """Triangles whose checked edges the cubic misses past their limit and by more than a straight
     line would: beside a bend the slopes of the fits are wrong, and the cubic rings where a line does not."""
-    cubic = CubicTable(mesh, sweep.points)
     linear = set()
     for _, corners in mesh.triangles():
         cubic_miss, line_miss, limit = 0.0, 0.0, float("inf")
@@ -264,7 +264,7 @@ def split_edges(sweep: Sweep, mesh: CellMesh, missed: list) -> float:
     where the bend is. Returns the largest miss that no split could mend."""
     delays = sweep.delays("own")
     splits, unresolved = {}, 0.0
-    for miss, limit, a, b, cells in missed:
+    for miss, a, b, cells in missed:
         for cell in cells:
             (xa, ya), (xb, yb) = gaps(a, cell.order, delays), gaps(b, cell.order, delays)
             length = np.hypot(xb - xa, yb - ya)

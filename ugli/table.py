@@ -150,11 +150,16 @@ class Sweep:
             return float(np.interp(skews[0], xs, [self.points[key][0] for key in keys]))
         return self.table().value(tuple(skews))
 
-    def table(self) -> CubicTable:
-        """The cubic table of a triple on the nodes of its mesh."""
+    def table(self, fitted: CubicTable | None = None) -> CubicTable:
+        """The cubic table of a triple on the nodes of its mesh; fitted, a table of the same mesh,
+        lends its fits."""
         mesh = self.mesh()
         if self._table is None or self._table[0] is not mesh or self._table[1] != self.linear:
-            self._table = (mesh, self.linear, CubicTable(mesh, self.points, self.linear))
+            if fitted is not None and fitted.mesh is mesh:
+                table = fitted.with_linear(self.linear)
+            else:
+                table = CubicTable(mesh, self.points, self.linear)
+            self._table = (mesh, self.linear, table)
         return self._table[2]
 
     def mesh(self) -> CellMesh:
