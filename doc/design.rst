@@ -374,7 +374,7 @@ all six                       27,787                          37,579            
 
 The step lever changes few points. 40 ps is taken only by the rising-output merges at 300 fF, so Af_Bf_Cf keeps 20 ps, and Ar_Br_Cr at 2507.4 ps and 300 fF went from 8,412 to 8,168 points and from 1089 s to 749 s with two workers under the old refinement (``ugli sweep --cache off --jobs 2``). The bench's figures on the whole run were, before and after, a worst unseen ratio of 0.4931 and 0.3127, a worst extreme ratio of 0.2632 and 0.1991, a worst control difference of 0.1001 ps and 0.1001 ps, no hazard type miss, a worst width ratio of 0.129 and 0.129, and a worst onset miss of 0.875 ps and 1.125 ps. The middle column was not judged by the bench. Every worst value of the report is the same, at the same skews, but for the kit-table slow-down of Ar_Br_Cr at 2507.4 ps and 64.8 fF, 430.13 ps against 430.42 ps, which moved by less than its bound.
 
-Refinement also costs time between rounds, while the workers wait. Sweeping the whole job again from the cache, which simulates nothing, took 590 s against 285 s before. Each judging pass of a triple then fitted its cubic table twice, once to choose the linear triangles and once to judge; the second now borrows the first one's fits, and the merges of that sweep took 454 s instead of 559 s with the same points and digests (``ugli sweep --jobs 8 --cache build/cache_i16 --no-report --expect-tables`` against the committed tables file, at the commit that made the change). We have not profiled the rest.
+Refinement also costs time between rounds, while the workers wait. Sweeping the whole job again from the cache, which simulates nothing, took 590 s against 285 s before. Each judging pass of a triple then fitted its cubic table twice, once to choose the linear triangles and once to judge; the second now borrows the first one's fits, and the merges of that sweep took 454 s instead of 559 s with the same points and digests (``ugli sweep --jobs 8 --cache build/cache_i16 --no-report --expect-tables`` against the committed tables file, on the code of commit eb78007). We have not profiled the rest.
 
 The first release is costed by event kind from measured points per sweep. For sg13g2_nand3_1 that is the mean over its sweeps at all nine conditions in the whole run above. sg13g2_a221oi_1 was sampled with two pair merges (A1f_A2f_B10_B20_C10, A1r_B1r_A21_B21_C10), two triple merges (A1f_A2f_B1f_B21_C10, A1r_A2r_C1r_B10_B20) and two hazard triples (A1f_A2f_C1r_B10_B20, A1r_B1f_B2f_A21_C10) at 18.6 ps and 1 fF, 329.4 ps and 64.8 fF, and 2507.4 ps and 300 fF (``ugli sweep --cell sg13g2_a221oi_1`` with those events and conditions at commit afca6a4, with 2 and then 7 workers). Its triple merges took 1,412, 7,233 and 14,099 points and 1,168, 3,008 and 4,980, its pair merges 38 to 102 and its hazard triples 220 to 332. A1f_A2f_B1f_B21_C10 did not settle at the two slower conditions, whose ranges reached 7,466 ps and 47,186 ps. The bench did not judge these sweeps. Its means at the three diagonal conditions are scaled to nine by the ratio of nand3_1's mean over all nine to its mean over the same three (1.19 for triple merges, 0.99 for hazard triples), and its pair hazards, which were not sampled, take nand3_1's rate. sg13g2_nor3_2 and sg13g2_o21ai_1 take nand3_1's rates and sg13g2_xnor2_1 and sg13g2_mux2_1 those of sg13g2_a221oi_1. Reconvergent merges are still refused, so they take the triple-merge rate of their cell. Times use the whole run's 0.267 worker-seconds per merge fixture and 0.291 per hazard fixture.
 
