@@ -1356,6 +1356,7 @@ def main(argv=None) -> int:
     parser.add_argument("files", nargs="*",
                         help=f"{PREDICTIONS} and {HAZARDS} files (default: every one under build/mis)")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: UGLI_JOBS, else the core count)")
+    parser.add_argument("--cell", help="judge only this cell's files; signoff's netlist holds the bench's cell alone")
     arguments = parser.parse_args(argv)
 
     try:
@@ -1372,6 +1373,11 @@ def main(argv=None) -> int:
 
         paths = find_inputs(arguments.files)
         files = [read_hazards(path) if path.name == HAZARDS else read_predictions(path) for path in paths]
+        if arguments.cell is not None:
+            kept = [(path, content) for path, content in zip(paths, files) if content["cell"] == arguments.cell]
+            if not kept:
+                raise BenchError(f"no {PREDICTIONS} or {HAZARDS} of {arguments.cell} among {len(paths)} files")
+            paths, files = [path for path, _ in kept], [content for _, content in kept]
         liberty = kit_liberty(corner)
         for path, content in zip(paths, files):
             if not math.isclose(content["vdd"], vdd, rel_tol=0, abs_tol=1e-9):

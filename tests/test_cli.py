@@ -255,6 +255,19 @@ def test_unknown_corner_option(refused):
     refused(["sis", "--corner", "nocorner", "--cache", "off"], "nocorner")
 
 
+def test_expected_tables_of_two_cells_refused(refused):
+    # Ar_Br_C1 is an event of nand3_1 alone and Ar_Br_C0 of nor3_2 alone; o21ai_1 has neither
+    line = refused(["sweep", "--event", "Ar_Br_C1", "--event", "Ar_Br_C0", "--expect-tables", "tables.csv",
+                    "--cache", "off"], "--expect-tables")
+    assert "sg13g2_nand3_1, sg13g2_nor3_2 would be swept" in line
+
+
+def test_reconvergent_event_is_not_swept(refused):
+    line = refused(["sweep", "--cell", "sg13g2_o21ai_1", "--event", "A1r_A2f_B1r", "--cache", "off"],
+                   "A1r_A2f_B1r")
+    assert "sg13g2_o21ai_1 has no swept event A1r_A2f_B1r" in line
+
+
 def test_report_with_narrowing(refused):
     refused(["sweep", "--report", "--event", "Ar_Br_C1", "--cache", "off"], "--report")
 

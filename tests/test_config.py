@@ -26,7 +26,7 @@ def refused(tmp_path, text, message):
 
 def test_default_loads_clean():
     job = config.load()
-    assert job["cells"] == ["sg13g2_nand3_1"]
+    assert job["cells"] == ["sg13g2_nand3_1", "sg13g2_nor3_2", "sg13g2_o21ai_1"]
     assert job["sweep"]["pair_cap"] == 120
     assert "max_input_slew_ps" not in job["verdict"]
     assert config.corner(job).name == "typ_1p20V_25C"

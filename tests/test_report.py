@@ -245,3 +245,14 @@ def test_commit_is_marked_by_code_changes_only(tmp_path, monkeypatch):
     assert "uncommitted" not in report.git_commit()
     (tmp_path / "ugli" / "code.py").write_text("x = 2\n")
     assert report.git_commit().endswith("with uncommitted changes")
+
+
+def test_unswept_reconvergent_merges_are_named():
+    sweep = pair_sweep({-200.0: 40.0, 25.0: 76.0, 200.0: 250.0})
+    verdicts = arc_verdicts([sweep], VERDICT, LIMIT_PS)
+    arguments = ("sg13g2_o21ai_1", "typ_1p20V_25C", [sweep], verdicts, "ugli sweep", "abc", 1, 1.0,
+                 LIMIT_PS, "the kit Liberty's default_max_transition")
+    named = cell_report(*arguments, unswept=["A1f_A2r_B1f", "A1r_A2f_B1r"])
+    line = next(line for line in named if "reconvergent" in line)
+    assert "A1f_A2r_B1f, A1r_A2f_B1r are not swept yet" in line and "spec:reconvergent" in line
+    assert not any("reconvergent" in line for line in cell_report(*arguments))

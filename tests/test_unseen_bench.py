@@ -167,7 +167,11 @@ def run_main(data, signoff_files, tmp_path, monkeypatch, capsys) -> tuple[int, d
 
 def spec_max(figure: str) -> float:
     rows = tomllib.loads((ROOT / "signoff" / "ugli.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"unseen.{figure}")
+    found = {row["max"] for row in rows if row["figure"].split(".")[0].startswith("unseen_")
+             and row["figure"].split(".")[1] == figure}
+    # every cell's bench holds its rows to the same bar
+    assert len(found) == 1, found
+    return found.pop()
 
 
 @pytest.mark.parametrize("ratios", [[0.31, 0.87], [0.87, 0.31]])
@@ -590,3 +594,55 @@ def test_real_point_record(real_point):
     for point, row in zip(record["points"], (rows["Ar_Br_Cr/18.6ps_1fF/u0"], rows["Ar_Br_Cr/18.6ps_1fF/u1"])):
         assert point["ratio"] == pytest.approx(row["ratio"], abs=1e-4)
         assert point["d_c_ps"] == pytest.approx(row["d_c"], abs=1e-3)
+
+
+# one cell a bench
+
+def two_cells(tmp_path) -> list[Path]:
+    paths = []
+    for cell in ("sg13g2_nand3_1", "sg13g2_nor3_2"):
+        data = case()
+        data["cell"] = cell
+        folder = tmp_path / cell
+        folder.mkdir()
+        paths.append(write(folder, data))
+    return paths
+
+
+def test_files_of_two_cells_refused_without_a_cell(signoff_files, tmp_path):
+    completed, simulated = run_bench([str(path) for path in two_cells(tmp_path)], signoff_files, tmp_path)
+    assert completed.returncode != 0
+    assert "sweep files of more than one cell: sg13g2_nand3_1, sg13g2_nor3_2" in completed.stderr
+    assert not simulated
+
+
+def test_cell_with_no_files_refused(signoff_files, tmp_path):
+    paths = [str(path) for path in two_cells(tmp_path)]
+    completed, simulated = run_bench(["--cell", "sg13g2_o21ai_1", *paths], signoff_files, tmp_path)
+    assert completed.returncode != 0
+    assert "no predictions.json or hazards.json of sg13g2_o21ai_1 among 2 files" in completed.stderr
+    assert not simulated
+
+
+def test_cell_takes_its_own_files_alone(signoff_files, tmp_path):
+    # the netlist holds nand3_1 alone, so the nor3_2 file must not reach the port check
+    paths = [str(path) for path in two_cells(tmp_path)]
+    completed, simulated = run_bench(["--cell", "sg13g2_nand3_1", *paths], signoff_files, tmp_path)
+    assert "more than one cell" not in completed.stderr
+    assert "no .subckt" not in completed.stderr
+    assert simulated
+    assert completed.returncode != 0
+
+
+def test_every_signed_off_cell_has_its_bench_and_rows():
+    configuration = tomllib.loads((ROOT / "signoff" / "ugli.toml").read_text())
+    figures = {"unseen_worst_ratio", "unseen_extreme_worst_ratio", "unseen_control_worst_ps",
+               "hazard_type_misses", "hazard_width_worst_ratio", "hazard_onset_worst_miss_ps"}
+    benches = {bench["name"]: bench for bench in configuration["bench"]}
+    for cell in configuration["library"]["cells"]:
+        name = "unseen_" + cell.removeprefix("sg13g2_")
+        assert benches[name]["cell"] == cell
+        assert benches[name]["command"].split()[-2:] == ["--cell", cell]
+        rows = {row["figure"].split(".")[1] for row in configuration["spec"]
+                if row["figure"].split(".")[0] == name and row["cell"] == cell}
+        assert rows == figures, cell

@@ -241,7 +241,19 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
     except reporting.ReportError as error:
         raise click.ClickException(str(error))
     not_measured, problems = [], []
-    for cell in job.cells(cells):
+    chosen_cells = job.cells(cells)
+    if event_names:
+        # each named event is swept in every chosen cell that has it, and must exist in one
+        swept = {cell: swept_names(job, cell) for cell in chosen_cells}
+        missing = set(event_names) - set().union(*swept.values())
+        if missing:
+            raise click.UsageError(f"{', '.join(chosen_cells)} {'has' if len(chosen_cells) == 1 else 'have'} "
+                                   f"no swept event {', '.join(sorted(missing))}")
+        chosen_cells = [cell for cell in chosen_cells if swept[cell] & set(event_names)]
+    if expect_tables and len(chosen_cells) > 1:
+        raise click.UsageError(f"--expect-tables holds one cell's tables, but {', '.join(chosen_cells)} would be "
+                               "swept; name one with --cell")
+    for cell in chosen_cells:
         started = time.time()
         sweeper = Sweeper(job.kit, job.library, job.corner, job.pool, settings)
         view = sweeper.cell_view(cell)
@@ -251,9 +263,6 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         if event_names:
             chosen = [event for event in chosen if event.name in event_names]
             hazards = [event for event in hazards if event.name in event_names]
-            missing = set(event_names) - {event.name for event in chosen + hazards}
-            if missing:
-                raise click.UsageError(f"{cell} has no swept event {', '.join(sorted(missing))}")
         simulated_before = job.pool.simulated
         sweeps = sweeper.plan(view, chosen, conditions)
         unseen.assign(sweeps, job.config["unseen"], partial(sweeper.start_range, view.logic), sweeper.ramp)
@@ -295,7 +304,8 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
                                              hazard_seconds, hazard_simulated) if hazard_sweeps else []
         lines = reporting.cell_report(cell, job.corner.name, sweeps, verdicts, command_line(),
                                       commit, merge_simulated, seconds, limit_ps, limit_source,
-                                      ratios, left_out, hazard_lines)
+                                      ratios, left_out, hazard_lines,
+                                      [event.name for event in everything if event.reconvergent])
 
         # every output of the run goes into a staging folder, which then replaces the old one whole
         staging = None
@@ -378,6 +388,15 @@ def sweep(config_path, jobs, cache, corner_name, cells, event_names, condition_v
         problems.insert(0, f"not measured: {', '.join(not_measured)}")
     if problems:
         raise click.ClickException("; ".join(problems))
+
+
+def swept_names(job: Job, cell: str) -> set[str]:
+    """Names of the events that the sweep takes for a cell: monotonic merges and hazards."""
+    from .logic import events
+    from .mis import Sweeper
+
+    logic = Sweeper(job.kit, job.library, job.corner, job.pool, job.config["sweep"]).cell_view(cell).logic
+    return {event.name for event in events(logic) if not event.reconvergent}
 
 
 def hazard_misses(judged: dict) -> list:

@@ -266,7 +266,7 @@ def unseen_text(sweeps: list[Sweep], ratios: dict) -> str:
 def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcVerdict], command: str,
                 commit: str, simulated: int, seconds: float, limit_ps: float, limit_source: str,
                 ratios: dict | None = None, left_out: dict | None = None,
-                hazard_lines: list[str] | None = None) -> list[str]:
+                hazard_lines: list[str] | None = None, unswept: list[str] | None = None) -> list[str]:
     ratios = ratios or {}
     left_out = left_out or {}
     if not sweeps:
@@ -323,8 +323,10 @@ def cell_report(cell: str, corner: str, sweeps: list[Sweep], verdicts: list[ArcV
     if notes:
         lines += ["## Sweeps that need a note", "", *notes, ""]
     lines += [*(hazard_lines or [])]
-    lines += ["Reconvergent merges and Monte Carlo are not built yet, so this report has none of them; "
-              "signoff/pending lists them."]
+    if unswept:
+        lines += [f"The reconvergent merges {', '.join(unswept)} are not swept yet, so the actions and worst "
+                  "values above leave them out (spec:reconvergent on signoff/pending).", ""]
+    lines += ["Monte Carlo is not built yet, so this report has none of it; signoff/pending lists it."]
     return lines
 
 
