@@ -3,7 +3,7 @@ UGLI design
 
 UGLI (Unequal-arrival Gate Library Inspector) finds the timing arcs of the IHP sg13g2_stdcell library that the single-input assumption gets wrong, and by how much. The kit Liberty times every arc with one input switching and the others held. When two or three inputs of a gate switch close together, the real output can come later than static timing's late estimate (a slow-down, which is a setup risk) or earlier than its early estimate (a speed-up, which is a hold risk). Inputs switching in opposite directions can also leave a glitch that timing never sees. We characterise the cells again with ngspice 45 on the kit's transistor netlists, write our own single-input Liberty, sweep the skew between the switching inputs, and give every arc and output edge a timing action.
 
-The first release covers sg13g2_nand3_1, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at typ_1p20V_25C (``mos_tt``, 1.20 V, 25 °C) on the ihp-sg13g2 PDK. The default job in ``ugli/default.toml`` runs sg13g2_nand3_1 only, and the other five cells stand on ``signoff/pending``. The later study of how the error varies with process, supply and temperature follows the de-convolution method of "De-convolving Variability in Technology/Circuit Co-Design" (sections II.A and III.B).
+The first release covers sg13g2_nand3_1, sg13g2_nor3_2, sg13g2_a221oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at typ_1p20V_25C (``mos_tt``, 1.20 V, 25 °C) on the ihp-sg13g2 PDK. The default job in ``ugli/default.toml`` runs sg13g2_nand3_1, sg13g2_nor3_2 and sg13g2_o21ai_1, and the other three cells stand on ``signoff/pending``. The four reconvergent merges of sg13g2_o21ai_1 are not swept yet (``spec:reconvergent``), and its report names them. The later study of how the error varies with process, supply and temperature follows the de-convolution method of "De-convolving Variability in Technology/Circuit Co-Design" (sections II.A and III.B).
 
 Flow
 ----
@@ -251,7 +251,7 @@ A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``
 Sign-off and CI
 ---------------
 
-``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh (the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF, and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF), each of which must take the points of its row in the committed ``reports/typ_1p20V_25C/sg13g2_nand3_1.tables.csv`` (``--expect-tables``), and ``signoff run signoff/ugli.toml``. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, the unseen-skew bench with its three merge rows and three hazard rows, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that the unseen ratio must catch, and the onset shift that the onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh, and ``signoff run signoff/ugli.toml``. The sample is the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF, and of each other cell one merge pair at 329.4 ps and 64.8 fF (nor3_2 Af_Bf_C0, o21ai_1 A1f_B1f_A20) and one hazard pair at 18.6 ps and 1 fF (nor3_2 Ar_Bf_C0, o21ai_1 A1r_A2f_B11). Each sweep must take the points of its row in the cell's committed ``reports/typ_1p20V_25C/CELL.tables.csv`` (``--expect-tables``), which holds one cell, so the sample is swept one cell at a time. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, one unseen-skew bench a cell (signoff gives a bench the netlist of its own cell only) with three merge rows and three hazard rows each, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that nand3_1's unseen ratio must catch, and the onset shift that nand3_1's onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
 ``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``, and ``NAME:spec:hazard_*``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 
