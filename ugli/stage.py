@@ -184,6 +184,38 @@ class Stage:
         return self._sweep_fixture(view, f"{event.name} {condition.label} skews {skews}", roles, sources, condition,
                                    event.output_edge, estimate, tag)
 
+    def reconvergent_fixture(self, view: CellView, event: Event, condition: Condition, skews: tuple[float, ...],
+                             crossings: list[float], estimate, tag) -> Fixture:
+        """One skew point of a reconvergent merge: first and last crossing, their count and the intermediate pulse.
+
+        The pulse is read towards the final value up to the last arrival and back towards
+        the start from the middle one, because a .meas window cannot end at another measure.
+        """
+        sources = [self._source(f"in{index}", pin_edge, crossing, condition.slew)
+                   for index, (pin_edge, crossing) in enumerate(zip(event.edges, crossings))]
+        roles = {**side_roles(event.side_dict), **{pin: f"in{index}" for index, pin in enumerate(event.pins)}}
+        delay, transition = estimate
+        stop = max(s["start_ps"] + s["ramp_ps"] for s in sources) + 2.0 * (delay + transition) + 100.0
+        shape = [{key: source[key] for key in ("role", "edge", "v_start", "v_end", "v_mid")} for source in sources]
+        params = dict(cell=view.logic.name, connections=connections(view.ports, view.logic.output, roles),
+                      sources=shape, reference=shape[0], dip=event.output_end == 0,
+                      **self.output_levels(event.output_edge))
+        values = {}
+        for source in sources:
+            values[f"start_{source['role']}"] = source["start_ps"]
+            values[f"ramp_{source['role']}"] = source["ramp_ps"]
+        values["load"] = condition.load
+        arrivals = sorted(crossings)
+        values["cut"] = arrivals[-1]
+        values["back_from"] = arrivals[-2]
+        values["window"] = stop
+        # the hazard ladder, because the pulse's extreme decides the crossing count
+        return Fixture("reconvergent.sp.j2", params, values,
+                       ["first", "last", "slew", "cross1", "cross2", "cross3", "cross4", "pulse", "back", "final"],
+                       time_step(self.thresholds.ramp_ps(transition, event.output_edge)), stop,
+                       f"{view.name} {event.name} {condition.label} skews {skews}",
+                       optional=frozenset({"cross2", "cross3", "cross4"}), tag=tag)
+
     def baseline_fixture(self, view: CellView, event: Event, baseline: Baseline, condition: Condition, estimate,
                          tag) -> Fixture:
         """The own SIS delay of one switching pin of the event, in the same circuit as its skew points."""
