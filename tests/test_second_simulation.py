@@ -36,10 +36,10 @@ def ours():
     return KitLibrary(LIBERTY)
 
 
-def run_deck(kit, folder: Path, body: str) -> dict[str, float]:
+def run_deck(kit, folder: Path, body: str, cell: str = "sg13g2_nand3_1") -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    _, netlist = kit.subckt("sg13g2_nand3_1")
+    _, netlist = kit.subckt(cell)
     (folder / "hand.sp").write_text(f"hand check\n.lib cornerMOSlv.lib mos_tt\n{netlist}\n.temp 25\n{body}\n.end\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root))
     log = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=env, capture_output=True, text=True,
@@ -497,3 +497,49 @@ def test_hazard_onset_does_not_depend_on_step(kit, tmp_path):
         return 38.0 + 3.0 * (first - 0.6) / (first - second)
 
     assert crossing(*lowest[:2]) == pytest.approx(crossing(*lowest[2:]), abs=0.25)
+
+
+@pytest.mark.parametrize("a2, hand_dip, hand_first, count", [(25, 0.605, 244.29, 1), (30, 0.449, 28.86, 3)])
+def test_reconvergent_points_against_hand_decks(kit, tmp_path, a2, hand_dip, hand_first, count):
+    # sg13g2_o21ai_1 A1r_A2f_B1r at 18.6 ps and 1 fF: B1 rising at 0, A2 falling at 25 or 30 ps, A1 rising at
+    # 200 ps. At 25 ps the dip of Y stops short of 0.6 V and Y falls once, after A1; at 30 ps it falls with the
+    # dip, comes back and falls again.
+    from ugli import reconvergent
+
+    settings = config.load()
+    corner = config.corner(settings)
+    library = KitLibrary(kit.liberty(corner.liberty))
+    skews = (a2 - 200.0, -200.0)
+    with Pool(kit, 1, None, tmp_path / "run") as pool:
+        sweeper = Sweeper(kit, library, corner, pool, settings["sweep"])
+        view = sweeper.cell_view("sg13g2_o21ai_1")
+        event = next(e for e in events(view.logic) if e.name == "A1r_A2f_B1r")
+        condition = Condition(18.6, 1.0)
+        estimate = sweeper.estimate(view.logic, reconvergent.baselines(view.logic, event), condition, "fall")
+        ours = reconvergent.measure(sweeper, view, event, condition, [skews], estimate)[skews]
+
+    body = f"""
+vdd vdd 0 1.2
+vb1 b1 0 pwl(0 0 284.5p 0 315.5p 1.2)
+va2 a2 0 pwl(0 1.2 {284.5 + a2}p 1.2 {315.5 + a2}p 0)
+va1 a1 0 pwl(0 0 484.5p 0 515.5p 1.2)
+x1 y a1 a2 b1 vdd 0 sg13g2_o21ai_1
+cl y 0 1f
+.tran 1p 900p
+.meas tran first trig v(b1) val=0.6 rise=1 targ v(y) val=0.6 fall=1
+.meas tran last trig v(b1) val=0.6 rise=1 targ v(y) val=0.6 fall=last
+.meas tran dip min v(y) from=0 to=500p
+.meas tran cross3 when v(y)=0.6 cross=3
+"""
+    # B1 at 300 ps, A2 at 325 or 330 ps, A1 at 500 ps (31 ps ramps)
+    hand = run_deck(kit, tmp_path / "hand", body, "sg13g2_o21ai_1")
+    assert hand["dip"] == pytest.approx(hand_dip, abs=0.002)
+    assert hand["first"] * 1e12 == pytest.approx(hand_first, abs=0.05)
+    assert ("cross3" in hand) == (count == 3)
+
+    # ours are from A1's crossing, 200 ps after B1's
+    assert ours.count == count
+    assert ours.region == (reconvergent.THREE if count == 3 else reconvergent.LATE)
+    assert ours.pulse.extreme == pytest.approx(hand["dip"], abs=0.002)
+    assert ours.first + 200.0 == pytest.approx(hand["first"] * 1e12, abs=0.3)
+    assert ours.last + 200.0 == pytest.approx(hand["last"] * 1e12, abs=0.3)
