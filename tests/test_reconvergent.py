@@ -86,6 +86,7 @@ def test_pulse_and_return_just_short_of_and_past_the_threshold(stage, o21ai, ris
     assert found.count == region.count
     expected = 1.2 - dip if rising else dip
     assert found.pulse.extreme == pytest.approx(expected, abs=0.2 * MV)
+    assert found.back == pytest.approx(1.2 - top if rising else top, abs=0.2 * MV)
     assert found.pulse.kind == ("none" if region == LATE else "runt")
 
 
