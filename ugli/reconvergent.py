@@ -69,7 +69,7 @@ MORE = Region(5)
 
 
 def separator(first: Region, second: Region) -> str | None:
-    """The extreme that passes the output threshold where these regions meet, None where none does."""
+    """The extreme that passes the output threshold where these regions meet, or None where none does."""
     pair = {first, second}
     if pair in ({LATE, THREE}, {LATE, EARLY}):
         return "pulse"
@@ -82,7 +82,7 @@ def separator(first: Region, second: Region) -> str | None:
 
 @dataclass(frozen=True)
 class Point:
-    """One measured skew point; times in ps from the first pin's input crossing, levels in volts.
+    """One measured skew point, with times in ps from the first pin's input crossing and levels in volts.
 
     pulse is the excursion towards the final value before the last arrival, typed like a
     hazard's, and back the extreme towards the start after the middle arrival. Where the pulse
@@ -107,7 +107,7 @@ REQUIRED = ("first", "last", "slew", "cross1", "pulse", "back", "final")
 
 
 def point(levels: Levels, values: dict[str, float]) -> Point:
-    """A fixture's values as a point; a missing measure or a pattern that cannot be is an error."""
+    """A fixture's values as a point. A missing measure, or a crossing pattern that cannot be, is an error."""
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise ReconvergentError(f"no {', '.join(missing)} measure")
@@ -185,7 +185,7 @@ def baselines(logic: CellLogic, event: Event) -> list[Baseline]:
 
 def compositions(event: Event, arcs: list[Baseline], delays: list[float],
                  skews: tuple[float, ...]) -> tuple[float, float, str, str]:
-    """t_late, t_early and the pin each takes, over the pins that take part; the first pin arrives at 0."""
+    """t_late, t_early and the pin each takes, over the pins that take part. The first pin arrives at 0."""
     arrivals = dict(zip(event.pins, (0.0, *skews)))
     totals = [arrivals[arc.pin] + delay for arc, delay in zip(arcs, delays)]
     late = max(range(len(totals)), key=lambda k: totals[k])
@@ -212,7 +212,7 @@ def stimulus(stage: Stage, skews: tuple[float, ...], slew: float) -> list[float]
 
 def measure(stage: Stage, view: CellView, event: Event, condition: Condition, requests: list[tuple[float, ...]],
             estimate) -> dict[tuple[float, ...], Point]:
-    """Every requested skew point as its own fixture; any failed fixture is an error that names it."""
+    """Every requested skew point as its own fixture. A failed fixture is an error that names it."""
     fixtures = [stage.reconvergent_fixture(view, event, condition, skews, stimulus(stage, skews, condition.slew),
                                            estimate, skews) for skews in requests]
     found = {}
