@@ -104,6 +104,55 @@ Delaunay over the whole plane had left every triple at its 250-point cap, with l
 
 The tables store ``t_out``, which is smooth in skew, and ``S`` and ``F`` are derived from it with the analytic compositions. They are evaluated at every table point and at every kink of the compositions inside the range (``Sweep.kinks``), where ``t_out`` is interpolated linearly, along the skew for a pair and on the triangles of the cells for a triple. A pair has one kink, at ``s = d_1 − d_2``. A triple has three tie lines, sampled where the cells put vertices on the own tie lines, and the point where they meet. The extremes usually sit on a kink, so this keeps the worst values from falling between table points. Every fixture also measures a crossing back past the output threshold, and the report counts the fixtures that have one.
 
+Reconvergent points
+~~~~~~~~~~~~~~~~~~~
+
+A reconvergent merge can cross the output threshold more than once, so one ``t_out`` cannot describe its point. The sweep of these events is not built yet (``spec:reconvergent``), but the point it will take is. ``Stage.reconvergent_fixture`` places the inputs as the merge fixture does, in a deck of its own (``ugli/decks/reconvergent.sp.j2``), and ``reconvergent.point`` reads its measures:
+
+==========================  ================================================================================
+measure                     what it holds
+==========================  ================================================================================
+``first``                   first crossing of the output threshold towards the final value, from the first pin's input crossing, as ``tout``
+``last``                    the last such crossing (``fall=last`` or ``rise=last``)
+``slew``                    from the last crossing of the near slew threshold to the last crossing of the far one
+``cross1`` to ``cross4``    crossings of the output threshold in either direction, of which only ``cross1`` is required
+``pulse``                   extreme towards the final value from 0 to the last input arrival
+``back``                    extreme back towards the start from the middle input arrival to the stop time
+``final``                   the output at the stop time, which must lie past the far slew threshold
+==========================  ================================================================================
+
+The output starts and ends on opposite sides of its threshold, so it crosses an odd number of times. ``cross4`` therefore means five or more, which is reported as a region of its own. A missing required measure, a final value short of the far slew threshold, a second crossing without a third, and a last crossing that is not after the first each fail the point. The fixture takes the hazard step ladder, because the pulse's extreme decides the count. The pulse is typed with the hazard types (none, runt, full) from ``pulse``, and its width runs from the first to the second crossing. Where the pulse passed the near slew threshold and ``back`` never came back past it, the last transition starts inside the pulse, and the point says so (``slew_spans_pulse``).
+
+ngspice 45 cannot open or close a ``.meas`` window at another measure's result. ``from=tfirst``, ``at={tfirst}`` and ``at='tfirst'`` each stop ngspice with "Undefined parameter [tfirst]", because numparam substitutes such names when the deck is read. A ``param`` measure can do arithmetic on earlier results (``param='tlast-tfirst'`` works), but it sets no window. The interactive ``meas`` command reads earlier results, but control-mode measures also print after an aborted ``tran``, so we keep to ``.meas`` lines. ``fall=last`` and ``rise=last`` work in ``when``, ``trig`` and ``targ``. We therefore put the windows at input arrivals, which are known when the deck is written. ``pulse`` equals the intermediate dip (or bump) where the dip lies before the last arrival and the final transition passes it only after that arrival, and ``back`` equals the return where the first crossing lies before the middle arrival. Both hold at the two o21ai_1 points below, whose kit delays are all positive. Elsewhere an extreme can be off, but the regions still come from the crossing count, so an off extreme only costs the boundary search points.
+
+A point's region is its crossing pattern, and two points lie in the same region when the names are equal:
+
+===================  =========  ========================================  ======================
+region               crossings  pulse                                     separating extreme
+===================  =========  ========================================  ======================
+one late             1          stays short of the output threshold       ``pulse``
+three                3          passes, and ``back`` passes it again      ``pulse`` or ``back``
+one early            1          passes, and ``back`` stays short of it    ``back``
+more than three      5 or more                                            none
+===================  =========  ========================================  ======================
+
+Between one late and three, and between one late and one early, ``pulse`` passes the output threshold exactly where the region changes. Between three and one early ``back`` does. In arrival orders that flip the output once, one early and one late also meet where the output crosses at the last arrival, and nothing jumps there.
+
+``reconvergent.boundary`` walks the straight segment from a start skew to an end skew in another region and returns where the start's region ends, nearest the start, to ``[hazard] onset_ps``. It places each point like the hazard onset search, by regula falsi on the separating extreme with the Illinois step, half a step inside both ends, and halves the bracket from the point where the extreme is not monotone, or where no extreme separates the two regions. A point in a third region becomes the far end. A search may take 24 simulations, its ends included (``BOUNDARY_LIMIT``), and one that reaches the limit is returned unresolved, with its last bracket and no boundary.
+
+The compositions take only the arcs that exist for the output edge. ``reconvergent.baselines`` chooses the side states as ``Sweeper.baselines`` does, but leaves out a switching pin whose edge moves the output to its final value in no state of the other inputs. In sg13g2_o21ai_1 A1r_A2f_B1r, Y falls and A2 falling can only raise it, so only A1 and B1 take part. ``reconvergent.errors`` compares the last crossing with ``t_late`` and the first with ``t_early`` over those pins.
+
+sg13g2_o21ai_1 A1r_A2f_B1r at 18.6 ps and 1 fF, with B1 rising at 0 and A1 at 200 ps, gives these points (``tests/test_second_simulation.py``, times from B1's crossing):
+
+===============  =========  ==============  =============  =========
+A2 falling at    region     first crossing  last crossing  ``pulse``
+===============  =========  ==============  =============  =========
+25 ps            one late   244.29 ps       244.29 ps      0.6055 V
+30 ps            three      28.86 ps        244.21 ps      0.4486 V
+===============  =========  ==============  =============  =========
+
+The hand-written deck of the test gives 0.6054 V and 244.29 ps, and 0.4485 V and 28.87 ps. Between the two points the search found the boundary at A2 falling 25.17 ps after B1, within a 0.5 ps bracket, with one simulation beyond the ends.
+
 Hazard sweeps
 -------------
 
@@ -233,6 +282,7 @@ module                     what it holds
 ``ugli/cubic.py``          the cubic table of a triple on its cell mesh
 ``ugli/mis.py``            the sweeper: baselines, estimates, stimulus, start grid, settling
 ``ugli/hazard.py``         hazard fixtures and their typed pulses, rays, the onset search and the least spread of a sector
+``ugli/reconvergent.py``   reconvergent points, their regions and compositions, and the boundary search between regions
 ``ugli/glitch.py``         the glitch verdict of each hazard sweep, its report tables, CSV and depth plots
 ``ugli/verdicts.py``       actions, derate factors, worst values and the arc verdicts
 ``ugli/unseen.py``         the draw of unseen skews and hazard seeds, the prediction files and the bench's results read back
