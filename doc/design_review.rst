@@ -176,7 +176,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - Reconvergent merges are not continuous in skew. sg13g2_o21ai_1 at 18.6 ps and 1 fF, B1 rising at 0 and A1 at 200 ps: with A2 falling at 25 ps the intermediate dip reaches 0.605 V and the first fall of Y is at 244.29 ps, with A2 at 30 ps it reaches 0.449 V and the first fall is at 28.86 ps. Cells that straddle the step miss unseen points near it by about 200 ps.
      - serious
      - The intermediate pulse is typed and its onset found like a hazard's, and the onset boundary cuts the table into regions that are refined on their own. The bench judges the region of a point first, then its crossing within the region, with seeds on both sides of every boundary.
-     - Not built: reconvergent merges are refused by the sweep (``spec:reconvergent``).
+     - The point and its boundary are built (``ugli/reconvergent.py``): ``tests/test_second_simulation.py::test_reconvergent_points_against_hand_decks`` measures this case at A2 = 25 and 30 ps against hand-written decks (one crossing at 244.29 ps with a 0.6055 V dip, and three with the first at 28.86 ps and a 0.4486 V dip), and ``tests/test_reconvergent.py::test_o21ai_boundary_between_the_points_of_the_review`` finds the boundary between them to 1 ps (about 25.2 ps). The tables cut into regions, the bench's region check and the seeds are not built, so the sweep still refuses these merges (``spec:reconvergent``).
    * - R34
      - A σ comparison of one delay between our draws and ngspice's ``mos_tt_stat`` cannot see most parameters. At sg13g2_nand3_1 pin A falling (18.6 ps, 20 fF) nmos ``dphibl`` and ``dphibo`` give 95 % of the variance and the 17 pmos parameters none, so a doubled σ of nmos ``ctl`` moves σ by 3.4 % and a parameter that never reaches the model by under 3 %, inside the 0.88 to 1.28 interval.
      - serious
