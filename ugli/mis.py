@@ -22,21 +22,10 @@ class Sweeper(Stage):
     def baselines(self, logic: CellLogic, event: Event) -> list[Baseline]:
         """Each switching pin's SIS arc at the side state it sees, with the kit table for it."""
         found = []
-        start, end = event.start_values(), event.end_values()
         for index, pin in enumerate(event.pins):
-            others = [other for other in event.pins if other != pin]
-            chosen = None
-            # prefer the other switching pins at their end values, then start values
-            for combination in itertools.product((end, start), repeat=len(others)):
-                values = {**event.side_dict, **{o: c[o] for o, c in zip(others, combination)}}
-                before = logic({**values, pin: start[pin]})
-                after = logic({**values, pin: end[pin]})
-                if before != after and after == event.output_end:
-                    chosen = values
-                    break
-            if chosen is None:
+            side = baseline_side(logic, event, pin)
+            if side is None:
                 raise ValueError(f"{event.cell} {event.name}: {pin} has no arc to the output edge")
-            side = {name: chosen[name] for name in logic.inputs if name != pin}
             found.append(Baseline(pin, side, event.edges[index]))
         return found
 
@@ -203,6 +192,21 @@ class Sweeper(Stage):
             limit = sweep.range_ps
             sweep.points = {key: value for key, value in sweep.points.items()
                             if all(abs(v) <= limit + 1e-9 for v in key)}
+
+
+def baseline_side(logic: CellLogic, event: Event, pin: str) -> dict | None:
+    """The side state in which the pin's edge moves the output to its final value, with the other
+    switching pins at their end values where that works, then at their start values; None where
+    no such state is held in the event."""
+    start, end = event.start_values(), event.end_values()
+    others = [other for other in event.pins if other != pin]
+    for combination in itertools.product((end, start), repeat=len(others)):
+        values = {**event.side_dict, **{o: c[o] for o, c in zip(others, combination)}}
+        before = logic({**values, pin: start[pin]})
+        after = logic({**values, pin: end[pin]})
+        if before != after and after == event.output_end:
+            return {name: values[name] for name in logic.inputs if name != pin}
+    return None
 
 
 def controlling(logic: CellLogic, event: Event, skews: tuple[float, ...]) -> int:

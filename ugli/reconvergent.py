@@ -16,6 +16,7 @@ from typing import Callable
 
 from .hazard import Levels, Pulse
 from .logic import CellLogic, Event
+from .mis import baseline_side
 from .pool import Setting
 from .stage import T0_PS, CellView, Stage
 from .table import Baseline, Condition
@@ -156,29 +157,15 @@ def moves_to_final(logic: CellLogic, event: Event, pin: str) -> bool:
 
 def baselines(logic: CellLogic, event: Event) -> list[Baseline]:
     """The SIS arcs of the switching pins that can move the output to its final value, at the side
-    state each sees; a pin whose edge never can takes no part.
-
-    Side states are chosen as Sweeper.baselines chooses them, with the other switching pins at
-    their end values where that works, then at their start values.
-    """
+    state each sees as in Sweeper.baselines; a pin whose edge never can takes no part."""
     found = []
-    start, end = event.start_values(), event.end_values()
     for index, pin in enumerate(event.pins):
         if not moves_to_final(logic, event, pin):
             continue
-        others = [other for other in event.pins if other != pin]
-        chosen = None
-        for combination in itertools.product((end, start), repeat=len(others)):
-            values = {**event.side_dict, **{o: c[o] for o, c in zip(others, combination)}}
-            before = logic({**values, pin: start[pin]})
-            after = logic({**values, pin: end[pin]})
-            if before != after and after == event.output_end:
-                chosen = values
-                break
-        if chosen is None:
+        side = baseline_side(logic, event, pin)
+        if side is None:
             raise ValueError(f"{event.cell} {event.name}: {pin} moves the output to its final value only in a "
                              f"state the event never holds")
-        side = {name: chosen[name] for name in logic.inputs if name != pin}
         found.append(Baseline(pin, side, event.edges[index]))
     return found
 
