@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository. L1 to L15 come from a reviewer who saw only the requirements and the plan for cheaper tables (refinement to a share of the bound, a cubic table, a longer step, onsets by interpolation), whose figures are its estimates, and L9, L16 and L17 were measured while building, each by the run or test it names.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository. L1 to L15 come from a reviewer who saw only the requirements and the plan for cheaper tables (refinement to a share of the bound, a cubic table, a longer step, onsets by interpolation), whose figures are its estimates, and L9, L16 and L17 were measured while building, each by the run or test it names. M1 to M10 come from a reviewer who saw only the requirements and the plan for reconvergent merges in regions, and ran short ngspice decks of its own outside the repository, with 0 to 100 % ramps, 50 % times and a 0.6 V threshold, so its onset of the R33 case lies at 19.9 ps rather than between 25 and 30 ps. Its figures are from those decks, or its estimates where the row says so. Of that plan only the point and the boundary search between two points are built.
 
 .. list-table::
    :header-rows: 1
@@ -1002,3 +1002,53 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - minor
      - No fix: the onsets are searched to 1 ps and the widths judged to 5 %, both well above 0.1 ps.
      - None needed.
+   * - M1
+     - Regions also lie outside the arrival-order sector in which the logic flips the output three times. sg13g2_o21ai_1 at 18.6 ps and 300 fF, B1 rising at 0, A2 falling at s and A1 rising at s + 100 ps: s = 1250 ps gives three crossings (1248.1, 1278.1 and 1414.4 ps), s = 1200 ps one at 1413.7 ps and s = 1300 ps one at 1250.1 ps, while the own SIS totals put these points in a sector that a logic test takes as monotonic. At 18.6 ps and 1 fF with A1 5 ps after A2 the single crossing jumps from 40.0 to 25.9 ps.
+     - serious
+     - Classify every node of every sector by its crossing pattern and extremes, and cut cells wherever the region changes, not only in the three-flip sector.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - M2
+     - One intermediate extreme cannot place the boundary between three crossings and one early crossing. With A2 at 30 ps and A1 moving from 45 to 50 ps the dip stays at 0.303 and 0.301 V, while the return goes from 0.549 to 0.629 V and the last crossing jumps from 25.95 to 62.52 ps.
+     - serious
+     - Measure the dip and the return after it, and search each boundary on its own quantity.
+     - The point measures both (``pulse`` and ``back`` in ``ugli/decks/reconvergent.sp.j2``), and ``reconvergent.separator`` picks the one for each pair of regions (``tests/test_reconvergent.py::test_pulse_and_return_just_short_of_and_past_the_threshold``, ``test_boundary_from_the_other_side``).
+   * - M3
+     - ``.meas`` alone is a weak reader of the extremes. A window that starts at another measure (``from=tdip``) stops ngspice 45 with an undefined parameter. Windows fixed at input times can cut the return short (at A1 = 50 ps it peaks at 59.2 ps and crosses 0.6 V at 55.04 ps). ``min`` and ``max`` read raw time points, and a largest step of 1 against 50 ps moved the dip from 0.5978 to 0.6043 V, about 1.6 ps of onset.
+     - serious
+     - Read extremes on a fixed largest step that the sweep and the bench share, or from a written waveform, and keep one more crossing measure than the largest count taken as valid.
+     - Partly: the return is read from the middle arrival to the stop time, and a fourth crossing measure marks more than three (``tests/test_reconvergent.py::test_more_than_three_crossings_are_their_own_region``). The windows are exact only where the dip comes before the last arrival and the first crossing before the middle one, which was checked at 18.6 ps and 1 fF only. The step is the hazard ladder's. Not built beyond that (``spec:reconvergent``).
+   * - M4
+     - The crossing times run with the square root of the distance from a boundary, so linear checks never pass beside it. At 2507.4 ps and 1 fF the first crossing is 323.3, 298.5, 284.9, 265.9 and 252.7 ps at A2 = 330, 335, 340, 350 and 360 ps, and a straight line from 330 to 400 ps misses by 23.6 ps at 340 ps against a bound of about 7 ps. Cells would halve to about 1 ps, the onset bracket itself (estimate).
+     - serious
+     - Interpolate in the square root of the distance from the boundary, or from the measured extreme, and stop halving at the bracket width.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - M5
+     - A limit of 0 on region misses makes the bench's verdict depend on where its points land. The table's boundary is a chain of straight pieces through points bracketed to 1 ps, the real one curves, another step moves it by up to 1.6 ps, and at the onset the two crossings are only 0.9 ps apart, so an unseen point that close can fall on either side of a correct table.
+     - serious
+     - Judge points within a guard band of the boundary against both sides, in a row of their own, and keep the limit of 0 outside the band.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - M6
+     - Seeds 2 ps to each side of a boundary found to 1 ps pass by construction with the same deck, and can fail a correct table with another step. They never probe the middle of a boundary piece, its end, or a boundary that the sweep missed.
+     - serious
+     - Seed the midpoints of boundary pieces, every region piece of a cut cell, every boundary end, and across the tie lines of the sectors taken as monotonic.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - M7
+     - Thin regions and boundaries that end inside the plane are lost. At 18.6 ps and 300 fF with A1 100 ps after A2 the three-crossing region spans only about 53 ps of A2 (about 1242 to 1295 ps), inside cells of about 540 ps (estimate), so one cut removes it, and a query at 1260 ps would read a last crossing near 1250 ps against 1414.4 ps. The jump between one late and one early crossing is 20.6 ps with A1 10 ps after A2, 14.1 ps at 5 ps and gone at 2.5 ps, so that boundary ends inside a cell.
+     - serious
+     - Halve a cell until it holds at most one boundary piece, model a boundary's end, and merge the labels where the jump is below the bound.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - M8
+     - The slew of the last transition is wrong in part of the plane: taken between the last crossings of the slew thresholds it reads 31.9, 59.6 and 90.1 ps for A1 at 31, 50 and 70 ps and drops to 28.7 ps once the return passes the far threshold, against single-input slews of 20.2 ps (B1) and 29.0 ps (A1). No bench judges the slew.
+     - minor
+     - Measure the slew on the final transition only, or say that it is not delivered.
+     - Partly: a point whose slew starts inside the pulse is flagged (``slew_spans_pulse`` in ``ugli/reconvergent.py``). No slew of the final edge alone is measured (``spec:reconvergent``).
+   * - M9
+     - A pin left out of the compositions leaves its tie lines, baseline and the bench's controlling input undefined. The B1 and A2 tie of the R33 case lies at −31.1 ps with A2's opposite-edge delay and at +27.4 ps with its bare arrival, beyond the onset, and the bench's bound is about 11 ps against B1 but 2 ps against A1 there (estimate).
+     - minor
+     - Give the left-out pin's tie lines its opposite-edge delay, take the least delay over the valid side states for early and the largest for late, and name the controlling pin for each region and crossing.
+     - Partly: ``reconvergent.baselines`` leaves the pin out and ``reconvergent.compositions`` takes early and late over the others (``tests/test_reconvergent.py::test_pin_that_cannot_reach_the_final_value_takes_no_part``). Its tie lines and the bench's controlling input are not built (``spec:reconvergent``).
+   * - M10
+     - Nothing but the caps bounds the cost. Each boundary piece needs about 5 to 10 runs, cells along a boundary halve towards 1 ps over lengths of 2,150 to 5,300 ps, and over 9 conditions and 4 events that is about 10⁵ to 10⁶ runs beyond today's 4,000 to 15,000 a sweep (estimate). Thin regions cannot give a cubic fit its 30 nodes.
+     - serious
+     - The square-root coordinate of M4, halving that stops at the bracket width, a budget for each boundary, and a cap hit reported as a failure.
+     - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
