@@ -580,6 +580,8 @@ class Table:
     slews: tuple
     loads: tuple
     values: tuple
+    # the timing group's when, as a function tree, or None for a plain group
+    when: tuple | None = None
 
 
 def delay_table(library: Group, group: Group, where: str) -> Table:
@@ -613,14 +615,31 @@ def kit_tables(library: Group, path: Path, cell: str, output: str) -> dict:
     tables = {}
     for timing in pins[0].children("timing"):
         related = timing.attribute("related_pin")
+        when = timing.attribute("when")
+        tree = parse_function(when) if when is not None else None
         for edge in EDGES:
             for group in timing.children(f"cell_{edge}"):
                 table = delay_table(library, group, f"{path}: {cell} {output} from {related} cell_{edge}")
                 tables.setdefault((related, edge), []).append(Table(
                     tuple(slew * picoseconds for slew in table.slews),
                     tuple(load * femtofarads for load in table.loads),
-                    tuple(tuple(value * picoseconds for value in row) for row in table.values)))
+                    tuple(tuple(value * picoseconds for value in row) for row in table.values), tree))
     return tables
+
+
+def state_tables(tables: list[Table], state: dict[str, int]) -> list[Table] | None:
+    """The kit tables that time a pin in this side state, or None where the kit names other states only.
+
+    A pin without when groups is timed by its plain groups in every state. A pin with them is timed
+    in a named state by all its groups, and in an unnamed one by none, because its plain group was
+    then characterised in another state.
+    """
+    named = [table for table in tables if table.when is not None]
+    if not named:
+        return tables
+    if any(evaluate(table.when, state) for table in named):
+        return tables
+    return None
 
 
 def segment(axis: tuple, value: float) -> tuple[int, int, float]:
@@ -954,12 +973,20 @@ def anchor(points: list[Point], results: list[dict], tables: dict) -> list[str]:
     then no ratio of this run can be trusted.
     """
     lines, misses, seen = [], [], set()
+    anchored, unnamed = set(), {}
     for point, result in zip(points, results):
-        delays = [bilinear(table, point.slew_ps, point.load_ff)
-                  for table in tables[point.output].get((point.ours, point.output_edge), [])]
-        if not delays:
+        found = tables[point.output].get((point.ours, point.output_edge), [])
+        if not found:
             raise BenchError(f"{point.name}: the kit has no cell_{point.output_edge} of {point.output} "
                              f"from {point.ours}")
+        arc = (point.cell, point.output, point.ours, point.output_edge)
+        state = ",".join(f"{pin}={value}" for pin, value in point.state)
+        chosen = state_tables(found, dict(point.state))
+        if chosen is None:
+            unnamed.setdefault(arc, f"{point.ours} alone ({state}) in {point.name}")
+            continue
+        anchored.add(arc)
+        delays = [bilinear(table, point.slew_ps, point.load_ff) for table in chosen]
         low, high = anchor_band(delays)
         d_c = result["d_c_ps"]
         result["kit_min_ps"], result["kit_max_ps"] = min(delays), max(delays)
@@ -969,7 +996,6 @@ def anchor(points: list[Point], results: list[dict], tables: dict) -> list[str]:
         seen.add(key)
         nearest = min(max(d_c, min(delays)), max(delays))
         kit = " to ".join(dict.fromkeys(f"{delay:.3f}" for delay in (min(delays), max(delays))))
-        state = ",".join(f"{pin}={value}" for pin, value in point.state)
         line = (f"kit anchor {point.cell} {point.event} {point.slew_ps:g}ps {point.load_ff:g}fF {point.ours} "
                 f"alone ({state}): d_c {d_c:.3f} ps, kit cell_{point.output_edge} {kit} ps, "
                 f"off by {d_c - nearest:+.3f} ps ({(d_c - nearest) / nearest:+.1%}), band {low:.3f} to {high:.3f} ps")
@@ -979,6 +1005,13 @@ def anchor(points: list[Point], results: list[dict], tables: dict) -> list[str]:
     if misses:
         raise BenchError("d_c outside the kit band, so the decks do not match the kit's units or ramps:\n  "
                          + "\n  ".join(misses))
+    # a state the kit does not name is left unanchored, but its pin and edge must be anchored in another
+    bare = [where for arc, where in unnamed.items() if arc not in anchored]
+    if bare:
+        raise BenchError("no kit table times these pins in a state that the kit names, so their decks are "
+                         "not anchored: " + "; ".join(bare))
+    lines += [f"kit anchor {where}: not anchored, the kit has no when for this state"
+              for arc, where in unnamed.items()]
     return lines
 
 

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+import types
 from pathlib import Path
 
 import pytest
@@ -646,3 +647,43 @@ def test_every_signed_off_cell_has_its_bench_and_rows():
         rows = {row["figure"].split(".")[1] for row in configuration["spec"]
                 if row["figure"].split(".")[0] == name and row["cell"] == cell}
         assert rows == figures, cell
+
+
+# kit anchors in states the kit names
+
+def anchor_point(state: dict, event: str = "Ar_Br_Cr"):
+    return types.SimpleNamespace(cell="sg13g2_nand3_1", event=event, output="Y", ours="C", output_edge="fall",
+                                 slew_ps=20.0, load_ff=7.0, state=tuple(sorted(state.items())),
+                                 name=f"{event}/20ps_7fF/u0")
+
+
+def case_tables():
+    return {"Y": bench.kit_tables(bench.read_liberty(KIT_CASE), KIT_CASE, "sg13g2_nand3_1", "Y")}
+
+
+@pytest.mark.parametrize("state, named", [({"A": 1, "B": 1}, True), ({"A": 0, "B": 1}, True),
+                                          ({"A": 1, "B": 0}, False), ({"A": 0, "B": 0}, False)])
+def test_tables_of_a_state(state, named):
+    tables = case_tables()["Y"]
+    assert (bench.state_tables(tables[("C", "fall")], state) is not None) == named
+    # A has a plain group only, which times it in every state
+    assert bench.state_tables(tables[("A", "fall")], state) == tables[("A", "fall")]
+
+
+def test_unnamed_state_is_left_to_a_named_one():
+    points = [anchor_point({"A": 1, "B": 0}), anchor_point({"A": 1, "B": 1})]
+    # 300 ps would be far outside any band of the kit's C tables
+    lines = bench.anchor(points, [{"d_c_ps": 300.0}, {"d_c_ps": 50.0}], case_tables())
+    assert any("C alone (A=1,B=0)" in line and "not anchored" in line for line in lines)
+    assert any("C alone (A=1,B=1): d_c 50.000 ps" in line for line in lines)
+
+
+def test_pin_never_in_a_named_state_fails():
+    with pytest.raises(bench.BenchError, match=r"not anchored: C alone \(A=1,B=0\)"):
+        bench.anchor([anchor_point({"A": 1, "B": 0})], [{"d_c_ps": 50.0}], case_tables())
+
+
+def test_named_state_still_judged():
+    with pytest.raises(bench.BenchError, match="d_c outside the kit band"):
+        bench.anchor([anchor_point({"A": 1, "B": 0}), anchor_point({"A": 1, "B": 1})],
+                     [{"d_c_ps": 50.0}, {"d_c_ps": 300.0}], case_tables())
