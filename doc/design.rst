@@ -194,7 +194,7 @@ extreme     every worst slow-down and speed-up that an action     as the report 
             rests on, per baseline and pin at this condition
 ==========  ====================================================  ====================================
 
-The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. It finds the kit Liberty of signoff's corner itself, reads the thresholds there, and holds its own ``d_c`` within a quarter and 5 ps of the kit's tables for that pin, which catches a load or a ramp in the wrong unit. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
+The bench ``benches/unseen.py`` is a signoff ``[[bench]]`` command. It writes its own decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with straight ramps of its own, measures every input and output crossing, and simulates the SIS delay ``d_c`` of the controlling input with the pins that arrived before it at their end values and those after it at their start values. It finds the kit Liberty of signoff's corner itself, reads the thresholds there, and holds its own ``d_c`` within a quarter and 5 ps of the kit's tables for that pin, which catches a load or a ramp in the wrong unit. Where the kit gives a pin ``when`` groups, it is held only in a state that one of them names, because the kit's plain group was characterised in one of those states too. sg13g2_o21ai_1 B1 has a kit table for ``!A1&A2`` only, and alone at A1 = 1, A2 = 0 its fall takes 228.3 ps at 2507.4 ps and 1 fF against the kit's 139.6 ps, which our own SIS Liberty also gives (228.39 ps in its ``A1&!A2`` group and its plain group). Such a state is printed as not anchored, and a pin and edge that no point anchors in a named state fails the bench. signoff gives a bench the netlist of its own cell only, so each cell has a bench entry of its own (``unseen_nand3_1`` and so on) that runs ``benches/unseen.py --cell CELL``. The figure judged is the shift, ``t_out`` less ``t_c + d_c``, and the bound is 5 % of the simulated shift or 2 ps, whichever is larger (``S`` and ``F`` grow with skew, so they cannot serve). Because the same ``d_c`` enters both shifts, the error is the difference of the predicted and simulated ``t_out``. For example, a point with a simulated shift of 100 ps passes with an error of 4.9 ps and fails with 5.1 ps, and one with a shift of 10 ps passes with 1.99 ps and fails with 2.01 ps.
 
 ==============================  ======================================================  ============
 figure                          what it is                                              limit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository. L1 to L15 come from a reviewer who saw only the requirements and the plan for cheaper tables (refinement to a share of the bound, a cubic table, a longer step, onsets by interpolation), whose figures are its estimates, and L9, L16 and L17 were measured while building, each by the run or test it names. M1 to M10 come from a reviewer who saw only the requirements and the plan for reconvergent merges in regions, and ran short ngspice decks of its own outside the repository, with 0 to 100 % ramps, 50 % times and a 0.6 V threshold, so its onset of the R33 case lies at 19.9 ps rather than between 25 and 30 ps. Its figures are from those decks, or its estimates where the row says so. Of that plan only the point and the boundary search between two points are built.
+This is the project's table of faults in the UGLI design, one row each, with its failing case, severity, fix, and the test, run or ``signoff/pending`` row that covers it. R1 to R20 were shown on the design before it was built, and R21 by running signoff on a six-cell extract of the kit Liberty. R22 to R25 come from the review of the first sg13g2_nand3_1 landing, R26 to R32 from a review of the changed pool and verdict plan, and R33 to R38 from a review of the plan's next changes (refinement to a share of the bound, onsets by interpolation, the Monte Carlo checks, reconvergent merges and budgets). The figures of R1 to R38 are quoted from those reviews and were not rerun here. C1 to C6 come from the project's issue, and N1 to N9 from a second review of the changed design, with short ngspice decks outside the repository, and C1 to C5 were measured with short ngspice decks on the kit (``mos_tt``, 1.2 V, 25 °C), written for this table outside the repository and not kept, so their figures name no project command or commit. P1 to P25 answer the findings of the review of the first landing, which showed each by a one-line change to the product after which every test still passed, or by running the case it names, except P8, which the closed-form stand-in written for P7 found. The covering tests of P1 to P16 were each run on a copy with the one-line change and failed there. Q1 to Q6 answer the findings of the review of the pool, shown by running the cases in a copy of the project. V1 to V12 come from a review of the pool as built, by a reviewer who saw only the requirements and the design and ran short ngspice decks in pipe mode. U1 to U27 come from the work on the proof of the skew tables (unseen skews, the independent bench, the sign-reversal fault and converging triples). U6 to U24 answer a review of that plan by a reviewer who saw only the requirements and the plan, and the others were found on the way, each by the run or test it names. H1 to H21 were shown on the first plan for hazard events and the glitch verdict before any of it was built, by a reviewer who saw only the requirements and that plan, and the figures in them are the reviewer's estimates, not runs. H22 to H30 come from a second reviewer who saw only the requirements and the changed plan and ran short ngspice decks of its own outside the repository, and H31 to H34 were found while building, each by the run or test it names. K1, K2 and K4 to K16 answer the findings of the review of the landings of the pool, the proof and the hazards, which showed each by running the case in a copy of the project or by a seeded probe of one-line changes, and K3 was found while building the staged outputs. The covering tests of K9 to K16 were seen to fail before their fix, those of K1 to K3 in a copy with the fix taken out again, and those of K5 to K8 with the probe's one-line change applied. The divergence of K4 was not reproduced here, so its tests passed before and after. K17 to K23 come from a reviewer who saw only the requirements and the plan for them, and ran short experiments of its own outside the repository. L1 to L15 come from a reviewer who saw only the requirements and the plan for cheaper tables (refinement to a share of the bound, a cubic table, a longer step, onsets by interpolation), whose figures are its estimates, and L9, L16 and L17 were measured while building, each by the run or test it names. M1 to M10 come from a reviewer who saw only the requirements and the plan for reconvergent merges in regions, and ran short ngspice decks of its own outside the repository, with 0 to 100 % ramps, 50 % times and a 0.6 V threshold, so its onset of the R33 case lies at 19.9 ps rather than between 25 and 30 ps. Its figures are from those decks, or its estimates where the row says so. Of that plan only the point and the boundary search between two points are built. S1 and S2 were found while building sg13g2_nor3_2 and sg13g2_o21ai_1, each by the run it names.
 
 .. list-table::
    :header-rows: 1
@@ -1052,3 +1052,13 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - serious
      - The square-root coordinate of M4, halving that stops at the bracket width, a budget for each boundary, and a cap hit reported as a failure.
      - Not built: the region tables, the bench's region check and the seeds (``spec:reconvergent``).
+   * - S1
+     - The bench held every controlling pin's own delay to the band of all the kit tables of its pin, but the kit's sg13g2_o21ai_1 has a B1 table for ``!A1&A2`` and a plain one that gives the same 139.6 ps at 2507.4 ps and 1 fF. B1 alone at A1 = 1, A2 = 0 took 228.3 ps at 2507.4 ps and 1 fF against the kit's 139.6 ps (+63.6 %), so the bench stopped on a correct deck (``signoff sim signoff/ugli.toml unseen_o21ai_1`` at 5222217).
+     - serious
+     - A pin with when groups is anchored only in a state that one of them names, and a pin and edge that no point anchors in a named state fails the bench. The unnamed states are printed as not anchored.
+     - ``tests/test_unseen_bench.py::test_tables_of_a_state``, ``test_unnamed_state_is_left_to_a_named_one``, ``test_pin_never_in_a_named_state_fails`` and ``test_named_state_still_judged``. The o21ai_1 bench then passed with B1 anchored at ``!A1&A2``.
+   * - S2
+     - A cell's whole-run bench with 2 workers, beside a sweep with 8, did not finish within the bench's 30 minutes (sg13g2_nor3_2, 540 unseen points and 108 hazard sweeps). With 8 workers alone it took about 10 minutes.
+     - minor
+     - ``tools/run`` runs the benches one after another, after the sweeps, with every worker; CI's benches judge only its sample.
+     - ``tools/run``; the benches of this change's run (``UGLI_JOBS=8 signoff sim signoff/ugli.toml unseen_CELL``).
