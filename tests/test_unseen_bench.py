@@ -610,18 +610,16 @@ def two_cells(tmp_path) -> list[Path]:
     return paths
 
 
-def test_files_of_two_cells_refused_without_a_cell(signoff_files, tmp_path):
-    completed, simulated = run_bench([str(path) for path in two_cells(tmp_path)], signoff_files, tmp_path)
+@pytest.mark.parametrize("cell, message", [
+    (None, "sweep files of more than one cell: sg13g2_nand3_1, sg13g2_nor3_2"),
+    ("sg13g2_o21ai_1", "no predictions.json or hazards.json of sg13g2_o21ai_1 among 2 files"),
+])
+def test_cells_of_the_files_refused(cell, message, signoff_files, tmp_path):
+    arguments = [] if cell is None else ["--cell", cell]
+    completed, simulated = run_bench([*arguments, *(str(path) for path in two_cells(tmp_path))], signoff_files,
+                                     tmp_path)
     assert completed.returncode != 0
-    assert "sweep files of more than one cell: sg13g2_nand3_1, sg13g2_nor3_2" in completed.stderr
-    assert not simulated
-
-
-def test_cell_with_no_files_refused(signoff_files, tmp_path):
-    paths = [str(path) for path in two_cells(tmp_path)]
-    completed, simulated = run_bench(["--cell", "sg13g2_o21ai_1", *paths], signoff_files, tmp_path)
-    assert completed.returncode != 0
-    assert "no predictions.json or hazards.json of sg13g2_o21ai_1 among 2 files" in completed.stderr
+    assert message in completed.stderr
     assert not simulated
 
 
