@@ -426,7 +426,7 @@ The step lever changes few points. 40 ps is taken only by the rising-output merg
 
 Refinement also costs time between rounds, while the workers wait. Sweeping the whole job again from the cache, which simulates nothing, took 590 s against 285 s before. Each judging pass of a triple then fitted its cubic table twice, once to choose the linear triangles and once to judge; the second now borrows the first one's fits, and the merges of that sweep took 454 s instead of 559 s with the same points and digests (``ugli sweep --jobs 8 --cache build/cache_i16 --no-report --expect-tables`` against the committed tables file, on the code of commit eb78007). We have not profiled the rest.
 
-The second and third cells were swept on the same code, each from an empty cache for its own fixtures (``ugli sweep --no-report --cache build/cache_i16``, nor3_2 at 6937cce with the three cells in the default job and o21ai_1 at 5222217). The warm sweep at the commit of the reports simulated none of their fixtures again, so the code of both gives the committed tables. Their points by kind over all nine conditions, beside nand3_1's:
+The second and third cells were swept on the same code, each from an empty cache for its own fixtures (``ugli sweep --no-report --cache build/cache_i16``, nor3_2 at 6937cce with the three cells in the default job and o21ai_1 at 5222217). The warm sweep of all three cells at b4cf72d, which wrote the committed reports (``ugli sweep --report --require-judged --jobs 8 --cache build/cache_i16``), simulated none of their fixtures again, so the code there gives the committed tables. It took 26 min 40 s: 552 s for nand3_1, 456 s for nor3_2 and 554 s for o21ai_1. Their points by kind over all nine conditions, beside nand3_1's:
 
 =============  ==========================  ==========================  ==========================
 kind           sg13g2_nand3_1              sg13g2_nor3_2               sg13g2_o21ai_1
@@ -438,7 +438,7 @@ hazard pair    54 sweeps, 2,282 (30-53)    54 sweeps, 2,319 (28-55)    54 sweeps
 hazard triple  54 sweeps, 9,383 (135-209)  54 sweeps, 9,303 (125-209)  18 sweeps, 5,284 (207-349)
 =============  ==========================  ==========================  ==========================
 
-The nor3_2 merges simulated 69,997 fixtures in 3270 s with 6 workers and its hazards 11,622 in 550 s (0.28 worker-seconds each), with up to four more ngspice runs of other work beside them. The o21ai_1 merges simulated 64,113 fixtures in 2290 s with 8 workers and its hazards 7,679 in 251 s, after a run of 40 minutes with 2 workers on the same cache had started them, so their time is not a cold one. At the measured 0.27 and 0.29 worker-seconds per merge and hazard fixture, the SIS stage of the two new cells (7,756 fixtures in 193 s with 6 workers) and the three benches and warm sweep below, a cold ``tools/run --jobs 8`` of the three cells comes to about 3.5 hours, an estimate and not a run. o21ai_1's four reconvergent merges are not swept (``spec:reconvergent``).
+The nor3_2 merges simulated 69,997 fixtures in 3270 s with 6 workers and its hazards 11,622 in 550 s (0.28 worker-seconds each), with up to four more ngspice runs of other work beside them. The o21ai_1 merges simulated 64,113 fixtures in 2290 s with 8 workers and its hazards 7,679 in 251 s, after a run of 40 minutes with 2 workers on the same cache had started them, so their time is not a cold one. At the measured 0.27 and 0.29 worker-seconds per merge and hazard fixture, the SIS stage of the two new cells (7,756 fixtures in 193 s with 6 workers) and the three benches (about 10, 10 and 8 minutes with 8 workers) and that warm sweep, a cold ``tools/run --jobs 8`` of the three cells comes to about 3.5 hours, an estimate and not a run. o21ai_1's four reconvergent merges are not swept (``spec:reconvergent``).
 
 The first release is costed by event kind from measured points per sweep. For sg13g2_nand3_1 that is the mean over its sweeps at all nine conditions in the whole run above. sg13g2_a221oi_1 was sampled with two pair merges (A1f_A2f_B10_B20_C10, A1r_B1r_A21_B21_C10), two triple merges (A1f_A2f_B1f_B21_C10, A1r_A2r_C1r_B10_B20) and two hazard triples (A1f_A2f_C1r_B10_B20, A1r_B1f_B2f_A21_C10) at 18.6 ps and 1 fF, 329.4 ps and 64.8 fF, and 2507.4 ps and 300 fF (``ugli sweep --cell sg13g2_a221oi_1`` with those events and conditions at commit afca6a4, with 2 and then 7 workers). Its triple merges took 1,412, 7,233 and 14,099 points and 1,168, 3,008 and 4,980, its pair merges 38 to 102 and its hazard triples 220 to 332. A1f_A2f_B1f_B21_C10 did not settle at the two slower conditions, whose ranges reached 7,466 ps and 47,186 ps. The bench did not judge these sweeps. Its means at the three diagonal conditions are scaled to nine by the ratio of nand3_1's mean over all nine to its mean over the same three (1.19 for triple merges, 0.99 for hazard triples), and its pair hazards, which were not sampled, take nand3_1's rate. sg13g2_nor3_2 and sg13g2_o21ai_1 take nand3_1's rates and sg13g2_xnor2_1 and sg13g2_mux2_1 those of sg13g2_a221oi_1. Reconvergent merges are still refused, so they take the triple-merge rate of their cell. Times use the whole run's 0.267 worker-seconds per merge fixture and 0.291 per hazard fixture.
 
