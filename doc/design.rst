@@ -301,7 +301,7 @@ A job is ``ugli/default.toml``, optionally overlaid by a user file given with ``
 Sign-off and CI
 ---------------
 
-``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh, and ``signoff run signoff/ugli.toml``. The sample is the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF, and of each other cell one merge pair at 329.4 ps and 64.8 fF (nor3_2 Af_Bf_C0, o21ai_1 A1f_B1f_A20) and one hazard pair at 18.6 ps and 1 fF (nor3_2 Ar_Bf_C0, o21ai_1 A1r_A2f_B11). Each sweep must take the points of its row in the cell's committed ``reports/typ_1p20V_25C/CELL.tables.csv`` (``--expect-tables``), which holds one cell, so the sample is swept one cell at a time. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, one unseen-skew bench a cell (signoff gives a bench the netlist of its own cell only) with three merge rows and three hazard rows each, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that nand3_1's unseen ratio must catch, and the onset shift that nand3_1's onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
+``tools/test`` runs pytest (which includes one nand3_1 pair and one triple swept end to end at 18.6 ps and 1 fF, and the sign-reversal fault on a copy), ``ugli pending``, a fresh SIS Liberty of the signed-off cells, the CI sample of sweeps afresh, and ``signoff run signoff/ugli.toml``. The sample is the six nand3_1 pairs at the three diagonal conditions, Af_Bf_Cf at 329.4 ps and 64.8 fF and the hazard pair Ar_Bf_C1 at 18.6 ps and 1 fF, and of each other cell one merge pair at 329.4 ps and 64.8 fF (nor3_2 Af_Bf_C0, o21ai_1 A2f_B1f_A10, whose B1 sees the state ``!A1&A2`` that the kit names, so the bench can anchor it) and one hazard pair at 18.6 ps and 1 fF (nor3_2 Ar_Bf_C0, o21ai_1 A1r_A2f_B11). Each sweep must take the points of its row in the cell's committed ``reports/typ_1p20V_25C/CELL.tables.csv`` (``--expect-tables``), which holds one cell, so the sample is swept one cell at a time. The signoff file adds the cell list, the comparison with the committed ``liberty/ugli_typ_1p20V_25C.lib``, one unseen-skew bench a cell (signoff gives a bench the netlist of its own cell only) with three merge rows and three hazard rows each, a deliberate edge swap (``tests/faults/swapped_edges.patch``) that the arcs check must catch, the sign reversal that nand3_1's unseen ratio must catch, and the onset shift that nand3_1's onset miss must catch. ``signoff/ugli.limits.toml`` is a locked copy of the limits.
 
 ``signoff/pending`` lists every unmet figure and every part not built yet, one row each, and ``ugli pending`` (in CI) holds it to three rules. signoff's own accuracy checks (``NAME:arcs``, ``NAME:reference``) and the project's built ones (``NAME:spec:unseen_*``, also spelled ``spec:heldout``, and ``NAME:spec:hazard_*``) never stand there, because a miss must fail CI. The project's unbuilt accuracy gates (``spec:paths`` and the same key after a name) may stand only while they are not built, with a reason that opens with "not built yet" and gives no measured figure. A part left out of the models because it misses (a cell, arc, event or condition) stands under its own key, such as ``spec:event:sg13g2_nand3_1:Af_Bf_Cf``, with its measured error, because what is listed is the part and not the gate.
 

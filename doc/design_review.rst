@@ -1056,7 +1056,7 @@ This is the project's table of faults in the UGLI design, one row each, with its
      - The bench held every controlling pin's own delay to the band of all the kit tables of its pin, but the kit's sg13g2_o21ai_1 has a B1 table for ``!A1&A2`` and a plain one that gives the same 139.6 ps at 2507.4 ps and 1 fF. B1 alone at A1 = 1, A2 = 0 took 228.3 ps at 2507.4 ps and 1 fF against the kit's 139.6 ps (+63.6 %), so the bench stopped on a correct deck (``signoff sim signoff/ugli.toml unseen_o21ai_1`` at 5222217).
      - serious
      - A pin with when groups is anchored only in a state that one of them names, and a pin and edge that no point anchors in a named state fails the bench. The unnamed states are printed as not anchored.
-     - ``tests/test_unseen_bench.py::test_tables_of_a_state``, ``test_unnamed_state_is_left_to_a_named_one``, ``test_pin_never_in_a_named_state_fails`` and ``test_named_state_still_judged``. The o21ai_1 bench then passed with B1 anchored at ``!A1&A2``.
+     - ``tests/test_unseen_bench.py::test_tables_of_a_state``, ``test_unnamed_state_is_left_to_a_named_one``, ``test_pin_never_in_a_named_state_fails`` and ``test_named_state_still_judged``. The o21ai_1 bench then passed with B1 anchored at ``!A1&A2``. A sample whose B1 sees only unnamed states (A1f_B1f_A20 alone, which CI first took) fails the bench, so CI takes A2f_B1f_A10, and a bench that simulates a pin alone in a named state of its own is not built.
    * - S2
      - A cell's whole-run bench with 2 workers, beside a sweep with 8, did not finish within the bench's 30 minutes (sg13g2_nor3_2, 540 unseen points and 108 hazard sweeps). With 8 workers alone it took about 10 minutes.
      - minor
