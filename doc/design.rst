@@ -353,7 +353,7 @@ MIS triples       34 non-reconvergent merge triples at 9 conditions, at most 15,
 hazards           at most 200 points per pair and 3000 per triple at each condition. The 108 hazard sweeps of sg13g2_nand3_1 took 11,665 points, 2,282 in the 54 pairs (30 to 53 each) and 9,383 in the 54 triples (135 to 209), in 425 s with 8 workers, against 28,430 before onsets by interpolation and the fitted least spread (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4, on an empty cache)
 unseen points     6 skews per pair and 12 per triple at each condition, 2 controls and up to 12 extremes per sweep: for sg13g2_nand3_1 540 unseen points, 144 controls and 144 extremes in about 1.6 minutes with 8 runs at once (run below); 4 (slew, load) points per merge event come with the MIS Liberty
 Monte Carlo       12 arcs, 1 + 36 runs of 200 samples (7,400 decks), 2,000 bootstrap resamples
-CI                within 60 minutes on 2 cores: 1110 s with two workers and an empty HOME, with the sample refined to the bound on the cubic table and checked against the committed tables file (``.ci/run`` on a clean clone at commit 0f59af0), and 1048 s before at commit fc75a8d; 1371 s at commit e1523e1 with other ngspice work on the machine for part of the time, and 826 s before the hazard stage (commit 0960254)
+CI                within 60 minutes on 2 cores: 1752 s with two workers and an empty HOME for three cells, whose SIS Liberty now takes about 10 minutes of it (``.ci/run`` on a clean clone at commit 583f564); 1110 s for nand3_1 alone, with the sample refined to the bound on the cubic table and checked against the committed tables file (``.ci/run`` on a clean clone at commit 0f59af0), and 1048 s before at commit fc75a8d; 1371 s at commit e1523e1 with other ngspice work on the machine for part of the time, and 826 s before the hazard stage (commit 0960254)
 rates             0.20 worker-seconds per sweep fixture and 0.14 per SIS fixture with the long-lived pool (7936 sweep fixtures in 195 s and 3420 SIS fixtures in 58.6 s, ``tools/run --jobs 8`` at commit 4e83629 on an empty cache, 4 min 31 s in all), against 0.34 per sweep fixture with decks of 24 fixtures side by side (8004 fixtures in 1378 s, ``ugli sweep --jobs 2`` at commit 7cb84d7)
 main job          within 2 hours on 8 cores, and Monte Carlo within 1 hour. sg13g2_nand3_1 took 72 min 35 s cold: 3420 SIS fixtures in 55 s, 72,238 merge fixtures in 2408 s (0.27 worker-seconds each), 11,665 hazard fixtures in 425 s (0.29), the bench, and 590 s for the sweep again from the cache (``tools/run --jobs 8 --cache build/cache_i16`` at commit afca6a4 on an empty cache, with up to five more ngspice runs of other work beside it from its 46th minute). Before it took 54 min 26 s, with 285 s for the sweep from the cache (commit 4fdcd77). With sg13g2_nor3_2 and sg13g2_o21ai_1 a cold run comes to about 3.5 hours on 8 workers, an estimate from the measured rates (Cost of the skew sweeps). The first release by event kind is below (``spec:budget:main_job``)
 ================  ==========================================================================
